@@ -1,0 +1,72 @@
+"""make sim: the whole VCO from EN at one corner, counted by the counter RTL over its shortest window."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from lovat import chain_post, measure
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCKS = ("core", "bank", "detector", "buffer", "divider")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+def deck(args):
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    lines = [f"* lovat-tank at {args.corner}, {args.vdd} V, {args.temp} C, band {args.band}, AMP {args.amp}, VCTRL {args.vctrl} V",
+             f'.lib "{library}" {args.corner}',
+             f".temp {args.temp}",
+             f".param vdd={args.vdd}",
+             *(f'.include "{ROOT / "build" / "xschem" / f"{block}.spice"}"' for block in BLOCKS)]
+    for line in (ROOT / "benches" / "chain.sp").read_text().split("\n")[1:]:
+        if match := re.match(r"\.include\s+(\S+)", line):
+            line = f'.include "{(ROOT / "benches" / match[1]).resolve()}"'
+        elif line.startswith(".param band="):
+            line = f".param band={args.band} amp={args.amp} vctrl={args.vctrl}"
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=PROCESSES)
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--band", type=int, default=16, choices=range(32), metavar="0..31")
+    parser.add_argument("--amp", type=int, default=8, choices=range(16), metavar="0..15")
+    parser.add_argument("--vctrl", type=float, default=0.9)
+    args = parser.parse_args(argv)
+
+    folder = ROOT / "build" / "sim" / f"{args.corner}_{args.vdd:g}V_{args.temp:g}C_b{args.band}_a{args.amp}_v{args.vctrl:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
+    (folder / "vco.sp").write_text(deck(args))
+    (folder / "chain.txt").unlink(missing_ok=True)
+    print(f"running ngspice in {folder.relative_to(ROOT)} (a few minutes)", flush=True)
+    done = subprocess.run(["ngspice", "-b", "vco.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        print(f"ngspice failed (exit {done.returncode}); see {folder / 'run.log'}", file=sys.stderr)
+        return 1
+
+    try:
+        table = measure.read_table(folder / "chain.txt", ["vd", "ck_div", "valid", "count", "det", "supply"])
+        reading, expected, tank, window = chain_post.count_error(table)
+        amplitude, det, supply = chain_post.settled(table)
+    except measure.MeasureError as problem:
+        print(f"measurement failed: {problem}", file=sys.stderr)
+        return 1
+    print(f"corner {args.corner}, {args.vdd:g} V, {args.temp:g} C, BAND {args.band}, AMP {args.amp}, VCTRL {args.vctrl:g} V")
+    print(f"frequency         {tank / 1e9:.4f} GHz")
+    print(f"amplitude         {amplitude:.3f} Vppd")
+    print(f"DET               {det:.4f} V")
+    print(f"supply current    {supply * 1e3:.3f} mA")
+    print(f"count             {reading} over {window * 1e9:.1f} ns (expected {expected:.2f})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
