@@ -10,7 +10,8 @@ Rdd vdd_src vdd 0.2
 Iref vdd ibias 20u
 Ven en_src 0 pwl(0 0 2n 0 2.1n {vdd})
 Ren en_src en 1k
-Vtest test_en_src 0 pwl(0 0 2n 0 2.1n {vdd})
+* TEST_EN pulses once before it rises: Verilog's asynchronous reset acts on an edge, and CK_DIV is still stopped
+Vtest test_en_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd})
 Rtest test_en_src test_en 1k
 Vctrl vctrl_src 0 {vctrl}
 Rctrl vctrl_src vctrl 1k

@@ -26,3 +26,16 @@ def test_missing_constant_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         detector_transfer.transfer(tmp_path / "none.spice")
+
+
+def test_fit_recovers_a_known_line_in_any_order():
+    from lovat.fit_detector import fit
+    points = [(vppd, 0.05 + 0.6 * vppd) for vppd in (0.4, 0.5, 0.6, 0.7, 0.8, 0.9)]
+    assert fit(points) == pytest.approx((0.05, 0.6))
+    assert fit(points[::-1]) == pytest.approx((0.05, 0.6))
+
+
+def test_fit_needs_three_points():
+    from lovat.fit_detector import fit
+    with pytest.raises(ValueError):
+        fit([(0.4, 0.3), (0.9, 0.6)])

@@ -1,0 +1,75 @@
+* detector_loop: loop gain of the DET amplifier into the 5 pF tester load
+
+* The loop is opened at the gate of the feedback-side input (node FB). A 1 F capacitor from the
+* test source holds that gate at the test voltage without moving the closed-loop operating point,
+* which gives the forward gain A into the real load. A second copy in closed loop, driven by a
+* test current at DET, gives the feedback network's transfer H with the real gate on its end.
+* The loop gain is A*H. Two operating points: DET near the bottom and the top of its range,
+* set by a DC differential step on the tank nodes.
+
+.param vtank={vdd-0.01} step_low=0.04 step_high=0.2
+
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+
+* bias reference as in the core: 20 uA into a W=4 L=1 diode
+Iref vref nbias 20u
+Xref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+
+Ven en 0 {vdd}
+Ren en test_en 1k
+
+* low operating point
+Vplow plow 0 {vtank+step_low}
+Vnlow nlow 0 {vtank-step_low}
+Rplow plow outp_low 140
+Rnlow nlow outn_low 140
+Xforward_low outp_low outn_low nbias test_en det_forward_low vdd 0 detector
+Cforward_low det_forward_low 0 5p
+Cbreak_low xforward_low.fb test_low 1
+Vtest_low test_low 0 dc 0 ac 1
+Xclosed_low outp_low outn_low nbias test_en det_closed_low vdd 0 detector
+Cclosed_low det_closed_low 0 5p
+Iinject_low 0 det_closed_low dc 0 ac 1u
+
+* high operating point
+Vphigh phigh 0 {vtank+step_high}
+Vnhigh nhigh 0 {vtank-step_high}
+Rphigh phigh outp_high 140
+Rnhigh nhigh outn_high 140
+Xforward_high outp_high outn_high nbias test_en det_forward_high vdd 0 detector
+Cforward_high det_forward_high 0 5p
+Cbreak_high xforward_high.fb test_high 1
+Vtest_high test_high 0 dc 0 ac 1
+Xclosed_high outp_high outn_high nbias test_en det_closed_high vdd 0 detector
+Cclosed_high det_closed_high 0 5p
+Iinject_high 0 det_closed_high dc 0 ac 1u
+
+.control
+set num_threads=1
+op
+let det_low = v(det_forward_low)
+let det_high = v(det_forward_high)
+print det_low det_high
+ac dec 50 10k 1g
+let loop_low = -v(det_forward_low)/v(test_low)*v(xclosed_low.fb)/v(det_closed_low)
+let loop_high = -v(det_forward_high)/v(test_high)*v(xclosed_high.fb)/v(det_closed_high)
+let mag_low = db(loop_low)
+let mag_high = db(loop_high)
+let phase_low = 180/pi*cph(loop_low)
+let phase_high = 180/pi*cph(loop_high)
+meas ac dc_gain_low find mag_low at=10k
+meas ac dc_gain_high find mag_high at=10k
+meas ac ugf_low when mag_low=0 fall=1
+meas ac ugf_high when mag_high=0 fall=1
+meas ac phase_at_ugf_low find phase_low at=ugf_low
+meas ac phase_at_ugf_high find phase_high at=ugf_high
+let margin_low = 180 + phase_at_ugf_low
+let margin_high = 180 + phase_at_ugf_high
+let loop_gain_db = min(dc_gain_low, dc_gain_high)
+let phase_margin_deg = min(margin_low, margin_high)
+let unity_gain_mhz = max(ugf_low, ugf_high)/1e6
+print margin_low margin_high loop_gain_db
+print phase_margin_deg unity_gain_mhz
+.endc
+.end
