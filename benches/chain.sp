@@ -50,7 +50,8 @@ Rref refclk_src refclk 50
 Cref refclk 0 10f
 
 * counter RTL in Icarus, with bridges of set delays; WIN = 0 is the 16-cycle window
-.model to_logic adc_bridge in_low={0.4 * vdd} in_high={0.6 * vdd} rise_delay=10p fall_delay=10p
+* one threshold: a band between two would pass through unknown, which Verilog takes as a second edge
+.model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=10p fall_delay=10p
 .model to_level dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=20p t_fall=20p
 .model counter_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/counter.vvp"]
 Vwin win 0 0
