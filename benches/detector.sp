@@ -4,7 +4,8 @@
 .include detector_transfer.spice
 
 * tank: DC at the coil's IR drop, 2f common-mode ripple peaking with the swing, 140 ohm per side
-.param vtank={vdd-0.01} ripple=0.025 fosc=2.5g
+* ripple of 7.5 mV peak per Vppd, as the tank gives in the trimmed bench at tt (band 8, AMP 8: 5.2 mV at 0.69 Vppd)
+.param vtank={vdd-0.01} ripple={0.0075*amplitude_vppd} fosc=2.5g
 .csparam vppd_true={amplitude_vppd}
 .csparam v0={det_v0}
 .csparam k={det_k}

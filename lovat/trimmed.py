@@ -31,6 +31,7 @@ C_BUFFER = "20f"
 # run lengths in ns: search runs take a frequency or a settled DET, the from-EN runs a settled amplitude
 T_ENABLE = 2.0
 SEARCH_NS = 90.0
+DET_NS = 400.0
 FROM_EN_NS = 180.0
 SETTLED_NS = 30.0
 
@@ -92,7 +93,7 @@ class Bench:
         (folder / wants).unlink(missing_ok=True)
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "run.log").write_text(done.stdout + done.stderr)
-        bad = [line for line in done.stdout.split("\n") if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line]
+        bad = [line for line in (done.stdout + done.stderr).split("\n") if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line]
         if done.returncode != 0 or bad or not (folder / wants).is_file():
             raise BenchError(f"run {name} failed: {(bad or ['exit code ' + str(done.returncode)])[0][:160]}; see {folder}/run.log")
         return folder / wants
@@ -100,9 +101,9 @@ class Bench:
     # the tank's noise
 
     def size_noise(self):
-        params = {"band": 16, "amp": 8, "vctrl": TRIM_CONTROL, "t_en": "0", "c_buffer": C_BUFFER}
+        params = {"band": 16, "amp": 8, "vctrl": TRIM_CONTROL, "t_en": "10p", "c_buffer": C_BUFFER}
         analysis = ["op", "noise v(outp,outn) Itest lin 1 2.5e9 2.5e9",
-                    "setplot noise1", "let density = inoise_spectrum[0]",
+                    "setplot noise1", "let density = inoise_spectrum",
                     "echo \"$&density\" > density.txt"]
         body = self.deck("noise", "tank_run.cir", params, 0, [], analysis)
         # .noise needs a small-signal input across the tank, and no file source
@@ -120,7 +121,7 @@ class Bench:
         if not 1e-13 < density < 1e-9:
             raise BenchError(f"tank noise density {density:.3e} A/rtHz lies outside 0.1 pA to 1 nA")
         rng = np.random.default_rng(NOISE_SEED + int(os.environ.get("SIGNOFF_SEED") or 0))
-        time = np.arange(0, (FROM_EN_NS + 10) * 1e-9, NOISE_STEP)
+        time = np.arange(0, (max(DET_NS, FROM_EN_NS) + 10) * 1e-9, NOISE_STEP)
         sigma = density / math.sqrt(2 * NOISE_STEP)
         current = rng.normal(0, sigma, time.size)
         self.noise_file = "".join(f"{t:.6e} {i:.6e}\n" for t, i in zip(time, current))
@@ -196,12 +197,12 @@ class Bench:
     def search_amp(self, band):
         """Lowest AMP code whose DET reading reaches the target; the reading rises with the code."""
         def reads(amp):
-            return vppd_from_det(self.tank_run(band, amp, TRIM_CONTROL, SEARCH_NS)["det_v"])
+            return vppd_from_det(self.tank_run(band, amp, TRIM_CONTROL, DET_NS)["det_v"])
 
         low, high = -1, AMP_CODES - 1
         while high - low > 1:
             thirds = sorted({low + max(1, (high - low) // 3), low + max(1, 2 * (high - low) // 3)} - {low, high} - {-1})
-            self.many([(band, amp, TRIM_CONTROL, SEARCH_NS) for amp in thirds])
+            self.many([(band, amp, TRIM_CONTROL, DET_NS) for amp in thirds])
             for amp in thirds:
                 if reads(amp) >= TARGET_VPPD:
                     high = min(high, amp)
@@ -224,6 +225,13 @@ def main():
         print(f"band_code = {band}")
         print(f"amp_code = {amp}")
 
+        # the detector's reading through its stated transfer, against the tank's own amplitude
+        trimmed = bench.tank_run(band, amp, TRIM_CONTROL, DET_NS)
+        reading = vppd_from_det(trimmed["det_v"])
+        print(f"det_reading_vppd = {reading:.4f}")
+        print(f"det_tank_vppd = {trimmed['amp_vppd']:.4f}")
+        print(f"det_error_pct = {100 * (reading - trimmed['amp_vppd']) / trimmed['amp_vppd']:.3f}")
+
         # the chosen codes, the band edges and the middle bands from EN
         points = [(b, amp, v, FROM_EN_NS) for b in dict.fromkeys((band, 0, BANDS - 1, 15, 16)) for v in (0.3, 0.9, 1.5)]
         bench.many(points)
@@ -240,7 +248,6 @@ def main():
         print(f"amplitude_min_vppd = {low:.4f}")
         print(f"amplitude_max_vppd = {high:.4f}")
         print(f"stress_v = {max(r['stress_v'] for r in chosen):.4f}")
-        print(f"det_trimmed_vppd = {vppd_from_det(run[(band, 0.9)]['det_v']):.4f}")
 
         edges = [run[(b, v)] for b in (0, BANDS - 1) for v in (0.3, 0.9, 1.5)]
         print(f"startup_ns = {max(r['startup_ns'] for r in edges if r['vctrl'] in CONTROL_ENDS):.2f}")
