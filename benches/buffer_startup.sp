@@ -161,5 +161,6 @@ print duty_pct
 print ck_div_mhz
 print ibuf_ua
 print idiv_ua
+rusage time
 .endc
 .end

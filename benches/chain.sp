@@ -71,5 +71,6 @@ set wr_singlescale
 set wr_vecnames
 let supply = -vdd#branch
 wrdata chain.txt vd ck_div valid count det supply
+rusage time
 .endc
 .end

@@ -44,5 +44,6 @@ let settle_mv = 1000*abs(det_v - det_early)
 let supply_ua = -1e6*idd
 print det_v vppd_read settle_mv supply_ua
 print error_pct
+rusage time
 .endc
 .end

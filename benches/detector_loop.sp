@@ -71,5 +71,6 @@ let phase_margin_deg = min(margin_low, margin_high)
 let unity_gain_mhz = max(ugf_low, ugf_high)/1e6
 print margin_low margin_high loop_gain_db
 print phase_margin_deg unity_gain_mhz
+rusage time
 .endc
 .end

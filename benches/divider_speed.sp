@@ -76,5 +76,6 @@ print ratio
 print duty_pct
 print idd_div_ua
 print div_ok
+rusage time
 .endc
 .end

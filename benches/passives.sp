@@ -24,5 +24,6 @@ let z = v(cp) - v(cn)
 let coil_nh = imag(z) / (2 * pi * 2.5e9) * 1e9
 let coil_q = imag(z) / real(z)
 print unit_ff lsb_ff coil_nh coil_q
+rusage time
 .endc
 .end

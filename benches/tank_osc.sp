@@ -83,5 +83,6 @@ meas tran s_xp4 max xdut.xbank.xp4 from=5n to=160n
 compose sv values $&s_outp $&s_outn $&s_ds $&s_gd $&s_xp0 $&s_xp1 $&s_xp2 $&s_xp3 $&s_xp4
 let stress_v = vecmax(sv)
 print freq_ghz amp_vppd startup_ns power_mw core_ma stress_v
+rusage time
 .endc
 .end

@@ -81,7 +81,7 @@ class Bench:
                       f"tran 2p {stop_ns}n 0 2p",
                       "set wr_singlescale", "set wr_vecnames",
                       f"wrdata wave.txt {' '.join(saves)}"]
-        lines += ["quit", ".endc", ".end", ""]
+        lines += ["rusage time", "quit", ".endc", ".end", ""]
         return "\n".join(lines)
 
     def simulate(self, name, text, wants="wave.txt"):
