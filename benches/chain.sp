@@ -40,9 +40,10 @@ Xvco vdd 0 ibias en vctrl b0 b1 b2 b3 b4 a0 a1 a2 a3 test_en ck_out ck_div det v
 Cdet det 0 5p
 Cck ck_out 0 20f
 
-* the tank's thermal noise starts the oscillation (sigma from the trimmed bench's .noise run, 10 ps steps)
+* the tank's thermal noise starts the oscillation: 6.9 pA/rtHz across the tank from the trimmed bench's .noise run
+* at tt, as a seeded Gaussian current in 10 ps steps (sigma = density / sqrt(2 * 10 ps))
 Inoise xvco.outp xvco.outn dc 0 trrandom(2 10p 0 {noise_sigma})
-.param noise_sigma=2u
+.param noise_sigma=1.54u
 
 * reference clock: 156.25 MHz through 50 ohm with 50 ps edges
 Vref refclk_src 0 pulse(0 {vdd} 1n 50p 50p 3.15n 6.4n)

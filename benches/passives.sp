@@ -1,6 +1,7 @@
 * passives: MIM unit and LSB capacitance and the coil's Q at the corner
 .include ../build/tank/coil.spice
-.param unit_um=5
+* the bank unit of 5.3 um on a side
+.param unit_um=5.3
 
 * a bank unit alone, and an LSB as two units in series across the tank
 Xunit u 0 sky130_fd_pr__cap_mim_m3_1 W={unit_um} L={unit_um} MF=1

@@ -4,6 +4,24 @@ Design failures
 Each failure met while building the design, with its cause and fix. Figures are from the block's own bench
 (``signoff sim signoff/vco.toml BENCH --corner CORNER``) unless a note says otherwise.
 
+Core and bank
+-------------
+
+LSB of 33 fF at first cut
+  The switches' off-state capacitance came out lower than estimated. The unit was shrunk from 5.8 to 5.3 um.
+
+Band 0 swung 1.7 times band 31 with two tail segments
+  Two binary segments on BAND[4:3] cannot give four independent group ratios. A third segment, on a NOR of BAND3
+  and BAND4, gives tail ratios of 0.60, 0.74, 0.88 and 1.
+
+Loop gain of about 1.4 with a W = 160 um pair
+  gm/Id was too low. Loop gain at 0.6 Vppd goes roughly as gm/Id times pi/8 times the peak amplitude, so the pair
+  went to W = 480 um and its extra capacitance was taken out of the fixed MIM (0.5 down to 0.25 pF).
+
+Band 0 fell by 90 MHz when the pair doubled
+  The pair's capacitance had been underestimated by about 65 fF differential. Band 0 was measured again and the
+  fixed MIM set from that.
+
 Detector
 --------
 
@@ -64,3 +82,10 @@ The chain bench counted twice the edges
   The first adc_bridge had a band between its low and high thresholds, inside which its output is unknown. A
   rising edge then went 0, unknown, 1, which Verilog takes as two rising edges, so both REFCLK and CK_DIV counted
   double and the window was 8 cycles long. The bridges now have one threshold at half the supply.
+
+The trim search chose AMP 15 at tt
+  The search read DET after 90 ns, when the detector's output was still rising, and the detector's line had been
+  fitted with 25 mV of 2f ripple where the tank gives about 5 mV at 0.69 Vppd. DET read 58% of the tank's
+  amplitude. The AMP search now runs 400 ns and averages DET over the last 30 ns, and the detector bench drives a
+  ripple of 7.5 mV peak per Vppd, as the tank gives, before the line is fitted again. The converted reading is now
+  within 2.5 to 3.5% of the tank's amplitude at the trimmed codes (trimmed bench, all three corners).
