@@ -49,6 +49,7 @@ unit:
 test: build unit
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== passives at every corner (no row; R10, R13)"; signoff sim signoff/vco.toml passives | grep '^passives'
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:

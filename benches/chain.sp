@@ -4,36 +4,12 @@
 .include ../build/tank/coil.spice
 .param band=16 amp=8 vctrl=0.9
 
-* supply, bias, enable and codes
-Vdd vdd_src 0 {vdd}
-Rdd vdd_src vdd 0.2
-Iref vdd ibias 20u
-Ven en_src 0 pwl(0 0 2n 0 2.1n {vdd})
-Ren en_src en 1k
+* supply, bias, enable, control voltage and codes
+.param t_en=2n
+.include controls.cir
 * TEST_EN pulses once before it rises: Verilog's asynchronous reset acts on an edge, and CK_DIV is still stopped
 Vtest test_en_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd})
 Rtest test_en_src test_en 1k
-Vctrl vctrl_src 0 {vctrl}
-Rctrl vctrl_src vctrl 1k
-.param bit(code, k) = {floor(code / pwr(2, k)) - 2 * floor(code / pwr(2, k + 1))}
-Vb0 b0_src 0 {vdd * bit(band, 0)}
-Vb1 b1_src 0 {vdd * bit(band, 1)}
-Vb2 b2_src 0 {vdd * bit(band, 2)}
-Vb3 b3_src 0 {vdd * bit(band, 3)}
-Vb4 b4_src 0 {vdd * bit(band, 4)}
-Va0 a0_src 0 {vdd * bit(amp, 0)}
-Va1 a1_src 0 {vdd * bit(amp, 1)}
-Va2 a2_src 0 {vdd * bit(amp, 2)}
-Va3 a3_src 0 {vdd * bit(amp, 3)}
-Rb0 b0_src b0 1k
-Rb1 b1_src b1 1k
-Rb2 b2_src b2 1k
-Rb3 b3_src b3 1k
-Rb4 b4_src b4 1k
-Ra0 a0_src a0 1k
-Ra1 a1_src a1 1k
-Ra2 a2_src a2 1k
-Ra3 a3_src a3 1k
 
 * the whole VCO with the tester's loads
 Xvco vdd 0 ibias en vctrl b0 b1 b2 b3 b4 a0 a1 a2 a3 test_en ck_out ck_div det vco

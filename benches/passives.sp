@@ -11,8 +11,9 @@ Xlsb_n n mid sky130_fd_pr__cap_mim_m3_1 W={unit_um} L={unit_um} MF=1
 Vlsb p n dc 0 ac 1
 Rlsb n 0 1g
 
-* the coil driven differentially, centre tap on ground
-Xcoil cp cn 0 coil
+* the coil driven differentially, centre tap on the supply
+Vtap tap 0 {vdd}
+Xcoil cp cn tap coil
 Icp 0 cp dc 0 ac 1
 Icn cn 0 dc 0 ac 1
 

@@ -1,37 +1,10 @@
 * the whole VCO from EN, every block as transistors
 * The trimmed bench sets band, amp, vctrl, t_en and the noise file, and includes this body.
 
-* supply, bias and control
-Vdd vdd_src 0 {vdd}
-Rdd vdd_src vdd 0.2
-Iref vdd ibias 20u
-Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 100p} {vdd})
-Ren en_src en 1k
+* supply, bias, enable, control voltage and codes
+.include controls.cir
 Vtest test_en_src 0 {vdd}
 Rtest test_en_src test_en 1k
-Vctrl vctrl_src 0 {vctrl}
-Rctrl vctrl_src vctrl 1k
-
-* codes, a bit each
-.param bit(code, k) = {floor(code / pwr(2, k)) - 2 * floor(code / pwr(2, k + 1))}
-Vb0 b0_src 0 {vdd * bit(band, 0)}
-Vb1 b1_src 0 {vdd * bit(band, 1)}
-Vb2 b2_src 0 {vdd * bit(band, 2)}
-Vb3 b3_src 0 {vdd * bit(band, 3)}
-Vb4 b4_src 0 {vdd * bit(band, 4)}
-Va0 a0_src 0 {vdd * bit(amp, 0)}
-Va1 a1_src 0 {vdd * bit(amp, 1)}
-Va2 a2_src 0 {vdd * bit(amp, 2)}
-Va3 a3_src 0 {vdd * bit(amp, 3)}
-Rb0 b0_src b0 1k
-Rb1 b1_src b1 1k
-Rb2 b2_src b2 1k
-Rb3 b3_src b3 1k
-Rb4 b4_src b4 1k
-Ra0 a0_src a0 1k
-Ra1 a1_src a1 1k
-Ra2 a2_src a2 1k
-Ra3 a3_src a3 1k
 
 * the whole circuit, with the tester's loads
 Xvco vdd 0 ibias en vctrl b0 b1 b2 b3 b4 a0 a1 a2 a3 test_en ck_out ck_div det vco

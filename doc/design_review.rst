@@ -34,7 +34,10 @@ the test or run that shows it closed. Where that test does not run yet, the row 
      - high
      - BAND[4:3] steps the tail's reference mirror in the core.
      - The trimmed bench prints the amplitude of bands 0, 15, 16 and 31 at the trimmed AMP. ``make bands`` (all
-       32 bands at ff_hot and ss_cold) is not written yet and is listed in signoff/pending.
+       32 bands at ff_hot and ss_cold) is not written yet and is listed in signoff/pending. A scratch sweep of
+       bands 0, 14, 15, 16, 30 and 31 at AMP 8 with the tank bench, outside the repository, gave a greatest over
+       least amplitude of 1.27 at tt, 1.25 at ff_hot and 1.43 at ss_cold, against the plan's 1.3, so the case is
+       still open at ss_cold.
    * - R4
      - The varactor's knee sits near the 0.9 V trim point, so the nearest band may not reach 2.5 GHz.
      - high

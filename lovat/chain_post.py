@@ -40,23 +40,24 @@ def settled(table, span=20e-9):
             float(np.mean(table["det"][last])), float(np.mean(table["supply"][last])))
 
 
+def figures(path):
+    """The chain bench's figures from its waveform file."""
+    table = measure.read_table(path, ["vd", "ck_div", "valid", "count", "det", "supply"])
+    reading, expected, tank, window = count_error(table)
+    amplitude, det, supply = settled(table)
+    return {"count": reading, "count_expected": expected, "f_tank_ghz": tank / 1e9, "window_ns": window * 1e9,
+            "amp_vppd": amplitude, "det_v": det, "supply_ma": supply * 1e3, "count_error": abs(reading - expected)}
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        table = measure.read_table(folder / "chain.txt", ["vd", "ck_div", "valid", "count", "det", "supply"])
-        reading, expected, tank, window = count_error(table)
-        amplitude, det, supply = settled(table)
+        found = figures(folder / "chain.txt")
     except measure.MeasureError as problem:
         print(f"chain measurement failed: {problem}", file=sys.stderr)
         return 1
-    print(f"count = {reading}")
-    print(f"count_expected = {expected:.3f}")
-    print(f"f_tank_ghz = {tank / 1e9:.5f}")
-    print(f"window_ns = {window * 1e9:.3f}")
-    print(f"amp_vppd = {amplitude:.4f}")
-    print(f"det_v = {det:.4f}")
-    print(f"supply_ma = {supply * 1e3:.3f}")
-    print(f"count_error = {abs(reading - expected):.3f}")
+    for name, value in found.items():
+        print(f"{name} = {value:.5g}")
     return 0
 
 

@@ -53,18 +53,16 @@ def main(argv=None):
         return 1
 
     try:
-        table = measure.read_table(folder / "chain.txt", ["vd", "ck_div", "valid", "count", "det", "supply"])
-        reading, expected, tank, window = chain_post.count_error(table)
-        amplitude, det, supply = chain_post.settled(table)
+        found = chain_post.figures(folder / "chain.txt")
     except measure.MeasureError as problem:
         print(f"measurement failed: {problem}", file=sys.stderr)
         return 1
     print(f"corner {args.corner}, {args.vdd:g} V, {args.temp:g} C, BAND {args.band}, AMP {args.amp}, VCTRL {args.vctrl:g} V")
-    print(f"frequency         {tank / 1e9:.4f} GHz")
-    print(f"amplitude         {amplitude:.3f} Vppd")
-    print(f"DET               {det:.4f} V")
-    print(f"supply current    {supply * 1e3:.3f} mA")
-    print(f"count             {reading} over {window * 1e9:.1f} ns (expected {expected:.2f})")
+    print(f"frequency         {found['f_tank_ghz']:.4f} GHz")
+    print(f"amplitude         {found['amp_vppd']:.3f} Vppd")
+    print(f"DET               {found['det_v']:.4f} V")
+    print(f"supply current    {found['supply_ma']:.3f} mA")
+    print(f"count             {found['count']} over {found['window_ns']:.1f} ns (expected {found['count_expected']:.2f})")
     return 0
 
 

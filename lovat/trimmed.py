@@ -26,7 +26,8 @@ AMP_CODES = 16
 JOBS = 2
 NOISE_STEP = 10e-12
 NOISE_SEED = 20261225
-C_BUFFER = "20f"
+# the buffer's input per side: 7 fF by AC at 3 GHz, about 10 fF from the whole circuit's frequency at tt
+C_BUFFER = "10f"
 
 # run lengths in ns: search runs take a frequency or a settled DET, the from-EN runs a settled amplitude
 T_ENABLE = 2.0

@@ -53,13 +53,13 @@ module counter (
             gray_sampled <= gray_meta;
         end
 
-    logic [15:0] sampled_binary;
+    function automatic logic [15:0] gray_to_binary(input logic [15:0] gray);
+        for (int bit_index = 0; bit_index < 16; bit_index++)
+            gray_to_binary[bit_index] = ^(gray >> bit_index);
+    endfunction
 
-    always_comb begin
-        sampled_binary[15] = gray_sampled[15];
-        for (int bit_index = 14; bit_index >= 0; bit_index--)
-            sampled_binary[bit_index] = sampled_binary[bit_index + 1] ^ gray_sampled[bit_index];
-    end
+    logic [15:0] sampled_binary;
+    assign sampled_binary = gray_to_binary(gray_sampled);
 
     // window in the REFCLK domain
     logic [1:0]  win_held;

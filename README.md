@@ -28,10 +28,33 @@ so one straight transfer line, fitted once at typical, holds over the corners.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire loads.
-They come from `signoff sim signoff/vco.toml BENCH --corner CORNER` runs of this tree; the whole `signoff run`
-prints the same rows at the end of CI.
+They come from the whole `signoff run signoff/vco.toml` of `.ci/run` on a fresh clone of this tree
+(`build/signoff/vco/spec/table.md`); worst case over tt, ss_cold and ff_hot.
 
-RESULTS_TABLE
+| row | limit | worst figure | at | from |
+|---|---|---|---|---|
+| start-up to 90% after EN, bands 0 and 31 | at most 100 ns | 9.39 ns | tt | schematic |
+| top of band 0 over 0.3 to 1.5 V | at least 2.70 GHz | 2.827 GHz | ss_cold | schematic |
+| bottom of band 31 over 0.3 to 1.5 V | at most 2.30 GHz | 2.151 GHz | ff_hot | schematic |
+| overlap of bands 15 and 16 | at least 30% | 85.4% | ff_hot | schematic |
+| least amplitude at the trimmed codes | at least 0.48 Vppd | 0.608 Vppd | ss_cold | schematic |
+| greatest amplitude at the trimmed codes | at most 0.72 Vppd | 0.651 Vppd | ff_hot | schematic |
+| stress across any two terminals of a core device | at most 2.1 V | 2.055 V | ff_hot | schematic |
+| power, all blocks and the bias input | at most 12 mW | 4.17 mW | tt | schematic |
+| detector error, 0.4 to 0.9 Vppd | at most 10% | 2.05% | ff_hot, 0.6 Vppd | schematic |
+| detector error with mismatch, 10 samples | at most 10% | 8.76% | tt, 0.4 Vppd, sample 6 | schematic |
+| detector amplifier phase margin into 5 pF | at least 60 deg | 69.8 deg | ff_hot | schematic |
+| buffer start-up after the supply ramp | at most 100 ns | 0.68 ns | ss_cold | schematic |
+| counter reading against f/16, 16-cycle window | at most 1 count | 0.56 count | ss_cold | transistors and RTL |
+| trim point: least control swing either side of 0.9 V, in band steps | at least 0.6 | 0.661 | ff_hot | schematic |
+| the chosen band's neighbours bracket 2.5 GHz | at least 0 MHz | 13.1 MHz | tt | schematic |
+| the chosen band reaches 2.5 GHz | at least 0 MHz | 14.1 MHz | ff_hot | schematic |
+| model agreement, overlap of every pair, KVCO spread, phase noise, counter bench, reset test and flow | | not built yet | | listed in signoff/pending |
+
+The tester's search chose band 8 and AMP 6 at tt, band 6 and AMP 13 at ss_cold, and band 11 and AMP 7 at ff_hot.
+At those codes the detector's reading, through its stated line, was 2.5 to 3.5% below the tank's own amplitude.
+The passives bench (`signoff sim signoff/vco.toml passives`) gives a bank unit of 59.4 / 68.6 / 51.0 fF and a coil Q
+of 8.00 / 7.51 / 8.10 at tt / ss_cold / ff_hot.
 
 ## Getting started
 
@@ -77,6 +100,24 @@ installs the Python packages and runs `make test`.
 | `tests/` | short tests; `tests/cases/` holds the netlists they use, `tests/faults/` the planted faults |
 | `doc/` | the design review table and the design failures met so far |
 
+Two development benches, `tank_osc` (the tank core alone from EN, with a small kick) and `divider_speed` (the
+divider alone at 3 GHz), are declared in the configuration for `signoff sim`; no row uses them, so the whole run
+skips them.
+
 ## CPU time per bench
 
-CPU_TABLE
+Measured in the whole `signoff run signoff/vco.toml` of `.ci/run` on a fresh clone, on 8 cores. The minutes are
+the analysis times that ngspice reports at the end of each run (`rusage time`), summed by `python3 -m
+lovat.cpu_table build/signoff/vco/spec`. The whole `.ci/run` took 16.5 minutes of wall time and 88 minutes of user
+CPU time.
+
+| bench | ngspice runs | minutes |
+|---|---|---|
+| trimmed | 92 | 78.8 |
+| chain | 3 | 10.4 |
+| detector (nominal and 10 mismatch samples) | 38 | 4.9 |
+| buffer_startup | 3 | 0.2 |
+| detector_loop | 3 | 0.0 |
+| all | 139 | 94.4 |
+
+The trimmed bench dominates: its AMP search runs 400 ns per code so that DET settles into the 5 pF load.
