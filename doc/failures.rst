@@ -88,4 +88,4 @@ The trim search chose AMP 15 at tt
   fitted with 25 mV of 2f ripple where the tank gives about 5 mV at 0.69 Vppd. DET read 58% of the tank's
   amplitude. The AMP search now runs 400 ns and averages DET over the last 30 ns, and the detector bench drives a
   ripple of 7.5 mV peak per Vppd, as the tank gives, before the line is fitted again. The converted reading is now
-  within 2.5 to 3.5% of the tank's amplitude at the trimmed codes (trimmed bench, all three corners).
+  within 2.4 to 3.5% of the tank's amplitude at the trimmed codes (trimmed bench, all three corners).

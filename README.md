@@ -33,26 +33,26 @@ They come from the whole `signoff run signoff/vco.toml` of `.ci/run` on a fresh 
 
 | row | limit | worst figure | at | from |
 |---|---|---|---|---|
-| start-up to 90% after EN, bands 0 and 31 | at most 100 ns | 9.39 ns | tt | schematic |
-| top of band 0 over 0.3 to 1.5 V | at least 2.70 GHz | 2.827 GHz | ss_cold | schematic |
-| bottom of band 31 over 0.3 to 1.5 V | at most 2.30 GHz | 2.151 GHz | ff_hot | schematic |
+| start-up to 90% after EN, bands 0 and 31 | at most 100 ns | 8.4 ns | tt | schematic |
+| top of band 0 over 0.3 to 1.5 V | at least 2.70 GHz | 2.834 GHz | ss_cold | schematic |
+| bottom of band 31 over 0.3 to 1.5 V | at most 2.30 GHz | 2.154 GHz | ff_hot | schematic |
 | overlap of bands 15 and 16 | at least 30% | 85.4% | ff_hot | schematic |
-| least amplitude at the trimmed codes | at least 0.48 Vppd | 0.608 Vppd | ss_cold | schematic |
-| greatest amplitude at the trimmed codes | at most 0.72 Vppd | 0.651 Vppd | ff_hot | schematic |
-| stress across any two terminals of a core device | at most 2.1 V | 2.055 V | ff_hot | schematic |
-| power, all blocks and the bias input | at most 12 mW | 4.17 mW | tt | schematic |
+| least amplitude at the trimmed codes | at least 0.48 Vppd | 0.611 Vppd | ss_cold | schematic |
+| greatest amplitude at the trimmed codes | at most 0.72 Vppd | 0.665 Vppd | tt | schematic |
+| stress across any two terminals of a core device | at most 2.1 V | 2.056 V | ff_hot | schematic |
+| power, all blocks and the bias input | at most 12 mW | 4.24 mW | tt | schematic |
 | detector error, 0.4 to 0.9 Vppd | at most 10% | 2.05% | ff_hot, 0.6 Vppd | schematic |
 | detector error with mismatch, 10 samples | at most 10% | 8.76% | tt, 0.4 Vppd, sample 6 | schematic |
 | detector amplifier phase margin into 5 pF | at least 60 deg | 69.8 deg | ff_hot | schematic |
 | buffer start-up after the supply ramp | at most 100 ns | 0.68 ns | ss_cold | schematic |
 | counter reading against f/16, 16-cycle window | at most 1 count | 0.56 count | ss_cold | transistors and RTL |
 | trim point: least control swing either side of 0.9 V, in band steps | at least 0.6 | 0.661 | ff_hot | schematic |
-| the chosen band's neighbours bracket 2.5 GHz | at least 0 MHz | 13.1 MHz | tt | schematic |
-| the chosen band reaches 2.5 GHz | at least 0 MHz | 14.1 MHz | ff_hot | schematic |
+| the chosen band's neighbours bracket 2.5 GHz | at least 0 MHz | 14.9 MHz | ff_hot | schematic |
+| the chosen band reaches 2.5 GHz | at least 0 MHz | 9.2 MHz | ff_hot | schematic |
 | model agreement, overlap of every pair, KVCO spread, phase noise, counter bench, reset test and flow | | not built yet | | listed in signoff/pending |
 
-The tester's search chose band 8 and AMP 6 at tt, band 6 and AMP 13 at ss_cold, and band 11 and AMP 7 at ff_hot.
-At those codes the detector's reading, through its stated line, was 2.5 to 3.5% below the tank's own amplitude.
+The tester's search chose band 9 and AMP 7 at tt, band 6 and AMP 13 at ss_cold, and band 11 and AMP 7 at ff_hot.
+At those codes the detector's reading, through its stated line, was 2.4 to 3.5% below the tank's own amplitude.
 The passives bench (`signoff sim signoff/vco.toml passives`) gives a bank unit of 59.4 / 68.6 / 51.0 fF and a coil Q
 of 8.00 / 7.51 / 8.10 at tt / ss_cold / ff_hot.
 
@@ -108,16 +108,16 @@ skips them.
 
 Measured in the whole `signoff run signoff/vco.toml` of `.ci/run` on a fresh clone, on 8 cores. The minutes are
 the analysis times that ngspice reports at the end of each run (`rusage time`), summed by `python3 -m
-lovat.cpu_table build/signoff/vco/spec`. The whole `.ci/run` took 16.5 minutes of wall time and 88 minutes of user
+lovat.cpu_table build/signoff/vco/spec`. The whole `.ci/run` took 17.1 minutes of wall time and 90.5 minutes of user
 CPU time.
 
 | bench | ngspice runs | minutes |
 |---|---|---|
-| trimmed | 92 | 78.8 |
-| chain | 3 | 10.4 |
-| detector (nominal and 10 mismatch samples) | 38 | 4.9 |
+| trimmed | 92 | 82.2 |
+| chain | 3 | 11.5 |
+| detector (nominal and 10 mismatch samples) | 38 | 5.1 |
 | buffer_startup | 3 | 0.2 |
 | detector_loop | 3 | 0.0 |
-| all | 139 | 94.4 |
+| all | 139 | 99.1 |
 
 The trimmed bench dominates: its AMP search runs 400 ns per code so that DET settles into the 5 pF load.
