@@ -14,6 +14,9 @@ BAND ?= 16
 AMP ?= 8
 VCTRL ?= 0.9
 
+# keep them out of the tools' environment, where TEMP names a folder for temporary files
+unexport CORNER VDD TEMP BAND AMP VCTRL TEMPS
+
 .PHONY: all build netlists tank rtl sim unit test clean
 all: build
 build: netlists tank rtl

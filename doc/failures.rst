@@ -89,3 +89,10 @@ The trim search chose AMP 15 at tt
   amplitude. The AMP search now runs 400 ns and averages DET over the last 30 ns, and the detector bench drives a
   ripple of 7.5 mV peak per Vppd, as the tank gives, before the line is fitted again. The converted reading is now
   within 2.4 to 3.5% of the tank's amplitude at the trimmed codes (trimmed bench, all three corners).
+
+Build
+-----
+
+make sim TEMP=0 stopped in iverilog
+  make puts variables given on its command line into the recipes' environment, and iverilog takes TEMP as its
+  folder for temporary files. The Makefile now keeps the make sim settings out of the environment.
