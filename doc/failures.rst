@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while building the design, with its cause and fix. Figures are from the block's own bench
-(``signoff sim signoff/vco.toml BENCH --corner CORNER``) unless a note says otherwise.
+Each failure met while building the design, with its cause and fix. Figures come from the block's own bench
+(``signoff sim signoff/vco.toml BENCH --corner CORNER``) or from scratch runs of its deck made while designing,
+which are not kept in the repository.
 
 Core and bank
 -------------
@@ -89,6 +90,14 @@ The trim search chose AMP 15 at tt
   amplitude. The AMP search now runs 400 ns and averages DET over the last 30 ns, and the detector bench drives a
   ripple of 7.5 mV peak per Vppd, as the tank gives, before the line is fitted again. The converted reading is now
   within 2.4 to 3.5% of the tank's amplitude at the trimmed codes (trimmed bench, all three corners).
+
+Trimmed bench
+-------------
+
+Power counted the bias current twice
+  The bench's 20 uA bias source hangs from the supply, so the supply current already held it, and the power at
+  the IBIAS pin was added on top (about 0.04 mW high at tt). The bias current is now taken out of the supply's
+  share.
 
 Build
 -----

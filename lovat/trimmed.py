@@ -164,7 +164,9 @@ class Bench:
                                                  for device, terminals in self.core_devices})
         else:
             supply = -table["i(vdd)"][last]
-            result["power_mw"] = float(np.mean(supply)) * self.vdd * 1e3 + 20e-6 * float(np.mean(table["v(ibias)"][last])) * 1e3
+            # the bench's 20 uA bias source hangs from the supply, so it is taken out there and counted at the IBIAS pin
+            bias = 20e-6
+            result["power_mw"] = ((float(np.mean(supply)) - bias) * self.vdd + bias * float(np.mean(table["v(ibias)"][last]))) * 1e3
         self.results[key] = result
         return result
 
