@@ -40,7 +40,7 @@ They come from the whole `signoff run signoff/vco.toml` of `.ci/run` on a fresh 
 | least amplitude at the trimmed codes | at least 0.48 Vppd | 0.611 Vppd | ss_cold | schematic |
 | greatest amplitude at the trimmed codes | at most 0.72 Vppd | 0.665 Vppd | tt | schematic |
 | stress across any two terminals of a core device | at most 2.1 V | 2.056 V | ff_hot | schematic |
-| power, all blocks and the bias input | at most 12 mW | 4.24 mW | tt | schematic |
+| power, all blocks and the bias input | at most 12 mW | 4.21 mW | tt | schematic |
 | detector error, 0.4 to 0.9 Vppd | at most 10% | 2.05% | ff_hot, 0.6 Vppd | schematic |
 | detector error with mismatch, 10 samples | at most 10% | 8.76% | tt, 0.4 Vppd, sample 6 | schematic |
 | detector amplifier phase margin into 5 pF | at least 60 deg | 69.8 deg | ff_hot | schematic |
@@ -108,16 +108,16 @@ skips them.
 
 Measured in the whole `signoff run signoff/vco.toml` of `.ci/run` on a fresh clone, on 8 cores. The minutes are
 the analysis times that ngspice reports at the end of each run (`rusage time`), summed by `python3 -m
-lovat.cpu_table build/signoff/vco/spec`. The whole `.ci/run` took 17.1 minutes of wall time and 90.5 minutes of user
+lovat.cpu_table build/signoff/vco/spec`. The whole `.ci/run` took 15.2 minutes of wall time and 85.1 minutes of user
 CPU time.
 
 | bench | ngspice runs | minutes |
 |---|---|---|
-| trimmed | 92 | 82.2 |
-| chain | 3 | 11.5 |
-| detector (nominal and 10 mismatch samples) | 38 | 5.1 |
-| buffer_startup | 3 | 0.2 |
+| trimmed | 92 | 72.9 |
+| chain | 3 | 8.8 |
+| detector (nominal and 10 mismatch samples) | 38 | 4.2 |
+| buffer_startup | 3 | 0.1 |
 | detector_loop | 3 | 0.0 |
-| all | 139 | 99.1 |
+| all | 139 | 86.0 |
 
 The trimmed bench dominates: its AMP search runs 400 ns per code so that DET settles into the 5 pF load.
