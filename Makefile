@@ -13,15 +13,17 @@ TEMP ?= 27
 BAND ?= 16
 AMP ?= 8
 VCTRL ?= 0.9
+# resistor and capacitor corner (typical, high, low); empty follows CORNER: high at ss, low at ff
+RC ?=
 
 # keep them out of the tools' environment, where TEMP names a folder for temporary files
-unexport CORNER VDD TEMP BAND AMP VCTRL TEMPS
+unexport CORNER VDD TEMP BAND AMP VCTRL RC TEMPS
 
 .PHONY: all build netlists tank rtl sim unit test clean
 all: build
 build: netlists tank rtl
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/tank_core.spice
 
 # xschem writes the top cell as a .subckt so that the hand-written levels above can include it
 build/xschem/%.spice: xschem/%.sch
@@ -29,6 +31,10 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; rm -f $@; exit 1; }
+
+# tank_core over its two leaf blocks, the schematic that the drawn core is held to
+build/tank_core.spice: build/xschem/core.spice build/xschem/bank.spice spice/tank_core.spice
+	{ echo "* tank_core with core and bank: written by make from the netlists below; do not edit"; cat $^; } > $@
 
 # the coil, checked against the top level that instantiates it
 tank: build/xschem/core.spice
@@ -43,7 +49,7 @@ build/rtl/counter.vvp: rtl/counter.sv
 
 # the whole VCO from EN, counted by the counter RTL
 sim: build
-	$(PYTHON) -m lovat.sim --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --band $(BAND) --amp $(AMP) --vctrl $(VCTRL)
+	$(PYTHON) -m lovat.sim --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --band $(BAND) --amp $(AMP) --vctrl $(VCTRL) $(if $(RC),--rc $(RC))
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -54,6 +60,21 @@ test: build unit
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== passives at every corner (no row; R10, R13)"; signoff sim signoff/vco.toml passives | grep '^passives'
 	@echo "== signoff/pending"; cat signoff/pending
+
+# tank_core drawn by the kit's generators, Magic in batch; the script writes only build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout_png
+layout: build/layout/tank_core.gds
+
+build/layout/tank_core.gds: layout/tank_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tank_core.tcl </dev/null >build/layout/tank_core.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/tank_core.log)"; exit 1; }
+
+# the layout's picture for the documents, from the built GDS
+layout_png: build/layout/tank_core.gds
+	klayout -zz -r doc/tank_core_layout.py
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 * the whole VCO from EN, every block as transistors
-* The trimmed bench sets band, amp, vctrl, t_en and the noise file, and includes this body.
+* The trimmed bench sets band, amp, vctrl and t_en, includes this body and adds the tank's noise source.
 
 * supply, bias, enable, control voltage and codes
 .include controls.cir
@@ -11,7 +11,3 @@ Xvco vdd 0 ibias en vctrl b0 b1 b2 b3 b4 a0 a1 a2 a3 test_en ck_out ck_div det v
 Cdet det 0 5p
 Cck ck_out 0 20f
 Cdiv ck_div 0 20f
-
-* the tank's own thermal noise as a seeded current
-.model tank_noise filesource (file="noise.txt" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 timerelative=false amplstep=false)
-Anoise %id([xvco.outp xvco.outn]) tank_noise

@@ -12,12 +12,28 @@ from lovat import chain_post, measure
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ("core", "bank", "detector", "buffer", "divider")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RC_OF_PROCESS = {"tt": "typical", "ss": "high", "ff": "low", "sf": "typical", "fs": "typical"}
+
+
+def models(process, rc):
+    """The kit's combined models at one transistor corner and one resistor and capacitor corner."""
+    kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined")
+    parameters = {"typical": "nom", "high": "high", "low": "low"}[rc]
+    rescap = {"typical": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}[rc]
+    lines = [f".param {name}={value}" for name, value in
+             (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{parameters}.spice",
+             f"continuous/parameters_cap_{parameters}.spice",
+             *(f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+             f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    return lines + [f'.include "{kit / name}"' for name in files]
 
 
 def deck(args):
-    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    lines = [f"* lovat-tank at {args.corner}, {args.vdd} V, {args.temp} C, band {args.band}, AMP {args.amp}, VCTRL {args.vctrl} V",
-             f'.lib "{library}" {args.corner}',
+    lines = [f"* lovat-tank at {args.corner}, R/C {args.rc}, {args.vdd} V, {args.temp} C, band {args.band}, AMP {args.amp}, "
+             f"VCTRL {args.vctrl} V",
+             *models(args.corner, args.rc),
              f".temp {args.temp}",
              f".param vdd={args.vdd}",
              *(f'.include "{ROOT / "build" / "xschem" / f"{block}.spice"}"' for block in BLOCKS)]
@@ -38,9 +54,12 @@ def main(argv=None):
     parser.add_argument("--band", type=int, default=16, choices=range(32), metavar="0..31")
     parser.add_argument("--amp", type=int, default=8, choices=range(16), metavar="0..15")
     parser.add_argument("--vctrl", type=float, default=0.9)
+    parser.add_argument("--rc", choices=("typical", "high", "low"),
+                        help="resistor and capacitor corner; by default high at ss, low at ff, typical otherwise")
     args = parser.parse_args(argv)
+    args.rc = args.rc or RC_OF_PROCESS[args.corner]
 
-    folder = ROOT / "build" / "sim" / f"{args.corner}_{args.vdd:g}V_{args.temp:g}C_b{args.band}_a{args.amp}_v{args.vctrl:g}"
+    folder = ROOT / "build" / "sim" / f"{args.corner}_rc{args.rc}_{args.vdd:g}V_{args.temp:g}C_b{args.band}_a{args.amp}_v{args.vctrl:g}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
     (folder / "vco.sp").write_text(deck(args))
@@ -57,7 +76,7 @@ def main(argv=None):
     except measure.MeasureError as problem:
         print(f"measurement failed: {problem}", file=sys.stderr)
         return 1
-    print(f"corner {args.corner}, {args.vdd:g} V, {args.temp:g} C, BAND {args.band}, AMP {args.amp}, VCTRL {args.vctrl:g} V")
+    print(f"corner {args.corner}, R/C {args.rc}, {args.vdd:g} V, {args.temp:g} C, BAND {args.band}, AMP {args.amp}, VCTRL {args.vctrl:g} V")
     print(f"frequency         {found['f_tank_ghz']:.4f} GHz")
     print(f"amplitude         {found['amp_vppd']:.3f} Vppd")
     print(f"DET               {found['det_v']:.4f} V")

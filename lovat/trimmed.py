@@ -1,4 +1,4 @@
-"""Trimmed bench: the tester's search on the tank core and detector, then the chosen codes from EN.
+"""Trimmed bench: the tester's search on the whole VCO, then the chosen codes and the band edges from EN.
 
 Run by signoff as a command at each corner. It simulates through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
 prints its figures as 'name = number'."""
@@ -12,29 +12,35 @@ from pathlib import Path
 
 import numpy as np
 
-from lovat import measure
+from lovat import measure, search
 from lovat.detector_transfer import vppd_from_det
 from lovat.netlist import device_terminals, read_subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGET_GHZ = 2.5
 TARGET_VPPD = 0.6
-CONTROL_ENDS = (0.3, 1.5)
 TRIM_CONTROL = 0.9
+CONTROLS = (0.3, 0.9, 1.5)
 BANDS = 32
 AMP_CODES = 16
+# the band scan's AMP code: at least 0.5 Vppd on every band at ss, 85 C, 1.71 V with R/C high
+SCAN_AMP = 10
 JOBS = 2
 NOISE_STEP = 10e-12
 NOISE_SEED = 20261225
-# the buffer's input per side: 7 fF by AC at 3 GHz, about 10 fF from the whole circuit's frequency at tt
-C_BUFFER = "10f"
+BIAS_A = 20e-6
 
-# run lengths in ns: search runs take a frequency or a settled DET, the from-EN runs a settled amplitude
+# run lengths in ns: frequency runs need a settled tank, DET and start-up runs a settled DET and amplitude
 T_ENABLE = 2.0
-SEARCH_NS = 90.0
-DET_NS = 400.0
-FROM_EN_NS = 180.0
+SCAN_NS = 70.0
+TRIM_NS = 150.0
 SETTLED_NS = 30.0
+DET_AVERAGE_NS = 10.0
+STEP = "4p"
+
+# the bench's nodes for the ports of vco
+VCO_NODES = ["vdd", "0", "ibias", "en", "vctrl", "b0", "b1", "b2", "b3", "b4", "a0", "a1", "a2", "a3",
+             "test_en", "ck_out", "ck_div", "det"]
 
 
 class BenchError(Exception):
@@ -54,38 +60,34 @@ class Bench:
         self.folder = Path(env["dir"]) / "runs"
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = float(env["vdd"])
-        self.circuits = read_subcircuits([env["netlist"], ROOT / "spice" / "tank_core.spice"])
-        self.core_devices = device_terminals(self.circuits, "tank_core", "xt", {
-            port: (node.lower() if node != "VSS" else "0") for port, node in zip(self.circuits["tank_core"]["ports"], [
-                "OUTP", "OUTN", "IBIAS", "NBIAS", "EN", "VCTRL", "B0", "B1", "B2", "B3", "B4", "A0", "A1", "A2", "A3", "VDD", "VSS"])})
+        # a drawn tank_core comes in the netlist; the schematic's comes from its hand-written level
+        self.sources = [env["netlist"]]
+        if ".subckt tank_core " not in Path(env["netlist"]).read_text().lower():
+            self.sources.append(ROOT / "spice" / "tank_core.spice")
+        self.sources += [ROOT / "spice" / "vco.spice", ROOT / "build" / "tank" / "coil.spice"]
+        circuits = read_subcircuits(self.sources[:-1])
+        ports = dict(zip(circuits["vco"]["ports"], VCO_NODES))
+        self.core_devices = [(name, nodes) for name, nodes in device_terminals(circuits, "vco", "xvco", ports)
+                             if name.startswith("xvco.xtank.")]
         if not self.core_devices:
             raise BenchError("found no device in tank_core")
+        self.stress_nodes = sorted({node for _, nodes in self.core_devices for node in nodes if node != "0"})
         self.noise_file = None
         self.results = {}
 
     # one ngspice run
 
-    def deck(self, name, body, params, stop_ns, saves, analysis=None):
+    def deck(self, name, params, extra, analysis):
         lines = [f"* trimmed bench run {name} at {self.env['corner']}",
                  f'.include "{self.env["header"]}"',
-                 f'.include "{self.env["netlist"]}"',
-                 f'.include "{ROOT / "spice" / "tank_core.spice"}"',
-                 f'.include "{ROOT / "spice" / "vco.spice"}"',
-                 f'.include "{ROOT / "build" / "tank" / "coil.spice"}"',
+                 *(f'.include "{source}"' for source in self.sources),
                  *(f".param {key}={value}" for key, value in params.items()),
-                 f'.include "{ROOT / "benches" / body}"',
-                 ".control", "set num_threads=1"]
-        if analysis:
-            lines += analysis
-        else:
-            lines += [f"save {' '.join(saves)}",
-                      f"tran 2p {stop_ns}n 0 2p",
-                      "set wr_singlescale", "set wr_vecnames",
-                      f"wrdata wave.txt {' '.join(saves)}"]
-        lines += ["rusage time", "quit", ".endc", ".end", ""]
+                 f'.include "{ROOT / "benches" / "vco_run.cir"}"',
+                 *extra,
+                 ".control", "set num_threads=1", *analysis, "rusage time", "quit", ".endc", ".end", ""]
         return "\n".join(lines)
 
-    def simulate(self, name, text, wants="wave.txt"):
+    def simulate(self, name, text, wants):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         if self.noise_file is not None:
@@ -94,7 +96,8 @@ class Bench:
         (folder / wants).unlink(missing_ok=True)
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "run.log").write_text(done.stdout + done.stderr)
-        bad = [line for line in (done.stdout + done.stderr).split("\n") if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line]
+        bad = [line for line in (done.stdout + done.stderr).split("\n")
+               if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line]
         if done.returncode != 0 or bad or not (folder / wants).is_file():
             raise BenchError(f"run {name} failed: {(bad or ['exit code ' + str(done.returncode)])[0][:160]}; see {folder}/run.log")
         return folder / wants
@@ -102,19 +105,13 @@ class Bench:
     # the tank's noise
 
     def size_noise(self):
-        params = {"band": 16, "amp": 8, "vctrl": TRIM_CONTROL, "t_en": "10p", "c_buffer": C_BUFFER}
-        analysis = ["op", "noise v(outp,outn) Itest lin 1 2.5e9 2.5e9",
+        params = {"band": 16, "amp": 8, "vctrl": TRIM_CONTROL, "t_en": "10p"}
+        analysis = ["op", "noise v(xvco.outp,xvco.outn) Itest lin 1 2.5e9 2.5e9",
                     "setplot noise1", "let density = inoise_spectrum",
                     "echo \"$&density\" > density.txt"]
-        body = self.deck("noise", "tank_run.cir", params, 0, [], analysis)
-        # .noise needs a small-signal input across the tank, and no file source
-        body = body.replace(".model tank_noise", "* .model tank_noise")
-        body = body.replace('.include "' + str(ROOT / "benches" / "tank_run.cir") + '"',
-                            '.include "' + str(ROOT / "benches" / "tank_run.cir") + '"\nItest outp outn dc 0 ac 1')
-        folder = self.folder / "noise"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "noise.txt").write_text("0 0\n1 0\n")
-        path = self.simulate("noise", body, "density.txt")
+        # .noise needs a small-signal input across the tank
+        path = self.simulate("noise", self.deck("noise", params, ["Itest xvco.outp xvco.outn dc 0 ac 1"], analysis),
+                             "density.txt")
         try:
             density = float(path.read_text().split()[0])
         except (ValueError, IndexError):
@@ -122,163 +119,155 @@ class Bench:
         if not 1e-13 < density < 1e-9:
             raise BenchError(f"tank noise density {density:.3e} A/rtHz lies outside 0.1 pA to 1 nA")
         rng = np.random.default_rng(NOISE_SEED + int(os.environ.get("SIGNOFF_SEED") or 0))
-        time = np.arange(0, (max(DET_NS, FROM_EN_NS) + 10) * 1e-9, NOISE_STEP)
+        time = np.arange(0, (TRIM_NS + 10) * 1e-9, NOISE_STEP)
         sigma = density / math.sqrt(2 * NOISE_STEP)
         current = rng.normal(0, sigma, time.size)
         self.noise_file = "".join(f"{t:.6e} {i:.6e}\n" for t, i in zip(time, current))
         return density
 
-    # tank runs
+    # whole-VCO runs from EN
 
-    def tank_run(self, band, amp, vctrl, stop_ns, whole=False):
-        key = (band, amp, vctrl, stop_ns, whole)
+    def run(self, band, amp, vctrl, stop_ns):
+        key = (band, amp, vctrl, stop_ns)
         if key in self.results:
             return self.results[key]
-        name = f"{'vco' if whole else 'tank'}_b{band}_a{amp}_v{vctrl:g}_{stop_ns:g}ns"
-        params = {"band": band, "amp": amp, "vctrl": vctrl, "t_en": f"{T_ENABLE}n", "c_buffer": C_BUFFER}
-        prefix = "xvco." if whole else ""
-        nodes = {"outp": f"v({prefix}outp)", "outn": f"v({prefix}outn)"}
-        saves = [nodes["outp"], nodes["outn"], "v(det)"]
-        stress_nodes = []
-        if not whole:
-            stress_nodes = sorted({node for _, terminals in self.core_devices for node in terminals if node != "0"})
-            saves += [f"v({node})" for node in stress_nodes]
-        else:
-            saves += ["i(vdd)", "v(ibias)"]
-        body = "vco_run.cir" if whole else "tank_run.cir"
-        path = self.simulate(name, self.deck(name, body, params, stop_ns, saves))
+        name = f"b{band}_a{amp}_v{vctrl:g}_{stop_ns:g}ns"
+        params = {"band": band, "amp": amp, "vctrl": vctrl, "t_en": f"{T_ENABLE}n"}
+        saves = ["v(xvco.outp)", "v(xvco.outn)", "v(det)", "i(vdd)", "v(ibias)", *(f"v({node})" for node in self.stress_nodes)]
+        saves = list(dict.fromkeys(saves))
+        noise = [".model tank_noise filesource (file=\"noise.txt\" amploffset=[0] amplscale=[1] timeoffset=0 "
+                 "timescale=1 timerelative=false amplstep=false)",
+                 "Anoise %id([xvco.outp xvco.outn]) tank_noise"]
+        analysis = [f"save {' '.join(saves)}", f"tran {STEP} {stop_ns}n 0 {STEP}",
+                    "set wr_singlescale", "set wr_vecnames", f"wrdata wave.txt {' '.join(saves)}"]
+        path = self.simulate(name, self.deck(name, params, noise, analysis), "wave.txt")
         table = measure.read_table(path, saves)
         time = table["time"]
-        diff = table[saves[0]] - table[saves[1]]
+        diff = table["v(xvco.outp)"] - table["v(xvco.outn)"]
         settle_from = (stop_ns - SETTLED_NS) * 1e-9
-        result = {"band": band, "amp": amp, "vctrl": vctrl}
-        result["f_ghz"] = measure.frequency(time, diff, settle_from) / 1e9
-        result["amp_vppd"] = measure.amplitude(time, diff, settle_from)
         last = time >= settle_from
-        result["det_v"] = float(np.mean(table["v(det)"][last]))
-        if not whole:
+        result = {"band": band, "amp": amp, "vctrl": vctrl}
+        try:
+            result["f_ghz"] = measure.frequency(time, diff, settle_from) / 1e9
+            result["amp_vppd"] = measure.amplitude(time, diff, settle_from)
+        except measure.MeasureError:
+            # a code below the start-up code: the tester reads no count and the detector's floor
+            result["f_ghz"], result["amp_vppd"] = 0.0, 0.0
+        result["det_v"] = float(np.mean(table["v(det)"][time >= (stop_ns - DET_AVERAGE_NS) * 1e-9]))
+        result["drain_peak_v"] = float(max(table["v(xvco.outp)"].max(), table["v(xvco.outn)"].max()))
+        waves = {node: table[f"v({node})"] for node in self.stress_nodes}
+        zero = np.zeros_like(time)
+        result["stress_v"] = measure.stress({device: [waves.get(node, zero) for node in nodes]
+                                             for device, nodes in self.core_devices})
+        if stop_ns == TRIM_NS and result["amp_vppd"] > 0:
             result["startup_ns"] = measure.startup_time(time, diff, T_ENABLE * 1e-9, result["amp_vppd"]) * 1e9
-            waves = {node: table[f"v({node})"] for node in stress_nodes}
-            zero = np.zeros_like(time)
-            result["stress_v"] = measure.stress({device: [waves.get(node, zero) for node in terminals]
-                                                 for device, terminals in self.core_devices})
-        else:
-            supply = -table["i(vdd)"][last]
-            # the bench's 20 uA bias source hangs from the supply, so it is taken out there and counted at the IBIAS pin
-            bias = 20e-6
-            result["power_mw"] = ((float(np.mean(supply)) - bias) * self.vdd + bias * float(np.mean(table["v(ibias)"][last]))) * 1e3
+        # the bench's bias source hangs from the supply, so it is taken out there and counted at the IBIAS pin
+        supply = float(np.mean(-table["i(vdd)"][last]))
+        bias_pin = float(np.mean(table["v(ibias)"][last]))
+        result["power_mw"] = ((supply - BIAS_A) * self.vdd + BIAS_A * bias_pin) * 1e3
         self.results[key] = result
         return result
 
     def many(self, points):
         with ThreadPoolExecutor(JOBS) as pool:
-            return list(pool.map(lambda point: self.tank_run(*point), points))
+            return list(pool.map(lambda point: self.run(*point), points))
 
-    # the tester's search
+    # what the tester reads
 
-    def search_band(self, amp):
-        """Band nearest TARGET_GHZ at TRIM_CONTROL; frequency falls as the band code rises."""
-        def f(band):
-            return self.tank_run(band, amp, TRIM_CONTROL, SEARCH_NS)["f_ghz"]
+    def frequencies(self, amp, stop_ns=SCAN_NS):
+        def evaluate(bands):
+            return {r["band"]: r["f_ghz"] for r in self.many([(b, amp, TRIM_CONTROL, stop_ns) for b in bands])}
+        return evaluate
 
-        self.many([(0, amp, TRIM_CONTROL, SEARCH_NS), (BANDS - 1, amp, TRIM_CONTROL, SEARCH_NS)])
-        low, high = 0, BANDS - 1
-        if f(low) <= TARGET_GHZ:
-            return low
-        if f(high) >= TARGET_GHZ:
-            return high
-        while high - low > 1:
-            thirds = sorted({low + (high - low) // 3, low + 2 * (high - low) // 3} - {low, high}) or [(low + high) // 2]
-            self.many([(band, amp, TRIM_CONTROL, SEARCH_NS) for band in thirds])
-            for band in thirds:
-                if f(band) >= TARGET_GHZ:
-                    low = max(low, band)
-                else:
-                    high = min(high, band)
-        return low if abs(f(low) - TARGET_GHZ) <= abs(f(high) - TARGET_GHZ) else high
+    def readings(self, band):
+        def evaluate(amps):
+            return {r["amp"]: vppd_from_det(r["det_v"]) for r in self.many([(band, a, TRIM_CONTROL, TRIM_NS) for a in amps])}
+        return evaluate
 
-    def search_amp(self, band):
-        """Lowest AMP code whose DET reading reaches the target; the reading rises with the code."""
-        def reads(amp):
-            return vppd_from_det(self.tank_run(band, amp, TRIM_CONTROL, DET_NS)["det_v"])
-
-        low, high = -1, AMP_CODES - 1
-        while high - low > 1:
-            thirds = sorted({low + max(1, (high - low) // 3), low + max(1, 2 * (high - low) // 3)} - {low, high} - {-1})
-            self.many([(band, amp, TRIM_CONTROL, DET_NS) for amp in thirds])
-            for amp in thirds:
-                if reads(amp) >= TARGET_VPPD:
-                    high = min(high, amp)
-                else:
-                    low = max(low, amp)
-        return high
+    def trim(self):
+        """Band at the scan code, then AMP; a neighbour that lies nearer at the trimmed code takes over."""
+        scanned = search.nearest_band(self.frequencies(SCAN_AMP), TARGET_GHZ, BANDS)
+        band = scanned
+        for _ in range(3):
+            amp = search.first_code_reaching(self.readings(band), TARGET_VPPD, AMP_CODES)
+            here = {band: self.run(band, amp, TRIM_CONTROL, TRIM_NS)["f_ghz"]}
+            here.update(self.frequencies(amp)([b for b in (band - 1, band + 1) if 0 <= b < BANDS]))
+            nearest = min(here, key=lambda b: abs(here[b] - TARGET_GHZ))
+            if nearest == band:
+                return scanned, band, amp, here
+            band = nearest
+        raise BenchError(f"the band did not settle after the AMP trim: last {band}, AMP {amp}")
 
 
 def main():
     try:
         env = environment()
         bench = Bench(env)
+        print(f"temperature_c = {float(env['temp']):g}")
         density = bench.size_noise()
         print(f"noise_density_pa = {density * 1e12:.4f}")
 
-        band = bench.search_band(amp=8)
-        neighbours = [b for b in (band - 1, band + 1) if 0 <= b < BANDS]
-        bench.many([(b, 8, TRIM_CONTROL, SEARCH_NS) for b in neighbours])
-        amp = bench.search_amp(band)
+        scanned, band, amp, near = bench.trim()
+        print(f"scan_amp_code = {SCAN_AMP}")
+        print(f"scan_band_code = {scanned}")
         print(f"band_code = {band}")
         print(f"amp_code = {amp}")
+        scan_runs = [r for (b, a, v, t), r in bench.results.items() if a == SCAN_AMP and t == SCAN_NS]
+        print(f"scan_amp_min_vppd = {min(r['amp_vppd'] for r in scan_runs):.4f}")
 
         # the detector's reading through its stated transfer, against the tank's own amplitude
-        trimmed = bench.tank_run(band, amp, TRIM_CONTROL, DET_NS)
+        trimmed = bench.run(band, amp, TRIM_CONTROL, TRIM_NS)
         reading = vppd_from_det(trimmed["det_v"])
         print(f"det_reading_vppd = {reading:.4f}")
         print(f"det_tank_vppd = {trimmed['amp_vppd']:.4f}")
         print(f"det_error_pct = {100 * (reading - trimmed['amp_vppd']) / trimmed['amp_vppd']:.3f}")
+        below = bench.readings(band)([amp - 1])[amp - 1] if amp > 0 else 0.0
+        print(f"det_reading_below_vppd = {below:.4f}")
 
-        # the chosen codes, the band edges and the middle bands from EN
-        points = [(b, amp, v, FROM_EN_NS) for b in dict.fromkeys((band, 0, BANDS - 1, 15, 16)) for v in (0.3, 0.9, 1.5)]
-        bench.many(points)
-        run = {(b, v): bench.tank_run(b, amp, v, FROM_EN_NS) for b, _, v, _ in points}
+        # the chosen codes and the band edges from EN; the middle bands and the edges at 0.9 V for frequency only
+        from_en = [(b, amp, v, TRIM_NS) for b in dict.fromkeys((band, 0, BANDS - 1)) for v in CONTROLS
+                   if b == band or v != TRIM_CONTROL]
+        frequency_only = [(b, amp, v, SCAN_NS) for b in (0, BANDS - 1, 15, 16) for v in CONTROLS
+                          if (b, v) not in {(p[0], p[2]) for p in from_en}]
+        bench.many(from_en + frequency_only)
+        run = {(p[0], p[2]): bench.run(*p) for p in from_en + frequency_only}
         for (b, v), result in sorted(run.items()):
             tag = f"b{b}_v{str(v).replace('.', 'p')}"
             print(f"f_{tag}_ghz = {result['f_ghz']:.5f}")
             print(f"amp_{tag}_vppd = {result['amp_vppd']:.4f}")
             print(f"stress_{tag}_v = {result['stress_v']:.4f}")
-            print(f"startup_{tag}_ns = {result['startup_ns']:.2f}")
+            if "startup_ns" in result:
+                print(f"startup_{tag}_ns = {result['startup_ns']:.2f}")
 
-        chosen = [run[(band, v)] for v in (0.3, 0.9, 1.5)]
+        chosen = [run[(band, v)] for v in CONTROLS]
         low, high = measure.extremes([r["amp_vppd"] for r in chosen])
         print(f"amplitude_min_vppd = {low:.4f}")
         print(f"amplitude_max_vppd = {high:.4f}")
         print(f"stress_v = {max(r['stress_v'] for r in chosen):.4f}")
 
-        edges = [run[(b, v)] for b in (0, BANDS - 1) for v in (0.3, 0.9, 1.5)]
-        print(f"startup_ns = {max(r['startup_ns'] for r in edges if r['vctrl'] in CONTROL_ENDS):.2f}")
+        edges = [run[(b, v)] for b in (0, BANDS - 1) for v in CONTROLS]
+        print(f"startup_ns = {max(r['startup_ns'] for r in edges if r['vctrl'] != TRIM_CONTROL):.2f}")
         print(f"f_top_ghz = {max(r['f_ghz'] for r in edges if r['band'] == 0):.5f}")
         print(f"f_bottom_ghz = {min(r['f_ghz'] for r in edges if r['band'] == BANDS - 1):.5f}")
-        overlap = measure.overlap_pct([run[(15, v)]["f_ghz"] for v in (0.3, 0.9, 1.5)],
-                                      [run[(16, v)]["f_ghz"] for v in (0.3, 0.9, 1.5)])
+        overlap = measure.overlap_pct([run[(15, v)]["f_ghz"] for v in CONTROLS], [run[(16, v)]["f_ghz"] for v in CONTROLS])
         print(f"overlap_15_16_pct = {overlap:.2f}")
 
         # the trim point must leave the PLL room on both sides, and the band must reach the target
-        f = {b: bench.tank_run(b, 8, TRIM_CONTROL, SEARCH_NS)["f_ghz"] for b in (band, *neighbours)}
-        step = np.mean([abs(f[b] - f[band]) for b in neighbours])
+        neighbours = [b for b in (band - 1, band + 1) if 0 <= b < BANDS]
+        step = np.mean([abs(near[b] - near[band]) for b in neighbours])
         f_chosen = [r["f_ghz"] for r in chosen]
         share = min(f_chosen[0] - f_chosen[1], f_chosen[1] - f_chosen[2]) / step
         print(f"band_step_mhz = {step * 1e3:.2f}")
         print(f"control_share_of_step = {share:.3f}")
-        above = f[band - 1] if band > 0 else f[band]
-        below = f[band + 1] if band < BANDS - 1 else f[band]
-        print(f"bracket_margin_mhz = {min(above - TARGET_GHZ, TARGET_GHZ - below) * 1e3:.2f}")
+        above = near[band - 1] if band > 0 else near[band]
+        under = near[band + 1] if band < BANDS - 1 else near[band]
+        print(f"bracket_margin_mhz = {min(above - TARGET_GHZ, TARGET_GHZ - under) * 1e3:.2f}")
         reach = min(max(f_chosen) - TARGET_GHZ, TARGET_GHZ - min(f_chosen))
         print(f"reach_margin_mhz = {reach * 1e3:.2f}")
 
         # power with every block, at the chosen codes
-        power = bench.tank_run(band, amp, TRIM_CONTROL, SEARCH_NS, whole=True)
-        print(f"power_mw = {power['power_mw']:.3f}")
-        print(f"f_whole_ghz = {power['f_ghz']:.5f}")
-        print(f"amp_whole_vppd = {power['amp_vppd']:.4f}")
-    except (BenchError, measure.MeasureError, ValueError, KeyError) as problem:
+        print(f"power_mw = {trimmed['power_mw']:.3f}")
+    except (BenchError, search.SearchError, measure.MeasureError, ValueError, KeyError) as problem:
         print(f"trimmed bench failed: {problem}", file=sys.stderr)
         return 1
     return 0

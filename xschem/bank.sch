@@ -243,12 +243,12 @@ C {lab_pin.sym} 3220 330 0 1 {name=l161 lab=VCTRL}
 C {lab_pin.sym} 3220 300 0 1 {name=l162 lab=VCTRL}
 C {sky130_fd_pr/res_high_po.sym} 3000 600 0 0 {name=R11 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 570 0 0 {name=l163 lab=GP}
-C {lab_pin.sym} 3000 630 0 0 {name=l164 lab=VSS}
+C {lab_pin.sym} 3000 630 0 0 {name=l164 lab=VB}
 C {lab_pin.sym} 2980 600 0 0 {name=l165 lab=VSS}
-T {gate bias 40 k: loss under 0.5% of the tank} 3020 610 0 0 0.2 0.2 {}
+T {gate bias 40 k from VB: loss under 0.5% of the tank} 3020 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3200 600 0 0 {name=R12 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3200 570 0 0 {name=l166 lab=GN}
-C {lab_pin.sym} 3200 630 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 3200 630 0 0 {name=l167 lab=VB}
 C {lab_pin.sym} 3180 600 0 0 {name=l168 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 0 0 0 {name=C13 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3400 -30 0 0 {name=l169 lab=OUTP}
@@ -257,10 +257,28 @@ T {fixed 0.25 pF differential sets band 0 near 2.9 GHz. Two units crossed for sy
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=C14 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -30 0 0 {name=l171 lab=OUTN}
 C {lab_pin.sym} 3600 30 0 0 {name=l172 lab=OUTP}
-C {capa.sym} 3800 0 0 0 {name=C15 m=1 value=10f}
-C {lab_pin.sym} 3800 -30 0 0 {name=l173 lab=OUTP}
-C {lab_pin.sym} 3800 30 0 0 {name=l174 lab=VSS}
-C {capa.sym} 4000 0 0 0 {name=C16 m=1 value=10f}
-C {lab_pin.sym} 4000 -30 0 0 {name=l175 lab=OUTN}
-C {lab_pin.sym} 4000 30 0 0 {name=l176 lab=VSS}
-T {wire estimates: bank and varactor lines 10 fF a side} 3800 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 900 0 0 {name=R13 W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 870 0 0 {name=l177 lab=VDD}
+C {lab_pin.sym} 3000 930 0 0 {name=l178 lab=VA}
+C {lab_pin.sym} 2980 900 0 0 {name=l179 lab=VSS}
+T {divider top, 22 k: VA about 0.48 VDD, which centres the C-V slope on 0.9 V} 3020 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3200 900 0 0 {name=R14 W=0.35 L=23 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3200 870 0 0 {name=l180 lab=VA}
+C {lab_pin.sym} 3200 930 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 3180 900 0 0 {name=l182 lab=VSS}
+T {divider bottom} 3220 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 900 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 870 0 1 {name=l183 lab=VA}
+C {lab_pin.sym} 3380 900 0 0 {name=l184 lab=VB}
+C {lab_pin.sym} 3420 930 0 1 {name=l185 lab=VB}
+C {lab_pin.sym} 3420 900 0 1 {name=l186 lab=VA}
+T {varactor replica, L as the varactor: VB = VA - Vsg sits at the varactor's threshold, so the C-V slope stays near 0.9 V at fast and hot corners} 3440 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3600 900 0 0 {name=R15 W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3600 870 0 0 {name=l187 lab=VB}
+C {lab_pin.sym} 3600 930 0 0 {name=l188 lab=VSS}
+C {lab_pin.sym} 3580 900 0 0 {name=l189 lab=VSS}
+T {replica sink, 100 k: about 1 uA; VB rests on VSS where the threshold exceeds VA} 3620 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 900 0 0 {name=C17 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3800 870 0 0 {name=l190 lab=VB}
+C {lab_pin.sym} 3800 930 0 0 {name=l191 lab=VSS}
+T {VB decoupling, 0.8 pF: the 2f ripple from the gate resistors stays off VB} 3820 910 0 0 0.2 0.2 {}

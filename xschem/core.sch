@@ -13,6 +13,7 @@ C {ipin.sym} -400 -450 0 0 {name=p6 lab=AMP0}
 C {ipin.sym} -400 -420 0 0 {name=p7 lab=AMP1}
 C {ipin.sym} -400 -390 0 0 {name=p8 lab=AMP2}
 C {ipin.sym} -400 -360 0 0 {name=p9 lab=AMP3}
+C {ipin.sym} -400 -345 0 0 {name=p14 lab=BAND2}
 C {ipin.sym} -400 -330 0 0 {name=p10 lab=BAND3}
 C {ipin.sym} -400 -300 0 0 {name=p11 lab=BAND4}
 C {iopin.sym} -400 -270 0 0 {name=p12 lab=VDD}
@@ -34,60 +35,36 @@ C {lab_pin.sym} 580 0 0 0 {name=l9 lab=NBIAS}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l11 lab=VSS}
 T {2x reference, 40 uA} 640 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M3 L=1 W=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M3 L=1 W=1.6 nf=1 mult=5 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l12 lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l13 lab=PB}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=PB}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=VDD}
-T {turn-around diode, L=1 for matching} 940 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=1 W=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {turn-around diode, 40 uA: five segments as the reference's, so that narrow-width effects cancel} 940 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=1 W=1.6 nf=1 mult=7 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l16 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=PB}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=NT}
 C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=VDD}
-T {40 uA into the tail diode} 1240 10 0 0 0.2 0.2 {}
+T {reference segments of 8 uA: 7 fixed, 56 uA into the tail diode at bands 0-3} 1240 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5 L=0.5 W=4.88 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l20 lab=NT}
 C {lab_pin.sym} -20 300 0 0 {name=l21 lab=NT}
 C {lab_pin.sym} 20 330 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l23 lab=VSS}
-T {tail diode, 40 uA: tail unit 66 uA at bands 24-31} 40 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 270 0 1 {name=l24 lab=NT}
-C {lab_pin.sym} 280 300 0 0 {name=l25 lab=B3N}
-C {lab_pin.sym} 320 330 0 1 {name=l26 lab=NT3}
-C {lab_pin.sym} 320 300 0 1 {name=l27 lab=VSS}
-T {segment switch, carries under 10 uA} 340 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M7 L=0.5 W=0.89 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l28 lab=NT3}
-C {lab_pin.sym} 580 300 0 0 {name=l29 lab=NT}
-C {lab_pin.sym} 620 330 0 1 {name=l30 lab=VSS}
-C {lab_pin.sym} 620 300 0 1 {name=l31 lab=VSS}
-T {segment on when BAND3 low} 640 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 270 0 1 {name=l32 lab=NT}
-C {lab_pin.sym} 880 300 0 0 {name=l33 lab=B4N}
-C {lab_pin.sym} 920 330 0 1 {name=l34 lab=NT4}
-C {lab_pin.sym} 920 300 0 1 {name=l35 lab=VSS}
-T {segment switch, carries under 15 uA} 940 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M9 L=0.5 W=2.05 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l36 lab=NT4}
-C {lab_pin.sym} 1180 300 0 0 {name=l37 lab=NT}
-C {lab_pin.sym} 1220 330 0 1 {name=l38 lab=VSS}
-C {lab_pin.sym} 1220 300 0 1 {name=l39 lab=VSS}
-T {segment on when BAND4 low} 1240 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M10 L=0.5 W=8 nf=1 mult=18 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail diode: tail unit 92 uA at bands 0-3, 13 uA more for each step of BAND[4:2]} 40 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M10 L=0.5 W=8 nf=1 mult=6 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l40 lab=TF}
 C {lab_pin.sym} -20 600 0 0 {name=l41 lab=NT}
 C {lab_pin.sym} 20 630 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l43 lab=VSS}
-T {fixed tail, 18 units = 0.55 of the top} 40 610 0 0 0.2 0.2 {}
+T {fixed tail, 6 units = 0.29 of the top: the trim spans the coil's Q of 5.6 to 10.8} 40 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M11 L=0.5 W=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l44 lab=TD0}
 C {lab_pin.sym} 280 600 0 0 {name=l45 lab=NT}
 C {lab_pin.sym} 320 630 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 320 600 0 1 {name=l47 lab=VSS}
-T {DAC LSB: one unit, 0.03 of the top} 340 610 0 0 0.2 0.2 {}
+T {DAC LSB: one unit, 0.048 of the top} 340 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M12 L=0.5 W=8 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l48 lab=TD1}
 C {lab_pin.sym} 580 600 0 0 {name=l49 lab=NT}
@@ -148,16 +125,6 @@ C {lab_pin.sym} 280 1200 0 0 {name=l85 lab=OUTP}
 C {lab_pin.sym} 320 1230 0 1 {name=l86 lab=TAIL}
 C {lab_pin.sym} 320 1200 0 1 {name=l87 lab=VSS}
 T {pair, as M20} 340 1210 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1200 0 0 {name=C1 m=1 value=10f}
-C {lab_pin.sym} 1500 1170 0 0 {name=l88 lab=OUTP}
-C {lab_pin.sym} 1500 1230 0 0 {name=l89 lab=VSS}
-C {capa.sym} 1700 1200 0 0 {name=C2 m=1 value=10f}
-C {lab_pin.sym} 1700 1170 0 0 {name=l90 lab=OUTN}
-C {lab_pin.sym} 1700 1230 0 0 {name=l91 lab=VSS}
-C {capa.sym} 1900 1200 0 0 {name=C3 m=1 value=5f}
-C {lab_pin.sym} 1900 1170 0 0 {name=l92 lab=TAIL}
-C {lab_pin.sym} 1900 1230 0 0 {name=l93 lab=VSS}
-T {wire estimates: tank lines 10 fF a side, tail 5 fF} 1500 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l94 lab=VDD}
 C {lab_pin.sym} -20 1500 0 0 {name=l95 lab=EN}
@@ -330,36 +297,50 @@ C {lab_pin.sym} 2080 1900 0 0 {name=l219 lab=A3N}
 C {lab_pin.sym} 2120 1930 0 1 {name=l220 lab=VSS}
 C {lab_pin.sym} 2120 1900 0 1 {name=l221 lab=VSS}
 T {switch driver, minimum} 2140 1910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M54 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 270 0 1 {name=l222 lab=NT}
-C {lab_pin.sym} 1480 300 0 0 {name=l223 lab=B34N}
-C {lab_pin.sym} 1520 330 0 1 {name=l224 lab=NT5}
-C {lab_pin.sym} 1520 300 0 1 {name=l225 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=M60 L=1 W=1.6 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 270 0 1 {name=lM60d lab=VDD}
+C {lab_pin.sym} 280 300 0 0 {name=lM60g lab=PB}
+C {lab_pin.sym} 320 330 0 1 {name=lM60s lab=SG2}
+C {lab_pin.sym} 320 300 0 1 {name=lM60b lab=VDD}
+T {BAND2 reference segment, 8 uA} 340 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M61 L=1 W=1.6 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=lM61d lab=VDD}
+C {lab_pin.sym} 580 300 0 0 {name=lM61g lab=PB}
+C {lab_pin.sym} 620 330 0 1 {name=lM61s lab=SG3}
+C {lab_pin.sym} 620 300 0 1 {name=lM61b lab=VDD}
+T {BAND3 reference segment, 16 uA} 640 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=M62 L=1 W=1.6 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 270 0 1 {name=lM62d lab=VDD}
+C {lab_pin.sym} 880 300 0 0 {name=lM62g lab=PB}
+C {lab_pin.sym} 920 330 0 1 {name=lM62s lab=SG4}
+C {lab_pin.sym} 920 300 0 1 {name=lM62b lab=VDD}
+T {BAND4 reference segment, 32 uA. The tail follows 1/f^2 of the band, which keeps every band's swing within 15%} 940 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M63 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=lM63d lab=SG2}
+C {lab_pin.sym} 1180 300 0 0 {name=lM63g lab=B2N}
+C {lab_pin.sym} 1220 330 0 1 {name=lM63s lab=NT}
+C {lab_pin.sym} 1220 300 0 1 {name=lM63b lab=VDD}
+T {segment switch, on when BAND2 is high} 1240 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M64 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 1 {name=lM64d lab=SG3}
+C {lab_pin.sym} 1480 300 0 0 {name=lM64g lab=B3N}
+C {lab_pin.sym} 1520 330 0 1 {name=lM64s lab=NT}
+C {lab_pin.sym} 1520 300 0 1 {name=lM64b lab=VDD}
 T {segment switch} 1540 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M55 L=0.5 W=1.13 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 1 {name=l226 lab=NT5}
-C {lab_pin.sym} 1780 300 0 0 {name=l227 lab=NT}
-C {lab_pin.sym} 1820 330 0 1 {name=l228 lab=VSS}
-C {lab_pin.sym} 1820 300 0 1 {name=l229 lab=VSS}
-T {segment on for bands 0-7 only. Tail by band group 0.60 : 0.74 : 0.88 : 1 (Rp grows as f^2); two binary segments alone miss bands 0-7 by 13%} 1840 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=M56 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 1 {name=l230 lab=VDD}
-C {lab_pin.sym} 1180 1500 0 0 {name=l231 lab=BAND3}
-C {lab_pin.sym} 1220 1530 0 1 {name=l232 lab=NP34}
-C {lab_pin.sym} 1220 1500 0 1 {name=l233 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M57 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 1 {name=l234 lab=NP34}
-C {lab_pin.sym} 1180 1600 0 0 {name=l235 lab=BAND4}
-C {lab_pin.sym} 1220 1630 0 1 {name=l236 lab=B34N}
-C {lab_pin.sym} 1220 1600 0 1 {name=l237 lab=VDD}
-T {NOR of BAND3 and BAND4, series pfets 2x} 1240 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=M58 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1570 0 1 {name=l238 lab=B34N}
-C {lab_pin.sym} 1480 1600 0 0 {name=l239 lab=BAND3}
-C {lab_pin.sym} 1520 1630 0 1 {name=l240 lab=VSS}
-C {lab_pin.sym} 1520 1600 0 1 {name=l241 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=M59 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1570 0 1 {name=l242 lab=B34N}
-C {lab_pin.sym} 1780 1600 0 0 {name=l243 lab=BAND4}
-C {lab_pin.sym} 1820 1630 0 1 {name=l244 lab=VSS}
-C {lab_pin.sym} 1820 1600 0 1 {name=l245 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=M65 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 270 0 1 {name=lM65d lab=SG4}
+C {lab_pin.sym} 1780 300 0 0 {name=lM65g lab=B4N}
+C {lab_pin.sym} 1820 330 0 1 {name=lM65s lab=NT}
+C {lab_pin.sym} 1820 300 0 1 {name=lM65b lab=VDD}
+T {segment switch} 1840 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=M66 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 1 {name=lM66d lab=VDD}
+C {lab_pin.sym} 1180 1500 0 0 {name=lM66g lab=BAND2}
+C {lab_pin.sym} 1220 1530 0 1 {name=lM66s lab=B2N}
+C {lab_pin.sym} 1220 1500 0 1 {name=lM66b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=M67 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 1 {name=lM67d lab=B2N}
+C {lab_pin.sym} 1180 1600 0 0 {name=lM67g lab=BAND2}
+C {lab_pin.sym} 1220 1630 0 1 {name=lM67s lab=VSS}
+C {lab_pin.sym} 1220 1600 0 1 {name=lM67b lab=VSS}
+T {band inverter, minimum} 1240 1610 0 0 0.2 0.2 {}

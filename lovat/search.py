@@ -1,0 +1,67 @@
+"""The tester's two searches: the band nearest the target frequency, and the first AMP code that reaches the target.
+
+Each takes evaluate(codes) -> {code: figure}, which may simulate several codes at once, and asks for as few codes
+as it can. Both return what stepping through every code would return, as long as the figure is monotonic in the
+code."""
+
+import math
+
+
+class SearchError(Exception):
+    """The codes cannot reach the target."""
+
+
+def nearest_band(evaluate, target, bands=32):
+    """Band whose frequency lies nearest target; frequency falls as the band code rises.
+
+    The bank adds capacitance in equal steps, so 1/f^2 is nearly linear in the code: bands 0 and bands - 1 give a
+    guess, and the search walks from it until two adjacent bands bracket the target."""
+    found = dict(evaluate([0, bands - 1]))
+    if found[0] <= found[bands - 1]:
+        raise SearchError(f"band 0 reads {found[0]:.4g} and band {bands - 1} {found[bands - 1]:.4g}: the frequency must fall")
+    if found[0] <= target:
+        return 0
+    if found[bands - 1] >= target:
+        return bands - 1
+    top, bottom = found[0] ** -2, found[bands - 1] ** -2
+    guess = (target ** -2 - top) / (bottom - top) * (bands - 1)
+    low = min(max(int(guess), 0), bands - 2)
+    for _ in range(bands):
+        wanted = [band for band in (low, low + 1) if band not in found]
+        if wanted:
+            found.update(evaluate(wanted))
+        if found[low] < target:
+            low -= 1
+        elif found[low + 1] >= target:
+            low += 1
+        else:
+            return low if found[low] - target <= target - found[low + 1] else low + 1
+    raise SearchError(f"no two adjacent bands bracket {target}: the frequencies do not fall with the band code")
+
+
+def first_code_reaching(evaluate, target, codes=16):
+    """Lowest code whose reading reaches target; the reading rises with the code.
+
+    Two codes a quarter from each end give a straight-line guess, and the search walks from it until the code
+    below reads under the target and the code itself reaches it."""
+    probes = [codes // 4, 3 * codes // 4]
+    found = dict(evaluate(probes))
+    low, high = (found[code] for code in probes)
+    if high > low:
+        guess = probes[0] + (target - low) * (probes[1] - probes[0]) / (high - low)
+    else:
+        guess = codes - 1
+    code = min(max(math.ceil(guess), 0), codes - 1)
+    for _ in range(codes + 1):
+        wanted = [c for c in (code - 1, code) if 0 <= c and c not in found]
+        if wanted:
+            found.update(evaluate(wanted))
+        if found[code] < target:
+            if code == codes - 1:
+                raise SearchError(f"the top code {code} reads {found[code]:.4g}, short of the target {target:.4g}")
+            code += 1
+        elif code > 0 and found[code - 1] >= target:
+            code -= 1
+        else:
+            return code
+    raise SearchError("the reading does not rise with the code")

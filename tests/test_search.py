@@ -1,0 +1,90 @@
+import pytest
+
+from lovat.search import SearchError, first_code_reaching, nearest_band
+
+LSB_FF = 28.0
+
+
+def band_table(c_fixed_ff=1000.0, lsb_ff=LSB_FF, bend=0.0):
+    """Frequencies in GHz of a 3 nH tank over 32 bands; bend adds a quadratic error to the linear bank."""
+    l_nh = 3.0
+    table = {}
+    for band in range(32):
+        c = (c_fixed_ff + lsb_ff * band + bend * band * band) * 1e-15
+        table[band] = 1 / (2 * 3.141592653589793 * (l_nh * 1e-9 * c) ** 0.5) / 1e9
+    return table
+
+
+def counting(table):
+    asked = []
+
+    def evaluate(codes):
+        asked.extend(codes)
+        return {code: table[code] for code in codes}
+    return evaluate, asked
+
+
+def test_nearest_band_matches_a_full_scan():
+    table = band_table()
+    for target in (2.2, 2.35, 2.5, 2.65, 2.8):
+        evaluate, asked = counting(table)
+        expected = min(table, key=lambda band: abs(table[band] - target))
+        assert nearest_band(evaluate, target) == expected
+        assert len(set(asked)) <= 6
+
+
+@pytest.mark.parametrize("order", ["near_below", "near_above"])
+def test_nearest_band_takes_the_nearer_of_two_unequal_neighbours(order):
+    # 2.5 GHz lies 8 MHz from one band and 15 MHz from the next, in both orders
+    table = {band: 2.9 - 0.02 * band for band in range(32)}
+    table[17] = 2.5 + (0.008 if order == "near_below" else 0.015)
+    table[18] = 2.5 - (0.015 if order == "near_below" else 0.008)
+    evaluate, _ = counting(table)
+    assert nearest_band(evaluate, 2.5) == (17 if order == "near_below" else 18)
+
+
+def test_nearest_band_walks_past_a_poor_guess():
+    table = band_table(bend=1.5)
+    evaluate, _ = counting(table)
+    expected = min(table, key=lambda band: abs(table[band] - 2.5))
+    assert nearest_band(evaluate, 2.5) == expected
+
+
+def test_nearest_band_at_the_ends():
+    table = band_table()
+    assert nearest_band(counting(table)[0], 5.0) == 0
+    assert nearest_band(counting(table)[0], 1.0) == 31
+
+
+def test_nearest_band_refuses_a_rising_table():
+    table = {band: 2.0 + 0.02 * band for band in range(32)}
+    with pytest.raises(SearchError):
+        nearest_band(counting(table)[0], 2.3)
+
+
+def readings(first=0.3, step=0.03):
+    return {code: first + step * code for code in range(16)}
+
+
+@pytest.mark.parametrize("target, expected", [(0.6, 10), (0.3, 0), (0.61, 11), (0.75, 15)])
+def test_first_code_reaching(target, expected):
+    evaluate, asked = counting(readings())
+    assert first_code_reaching(evaluate, target) == expected
+    assert len(set(asked)) <= 5
+
+
+def test_first_code_reaching_below_zero_code():
+    evaluate, _ = counting(readings(first=0.7))
+    assert first_code_reaching(evaluate, 0.6) == 0
+
+
+def test_first_code_reaching_with_a_dead_start():
+    # the lowest codes do not oscillate and read the detector's floor
+    table = {code: (0.05 if code < 6 else 0.3 + 0.05 * (code - 6)) for code in range(16)}
+    evaluate, _ = counting(table)
+    assert first_code_reaching(evaluate, 0.6) == 12
+
+
+def test_first_code_reaching_never_reaching_fails():
+    with pytest.raises(SearchError, match="short of the target"):
+        first_code_reaching(counting(readings())[0], 0.9)
