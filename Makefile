@@ -15,13 +15,15 @@ AMP ?= 8
 VCTRL ?= 0.9
 # resistor and capacitor corner (typical, high, low); empty follows CORNER: high at ss, low at ff
 RC ?=
+# tank_core as drawn and extracted (drawn) or as its schematic (schematic)
+VIEW ?= drawn
 
 # keep them out of the tools' environment, where TEMP names a folder for temporary files
-unexport CORNER VDD TEMP BAND AMP VCTRL RC TEMPS
+unexport CORNER VDD TEMP BAND AMP VCTRL RC VIEW TEMPS
 
-.PHONY: all build netlists tank rtl sim unit test clean
+.PHONY: all build netlists tank rtl sim unit test bands crossings clean
 all: build
-build: netlists tank rtl
+build: netlists tank rtl layout
 
 netlists: $(NETLISTS) build/tank_core.spice
 
@@ -49,7 +51,7 @@ build/rtl/counter.vvp: rtl/counter.sv
 
 # the whole VCO from EN, counted by the counter RTL
 sim: build
-	$(PYTHON) -m lovat.sim --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --band $(BAND) --amp $(AMP) --vctrl $(VCTRL) $(if $(RC),--rc $(RC))
+	$(PYTHON) -m lovat.sim --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --band $(BAND) --amp $(AMP) --vctrl $(VCTRL) --view $(VIEW) $(if $(RC),--rc $(RC))
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -64,7 +66,7 @@ test: build unit
 # tank_core drawn by the kit's generators, Magic in batch; the script writes only build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout layout_png
-layout: build/layout/tank_core.gds
+layout: build/layout/tank_core.gds build/layout/tank_core.pex.spice
 
 build/layout/tank_core.gds: layout/tank_core.tcl
 	@mkdir -p build/layout
@@ -72,9 +74,30 @@ build/layout/tank_core.gds: layout/tank_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tank_core.tcl </dev/null >build/layout/tank_core.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/tank_core.log)"; exit 1; }
 
+# the netlist that the benches simulate: Magic's extraction, finger by finger, then reduced (parallel devices
+# joined, couplings under 1 fF moved to ground)
+build/layout/tank_core.pex.spice: build/layout/tank_core.gds layout/extract.tcl lovat/reduce_extracted.py
+	@rm -f $@ build/layout/tank_core.fingers.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/extract.log 2>&1
+	@grep -q '^\.subckt tank_core OUTP ' build/layout/tank_core.fingers.spice || { echo "magic wrote no .subckt tank_core with its ports (see build/layout/extract.log)"; exit 1; }
+	$(PYTHON) -m lovat.reduce_extracted build/layout/tank_core.fingers.spice $@
+
 # the layout's picture for the documents, from the built GDS
 layout_png: build/layout/tank_core.gds
 	klayout -zz -r doc/tank_core_layout.py
+
+# outside CI: every band at three corners, and each bench at the five crossings; both write their table in doc/
+CROSSINGS := ss_hot,ff_hot_low_supply,ff_cold,ss_cold_cap_low,ff_hot_cap_high
+JOBS ?= 3
+
+bands: build
+	signoff sim -j $(JOBS) crossings/vco.toml bands --corner ff_hot,ss_cold,ss_hot --out build/bands | tee build/bands.log
+	$(PYTHON) -m lovat.bands table build/bands doc/bands.rst
+
+crossings: build
+	signoff sim -j $(JOBS) crossings/vco.toml trimmed chain detector detector_loop buffer_startup divider_speed \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
+	$(PYTHON) -m lovat.crossings build/crossings doc/crossings.rst
 
 clean:
 	rm -rf build

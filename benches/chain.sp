@@ -41,7 +41,7 @@ Aout [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 d_valid]
 .control
 set num_threads=1
 save xvco.outp xvco.outn det vdd#branch ck_div valid q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 2p 240n 0 2p
+tran 4p 240n 0 4p
 let vd = xvco.outp - xvco.outn
 let count = q0 + 2*q1 + 4*q2 + 8*q3 + 16*q4 + 32*q5 + 64*q6 + 128*q7 + 256*q8 + 512*q9 + 1024*q10 + 2048*q11 + 4096*q12 + 8192*q13 + 16384*q14 + 32768*q15
 set wr_singlescale

@@ -3,9 +3,12 @@
 * stated transfer DET = det_v0 + det_k * Vppd, fitted once at tt
 .include detector_transfer.spice
 
-* tank: DC at the coil's IR drop, 2f common-mode ripple peaking with the swing, 140 ohm per side
-* ripple of 7.5 mV peak per Vppd, as the tank gives in the trimmed bench at tt (band 8, AMP 8: 5.2 mV at 0.69 Vppd)
-.param vtank={vdd-0.01} ripple={0.0075*amplitude_vppd} fosc=2.5g
+* tank: DC at the coil's IR drop, 2f common-mode ripple growing with the swing, 140 ohm per side
+* ripple of 9.5 mV peak per Vppd, whose phase puts 0.4 of its peak on top of each side's peak, as the drawn
+* core gives in the trimmed bench at tt (band 12, AMP 2: 6.3 mV peak at 0.68 Vppd, +2.9 mV at OUTP's peaks)
+* and at ss_cold (0.33 of the peak at the peaks). The first cut drove the whole peak onto the peaks, so its
+* fitted line read the tank about 2% low.
+.param vtank={vdd-0.01} ripple={0.0095*amplitude_vppd} fosc=2.5g
 .csparam vppd_true={amplitude_vppd}
 .csparam v0={det_v0}
 .csparam k={det_k}
@@ -22,7 +25,7 @@ Ven en 0 {vdd}
 Ren en test_en 1k
 
 Vcm cm 0 {vtank}
-Vripple ripple cm sin(0 {ripple} {2*fosc} 0 0 -90)
+Vripple ripple cm sin(0 {ripple} {2*fosc} 0 0 -24)
 Vplus splus ripple sin(0 {amplitude_vppd/4} {fosc} 0 0 0)
 Vminus sminus ripple sin(0 {-amplitude_vppd/4} {fosc} 0 0 0)
 Rplus splus outp 140
@@ -34,15 +37,22 @@ Cpin det 0 5p
 .control
 set num_threads=1
 save det vdd#branch
-tran 10p 400n 0 10p
-meas tran det_v avg v(det) from=390n to=400n
-meas tran det_early avg v(det) from=350n to=360n
-meas tran idd avg i(vdd) from=390n to=400n
+tran 10p 200n 0 10p
+* final value: DET averaged over the last 10 ns of the run
+meas tran det_v avg v(det) from=190n to=200n
+meas tran det_early avg v(det) from=150n to=160n
+meas tran idd avg i(vdd) from=190n to=200n
+* settle_ns: the last time DET is outside det_v +- 1 mV, from the bench start (t = 0, the tank
+* swing starting from rest). Every time point at most 10 ps apart; a DET still outside the band
+* at the end of the run reads 200.
+let outside = abs(v(det) - det_v) gt 1m
+let settle_ns = 1e9*vecmax(time*outside)
 let vppd_read = (det_v - v0)/k
 let error_pct = 100*abs(vppd_read - vppd_true)/vppd_true
 let settle_mv = 1000*abs(det_v - det_early)
 let supply_ua = -1e6*idd
 print det_v vppd_read settle_mv supply_ua
+print settle_ns
 print error_pct
 rusage time
 .endc

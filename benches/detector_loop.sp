@@ -6,43 +6,41 @@
 * test current at DET, gives the feedback network's transfer H with the real gate on its end.
 * The loop gain is A*H. Two operating points: DET near the bottom and the top of its range,
 * set by a DC differential step on the tank nodes.
+* Each copy has its own bias reference, tank sources and enable: the forward copy's DET swings
+* by A volts for the 1 V test, and a shared bias line would carry that into the closed copy's H.
 
 .param vtank={vdd-0.01} step_low=0.04 step_high=0.2
 
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
+Ven en 0 {vdd}
 
-* bias reference as in the core: 20 uA into a W=4 L=1 diode
+* one copy: bias reference as in the core (20 uA into a W=4 L=1 diode), enable from a CMOS driver,
+* tank nodes at a DC differential step through 140 ohm a side
+.subckt loop_copy outp outn det vdd vref en step=0
 Iref vref nbias 20u
 Xref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-
-Ven en 0 {vdd}
 Ren en test_en 1k
+Vp p 0 {vtank+step}
+Vn n 0 {vtank-step}
+Rp p outp 140
+Rn n outn 140
+Xdut outp outn nbias test_en det vdd 0 detector
+Cpin det 0 5p
+.ends loop_copy
 
 * low operating point
-Vplow plow 0 {vtank+step_low}
-Vnlow nlow 0 {vtank-step_low}
-Rplow plow outp_low 140
-Rnlow nlow outn_low 140
-Xforward_low outp_low outn_low nbias test_en det_forward_low vdd 0 detector
-Cforward_low det_forward_low 0 5p
-Cbreak_low xforward_low.fb test_low 1
+Xforward_low outp_fl outn_fl det_forward_low vdd vref en loop_copy step={step_low}
+Cbreak_low xforward_low.xdut.fb test_low 1
 Vtest_low test_low 0 dc 0 ac 1
-Xclosed_low outp_low outn_low nbias test_en det_closed_low vdd 0 detector
-Cclosed_low det_closed_low 0 5p
+Xclosed_low outp_cl outn_cl det_closed_low vdd vref en loop_copy step={step_low}
 Iinject_low 0 det_closed_low dc 0 ac 1u
 
 * high operating point
-Vphigh phigh 0 {vtank+step_high}
-Vnhigh nhigh 0 {vtank-step_high}
-Rphigh phigh outp_high 140
-Rnhigh nhigh outn_high 140
-Xforward_high outp_high outn_high nbias test_en det_forward_high vdd 0 detector
-Cforward_high det_forward_high 0 5p
-Cbreak_high xforward_high.fb test_high 1
+Xforward_high outp_fh outn_fh det_forward_high vdd vref en loop_copy step={step_high}
+Cbreak_high xforward_high.xdut.fb test_high 1
 Vtest_high test_high 0 dc 0 ac 1
-Xclosed_high outp_high outn_high nbias test_en det_closed_high vdd 0 detector
-Cclosed_high det_closed_high 0 5p
+Xclosed_high outp_ch outn_ch det_closed_high vdd vref en loop_copy step={step_high}
 Iinject_high 0 det_closed_high dc 0 ac 1u
 
 .control
@@ -52,8 +50,8 @@ let det_low = v(det_forward_low)
 let det_high = v(det_forward_high)
 print det_low det_high
 ac dec 50 10k 1g
-let loop_low = -v(det_forward_low)/v(test_low)*v(xclosed_low.fb)/v(det_closed_low)
-let loop_high = -v(det_forward_high)/v(test_high)*v(xclosed_high.fb)/v(det_closed_high)
+let loop_low = -v(det_forward_low)/v(test_low)*v(xclosed_low.xdut.fb)/v(det_closed_low)
+let loop_high = -v(det_forward_high)/v(test_high)*v(xclosed_high.xdut.fb)/v(det_closed_high)
 let mag_low = db(loop_low)
 let mag_high = db(loop_high)
 let phase_low = 180/pi*cph(loop_low)

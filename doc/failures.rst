@@ -23,6 +23,66 @@ Band 0 fell by 90 MHz when the pair doubled
   The pair's capacitance had been underestimated by about 65 fF differential. Band 0 was measured again and the
   fixed MIM set from that.
 
+The trim ran out of tail current at ss, 1.71 V, 85 C with R and C high
+  The coil's Q is lowest there (5.6), and the 4-bit DAC on a fixed share of the tail topped out at AMP 15 with
+  0.425 Vppd. The DAC was widened (fixed tail of six units plus 1, 2, 4 and 8), so that tt trims near mid-scale
+  and the crossing keeps codes in hand.
+
+A narrow-width reference mirror gave about 25% more current than W/L
+  The band-weighted reference first used segments of other widths than its diode, and the kit's narrow-width
+  effect does not cancel between them. Every segment now has the diode's width (W 1.6, L 1), in multiples.
+
+Band groups of eight swung 20 to 25% apart
+  The reference stepped on BAND[4:3] only, so bands 0 to 7 all got band 0's tail. The reference now takes
+  BAND[4:2], I = 56 + 8 g uA for g = BAND[4:2], which keeps greatest over least amplitude at 1.26 over the 32
+  bands at the trimmed AMP (scratch band sweeps at tt, ss with 85 C, ff with 0 C).
+
+The varactor's C-V slope sat off 0.9 V at the corners
+  With its gate at VSS, f(0.3 V) - f(0.9 V) and f(0.9 V) - f(1.5 V) differed by up to two to one at ss_cold and
+  ff_hot. The gate now sits at VB, a replica of a PMOS threshold (0.06 V at ss_cold to 0.32 V at ff_hot), through
+  res_high_po, so each side of 0.9 V spanned at least 1.77 band steps at tt, ss_cold, ss at 85 C, ff_hot and ff at
+  1.71 V (scratch control sweeps of the tank on bands 8 and 9), before the varactor was narrowed (below).
+
+The drawn core loaded the tank with about 0.9 pF a side at band 0
+  The first drawn core put each bank bit's switch rows below the MIM arrays, so every bottom-plate net ran a
+  long track through the channels, and the pair's tail wiring ran beside its drains. Extracted, band 0 fell from
+  2.866 to 2.375 GHz at tt and band 31 from 2.125 to 1.963 GHz (startup_gain bench, f_off, tank alone on the
+  coil). The switches now sit under their own MIM columns with their bias resistors just below, the P and N
+  plates and tank tracks keep to opposite ends of each channel, and the pair's contacts are covered in metal1
+  only where the comb's vias land. The MSB's bottom plate fell from about 250 to 105 fF, TAIL's coupling to each
+  tank net from 112 to 59 fF, and band 0 rose to 2.572 GHz.
+
+The fixed MIM across the tank cost 300 MHz at band 0 once the core was drawn
+  Two 7.7 um MIMs crossed between OUTP and OUTN had set band 0 near 2.9 GHz on the schematic. Across the tank they
+  count twice a side, and with the drawn core's wiring band 0 sat at 2.572 GHz against 2.866 on the schematic.
+  Without them the drawn core's band 0 is 2.872 GHz at tt (startup_gain bench, f_off), and C13 and C14 are gone
+  from the bank.
+
+EN's edge kicked ENN 0.34 V above the supply
+  In the drawn core EN's track ran beside ENN's, the first enable inverter's output, with 30 fF between them, and
+  the 100 ps edge of EN lifted ENN to 2.136 V, over the 2.1 V stress limit, in every trimmed run. The first
+  inverter now comes last in its rows, so EN's track lies away from ENN's.
+
+The trim landed on the DAC's lowest codes, in steps of 12 to 19%
+  Without the fixed MIM the chosen bands sit higher in the bank, and tt and ff_hot trimmed at AMP 2, where one
+  code is 14% of the tail current; the trimmed amplitude then reached 0.70 Vppd at 0.9 V and the swing at 0.3 V
+  would pass 0.72. The tail unit is now 0.625 of the old one with eight fixed units (the diode M5 went from W 4.88
+  to 7.81), so tt trims at AMP 4, ss_cold at 7, ff_hot at 3 and ss at 85 C with R/C high at 13.
+
+The swing grew 9.5% from 0.9 to 0.3 V of control
+  The coil's parallel resistance goes with the square of the frequency, and the band's range over the control
+  was wider than the trim point needs (each side of 0.9 V spanned 1.75 to 2.8 band steps). With the detector
+  reading 6% low at ss with 85 C, the swing at 0.3 V reached 0.745 Vppd there. The varactor went from W 560 to
+  450: each side now spans at least 1.42 band steps, and the crossing's swing at 0.3 V is 0.712 Vppd.
+
+Start-up loop gain under 2 at the trimmed code (open)
+  At band 31 and the code that the trim chose, the small-signal loop gain of the drawn core on the coil is 2.01 at
+  tt, 2.12 at ss_cold, 1.86 at ff_hot and 1.79 at ss with 1.71 V, 85 C and R/C high. At fixed current a 1.33 times
+  wider pair lowered it at ff_hot from 1.85 to 1.76 and a 1.67 times wider one to 1.67, because its capacitance
+  lowers band 31's frequency and the coil's parallel resistance with it. What remains is more tail at band 31
+  against the chosen band (a steeper band weighting), which also moves the trim to lower, coarser AMP codes; not
+  tried yet. Start-up from EN at bands 0 and 31 at the trimmed codes takes 10 to 15 ns in the trimmed bench.
+
 Detector
 --------
 
@@ -45,6 +105,40 @@ Follower sinks at 0.18 V of headroom at ss_cold
 
 Long-channel sinks drew 58% more than W/L suggests
   15.8 uA instead of 10 uA at L = 8 um. Fixed by trimming the width to 10 um.
+
+DET took about 300 ns to settle within 1 mV into 5 pF
+  The output stage slewed at about 2.5 V/us and the loop crossed over at 3.7 MHz, with 0.8 pF hold capacitors
+  creeping up to the peak and a 40 ns tail, so every AMP reading cost a 400 ns run of the whole circuit. Fixed
+  with a 75 uA output source and W 30 output device (15 MHz crossover), 0.2 pF hold capacitors, 12.5 kohm
+  divider units (10 kohm at REF and FB) and new compensation (16 kohm, 0.4 pF): DET now settles in 54 to 85 ns
+  over 0.4 to 0.9 Vppd at tt, ss_cold and ff_hot, with at least 63 degrees of phase margin.
+
+Settle stuck at 125 to 160 ns after the output current went up
+  REF and FB sat behind 20 to 80 kohm against about 0.6 pF of pair gate, so the pair's tail dragged REF during
+  slewing, and the lead capacitor formed a slow pole-zero pair with a 16 to 25 ns tail. Fixed by the low-impedance
+  divider units and a retuned lead capacitor.
+
+Disabled current rose from 3 to 21 uA with the low-impedance dividers
+  The followers kept driving the dividers with test_en low. A PMOS switch in the followers' drains now turns
+  them off (DET below 0.1 mV, current below 0.12 uA, disabled).
+
+A W 160 input pair cut the phase margin to 41 to 48 degrees
+  Its gate capacitance at FB and REF added a pole. The pair stays at W 80, and the mismatch margin came from
+  larger standard-threshold followers (W 80 L 2), a second and third replica and long-channel mirror devices:
+  the worst of 10 mismatch samples fell from 8.76% to 4.89% at tt.
+
+The detector's line read the drawn core's tank 1 to 6% low
+  The bench drove the tank's 2f common-mode ripple with its peak on top of each side's peak, where the drawn core's
+  tank puts about 0.4 of it, and the line was fitted at 27 C only, while the detector reads about 4% lower at
+  85 C than at 27 C on the slow corner. In the trimmed bench on the drawn core DET read 2.1 to 2.3% low at tt and
+  ss_cold, 4.8% at ff_hot and 6.3% at ss with 85 C. The bench's ripple now has the tank's size and phase, and the
+  line is fitted on the typical schematic at 0, 27 and 85 C; the next trimmed runs read 1.1, 1.2, 3.7 and 5.2%
+  low (with the DAC and varactor changes of the same step, so the two sets are not a clean comparison).
+
+The loop bench read false poles
+  Its four copies shared the bias line and the tank nodes, so the forward copy's DET swing reached the closed
+  copy through gate-drain capacitance (a phase margin of -265 degrees with the new sizes, and 78.5 where the
+  true figure was 74.8 degrees on the old circuit). Each copy now has its own bias, tank sources and enable.
 
 Buffer and divider
 ------------------
@@ -93,6 +187,25 @@ The trim search chose AMP 15 at tt
 
 Trimmed bench
 -------------
+
+The touch-up after the AMP trim moved between two bands and back
+  At the scan code the band nearest 2.5 GHz was one band, at the trimmed code (lower current, lower amplitude
+  and so slightly higher frequency) its neighbour, and a loop of checks went back and forth. The search now makes
+  at most one move to a neighbour after the AMP trim, and trims AMP again there.
+
+DET read 15% low at ss with 85 C
+  The AMP search ran 150 ns with the old detector, which needed about 300 ns to settle. With the faster detector
+  the search runs 120 ns (start-up of about 10 ns, DET within 1 mV in under 100 ns, a 10 ns average).
+
+The extracted core ran about ten times slower than the schematic
+  The kit's generators draw the pair as 192 fingers and the bank as 62 MIM units, each a device in Magic's
+  netlist, with 1,600 coupling capacitors: a 70 ns band-scan run of the whole VCO took 208 s at tt, against about
+  19 s on the schematic. Magic's own merge of parallel devices (ext2spice merge) gave the merged device the
+  summed diffusion area and M= as well, which multiplied the area again: the tank's conductance rose 2.6 times
+  and the start-up loop gain fell from 2.25 to 0.95. lovat/reduce_extracted.py now joins parallel devices with
+  the area shared out per device, and moves couplings under 1 fF to ground. The loop gain agrees with the
+  finger-by-finger netlist within 0.3%; joining the transistors alone brought 20 ns of the whole VCO to 12.7 s,
+  and joining the MIM units and grounding the small couplings to 6.9 s, with the frequency within 0.1 MHz.
 
 Power counted the bias current twice
   The bench's 20 uA bias source hangs from the supply, so the supply current already held it, and the power at

@@ -11,6 +11,8 @@ from lovat import chain_post, measure
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ("core", "bank", "detector", "buffer", "divider")
+TANK_BLOCKS = ("core", "bank")
+DRAWN = ROOT / "build" / "layout" / "tank_core.pex.spice"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RC_OF_PROCESS = {"tt": "typical", "ss": "high", "ff": "low", "sf": "typical", "fs": "typical"}
 
@@ -36,8 +38,13 @@ def deck(args):
              *models(args.corner, args.rc),
              f".temp {args.temp}",
              f".param vdd={args.vdd}",
-             *(f'.include "{ROOT / "build" / "xschem" / f"{block}.spice"}"' for block in BLOCKS)]
+             *(f'.include "{ROOT / "build" / "xschem" / f"{block}.spice"}"' for block in BLOCKS
+               if args.view == "schematic" or block not in TANK_BLOCKS)]
+    if args.view == "drawn":
+        lines.append(f'.include "{DRAWN}"')
     for line in (ROOT / "benches" / "chain.sp").read_text().split("\n")[1:]:
+        if args.view == "drawn" and re.match(r"\.include\s+\S*tank_core\.spice", line):
+            continue  # the drawn core's netlist stands in for the hand-written level over core and bank
         if match := re.match(r"\.include\s+(\S+)", line):
             line = f'.include "{(ROOT / "benches" / match[1]).resolve()}"'
         elif line.startswith(".param band="):
@@ -56,10 +63,15 @@ def main(argv=None):
     parser.add_argument("--vctrl", type=float, default=0.9)
     parser.add_argument("--rc", choices=("typical", "high", "low"),
                         help="resistor and capacitor corner; by default high at ss, low at ff, typical otherwise")
+    parser.add_argument("--view", choices=("drawn", "schematic"), default="drawn",
+                        help="tank_core as extracted from its layout (the default) or as its schematic")
     args = parser.parse_args(argv)
     args.rc = args.rc or RC_OF_PROCESS[args.corner]
+    if args.view == "drawn" and not DRAWN.exists():
+        print(f"no {DRAWN.relative_to(ROOT)}: run make layout, or give --view schematic", file=sys.stderr)
+        return 1
 
-    folder = ROOT / "build" / "sim" / f"{args.corner}_rc{args.rc}_{args.vdd:g}V_{args.temp:g}C_b{args.band}_a{args.amp}_v{args.vctrl:g}"
+    folder = ROOT / "build" / "sim" / f"{args.view}_{args.corner}_rc{args.rc}_{args.vdd:g}V_{args.temp:g}C_b{args.band}_a{args.amp}_v{args.vctrl:g}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
     (folder / "vco.sp").write_text(deck(args))
@@ -76,7 +88,7 @@ def main(argv=None):
     except measure.MeasureError as problem:
         print(f"measurement failed: {problem}", file=sys.stderr)
         return 1
-    print(f"corner {args.corner}, R/C {args.rc}, {args.vdd:g} V, {args.temp:g} C, BAND {args.band}, AMP {args.amp}, VCTRL {args.vctrl:g} V")
+    print(f"tank_core {args.view}, corner {args.corner}, R/C {args.rc}, {args.vdd:g} V, {args.temp:g} C, BAND {args.band}, AMP {args.amp}, VCTRL {args.vctrl:g} V")
     print(f"frequency         {found['f_tank_ghz']:.4f} GHz")
     print(f"amplitude         {found['amp_vppd']:.3f} Vppd")
     print(f"DET               {found['det_v']:.4f} V")

@@ -23,8 +23,8 @@ TRIM_CONTROL = 0.9
 CONTROLS = (0.3, 0.9, 1.5)
 BANDS = 32
 AMP_CODES = 16
-# the band scan's AMP code: at least 0.5 Vppd on every band at ss, 85 C, 1.71 V with R/C high
-SCAN_AMP = 10
+# the band scan's AMP code: at least 0.5 Vppd on every band at ss, 85 C, 1.71 V with R/C high (AMP 10 gave 0.48)
+SCAN_AMP = 12
 JOBS = 2
 NOISE_STEP = 10e-12
 NOISE_SEED = 20261225
@@ -33,7 +33,7 @@ BIAS_A = 20e-6
 # run lengths in ns: frequency runs need a settled tank, DET and start-up runs a settled DET and amplitude
 T_ENABLE = 2.0
 SCAN_NS = 70.0
-TRIM_NS = 150.0
+TRIM_NS = 120.0
 SETTLED_NS = 30.0
 DET_AVERAGE_NS = 10.0
 STEP = "4p"
@@ -185,18 +185,18 @@ class Bench:
         return evaluate
 
     def trim(self):
-        """Band at the scan code, then AMP; a neighbour that lies nearer at the trimmed code takes over."""
+        """Band at the scan code, then AMP. A neighbour that lies nearer at the trimmed code takes over once, and
+        AMP is trimmed again on it; a second move could only swap back and forth across the target."""
         scanned = search.nearest_band(self.frequencies(SCAN_AMP), TARGET_GHZ, BANDS)
         band = scanned
-        for _ in range(3):
+        for moves in range(2):
             amp = search.first_code_reaching(self.readings(band), TARGET_VPPD, AMP_CODES)
-            here = {band: self.run(band, amp, TRIM_CONTROL, TRIM_NS)["f_ghz"]}
-            here.update(self.frequencies(amp)([b for b in (band - 1, band + 1) if 0 <= b < BANDS]))
-            nearest = min(here, key=lambda b: abs(here[b] - TARGET_GHZ))
-            if nearest == band:
-                return scanned, band, amp, here
+            near = {band: self.run(band, amp, TRIM_CONTROL, TRIM_NS)["f_ghz"]}
+            near.update(self.frequencies(amp)([b for b in (band - 1, band + 1) if 0 <= b < BANDS]))
+            nearest = min(near, key=lambda b: abs(near[b] - TARGET_GHZ))
+            if nearest == band or moves == 1:
+                return scanned, band, amp, near
             band = nearest
-        raise BenchError(f"the band did not settle after the AMP trim: last {band}, AMP {amp}")
 
 
 def main():

@@ -39,3 +39,10 @@ def test_fit_needs_three_points():
     from lovat.fit_detector import fit
     with pytest.raises(ValueError):
         fit([(0.4, 0.3), (0.9, 0.6)])
+
+
+def test_fit_reads_the_temperature_of_each_line():
+    from lovat.fit_detector import LINE
+    found = LINE.match("detector tt amplitude_vppd=0.4 temp=85.0: det_v=0.17431, idd=-0.00017664, error_pct=0.64")
+    assert (found[1], found[2], found[3]) == ("0.4", "85.0", "0.17431")
+    assert LINE.match("detector tt amplitude_vppd=0.4: det_v=0.17431") is None

@@ -230,13 +230,13 @@ T {varactor coupling, 3.2 pF: four times the varactor, keeps most of its range} 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=C12 model=cap_mim_m3_1 W=28 L=28 MF=2 spiceprefix=X}
 C {lab_pin.sym} 3200 -30 0 0 {name=l153 lab=GN}
 C {lab_pin.sym} 3200 30 0 0 {name=l154 lab=OUTN}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 300 0 0 {name=M26 L=0.15 W=560 nf=112 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 300 0 0 {name=M26 L=0.15 W=450 nf=90 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 270 0 1 {name=l155 lab=VCTRL}
 C {lab_pin.sym} 2980 300 0 0 {name=l156 lab=GP}
 C {lab_pin.sym} 3020 330 0 1 {name=l157 lab=VCTRL}
 C {lab_pin.sym} 3020 300 0 1 {name=l158 lab=VCTRL}
-T {varactor: W for 0.6 band step from 0.9 to 1.5 V at ff_hot, where the channel is already inverted} 3040 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 300 0 0 {name=M27 L=0.15 W=560 nf=112 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {varactor: W for 1.4 band steps either side of 0.9 V at the worst corner; more range would widen the swing over the control range} 3040 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 300 0 0 {name=M27 L=0.15 W=450 nf=90 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 270 0 1 {name=l159 lab=VCTRL}
 C {lab_pin.sym} 3180 300 0 0 {name=l160 lab=GN}
 C {lab_pin.sym} 3220 330 0 1 {name=l161 lab=VCTRL}
@@ -250,13 +250,6 @@ C {sky130_fd_pr/res_high_po.sym} 3200 600 0 0 {name=R12 W=0.35 L=40 model=res_hi
 C {lab_pin.sym} 3200 570 0 0 {name=l166 lab=GN}
 C {lab_pin.sym} 3200 630 0 0 {name=l167 lab=VB}
 C {lab_pin.sym} 3180 600 0 0 {name=l168 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 0 0 0 {name=C13 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3400 -30 0 0 {name=l169 lab=OUTP}
-C {lab_pin.sym} 3400 30 0 0 {name=l170 lab=OUTN}
-T {fixed 0.25 pF differential sets band 0 near 2.9 GHz. Two units crossed for symmetry} 3420 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=C14 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3600 -30 0 0 {name=l171 lab=OUTN}
-C {lab_pin.sym} 3600 30 0 0 {name=l172 lab=OUTP}
 C {sky130_fd_pr/res_high_po.sym} 3000 900 0 0 {name=R13 W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 870 0 0 {name=l177 lab=VDD}
 C {lab_pin.sym} 3000 930 0 0 {name=l178 lab=VA}

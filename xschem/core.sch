@@ -47,24 +47,24 @@ C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=PB}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=NT}
 C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=VDD}
 T {reference segments of 8 uA: 7 fixed, 56 uA into the tail diode at bands 0-3} 1240 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5 L=0.5 W=4.88 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5 L=0.5 W=7.81 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l20 lab=NT}
 C {lab_pin.sym} -20 300 0 0 {name=l21 lab=NT}
 C {lab_pin.sym} 20 330 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l23 lab=VSS}
-T {tail diode: tail unit 92 uA at bands 0-3, 13 uA more for each step of BAND[4:2]} 40 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M10 L=0.5 W=8 nf=1 mult=6 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail diode: tail unit 57 uA at bands 0-3, 8 uA more for each step of BAND[4:2]} 40 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M10 L=0.5 W=8 nf=1 mult=8 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l40 lab=TF}
 C {lab_pin.sym} -20 600 0 0 {name=l41 lab=NT}
 C {lab_pin.sym} 20 630 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l43 lab=VSS}
-T {fixed tail, 6 units = 0.29 of the top: the trim spans the coil's Q of 5.6 to 10.8} 40 610 0 0 0.2 0.2 {}
+T {fixed tail, 8 units = 0.35 of the top: the trim spans the coil's Q of 5.6 to 10.8 with steps of 5 to 9%} 40 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M11 L=0.5 W=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l44 lab=TD0}
 C {lab_pin.sym} 280 600 0 0 {name=l45 lab=NT}
 C {lab_pin.sym} 320 630 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 320 600 0 1 {name=l47 lab=VSS}
-T {DAC LSB: one unit, 0.048 of the top} 340 610 0 0 0.2 0.2 {}
+T {DAC LSB: one unit, 0.043 of the top} 340 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M12 L=0.5 W=8 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l48 lab=TD1}
 C {lab_pin.sym} 580 600 0 0 {name=l49 lab=NT}
