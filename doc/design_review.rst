@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading the specification, the plan and the kit's model
-files. Each finding below is a failing case that the review worked through, with what the design does about it and
-the test or run that shows it closed. Where that test does not run yet, the row says so and why.
+The plan was reviewed before any circuit existed, by reading the specification, the plan and the kit's model files.
+Each finding below is a failing case that the review worked through, with what the design does about it and the test
+or run that shows it closed. Where that test does not run yet, the row says so and why. Rows S1 to S5 come from a
+second review, of the first circuit, made by reading the netlists and a whole CI run's figures, with held-out runs
+of the trimmed bench at two crossings.
 
 .. list-table::
    :header-rows: 1
@@ -33,11 +35,9 @@ the test or run that shows it closed. Where that test does not run yet, the row 
      - With a fixed tail, band 0 swings near twice band 31.
      - high
      - BAND[4:3] steps the tail's reference mirror in the core.
-     - The trimmed bench prints the amplitude of bands 0, 15, 16 and 31 at the trimmed AMP. ``make bands`` (all
-       32 bands at ff_hot and ss_cold) is not written yet and is listed in signoff/pending. A scratch sweep of
-       bands 0, 14, 15, 16, 30 and 31 at AMP 8 with the tank bench, outside the repository, gave a greatest over
-       least amplitude of 1.27 at tt, 1.25 at ff_hot and 1.43 at ss_cold, against the plan's 1.3, so the case is
-       still open at ss_cold.
+     - ``make bands`` runs all 32 bands at the band-scan and the trimmed AMP code at ff_hot, ss_cold and ss with
+       1.71 V, 85 C and R/C high, and ``doc/bands.rst`` records greatest over least amplitude at the trimmed code
+       against the plan's 1.3. The trimmed bench prints bands 0, 15, 16 and 31 at every corner of each CI run.
    * - R4
      - The varactor's knee sits near the 0.9 V trim point, so the nearest band may not reach 2.5 GHz.
      - high
@@ -68,7 +68,8 @@ the test or run that shows it closed. Where that test does not run yet, the row 
      - The crossings left out the detector's least headroom (ff, 85 C, 1.71 V).
      - medium
      - It is one of the five crossings.
-     - ``make crossings`` is not written yet (listed in signoff/pending).
+     - ``make crossings`` (outside CI) runs each block's bench at the five crossings; ``doc/crossings.rst``
+       records every figure, misses too.
    * - R9
      - A transistor trim search at every corner overruns CI.
      - medium
@@ -104,3 +105,36 @@ the test or run that shows it closed. Where that test does not run yet, the row 
      - The varactor is sized so that f(0.3 V) - f(0.9 V) and f(0.9 V) - f(1.5 V) of the chosen band are each at
        least 0.6 of the local band step.
      - Row trim_control_share (and trim_reach) of the trimmed bench, at every corner.
+   * - S1
+     - The amplitude trim runs out of range where the coil's Q is lowest (ss, 1.71 V, 85 C, R/C high: AMP 15
+       gave 0.425 Vppd).
+     - high
+     - The tail is eight fixed units plus a 4-bit DAC, with a band-weighted reference (56 + 8 g uA for
+       g = BAND[4:2]); the band scan runs at AMP 12.
+     - Rows amplitude_low_ss_hot, amplitude_high_ss_hot, amp_code_in_hand_ss_hot and trim_control_share_ss_hot of
+       signoff/vco.toml (the trimmed bench at ss_cold with 85 C) and amp_code_in_hand at every corner, on the drawn
+       core; ``make bands`` at the crossing for the scan code's least swing.
+   * - S2
+     - The chosen band left too little control range on one side of 0.9 V for the model's error at ff_hot.
+     - high
+     - The varactor's gate sits at VB, a replica of a PMOS threshold, through res_high_po, which centres its C-V
+       slope on 0.9 V at every corner; the varactor is W 450.
+     - Row trim_control_share (at least 1.2 local band steps each side) at every corner and at the crossing, with
+       trim_reach and trim_bracket.
+   * - S3
+     - A model characterised at one amplitude misses 0.5%.
+     - high
+     - Planned: the model takes the tank's large-signal capacitance over 0.4 to 0.9 Vppd.
+     - Not run yet: the model is not built (listed in signoff/pending).
+   * - S4
+     - CI would not finish on a 2-core machine once the core was extracted; DET needed 300 ns to settle.
+     - high
+     - DET settles within 100 ns into 5 pF; search runs of 70 and 120 ns; the extracted core's parallel devices
+       are joined and its small couplings grounded (``lovat/reduce_extracted.py``), which halves its run time.
+     - Row detector_settle at every corner; the README's CPU table from the whole CI run on two cores.
+   * - S5
+     - The tank runs put a 10 fF capacitor where the buffer should be.
+     - medium
+     - Every run of the trimmed bench is the whole VCO: the drawn core, the buffer loaded by the divider, the
+       detector into 5 pF and the counter's loads.
+     - The trimmed bench (``lovat/trimmed.py``) at every corner; its amplitude figures are the whole circuit's.
