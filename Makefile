@@ -89,15 +89,16 @@ layout_png: build/layout/tank_core.gds
 # outside CI: every band at three corners, and each bench at the five crossings; both write their table in doc/
 CROSSINGS := ss_hot,ff_hot_low_supply,ff_cold,ss_cold_cap_low,ff_hot_cap_high
 JOBS ?= 3
+RUN ?= make $@ on $(shell git log -1 --format='commit %h' 2>/dev/null || echo 'a tree without git history'), $(shell date -u +%F)
 
 bands: build
 	signoff sim -j $(JOBS) crossings/vco.toml bands --corner ff_hot,ss_cold,ss_hot --out build/bands | tee build/bands.log
-	$(PYTHON) -m lovat.bands table build/bands doc/bands.rst
+	$(PYTHON) -m lovat.bands table build/bands doc/bands.rst "$(RUN)"
 
 crossings: build
 	signoff sim -j $(JOBS) crossings/vco.toml trimmed chain detector detector_loop buffer_startup divider_speed \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
-	$(PYTHON) -m lovat.crossings build/crossings doc/crossings.rst
+	$(PYTHON) -m lovat.crossings build/crossings doc/crossings.rst "$(RUN)"
 
 clean:
 	rm -rf build

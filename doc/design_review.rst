@@ -34,10 +34,13 @@ of the trimmed bench at two crossings.
    * - R3
      - With a fixed tail, band 0 swings near twice band 31.
      - high
-     - BAND[4:3] steps the tail's reference mirror in the core.
+     - BAND[4:2] steps the tail's reference mirror in the core (56 + 8 g uA for g = BAND[4:2]).
      - ``make bands`` runs all 32 bands at the band-scan and the trimmed AMP code at ff_hot, ss_cold and ss with
-       1.71 V, 85 C and R/C high, and ``doc/bands.rst`` records greatest over least amplitude at the trimmed code
-       against the plan's 1.3. The trimmed bench prints bands 0, 15, 16 and 31 at every corner of each CI run.
+       1.71 V, 85 C and R/C high (``doc/bands.rst``). Across the bands at one control voltage, greatest over least
+       amplitude at the trimmed code is at most 1.296 (ff_hot, 1.5 V), against the plan's 1.3. Taken over the whole
+       control range as well, the ratio is 1.414 at ff_hot, because each band's own swing also falls by up to 18%
+       from 0.3 to 1.5 V; only the chosen band's swing is a row of the specification, and it is met at every corner.
+       The trimmed bench prints bands 0, 15, 16 and 31 at every corner of each CI run.
    * - R4
      - The varactor's knee sits near the 0.9 V trim point, so the nearest band may not reach 2.5 GHz.
      - high

@@ -135,6 +135,17 @@ The detector's line read the drawn core's tank 1 to 6% low
   line is fitted on the typical schematic at 0, 27 and 85 C; the next trimmed runs read 1.1, 1.2, 3.7 and 5.2%
   low (with the DAC and varactor changes of the same step, so the two sets are not a clean comparison).
 
+The phase margin fell to 58 degrees at ss, 0 C, with R and C low
+  Found by ``make crossings``. The nulling resistor and the Miller capacitor both sit at their low corner there,
+  which moves the left-half-plane zero up and away from the output pole. The resistor went from 16k to 20k (L 16
+  to 20): the margin is 61.7 degrees there and 64.8 at ff, 1.71 V, 85 C. A larger lead capacitor at FB (0.24 pF)
+  gave 61.9 degrees but slowed DET's settling at ss_cold from 79 to 129 ns. The new resistor costs some settling
+  too: 87 ns at ss_cold, and 107 ns at ss, 85 C, which stays listed in signoff/pending.
+
+The detector settling row ran no amplitude
+  Its deck takes the swing from the row's amplitude_vppd, which the row did not give, so every run stopped in
+  ngspice. The row now runs at 0.4 and 0.9 Vppd.
+
 The loop bench read false poles
   Its four copies shared the bias line and the tank nodes, so the forward copy's DET swing reached the closed
   copy through gate-drain capacitance (a phase margin of -265 degrees with the new sizes, and 78.5 where the
@@ -192,6 +203,20 @@ The touch-up after the AMP trim moved between two bands and back
   At the scan code the band nearest 2.5 GHz was one band, at the trimmed code (lower current, lower amplitude
   and so slightly higher frequency) its neighbour, and a loop of checks went back and forth. The search now makes
   at most one move to a neighbour after the AMP trim, and trims AMP again there.
+
+The trim chose a band two steps from 2.5 GHz where the coil's Q is high
+  Found by ``make crossings`` at ss, 1.71 V, 0 C with R and C low. The scan code swings the tank by 1.5 Vppd there
+  and the trimmed code by 0.63 Vppd, and frequency moves with amplitude, so the scan's band lay about three band
+  steps from the nearest band at the trimmed code. The single move to a neighbour left band 17 at 2.461 GHz, with
+  both neighbours below 2.5 GHz (trim_bracket -20.3 MHz). The search now walks to a neighbour as long as one is
+  nearer at its trimmed code, and trims AMP again on each band it reaches; a band once left is not taken again,
+  which ends the back and forth of the earlier touch-up.
+
+The trimmed amplitude reached 0.722 Vppd at ff, 1.71 V, 85 C
+  Found by ``make crossings`` and kept as rows of signoff/vco.toml. The trim stops at AMP 5, where the detector
+  reads 6.5% under the tank (its least headroom), AMP 4 reads 0.567 Vppd, a step of 11% at these low codes, and
+  the swing rises another 7% from 0.9 to 0.3 V as the frequency rises. Not mended yet; it stays in
+  signoff/pending.
 
 DET read 15% low at ss with 85 C
   The AMP search ran 150 ns with the old detector, which needed about 300 ns to settle. With the faster detector

@@ -2,7 +2,7 @@
 
 `python3 -m lovat.bands` is a command bench under signoff (configuration crossings/vco.toml): it trims as the
 trimmed bench does, then runs all 32 bands at both codes and at 0.3, 0.9 and 1.5 V. `python3 -m lovat.bands table
-FOLDER OUT` writes the table from the command logs that `signoff sim` left in FOLDER."""
+FOLDER OUT [RUN]` writes the table from the command logs that `signoff sim` left in FOLDER."""
 
 import re
 import sys
@@ -58,6 +58,16 @@ def read_figures(path):
     return figures
 
 
+def band_spread(figures, amp):
+    """{control voltage: (greatest over least swing across the bands, least band, greatest band)} at one AMP code."""
+    spread = {}
+    for vctrl in CONTROLS:
+        swings = [figures[f"amp_{tag(amp, band, vctrl)}_vppd"] for band in range(BANDS)]
+        least, greatest = min(range(BANDS), key=swings.__getitem__), max(range(BANDS), key=swings.__getitem__)
+        spread[vctrl] = (swings[greatest] / swings[least], least, greatest)
+    return spread
+
+
 def table(figures, corner):
     """reStructuredText list-table of one corner's bands."""
     amps = sorted({int(figures["scan_amp_code"]), int(figures["amp_code"])}, reverse=True)
@@ -76,11 +86,16 @@ def table(figures, corner):
     summary = (f"At the scan code {int(figures['scan_oscillating_bands'])} of {BANDS} bands oscillate, the least "
                f"swing is {figures['scan_amp_min_vppd']:.3f} Vppd. At the trimmed code the swing runs from "
                f"{figures['trimmed_amp_min_vppd']:.3f} to {figures['trimmed_amp_max_vppd']:.3f} Vppd, a ratio of "
-               f"{figures['trimmed_amp_ratio']:.3f}, and the drains peak at {figures['drain_peak_v']:.3f} V.")
+               f"{figures['trimmed_amp_ratio']:.3f} over every band and control voltage, and the drains peak at "
+               f"{figures['drain_peak_v']:.3f} V. Across the bands at one control voltage the greatest over least "
+               "swing at the trimmed code is "
+               + ", ".join(f"{ratio:.3f} at {v} V (band {greatest} over band {least})"
+                           for v, (ratio, least, greatest) in band_spread(figures, int(figures["amp_code"])).items())
+               + ".")
     return "\n".join([*rows[:2], summary, "", *rows[2:], ""])
 
 
-def write_table(folder, out):
+def write_table(folder, out, run="a run whose tree is not named"):
     logs = sorted(Path(folder).glob("spec/bands/*/command.log"))
     if not logs:
         raise ValueError(f"no command log of the bands bench under {folder}/spec/bands")
@@ -88,7 +103,8 @@ def write_table(folder, out):
              "Every band of the whole VCO at the tester's scan code and at the code that the trim chose, each run "
              "from EN for 70 ns. The table is written by ``python3 -m lovat.bands table`` from the run of ``make "
              "bands`` (``signoff sim crossings/vco.toml bands``) and is not edited by hand. ss_hot is ss, 1.71 V, "
-             "85 C with R/C high. Amplitudes are differential peak-to-peak, averaged over the last 30 ns.", ""]
+             "85 C with R/C high. Amplitudes are differential peak-to-peak, averaged over the last 30 ns.", "",
+             f"Run: {run}.", ""]
     for log in logs:
         corner = log.parent.name
         title = f"{corner}"
@@ -100,7 +116,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         if argv[:1] == ["table"]:
-            write_table(*argv[1:3])
+            write_table(*argv[1:4])
         else:
             bench()
     except (BenchError, search.SearchError, ValueError, KeyError, TypeError) as problem:

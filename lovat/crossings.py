@@ -1,6 +1,6 @@
 """make crossings: the table in doc/crossings.rst from the run that `signoff sim crossings/vco.toml ...` left.
 
-python3 -m lovat.crossings FOLDER OUT"""
+python3 -m lovat.crossings FOLDER OUT [RUN]"""
 
 import csv
 import re
@@ -74,13 +74,14 @@ def figures_table(folder):
     return lines
 
 
-def write(folder, out):
+def write(folder, out, run="a run whose tree is not named"):
     text = ["Crossings", "=========", "",
             "Each bench run once at the five crossings of the plan that the locked corners leave out, with the "
             "corners of crossings/vco.toml: ss_hot (ss, 1.71 V, 85 C, R/C high), ff_hot_low_supply (ff, 1.71 V, "
             "85 C, R/C low), ff_cold (ff, 1.89 V, 0 C, R/C low), ss_cold_cap_low (ss, 1.71 V, 0 C, R/C low) and "
             "ff_hot_cap_high (ff, 1.89 V, 85 C, R/C high). The tables are written by ``python3 -m lovat.crossings`` "
             "from the run of ``make crossings`` and are not edited by hand. Mismatch samples were not run.", "",
+            f"Run: {run}.", "",
             "Rows", "----", "", *rows_table(folder, limits()), "",
             "Printed figures", "---------------", "", *figures_table(folder), ""]
     Path(out).write_text("\n".join(text))
@@ -88,8 +89,8 @@ def write(folder, out):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m lovat.crossings FOLDER OUT", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m lovat.crossings FOLDER OUT [RUN]", file=sys.stderr)
         return 2
     try:
         write(*argv)

@@ -65,3 +65,23 @@ def first_code_reaching(evaluate, target, codes=16):
         else:
             return code
     raise SearchError("the reading does not rise with the code")
+
+
+def settle_band(band, trim_code, around, target, bands=32):
+    """Band and code once the amplitude is trimmed: (band, code, {band: frequency} of it and its neighbours).
+
+    trim_code(band) gives the band's trimmed code, around(band, code) the frequencies of the band and its
+    neighbours at that code. The scan code swings the tank harder than the trimmed one, and frequency moves with
+    amplitude, so a neighbour may lie nearer the target at the trimmed code; it takes over and the code is trimmed
+    again, until the band is the nearest of the three. A band once left is not taken again: the target then lies
+    between two bands that each find the other nearer at their own code, and the later band stands."""
+    left = set()
+    for _ in range(bands):
+        code = trim_code(band)
+        near = around(band, code)
+        nearest = min(near, key=lambda b: abs(near[b] - target))
+        if nearest == band or nearest in left:
+            return band, code, near
+        left.add(band)
+        band = nearest
+    raise SearchError("the band walk did not settle")

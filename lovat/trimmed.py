@@ -185,18 +185,19 @@ class Bench:
         return evaluate
 
     def trim(self):
-        """Band at the scan code, then AMP. A neighbour that lies nearer at the trimmed code takes over once, and
-        AMP is trimmed again on it; a second move could only swap back and forth across the target."""
+        """Band at the scan code, then AMP, then the band nearest the target at the trimmed code."""
         scanned = search.nearest_band(self.frequencies(SCAN_AMP), TARGET_GHZ, BANDS)
-        band = scanned
-        for moves in range(2):
-            amp = search.first_code_reaching(self.readings(band), TARGET_VPPD, AMP_CODES)
+
+        def trim_code(band):
+            return search.first_code_reaching(self.readings(band), TARGET_VPPD, AMP_CODES)
+
+        def around(band, amp):
             near = {band: self.run(band, amp, TRIM_CONTROL, TRIM_NS)["f_ghz"]}
             near.update(self.frequencies(amp)([b for b in (band - 1, band + 1) if 0 <= b < BANDS]))
-            nearest = min(near, key=lambda b: abs(near[b] - TARGET_GHZ))
-            if nearest == band or moves == 1:
-                return scanned, band, amp, near
-            band = nearest
+            return near
+
+        band, amp, near = search.settle_band(scanned, trim_code, around, TARGET_GHZ, BANDS)
+        return scanned, band, amp, near
 
 
 def main():

@@ -1,6 +1,6 @@
 import pytest
 
-from lovat.search import SearchError, first_code_reaching, nearest_band
+from lovat.search import SearchError, first_code_reaching, nearest_band, settle_band
 
 LSB_FF = 28.0
 
@@ -88,3 +88,45 @@ def test_first_code_reaching_with_a_dead_start():
 def test_first_code_reaching_never_reaching_fails():
     with pytest.raises(SearchError, match="short of the target"):
         first_code_reaching(counting(readings())[0], 0.9)
+
+
+def walk(shift_per_code, start, target=2.5):
+    """A band table whose frequency moves with the AMP code; the trimmed code of band b is b % 4."""
+    def frequency(band, code):
+        return 2.9 - 0.02 * band + shift_per_code * code
+
+    visited = []
+
+    def trim_code(band):
+        visited.append(band)
+        return band % 4
+
+    def around(band, code):
+        return {b: frequency(b, code) for b in (band - 1, band, band + 1) if 0 <= b < 32}
+    return settle_band(start, trim_code, around, target), visited
+
+
+@pytest.mark.parametrize("start", [17, 23])
+def test_settle_band_walks_to_the_nearest_band_at_the_trimmed_code(start):
+    # no code shift: 2.5 GHz is band 20 exactly, from below and from above
+    (band, code, near), visited = walk(0.0, start)
+    assert band == 20 and code == 0 and near[20] == pytest.approx(2.5)
+    assert visited[0] == start and visited[-1] == 20
+
+
+def test_settle_band_keeps_a_band_that_is_nearest():
+    (band, _, near), visited = walk(0.0, 20)
+    assert band == 20 and visited == [20] and set(near) == {19, 20, 21}
+
+
+def test_settle_band_stops_where_two_bands_point_at_each_other():
+    # band 20 trims to code 0 and sees 21 nearer; band 21 trims to code 1, which moves every band down 15 MHz,
+    # and sees 20 nearer; the walk stops on 21
+    (band, code, near), visited = walk(-0.015, 20, target=2.485)
+    assert near[20] == pytest.approx(2.485)
+    assert visited == [20, 21] and (band, code) == (21, 1)
+
+
+def test_settle_band_at_the_end_of_the_range():
+    (band, _, near), _ = walk(0.0, 29, target=2.0)
+    assert band == 31 and set(near) == {30, 31}

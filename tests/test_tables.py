@@ -47,10 +47,25 @@ def test_bands_table(tmp_path):
     log.parent.mkdir(parents=True)
     log.write_text(bands_log())
     out = tmp_path / "bands.rst"
-    bands.write_table(tmp_path, out)
+    bands.write_table(tmp_path, out, "a test")
     text = out.read_text()
+    assert "Run: a test." in text and "1.000 at 0.9 V" in text
     assert text.count("   * - 10\n") == 32 and text.count("   * - 5\n") == 32
     assert "   * - 5\n     - 31\n     - 2.1250\n     - 2.1250\n     - 2.1250\n     - 0.550\n     - 0.550" in text
+
+
+@pytest.mark.parametrize("low, high", [(3, 28), (28, 3)])
+def test_band_spread_names_the_bands(tmp_path, low, high):
+    log = tmp_path / "command.log"
+    log.write_text(bands_log())
+    figures = bands.read_figures(log)
+    figures[f"amp_a5_b{low}_v0p9_vppd"] = 0.5
+    figures[f"amp_a5_b{high}_v0p9_vppd"] = 0.65
+    figures["amp_a5_b7_v1p5_vppd"] = 1.1
+    spread = bands.band_spread(figures, 5)
+    assert spread[0.9] == (pytest.approx(1.3), low, high)
+    assert spread[1.5][0] == pytest.approx(2.0) and spread[1.5][2] == 7
+    assert spread[0.3][0] == pytest.approx(1.0)
 
 
 def test_bands_log_garbled_fails(tmp_path):
