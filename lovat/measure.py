@@ -28,8 +28,11 @@ def read_table(path, names):
         raise MeasureError(f"{path}: not a numeric table ({error})") from None
     if table.shape[0] < 3 or table.shape[1] != len(wanted):
         raise MeasureError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, expected {len(wanted)} columns")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) < 0):
         raise MeasureError(f"{path}: holds a non-number or a time that does not rise")
+    # ngspice cuts its step far below the printed 11 digits at a hard edge, so a time may repeat in print;
+    # the last row of each repeat stands
+    table = table[np.append(np.diff(table[:, 0]) > 0, True)]
     return {name: table[:, index] for index, name in enumerate(wanted)}
 
 

@@ -139,3 +139,17 @@ def test_read_table_round_trip(tmp_path):
     write_table(path, time, [value, -value], ["p", "n"])
     columns = measure.read_table(path, ["p", "n"])
     assert np.allclose(columns["n"], -value) and np.allclose(columns["time"], time)
+
+
+def test_repeated_printed_time_keeps_the_last_row(tmp_path):
+    path = tmp_path / "cut_step.txt"
+    path.write_text("time vd\n0.0 0.1\n1e-12 0.2\n1e-12 0.25\n1e-12 0.3\n2e-12 0.4\n")
+    columns = measure.read_table(path, ["vd"])
+    assert list(columns["time"]) == [0.0, 1e-12, 2e-12] and list(columns["vd"]) == [0.1, 0.3, 0.4]
+
+
+def test_falling_time_fails(tmp_path):
+    path = tmp_path / "falling.txt"
+    path.write_text("time vd\n0.0 0.1\n2e-12 0.2\n1e-12 0.3\n3e-12 0.4\n")
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.read_table(path, ["vd"])
