@@ -3,7 +3,7 @@ Crossings
 
 Each bench run once at the five crossings of the plan that the locked corners leave out, with the corners of crossings/vco.toml: ss_hot (ss, 1.71 V, 85 C, R/C high), ff_hot_low_supply (ff, 1.71 V, 85 C, R/C low), ff_cold (ff, 1.89 V, 0 C, R/C low), ss_cold_cap_low (ss, 1.71 V, 0 C, R/C low) and ff_hot_cap_high (ff, 1.89 V, 85 C, R/C high). The tables are written by ``python3 -m lovat.crossings`` from the run of ``make crossings`` and are not edited by hand. Mismatch samples were not run.
 
-Run: make crossings on the tree of commit 2915aff, 2026-12-25, three benches at once on 6 cores, 14 minutes of wall time.
+Run: make crossings on the tree of commit 9948c8d, 2026-12-25, three benches at once on 6 cores, 13 minutes of wall time.
 
 Rows
 ----
@@ -366,6 +366,56 @@ Rows
      - 1.30497 %
      - at most 10
      - met
+   * - function_typical
+     - ss_hot
+     - 0.74968 counts
+     - at most 1
+     - met
+   * - function_typical
+     - ff_hot_low_supply
+     - 0.043697 counts
+     - at most 1
+     - met
+   * - function_typical
+     - ff_cold
+     - 0.34898 counts
+     - at most 1
+     - met
+   * - function_typical
+     - ss_cold_cap_low
+     - 0.13832 counts
+     - at most 1
+     - met
+   * - function_typical
+     - ff_hot_cap_high
+     - 0.045549 counts
+     - at most 1
+     - met
+   * - function
+     - ss_hot
+     - 0.74968 counts
+     - at most 1
+     - met
+   * - function
+     - ff_hot_low_supply
+     - 0.043697 counts
+     - at most 1
+     - met
+   * - function
+     - ff_cold
+     - 0.34898 counts
+     - at most 1
+     - met
+   * - function
+     - ss_cold_cap_low
+     - 0.13832 counts
+     - at most 1
+     - met
+   * - function
+     - ff_hot_cap_high
+     - 0.045549 counts
+     - at most 1
+     - met
    * - detector_stability
      - ss_hot
      - 81.4428 deg
@@ -593,19 +643,19 @@ Printed figures
      - settle_ns 0.6658, start_ns 10.67, duty_pct 52.65, ck_div_mhz 187.5, ibuf_ua 843.1, idiv_ua 110.2
    * - chain
      - ff_cold
-     - no figure printed
+     - count 16, count_expected 16.35, f_tank_ghz 2.554, window_ns 102.4, amp_vppd 1.408, det_v 0.6226, supply_ma 3.183, count_error 0.349
    * - chain
      - ff_hot_cap_high
-     - no figure printed
+     - count 15, count_expected 14.95, f_tank_ghz 2.337, window_ns 102.4, amp_vppd 0.5167, det_v 1.711, supply_ma 3.273, count_error 0.04555
    * - chain
      - ff_hot_low_supply
-     - no figure printed
+     - count 16, count_expected 15.96, f_tank_ghz 2.493, window_ns 102.4, amp_vppd 0.9307, det_v 0.4881, supply_ma 3.041, count_error 0.0437
    * - chain
      - ss_cold_cap_low
-     - no figure printed
+     - count 16, count_expected 16.14, f_tank_ghz 2.522, window_ns 102.4, amp_vppd 1.276, det_v 0.5927, supply_ma 2.675, count_error 0.1383
    * - chain
      - ss_hot
-     - no figure printed
+     - count 14, count_expected 14.75, f_tank_ghz 2.305, window_ns 102.4, amp_vppd 0.4345, det_v 0.766, supply_ma 2.735, count_error 0.7497
    * - detector
      - ff_cold_amplitude_vppd_0.4
      - det_v 0.1802, vppd_read 0.4125, settle_mv 0, supply_ua 180.2, settle_ns 41.82, error_pct 3.115

@@ -82,6 +82,8 @@ Start-up loop gain under 2 at the trimmed code (open)
   lowers band 31's frequency and the coil's parallel resistance with it. What remains is more tail at band 31
   against the chosen band (a steeper band weighting), which also moves the trim to lower, coarser AMP codes; not
   tried yet. Start-up from EN at bands 0 and 31 at the trimmed codes takes 10 to 15 ns in the trimmed bench.
+  Once the trim walked to the band nearest 2.5 GHz at the trimmed code, ff_hot trimmed AMP 4 on band 15 in place
+  of AMP 3 on band 16, where the loop gain is 2.02, so that row is met; ss with 85 C stays open.
 
 Detector
 --------

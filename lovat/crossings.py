@@ -63,14 +63,17 @@ def rows_table(folder, bounds):
 
 
 def figures_table(folder):
+    """Every run's printed figures, from its deck's log, its post script's log or its command's log together."""
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - bench", "     - crossing", "     - figures"]
-    runs = sorted(Path(folder, "spec").glob("*/*/command.log")) + sorted(Path(folder, "spec").glob("*/*/run.log"))
+    runs = {}
+    for name in ("command.log", "run.log", "post.log"):
+        for log in Path(folder, "spec").glob(f"*/*/{name}"):
+            runs.setdefault(log.parent, {}).update(printed(log))
     if not runs:
         raise ValueError(f"no run log under {folder}/spec")
-    for log in sorted(runs):
-        figures = printed(log)
+    for run, figures in sorted(runs.items()):
         text = ", ".join(f"{name} {value:.4g}" for name, value in figures.items()) or "no figure printed"
-        lines += [f"   * - {log.parent.parent.name}", f"     - {log.parent.name}", f"     - {text}"]
+        lines += [f"   * - {run.parent.name}", f"     - {run.name}", f"     - {text}"]
     return lines
 
 

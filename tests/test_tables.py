@@ -81,3 +81,16 @@ def test_bands_log_truncated_fails(tmp_path):
     log.write_text(bands_log()[: len(bands_log()) // 2].rsplit("\n", 1)[0] + "\n")
     with pytest.raises(KeyError):
         bands.write_table(tmp_path, tmp_path / "bands.rst")
+
+
+def test_crossings_figures_join_a_runs_logs(tmp_path):
+    run = tmp_path / "spec" / "chain" / "ff_cold"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("Total analysis time (seconds) = 65.6\n")
+    (run / "post.log").write_text("count = 16\ncount_error = 0.349\n")
+    quiet = tmp_path / "spec" / "chain" / "ss_hot"
+    quiet.mkdir()
+    (quiet / "run.log").write_text("ngspice stopped\n")
+    lines = crossings.figures_table(tmp_path)
+    assert "     - count 16, count_error 0.349" in lines
+    assert lines[-3:] == ["   * - chain", "     - ss_hot", "     - no figure printed"]
