@@ -3,14 +3,14 @@ Bands
 
 Every band of the whole VCO at the tester's scan code and at the code that the trim chose, each run from EN for 70 ns. The table is written by ``python3 -m lovat.bands table`` from the run of ``make bands`` (``signoff sim crossings/vco.toml bands``) and is not edited by hand. ss_hot is ss, 1.71 V, 85 C with R/C high. Amplitudes are differential peak-to-peak, averaged over the last 30 ns.
 
-Run: make bands on the tree of commit c06f2ac, 2026-12-25, three corners at once on 6 cores, 31 minutes of wall time.
+Run: make bands on the tree of commit c06f2ac for ss_cold and ss_hot (three corners at once on 6 cores, 31 minutes of wall time), and ff_hot again on the tree of commit 9948c8d (signoff sim crossings/vco.toml bands --corner ff_hot, 2 ngspice jobs, 33 minutes), after the trim's band walk moved ff_hot's trimmed codes; 2026-12-25.
 
 ff_hot
 ------
 
-ff_hot (band 16, AMP 3 trimmed, AMP 12 scan, 85 C)
+ff_hot (band 15, AMP 4 trimmed, AMP 12 scan, 85 C)
 
-At the scan code 32 of 32 bands oscillate, the least swing is 1.068 Vppd. At the trimmed code the swing runs from 0.478 to 0.676 Vppd, a ratio of 1.414 over every band and control voltage, and the drains peak at 2.246 V. Across the bands at one control voltage the greatest over least swing at the trimmed code is 1.204 at 0.3 V (band 28 over band 3), 1.255 at 0.9 V (band 28 over band 3), 1.296 at 1.5 V (band 28 over band 3).
+At the scan code 32 of 32 bands oscillate, the least swing is 1.068 Vppd. At the trimmed code the swing runs from 0.551 to 0.754 Vppd, a ratio of 1.368 over every band and control voltage, and the drains peak at 2.246 V. Across the bands at one control voltage the greatest over least swing at the trimmed code is 1.181 at 0.3 V (band 28 over band 3), 1.224 at 0.9 V (band 28 over band 3), 1.259 at 1.5 V (band 28 over band 3).
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ At the scan code 32 of 32 bands oscillate, the least swing is 1.068 Vppd. At the
    * - 12
      - 5
      - 2.8543
-     - 2.7782
+     - 2.7781
      - 2.7213
      - 1.157
      - 1.289
@@ -265,7 +265,7 @@ At the scan code 32 of 32 bands oscillate, the least swing is 1.068 Vppd. At the
      - 2.241
    * - 12
      - 30
-     - 2.3204
+     - 2.3203
      - 2.2782
      - 2.2461
      - 1.191
@@ -279,262 +279,262 @@ At the scan code 32 of 32 bands oscillate, the least swing is 1.068 Vppd. At the
      - 1.176
      - 1.262
      - 2.230
-   * - 3
+   * - 4
      - 0
-     - 2.9776
-     - 2.8834
-     - 2.8192
-     - 0.537
-     - 0.631
-     - 2.047
-   * - 3
-     - 1
-     - 2.9455
-     - 2.8540
-     - 2.7917
-     - 0.518
-     - 0.608
-     - 2.041
-   * - 3
-     - 2
-     - 2.9035
-     - 2.8156
-     - 2.7558
-     - 0.493
-     - 0.578
-     - 2.034
-   * - 3
-     - 3
-     - 2.8785
-     - 2.7926
-     - 2.7343
-     - 0.478
-     - 0.562
-     - 2.030
-   * - 3
-     - 4
-     - 2.8439
-     - 2.7618
-     - 2.7054
-     - 0.557
-     - 0.641
-     - 2.050
-   * - 3
-     - 5
-     - 2.8162
-     - 2.7363
-     - 2.6814
-     - 0.540
-     - 0.621
-     - 2.045
-   * - 3
-     - 6
-     - 2.7859
-     - 2.7083
-     - 2.6551
-     - 0.522
-     - 0.600
-     - 2.039
-   * - 3
-     - 7
-     - 2.7639
-     - 2.6879
-     - 2.6358
-     - 0.509
-     - 0.585
-     - 2.036
-   * - 3
-     - 8
-     - 2.7282
-     - 2.6556
-     - 2.6054
-     - 0.571
-     - 0.648
-     - 2.052
-   * - 3
-     - 9
-     - 2.7037
-     - 2.6328
-     - 2.5839
-     - 0.556
-     - 0.631
-     - 2.047
-   * - 3
-     - 10
-     - 2.6715
-     - 2.6029
-     - 2.5556
-     - 0.535
-     - 0.607
-     - 2.041
-   * - 3
-     - 11
-     - 2.6521
-     - 2.5848
-     - 2.5384
-     - 0.524
-     - 0.594
-     - 2.038
-   * - 3
-     - 12
-     - 2.6316
-     - 2.5663
-     - 2.5210
-     - 0.589
-     - 0.661
-     - 2.055
-   * - 3
-     - 13
-     - 2.6097
-     - 2.5459
-     - 2.5016
-     - 0.575
-     - 0.645
-     - 2.051
-   * - 3
-     - 14
-     - 2.5857
-     - 2.5234
-     - 2.4802
-     - 0.560
-     - 0.627
-     - 2.047
-   * - 3
-     - 15
-     - 2.5680
-     - 2.5069
-     - 2.4645
-     - 0.549
-     - 0.615
-     - 2.043
-   * - 3
-     - 16
-     - 2.5411
-     - 2.4821
-     - 2.4410
-     - 0.596
-     - 0.663
-     - 2.056
-   * - 3
-     - 17
-     - 2.5207
-     - 2.4630
-     - 2.4228
-     - 0.582
-     - 0.647
-     - 2.052
-   * - 3
-     - 18
-     - 2.4950
-     - 2.4388
-     - 2.3997
-     - 0.565
-     - 0.628
-     - 2.047
-   * - 3
-     - 19
-     - 2.4787
-     - 2.4235
-     - 2.3851
-     - 0.554
-     - 0.616
-     - 2.044
-   * - 3
-     - 20
-     - 2.4571
-     - 2.4036
-     - 2.3662
-     - 0.603
-     - 0.666
-     - 2.057
-   * - 3
-     - 21
-     - 2.4388
-     - 2.3863
-     - 2.3496
-     - 0.591
-     - 0.652
-     - 2.054
-   * - 3
-     - 22
-     - 2.4195
-     - 2.3682
-     - 2.3323
-     - 0.578
-     - 0.637
-     - 2.050
-   * - 3
-     - 23
-     - 2.4046
-     - 2.3541
-     - 2.3188
-     - 0.568
-     - 0.626
-     - 2.047
-   * - 3
-     - 24
-     - 2.3874
-     - 2.3381
-     - 2.3035
+     - 2.9838
+     - 2.8897
+     - 2.8252
      - 0.613
-     - 0.672
+     - 0.713
+     - 2.075
+   * - 4
+     - 1
+     - 2.9516
+     - 2.8603
+     - 2.7977
+     - 0.593
+     - 0.689
+     - 2.068
+   * - 4
+     - 2
+     - 2.9095
+     - 2.8218
+     - 2.7617
+     - 0.566
+     - 0.657
      - 2.059
-   * - 3
-     - 25
-     - 2.3704
-     - 2.3220
-     - 2.2881
-     - 0.601
-     - 0.659
-     - 2.056
-   * - 3
-     - 26
-     - 2.3490
-     - 2.3019
-     - 2.2688
-     - 0.586
-     - 0.641
-     - 2.051
-   * - 3
-     - 27
-     - 2.3354
-     - 2.2889
-     - 2.2563
-     - 0.576
-     - 0.631
-     - 2.049
-   * - 3
-     - 28
-     - 2.3215
-     - 2.2760
-     - 2.2440
-     - 0.620
-     - 0.676
-     - 2.061
-   * - 3
-     - 29
-     - 2.3059
-     - 2.2612
-     - 2.2298
-     - 0.609
-     - 0.664
-     - 2.057
-   * - 3
-     - 30
-     - 2.2896
-     - 2.2457
-     - 2.2149
-     - 0.597
-     - 0.651
+   * - 4
+     - 3
+     - 2.8844
+     - 2.7987
+     - 2.7401
+     - 0.551
+     - 0.639
      - 2.054
-   * - 3
+   * - 4
+     - 4
+     - 2.8499
+     - 2.7680
+     - 2.7113
+     - 0.633
+     - 0.723
+     - 2.077
+   * - 4
+     - 5
+     - 2.8222
+     - 2.7424
+     - 2.6873
+     - 0.615
+     - 0.702
+     - 2.071
+   * - 4
+     - 6
+     - 2.7918
+     - 2.7144
+     - 2.6609
+     - 0.596
+     - 0.679
+     - 2.065
+   * - 4
+     - 7
+     - 2.7697
+     - 2.6939
+     - 2.6416
+     - 0.582
+     - 0.663
+     - 2.061
+   * - 4
+     - 8
+     - 2.7341
+     - 2.6617
+     - 2.6113
+     - 0.647
+     - 0.730
+     - 2.079
+   * - 4
+     - 9
+     - 2.7095
+     - 2.6388
+     - 2.5897
+     - 0.631
+     - 0.710
+     - 2.074
+   * - 4
+     - 10
+     - 2.6774
+     - 2.6089
+     - 2.5614
+     - 0.609
+     - 0.685
+     - 2.067
+   * - 4
+     - 11
+     - 2.6579
+     - 2.5908
+     - 2.5442
+     - 0.597
+     - 0.671
+     - 2.063
+   * - 4
+     - 12
+     - 2.6374
+     - 2.5723
+     - 2.5268
+     - 0.665
+     - 0.742
+     - 2.082
+   * - 4
+     - 13
+     - 2.6155
+     - 2.5519
+     - 2.5074
+     - 0.650
+     - 0.725
+     - 2.078
+   * - 4
+     - 14
+     - 2.5914
+     - 2.5293
+     - 2.4859
+     - 0.633
+     - 0.706
+     - 2.072
+   * - 4
+     - 15
+     - 2.5738
+     - 2.5128
+     - 2.4702
+     - 0.622
+     - 0.693
+     - 2.069
+   * - 4
+     - 16
+     - 2.5468
+     - 2.4880
+     - 2.4467
+     - 0.671
+     - 0.743
+     - 2.083
+   * - 4
+     - 17
+     - 2.5264
+     - 2.4688
+     - 2.4284
+     - 0.657
+     - 0.726
+     - 2.078
+   * - 4
+     - 18
+     - 2.5006
+     - 2.4446
+     - 2.4054
+     - 0.638
+     - 0.705
+     - 2.073
+   * - 4
+     - 19
+     - 2.4843
+     - 2.4292
+     - 2.3906
+     - 0.627
+     - 0.692
+     - 2.069
+   * - 4
+     - 20
+     - 2.4627
+     - 2.4093
+     - 2.3717
+     - 0.678
+     - 0.745
+     - 2.084
+   * - 4
+     - 21
+     - 2.4443
+     - 2.3920
+     - 2.3551
+     - 0.664
+     - 0.730
+     - 2.080
+   * - 4
+     - 22
+     - 2.4250
+     - 2.3738
+     - 2.3377
+     - 0.651
+     - 0.714
+     - 2.075
+   * - 4
+     - 23
+     - 2.4101
+     - 2.3597
+     - 2.3242
+     - 0.640
+     - 0.702
+     - 2.072
+   * - 4
+     - 24
+     - 2.3928
+     - 2.3437
+     - 2.3089
+     - 0.687
+     - 0.751
+     - 2.086
+   * - 4
+     - 25
+     - 2.3758
+     - 2.3276
+     - 2.2935
+     - 0.674
+     - 0.736
+     - 2.082
+   * - 4
+     - 26
+     - 2.3544
+     - 2.3073
+     - 2.2740
+     - 0.658
+     - 0.718
+     - 2.077
+   * - 4
+     - 27
+     - 2.3407
+     - 2.2943
+     - 2.2616
+     - 0.648
+     - 0.707
+     - 2.074
+   * - 4
+     - 28
+     - 2.3267
+     - 2.2813
+     - 2.2491
+     - 0.694
+     - 0.754
+     - 2.087
+   * - 4
+     - 29
+     - 2.3111
+     - 2.2665
+     - 2.2349
+     - 0.682
+     - 0.741
+     - 2.083
+   * - 4
+     - 30
+     - 2.2947
+     - 2.2509
+     - 2.2200
+     - 0.669
+     - 0.727
+     - 2.080
+   * - 4
      - 31
-     - 2.2768
-     - 2.2336
-     - 2.2033
-     - 0.589
-     - 0.641
-     - 2.052
+     - 2.2820
+     - 2.2388
+     - 2.2083
+     - 0.660
+     - 0.717
+     - 2.077
 
 ss_cold
 -------

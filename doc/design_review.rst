@@ -37,9 +37,10 @@ of the trimmed bench at two crossings.
      - BAND[4:2] steps the tail's reference mirror in the core (56 + 8 g uA for g = BAND[4:2]).
      - ``make bands`` runs all 32 bands at the band-scan and the trimmed AMP code at ff_hot, ss_cold and ss with
        1.71 V, 85 C and R/C high (``doc/bands.rst``). Across the bands at one control voltage, greatest over least
-       amplitude at the trimmed code is at most 1.296 (ff_hot, 1.5 V), against the plan's 1.3. Taken over the whole
-       control range as well, the ratio is 1.414 at ff_hot, because each band's own swing also falls by up to 18%
-       from 0.3 to 1.5 V; only the chosen band's swing is a row of the specification, and it is met at every corner.
+       amplitude at the trimmed code is at most 1.262 (ss with 85 C, 0.3 V), against the plan's 1.3. Taken over the
+       whole control range as well, the ratio is up to 1.379, because each band's own swing also falls by up to 18%
+       from 0.3 to 1.5 V. Only the chosen band's swing is a row of the specification; it is met at the three
+       corners and missed at two crossings (listed in signoff/pending).
        The trimmed bench prints bands 0, 15, 16 and 31 at every corner of each CI run.
    * - R4
      - The varactor's knee sits near the 0.9 V trim point, so the nearest band may not reach 2.5 GHz.
@@ -70,9 +71,11 @@ of the trimmed bench at two crossings.
    * - R8
      - The crossings left out the detector's least headroom (ff, 85 C, 1.71 V).
      - medium
-     - It is one of the five crossings.
+     - It is one of the five crossings, and the trimmed bench at ff_hot with 1.71 V is a row of signoff/vco.toml.
      - ``make crossings`` (outside CI) runs each block's bench at the five crossings; ``doc/crossings.rst``
-       records every figure, misses too.
+       records every figure. There the detector reads 6.5% under the tank at the trimmed code and its error stays
+       within 5.9% over 0.4 to 0.9 Vppd, but the trimmed amplitude reaches 0.722 Vppd against 0.72 (row
+       amplitude_high_ff_low_supply, listed in signoff/pending).
    * - R9
      - A transistor trim search at every corner overruns CI.
      - medium
@@ -121,7 +124,9 @@ of the trimmed bench at two crossings.
      - The chosen band left too little control range on one side of 0.9 V for the model's error at ff_hot.
      - high
      - The varactor's gate sits at VB, a replica of a PMOS threshold, through res_high_po, which centres its C-V
-       slope on 0.9 V at every corner; the varactor is W 450.
+       slope on 0.9 V at every corner; the varactor is W 450. After the AMP trim the search walks to the band
+       nearest 2.5 GHz at the trimmed code, since the scan code's larger swing moves the frequency by up to three
+       band steps where the coil's Q is high.
      - Row trim_control_share (at least 1.2 local band steps each side) at every corner and at the crossing, with
        trim_reach and trim_bracket.
    * - S3

@@ -38,9 +38,10 @@ transistors, taking the frequency from the waveform rather than from the counter
 ## Results
 
 The figures below come from the whole `signoff run signoff/vco.toml` of `.ci/run` on a fresh clone of this tree, run
-on two cores (`build/signoff/vco/spec/table.md`), and are the worst case over tt, ss_cold and ff_hot. "Extracted"
-means that the run simulated tank_core as Magic extracted it from its layout, with the buffer, divider and detector
-as schematics with junction areas and estimated wire loads. "Schematic" means a bench of a schematic block alone.
+on two cores on 2026-12-25 (`build/signoff/vco/spec/table.md`), and are the worst case over tt, ss_cold and ff_hot.
+"Extracted" means that the run simulated tank_core as Magic extracted it from its layout, with the buffer, divider
+and detector as schematics with junction areas and estimated wire loads. "Schematic" means a bench of a schematic
+block alone.
 
 | row | limit | worst figure | at | from |
 |---|---|---|---|---|
@@ -87,11 +88,12 @@ DAC has no code in hand downwards there.
 
 `make bands` ran all 32 bands at the scan code (AMP 12) and at the trimmed code at ff_hot, ss_cold and ss with
 1.71 V, 85 C and R/C high (`doc/bands.rst`). Every band oscillates at the scan code, with at least 0.540 Vppd. At
-the trimmed code the greatest over least swing across the bands at one control voltage is at most 1.296, and 1.414
+the trimmed code the greatest over least swing across the bands at one control voltage is at most 1.262, and 1.379
 taken over the control range too, since each band's own swing falls by up to 18% from 0.3 to 1.5 V. At ff_hot the
 scan code drives the drains to 2.25 V for the time of the band scan, which is above the 2.1 V that the
-specification holds at the trimmed codes. That run predates the detector's nulling resistor change and the band
-walk of the trim, neither of which moves the trimmed codes at those corners.
+specification holds at the trimmed codes. The ss_cold and ss_hot runs predate the detector's nulling resistor
+change and the trim's band walk, which leave their trimmed codes where they were; ff_hot, whose codes moved, was
+run again on the final circuit.
 
 ## The drawn core
 
@@ -176,24 +178,26 @@ skips them.
 
 ## CPU time per bench
 
-The whole `.ci/run` on a fresh clone with an empty HOME, held to two cores (`taskset -c 0,1`), took 28.9 minutes
-of wall time and 56.7 minutes of CPU time (user and system, from `/usr/bin/time -v`, for every process that it
-started: ngspice, Icarus, Magic, Netgen and Python). The ngspice share of that is therefore at most 56.7 minutes,
-against the budget of 100. The table below sums, per bench, the analysis time that ngspice prints at the end of each
-run (`rusage time`), with `python3 -m lovat.cpu_table build/signoff/vco/spec`. That figure is wall-clock time, so
-on two cores, where up to four ngspice runs share them, it reads higher than the CPU time; it shows the benches'
-shares, not the total.
+The whole `.ci/run` on a fresh clone with an empty HOME, held to two cores (`taskset -c 0,1`), took 35.2 minutes
+of wall time and 69.2 minutes of CPU time (user and system, from `/usr/bin/time -v`, for every process that it
+started: ngspice, Icarus, Magic, Netgen and Python), while a `make bands` run kept the machine's other six cores
+busy. The same run on the commit before, with lighter load beside it, took 28.9 minutes and 56.7 CPU-minutes, with
+the same figures. The ngspice share is therefore at most 69.2 minutes, against the budget of 100. The table below
+sums, per bench, the analysis time that ngspice prints at the end of each run (`rusage time`), with `python3 -m
+lovat.cpu_table build/signoff/vco/spec`, from the 35.2-minute run. That figure is wall-clock time, so on two
+cores, where up to four ngspice runs share them, it reads higher than the CPU time; it shows the benches' shares,
+not the total.
 
 | bench | ngspice runs | ngspice analysis minutes |
 |---|---|---|
-| trimmed (five runs of the command: tt, ss_cold, ff_hot and the two crossings) | 139 | 85.6 |
-| chain | 3 | 2.8 |
-| detector (nominal, settling and 10 mismatch samples) | 40 | 1.9 |
-| buffer_startup | 3 | 0.2 |
+| trimmed (five runs of the command: tt, ss_cold, ff_hot and the two crossings) | 139 | 106.4 |
+| chain | 3 | 3.8 |
+| detector (nominal, settling and 10 mismatch samples) | 40 | 2.0 |
+| buffer_startup | 3 | 0.3 |
 | detector_loop | 3 | 0.0 |
-| all | 188 | 90.5 |
+| all | 188 | 112.5 |
 
 tank_core's own configuration adds four AC runs of its start-up bench (under a second) and signoff's DRC, LVS
 and extraction. The trimmed bench dominates: each corner needs about 28 runs of the whole VCO with the drawn core,
-for the search, the chosen codes and the band edges. Its `minutes` (60) and
-the chain's (40) leave room for a 2-core machine.
+for the search, the chosen codes and the band edges. Its `minutes` (60) and the chain's (40) leave room for a
+2-core machine.
