@@ -178,24 +178,24 @@ skips them.
 
 ## CPU time per bench
 
-The whole `.ci/run` on a fresh clone with an empty HOME, held to two cores (`taskset -c 0,1`), took 35.2 minutes
-of wall time and 69.2 minutes of CPU time (user and system, from `/usr/bin/time -v`, for every process that it
-started: ngspice, Icarus, Magic, Netgen and Python), while a `make bands` run kept the machine's other six cores
-busy. The same run on the commit before, with lighter load beside it, took 28.9 minutes and 56.7 CPU-minutes, with
-the same figures. The ngspice share is therefore at most 69.2 minutes, against the budget of 100. The table below
-sums, per bench, the analysis time that ngspice prints at the end of each run (`rusage time`), with `python3 -m
-lovat.cpu_table build/signoff/vco/spec`, from the 35.2-minute run. That figure is wall-clock time, so on two
-cores, where up to four ngspice runs share them, it reads higher than the CPU time; it shows the benches' shares,
-not the total.
+The whole `.ci/run` on a fresh clone with an empty HOME, held to two cores (`taskset -c 0,1`) on an otherwise idle
+machine, took 29.0 minutes of wall time and 56.9 minutes of CPU time (user and system, from `/usr/bin/time -v`, for
+every process that it started: ngspice, Icarus, Magic, Netgen and Python). The ngspice share is therefore at most
+56.9 minutes, against the budget of 100. A run of the commit before, with the same circuits and benches and a `make
+bands` run busy on the machine's other six cores, took 35.2 minutes and 69.2 CPU-minutes, with the same figures. The
+table below sums, per bench, the analysis time that ngspice prints at the end of each run (`rusage time`), with
+`python3 -m lovat.cpu_table build/signoff/vco/spec`, from the 29.0-minute run. That figure is wall-clock time, so on
+two cores, where up to four ngspice runs share them, it reads higher than the CPU time; it shows the benches'
+shares, not the total.
 
 | bench | ngspice runs | ngspice analysis minutes |
 |---|---|---|
-| trimmed (five runs of the command: tt, ss_cold, ff_hot and the two crossings) | 139 | 106.4 |
-| chain | 3 | 3.8 |
-| detector (nominal, settling and 10 mismatch samples) | 40 | 2.0 |
-| buffer_startup | 3 | 0.3 |
+| trimmed (five runs of the command: tt, ss_cold, ff_hot and the two crossings) | 139 | 84.0 |
+| chain | 3 | 2.8 |
+| detector (nominal, settling and 10 mismatch samples) | 40 | 2.2 |
+| buffer_startup | 3 | 0.2 |
 | detector_loop | 3 | 0.0 |
-| all | 188 | 112.5 |
+| all | 188 | 89.3 |
 
 tank_core's own configuration adds four AC runs of its start-up bench (under a second) and signoff's DRC, LVS
 and extraction. The trimmed bench dominates: each corner needs about 28 runs of the whole VCO with the drawn core,
