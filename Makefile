@@ -89,7 +89,7 @@ layout_png: build/layout/tank_core.gds
 # outside CI: every band at three corners, and each bench at the five crossings; both write their table in doc/
 CROSSINGS := ss_hot,ff_hot_low_supply,ff_cold,ss_cold_cap_low,ff_hot_cap_high
 JOBS ?= 3
-RUN ?= make $@ on $(shell git log -1 --format='commit %h' 2>/dev/null || echo 'a tree without git history'), $(shell date -u +%F)
+RUN ?= make $@ on $(shell git describe --always --dirty 2>/dev/null || echo 'a tree without git history'), $(shell date -u +%F)
 
 bands: build
 	signoff sim -j $(JOBS) crossings/vco.toml bands --corner ff_hot,ss_cold,ss_hot --out build/bands | tee build/bands.log

@@ -186,6 +186,12 @@ COUNT read unknown in d_cosim
   In silicon the reset is a level and holds those flops. The chain bench now pulses TEST_EN once before it rises,
   as a tester toggles test mode. The counter's own Icarus reset test, which holds CK_DIV low, is still to come.
 
+The chain bench's reading stopped at ff, 1.89 V, 0 C
+  Found by ``make crossings``. At one hard edge ngspice cut its time step far below the 11 digits that wrdata
+  prints, so eight rows carried the same printed time, and the waveform reader refused the file as a time that does
+  not rise. The reader now keeps the last row of a repeated time and still refuses a time that falls; the count
+  there is 0.35 off f/16.
+
 The chain bench counted twice the edges
   The first adc_bridge had a band between its low and high thresholds, inside which its output is unknown. A
   rising edge then went 0, unknown, 1, which Verilog takes as two rising edges, so both REFCLK and CK_DIV counted

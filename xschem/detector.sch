@@ -211,7 +211,7 @@ C {sky130_fd_pr/res_high_po.sym} 1200 1600 0 0 {name=R7 W=0.35 L=20 model=res_hi
 C {lab_pin.sym} 1200 1570 0 1 {name=l127 lab=Y}
 C {lab_pin.sym} 1200 1630 0 1 {name=l128 lab=Z}
 C {lab_pin.sym} 1180 1600 0 0 {name=l129 lab=VSS}
-T {nulling: 20k, zero in the left half plane near 50 MHz; 16k left 58 degrees with R and C low} 1220 1610 0 0 0.2 0.2 {}
+T {nulling: 20k, zero in the left half plane; 16k left 58 degrees of margin with R and C low} 1220 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1600 0 0 {name=C5 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1570 0 0 {name=l130 lab=Z}
 C {lab_pin.sym} 1500 1630 0 0 {name=l131 lab=DET}
