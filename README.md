@@ -181,13 +181,14 @@ skips them.
 The whole `.ci/run` on a fresh clone with an empty HOME, held to two cores (`taskset -c 0,1`) on an otherwise idle
 machine, took 29.0 minutes of wall time and 56.9 minutes of CPU time (user and system, from `/usr/bin/time -v`, for
 every process that it started: ngspice, Icarus, Magic, Netgen and Python). The ngspice share is therefore at most
-56.9 minutes, against the budget of 100. A run of the commit before, with the same circuits and benches and a `make
-bands` run busy on the machine's other six cores, took 35.2 minutes and 69.2 CPU-minutes, with the same figures. The
-last run, after edits to documents, comments and the pending list only, took 32.4 minutes and 63.6 CPU-minutes on
-two cores, again with the same figures. The table below sums, per bench, the analysis time that ngspice prints at
-the end of each run (`rusage time`), with `python3 -m lovat.cpu_table build/signoff/vco/spec`, from the 29.0-minute
-run. That figure is wall-clock time, so on two cores, where up to four ngspice runs share them, it reads higher than
-the CPU time; it shows the benches' shares, not the total.
+56.9 minutes in that run, and at most 69.2 in any of the three runs, against the budget of 100. A run of the commit
+before, with the same circuits and benches and a `make bands` run busy on the machine's other six cores, took 35.2
+minutes and 69.2 CPU-minutes, with the same figures. The last run, after edits to documents, comments, the pending
+list and the Makefile's default name for an outside-CI run only, took 32.4 minutes and 63.6 CPU-minutes on two
+cores, again with the same figures. The table below sums, per bench, the analysis time that ngspice prints at the
+end of each run (`rusage time`), with `python3 -m lovat.cpu_table build/signoff/vco/spec`, from the 29.0-minute run.
+That figure is wall-clock time, so on two cores, where up to four ngspice runs share them, it reads higher than the
+CPU time; it shows the benches' shares, not the total.
 
 | bench | ngspice runs | ngspice analysis minutes |
 |---|---|---|
