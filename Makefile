@@ -21,7 +21,7 @@ VIEW ?= drawn
 # keep them out of the tools' environment, where TEMP names a folder for temporary files
 unexport CORNER VDD TEMP BAND AMP VCTRL RC VIEW TEMPS
 
-.PHONY: all build netlists tank rtl sim unit test bands crossings clean
+.PHONY: all build netlists tank rtl sim trim counter_reset counter_flow unit test bands crossings datasheet clean
 all: build
 build: netlists tank rtl layout
 
@@ -52,6 +52,25 @@ build/rtl/counter.vvp: rtl/counter.sv
 # the whole VCO from EN, counted by the counter RTL
 sim: build
 	$(PYTHON) -m lovat.sim --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --band $(BAND) --amp $(AMP) --vctrl $(VCTRL) --view $(VIEW) $(if $(RC),--rc $(RC))
+
+# the counter's reset with CK_DIV stopped and TEST_EN low from time 0, in Icarus
+COUNTER_RESET_DIR = $(or $(SIGNOFF_DIR),build/counter_reset)
+counter_reset:
+	@mkdir -p $(COUNTER_RESET_DIR)
+	@iverilog -g2012 -Wall -o $(COUNTER_RESET_DIR)/counter_reset.vvp benches/counter_reset.sv rtl/counter.sv
+	@vvp -n $(COUNTER_RESET_DIR)/counter_reset.vvp >$(COUNTER_RESET_DIR)/counter_reset.log; status=$$?; \
+	  cat $(COUNTER_RESET_DIR)/counter_reset.log; test $$status -eq 0
+	@grep -q '^unknown_outputs = [0-9][0-9]*$$' $(COUNTER_RESET_DIR)/counter_reset.log || \
+	  { echo "counter_reset: no unknown_outputs line in $(COUNTER_RESET_DIR)/counter_reset.log" >&2; exit 1; }
+
+# the counter through the kit's stock OpenROAD flow at slow and fast, in build/counter_flow (or $SIGNOFF_DIR)
+counter_flow:
+	$(PYTHON) -m lovat.counter_flow
+
+# the tester's procedure on the model of one corner (block simulations, then cocotb with Icarus), then the
+# transistors at the chosen codes
+trim: build
+	$(PYTHON) -m lovat.trim --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) $(if $(RC),--rc $(RC))
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -99,6 +118,10 @@ crossings: build
 	signoff sim -j $(JOBS) crossings/vco.toml trimmed chain detector detector_loop buffer_startup divider_speed \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
 	$(PYTHON) -m lovat.crossings build/crossings doc/crossings.rst "$(RUN)"
+
+# the datasheet and its plots from the whole signoff run that make test left in build/signoff
+datasheet:
+	$(PYTHON) -m lovat.datasheet build/signoff/vco/spec "$(RUN)"
 
 clean:
 	rm -rf build

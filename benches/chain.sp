@@ -7,8 +7,8 @@
 * supply, bias, enable, control voltage and codes
 .param t_en=2n
 .include controls.cir
-* TEST_EN pulses once before it rises: Verilog's asynchronous reset acts on an edge, and CK_DIV is still stopped
-Vtest test_en_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd})
+* test mode from 2 ns; the counter resets from REFCLK's first edge with CK_DIV still stopped
+Vtest test_en_src 0 pwl(0 0 2n 0 2.1n {vdd})
 Rtest test_en_src test_en 1k
 
 * the whole VCO with the tester's loads

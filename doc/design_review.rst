@@ -128,18 +128,33 @@ of the trimmed bench at two crossings.
        nearest 2.5 GHz at the trimmed code, since the scan code's larger swing moves the frequency by up to three
        band steps where the coil's Q is high.
      - Row trim_control_share (at least 1.2 local band steps each side) at every corner and at the crossing, with
-       trim_reach and trim_bracket.
+       trim_reach and trim_bracket. The tester's procedure (``lovat/tester.py``) is tested on band tables typed from
+       ``doc/bands.rst`` at ff_hot, ss_cold and ss with 85 C, with the model 0.2% high and 0.2% low and the count
+       rounded down and up (``tests/test_tester.py``, 12 cases): every chosen band reaches 2.5 GHz within 0.3 to
+       1.5 V, so no case is a listed miss.
    * - S3
      - A model characterised at one amplitude misses 0.5%.
      - high
-     - Planned: the model takes the tank's large-signal capacitance over 0.4 to 0.9 Vppd.
-     - Not run yet: the model is not built (listed in signoff/pending).
+     - The model (``model/lovat_vco.sv``) takes the tank's capacitance and conductance at 0.1 to 0.9 Vppd from
+       driven runs of the drawn core with the detector, buffer and divider on it, at each control voltage, bank bit
+       and three tail currents, with the capacitance's slope over frequency from a second drive frequency, and
+       solves frequency and amplitude together. Below the start-up code it gives no oscillation.
+     - Row model_agreement at every corner: the trimmed bench prints model_error_pct at bands 0, 15, 16 and 31 at
+       0.3 and 1.5 V and model_amp_error_pct at the chosen codes. The whole CI run named in the README gave
+       0.123, 0.082 and 0.112% at tt, ss_cold and ff_hot, and 0.202 and 0.074% at ss, 85 C and ff, 1.71 V; the
+       amplitude at the chosen codes within 0.78, 1.47, 3.05, 1.71 and 2.35%. ``tests/test_model.py`` checks the
+       first-harmonic fit on a known capacitor and conductance.
    * - S4
      - CI would not finish on a 2-core machine once the core was extracted; DET needed 300 ns to settle.
      - high
-     - DET settles within 100 ns into 5 pF; search runs of 70 and 120 ns; the extracted core's parallel devices
-       are joined and its small couplings grounded (``lovat/reduce_extracted.py``), which halves its run time.
-     - Row detector_settle at every corner; the README's CPU table from the whole CI run on two cores.
+     - DET settles within 100 ns into 5 pF; the extracted core's parallel devices are joined and its small
+       couplings grounded (``lovat/reduce_extracted.py``), which halves its run time; the tester's search runs on
+       the model, whose bank is built from per-bit runs.
+     - Row detector_settle at every corner; the README's CPU table from the whole CI run on two cores. The
+       trimmed bench's search now runs on the model, the transistors only at the chosen codes and the rows'
+       points, and the model's block runs are made once for each corner and shared by the benches through
+       ``build/model/cache``. The mismatch samples of the model bench run only the bank's bits and the
+       varactor at 0.3, 0.9 and 1.5 V, and take the rest from the nominal run of the corner.
    * - S5
      - The tank runs put a 10 fF capacitor where the buffer should be.
      - medium

@@ -183,8 +183,11 @@ Counter in the chain bench
 COUNT read unknown in d_cosim
   The CK_DIV domain never saw its reset. TEST_EN was low from time 0 with no edge, CK_DIV was still stopped, and
   a Verilog asynchronous reset acts only on an edge, so the Gray count stayed unknown while COUNT_VALID toggled.
-  In silicon the reset is a level and holds those flops. The chain bench now pulses TEST_EN once before it rises,
-  as a tester toggles test mode. The counter's own Icarus reset test, which holds CK_DIV low, is still to come.
+  In silicon the reset is a level and holds those flops. The chain bench pulsed TEST_EN once before it rose, as a
+  stopgap. The CK_DIV domain's reset synchroniser is now cleared by the REFCLK domain's synchronised reset, which
+  REFCLK's first edge sets while TEST_EN is low, and is still released on CK_DIV. The reset test
+  (``benches/counter_reset.sv``) holds CK_DIV and TEST_EN low from time 0 and reads 0 unknown outputs, against 16
+  with the old RTL, and the chain bench now raises TEST_EN once.
 
 The chain bench's reading stopped at ff, 1.89 V, 0 C
   Found by ``make crossings``. At one hard edge ngspice cut its time step far below the 11 digits that wrdata
@@ -203,6 +206,38 @@ The trim search chose AMP 15 at tt
   amplitude. The AMP search now runs 400 ns and averages DET over the last 30 ns, and the detector bench drives a
   ripple of 7.5 mV peak per Vppd, as the tank gives, before the line is fitted again. The converted reading is now
   within 2.4 to 3.5% of the tank's amplitude at the trimmed codes (trimmed bench, all three corners).
+
+Counter flow
+------------
+
+The Gray decode and the window's subtraction missed 6.4 ns by 0.43 ns at the slow corner
+  The REFCLK path ran from the second synchroniser flop through the Gray-to-binary chain and the 16-bit
+  subtraction. The decoded value is now a register of its own, so each window is sampled one REFCLK cycle later;
+  window lengths, counts and COUNT_VALID's period are unchanged. The chain bench's reader takes three sampler
+  cycles for two.
+
+The kit's full adders missed timing by 4.9 ns
+  Synthesis mapped the counters onto ripple chains of the kit's full adders. The flow leaves ADDER_MAP_FILE
+  empty, so Yosys builds the adders from gates.
+
+The router took 30 passes over output pins on met3 at the right edge
+  The pins are now placed on the top and bottom edges only, and detailed routing ends in a few passes.
+
+Model
+-----
+
+A sign error in the drive current read C and G negative
+  The first parameter file had every capacitance and conductance negative: a source's branch current in ngspice
+  flows into its positive node, which here is the drive, so the current into the tank is the branch current
+  itself. The admittance now takes it as it is, and a test drives a known capacitor and a negative conductance.
+
+The bank's codes built from bits alone read bands 15 and 31 0.5 to 0.7% low
+  Each bit's capacitance measured alone on band 0 added up to 19 fF more than band 31 measured whole at 0.7 Vppd
+  (1789 against 1770 fF at tt), and 14 fF more at band 15, so the model's frequency fell 0.52% below the
+  transistors at band 15 and 0.69% at band 31. The bits give less together than alone. Each bit is now also taken
+  off band 31, which measures the sum of its couplings to the others, and a product form c_i c_j shares that sum
+  out among the pairs. The model's largest frequency error at bands 0, 15, 16 and 31 fell to 0.19% at tt, and
+  band 3 and band 12, measured whole, agree within 2.7 fF.
 
 Trimmed bench
 -------------
@@ -225,6 +260,40 @@ The trimmed amplitude reached 0.722 Vppd at ff, 1.71 V, 85 C
   reads 6.5% under the tank (its least headroom), AMP 4 reads 0.567 Vppd, a step of 11% at these low codes, and
   the swing rises another 7% from 0.9 to 0.3 V as the frequency rises. Not mended yet; it stays in
   signoff/pending.
+
+  A second look, at the detector alone (``signoff sim signoff/vco.toml detector --corner ff_hot --at vdd=1.71``):
+  its reading through the stated line falls 2.5, 5.2, 5.9, 5.8, 5.4 and 4.9% short of 0.4 to 0.9 Vppd, where the
+  same corner at 1.89 V is at most 3.0% short, so its slope is 7% under the line's at 1.71 V and the supply, not
+  the tank, costs the step. Scratch runs of that bench's deck at 0.4 and 0.9 Vppd, printing the inner nodes, put
+  the loss in the followers behind the rectifiers: VS - VR moves 86.5 mV at 1.71 V and 87.0 mV at 1.89 V, but
+  VSF - VRF moves 58.3 and 60.3 mV, since the followers' sources sit 0.13 V lower at 1.71 V, where the body effect
+  takes more of their gain, and VRF moves 11 mV with DET through the feedback string. With the trim on the model, ``make trim CORNER=ff TEMP=85`` (1.8 V, no wire loads)
+  also chose AMP 5 on band 15 and gave 0.742 Vppd at 0.3 V on the transistors. A 4-bit binary DAC on eight fixed
+  units cannot step finer than 8 to 12% at the low codes while it keeps the range that ss at 85 C needs (AMP 13
+  of 15), so the mends left are a detector whose gain holds at 1.71 V, or a DAC whose steps are a constant ratio.
+
+The trimmed amplitude reached 0.743 Vppd at ff_hot once the tester's count chose the band
+  With the search on the model, the tester's count put band 16 at 1020 and band 15 at 1030 at the trimmed code,
+  so the trim took band 16, where the search on transistors had taken band 15 (2.5128 and 2.4880 GHz at 0.9 V,
+  12.8 MHz above and 12.0 MHz below). On band 16 the model's DET read 0.596 Vppd at AMP 3, so the trim took AMP
+  4, a DAC step of 9%; at AMP 4 the model read 0.6615 Vppd where the transistors read 0.6751, 2.0% more, so the
+  transistors' own DET at AMP 3 would likely have reached 0.6. The transistors then swung
+  0.7005 Vppd at 0.9 V, which DET read 3.6% low, and 0.7428 Vppd at 0.3 V (limit 0.72). The three terms, a step
+  of up to 9% at these codes, DET up to 3.6% low at ff_hot and the swing 6 to 12% up from 0.9 to 0.3 V, add to
+  more than the window of 20% above 0.6 Vppd, so the row held before only because the trim landed low in a step
+  on band 15. A driven run of the drawn core at band 16, AMP 4, 0.6965 Vppd and 2.488 GHz for 60 ns gave a
+  steady G of -2.5624 mS against the coil's 2.604 mS, so a balance taken from the drive there lies about 1.4%
+  under the oscillator's own swing of 0.6936 Vppd (first harmonic). The model's 0.6797 Vppd lies a further 0.6%
+  lower, which we put down to its straight lines between the three tail currents; that was not run apart. The
+  trimmed bench now also runs the transistors at the code below the chosen one (det_reading_below_vppd), which at
+  ff_hot read 0.6005 Vppd at AMP 3 in the CI run named in the README: a trim on silicon would just take AMP 3.
+  A model that chose AMP 3 there would not mend the design: tank_core's start-up loop gain at band 31 is 1.86 at
+  AMP 3 and 2.02 at AMP 4 at ff_hot (``signoff sim signoff/tank_core.toml startup_gain --corner ff_hot --at
+  amp=3,4``), so at ff_hot one DAC step spans both the start-up margin and the top of the amplitude window. The
+  mend needs finer tail steps where ff_hot trims, such as a DAC whose steps are a constant ratio, or a swing that
+  varies less with the control voltage. Re-fitting the
+  detector's line over the three corners moves the reading at AMP 3 only from 0.596 to 0.598 Vppd. Not mended;
+  the row stays in signoff/pending with its figure.
 
 DET read 15% low at ss with 85 C
   The AMP search ran 150 ns with the old detector, which needed about 300 ns to settle. With the faster detector

@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from lovat import search
+from lovat import model, search
 from lovat.trimmed import BANDS, CONTROLS, SCAN_AMP, SCAN_NS, Bench, BenchError, environment
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
@@ -119,7 +119,7 @@ def main(argv=None):
             write_table(*argv[1:4])
         else:
             bench()
-    except (BenchError, search.SearchError, ValueError, KeyError, TypeError) as problem:
+    except (BenchError, model.ModelError, search.SearchError, ValueError, KeyError, TypeError) as problem:
         print(f"bands failed: {problem}", file=sys.stderr)
         return 1
     return 0

@@ -10,7 +10,7 @@ from lovat import measure
 
 REFCLK_NS = 6.4
 DIVIDE = 16
-SAMPLER_CYCLES = 2
+SAMPLER_CYCLES = 3
 
 
 def count_error(table):

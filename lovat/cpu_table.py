@@ -7,25 +7,34 @@ from pathlib import Path
 TIMING = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
-def bench_seconds(spec_folder):
-    """{bench: (runs, CPU seconds)}, counting every ngspice log under each bench's folder."""
-    table = {}
-    for bench in sorted(path for path in Path(spec_folder).iterdir() if path.is_dir()):
-        logs = [log for log in bench.rglob("run.log")]
-        seconds = [float(match) for log in logs for match in TIMING.findall(log.read_text(errors="replace"))]
-        if logs and len(seconds) < len(logs):
-            raise ValueError(f"{bench.name}: {len(logs) - len(seconds)} of {len(logs)} logs give no timing line")
-        table[bench.name] = (len(logs), sum(seconds))
+def folder_seconds(name, folder):
+    logs = list(Path(folder).rglob("run.log"))
+    seconds = [float(match) for log in logs for match in TIMING.findall(log.read_text(errors="replace"))]
+    if logs and len(seconds) < len(logs):
+        raise ValueError(f"{name}: {len(logs) - len(seconds)} of {len(logs)} logs give no timing line")
+    return len(logs), sum(seconds)
+
+
+def bench_seconds(spec_folder, model_cache=None):
+    """{bench: (runs, CPU seconds)}, counting every ngspice log under each bench's folder, and under the model's
+    block runs, which the benches share through build/model/cache, as one more row."""
+    table = {bench.name: folder_seconds(bench.name, bench)
+             for bench in sorted(path for path in Path(spec_folder).iterdir() if path.is_dir())}
+    if model_cache is not None:
+        if not Path(model_cache).is_dir():
+            raise ValueError(f"no folder {model_cache}")
+        table["model block runs (shared)"] = folder_seconds("model block runs", model_cache)
     return table
 
 
 def main(argv=None):
-    folder = Path((argv or sys.argv[1:] or ["build/signoff/vco/spec"])[0])
+    arguments = argv or sys.argv[1:] or ["build/signoff/vco/spec", "build/model/cache"]
+    folder = Path(arguments[0])
     if not folder.is_dir():
         print(f"cpu_table: no run folder {folder}", file=sys.stderr)
         return 1
     try:
-        table = bench_seconds(folder)
+        table = bench_seconds(folder, arguments[1] if len(arguments) > 1 else None)
     except ValueError as problem:
         print(f"cpu_table: {problem}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
-"""Trimmed bench: the tester's search on the whole VCO, then the chosen codes and the band edges from EN.
+"""Trimmed bench: the tester's procedure on the model of the corner, then the whole VCO at the chosen codes.
 
 Run by signoff as a command at each corner. It simulates through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
-prints its figures as 'name = number'."""
+prints its figures as 'name = number'. Bench.trim(), the same search on the transistors, serves make bands."""
 
 import math
 import os
@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lovat import measure, search
+from lovat import characterise, measure, model, search
 from lovat.detector_transfer import vppd_from_det
 from lovat.netlist import device_terminals, read_subcircuits
 
@@ -47,11 +47,8 @@ class BenchError(Exception):
     pass
 
 
-def environment():
-    try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "corner", "vdd", "temp")}
-    except KeyError as missing:
-        raise BenchError(f"run by signoff only: {missing} is not set") from None
+# signoff's settings for a command: dir, header, netlist, corner, vdd and temp
+environment = model.environment
 
 
 class Bench:
@@ -104,13 +101,15 @@ class Bench:
 
     # the tank's noise
 
-    def size_noise(self):
-        params = {"band": 16, "amp": 8, "vctrl": TRIM_CONTROL, "t_en": "10p"}
+    def size_noise(self, band=16, amp=8):
+        """The tank's noise current density at the operating point, in A/rtHz; it also sets the noise source of
+        the runs from EN."""
+        params = {"band": band, "amp": amp, "vctrl": TRIM_CONTROL, "t_en": "10p"}
         analysis = ["op", "noise v(xvco.outp,xvco.outn) Itest lin 1 2.5e9 2.5e9",
                     "setplot noise1", "let density = inoise_spectrum",
                     "echo \"$&density\" > density.txt"]
         # .noise needs a small-signal input across the tank
-        path = self.simulate("noise", self.deck("noise", params, ["Itest xvco.outp xvco.outn dc 0 ac 1"], analysis),
+        path = self.simulate(f"noise_b{band}_a{amp}", self.deck("noise", params, ["Itest xvco.outp xvco.outn dc 0 ac 1"], analysis),
                              "density.txt")
         try:
             density = float(path.read_text().split()[0])
@@ -159,7 +158,7 @@ class Bench:
         zero = np.zeros_like(time)
         result["stress_v"] = measure.stress({device: [waves.get(node, zero) for node in nodes]
                                              for device, nodes in self.core_devices})
-        if stop_ns == TRIM_NS and result["amp_vppd"] > 0:
+        if result["amp_vppd"] > 0:
             result["startup_ns"] = measure.startup_time(time, diff, T_ENABLE * 1e-9, result["amp_vppd"]) * 1e9
         # the bench's bias source hangs from the supply, so it is taken out there and counted at the IBIAS pin
         supply = float(np.mean(-table["i(vdd)"][last]))
@@ -208,34 +207,40 @@ def main():
         density = bench.size_noise()
         print(f"noise_density_pa = {density * 1e12:.4f}")
 
-        scanned, band, amp, near = bench.trim()
-        print(f"scan_amp_code = {SCAN_AMP}")
-        print(f"scan_band_code = {scanned}")
-        print(f"band_code = {band}")
-        print(f"amp_code = {amp}")
-        scan_runs = [r for (b, a, v, t), r in bench.results.items() if a == SCAN_AMP and t == SCAN_NS]
-        print(f"scan_amp_min_vppd = {min(r['amp_vppd'] for r in scan_runs):.4f}")
+        # the tester's procedure on the model of this corner
+        params = model.corner_params(env)
+        vco_model = model.Model(params, Path(env["dir"]) / "model")
+        trim = model.tester_trim(params, Path(env["dir"]) / "tester")
+        band, amp = trim["band_code"], trim["amp_code"]
+        for name, value in trim.items():
+            print(f"{name} = {value}")
+
+        # the chosen codes from EN, DET at 0.9 V; the band edges and the middle bands at both control ends
+        chosen_points = [(band, amp, v, TRIM_NS) for v in CONTROLS]
+        edges = [(b, amp, v, SCAN_NS) for b in (0, BANDS - 1, 15, 16) for v in (CONTROLS[0], CONTROLS[-1])]
+        neighbours = [(b, amp, TRIM_CONTROL, SCAN_NS) for b in (band - 1, band + 1) if 0 <= b < BANDS]
+        # the code below the chosen one, where the transistors' DET must read under the target for the model's
+        # choice to be the tester's on silicon
+        below = [(band, amp - 1, TRIM_CONTROL, TRIM_NS)] if amp > 0 else []
+        bench.many(chosen_points + edges + neighbours + below)
+        run = {(p[0], p[2]): bench.run(*p) for p in chosen_points + edges + neighbours}
 
         # the detector's reading through its stated transfer, against the tank's own amplitude
-        trimmed = bench.run(band, amp, TRIM_CONTROL, TRIM_NS)
+        trimmed = run[(band, TRIM_CONTROL)]
         reading = vppd_from_det(trimmed["det_v"])
         print(f"det_reading_vppd = {reading:.4f}")
         print(f"det_tank_vppd = {trimmed['amp_vppd']:.4f}")
         print(f"det_error_pct = {100 * (reading - trimmed['amp_vppd']) / trimmed['amp_vppd']:.3f}")
-        below = bench.readings(band)([amp - 1])[amp - 1] if amp > 0 else 0.0
-        print(f"det_reading_below_vppd = {below:.4f}")
+        if below:
+            print(f"det_reading_below_vppd = {vppd_from_det(bench.run(*below[0])['det_v']):.4f}")
 
-        # the chosen codes and the band edges from EN; the middle bands and the edges at 0.9 V for frequency only
-        from_en = [(b, amp, v, TRIM_NS) for b in dict.fromkeys((band, 0, BANDS - 1)) for v in CONTROLS
-                   if b == band or v != TRIM_CONTROL]
-        frequency_only = [(b, amp, v, SCAN_NS) for b in (0, BANDS - 1, 15, 16) for v in CONTROLS
-                          if (b, v) not in {(p[0], p[2]) for p in from_en}]
-        bench.many(from_en + frequency_only)
-        run = {(p[0], p[2]): bench.run(*p) for p in from_en + frequency_only}
         for (b, v), result in sorted(run.items()):
             tag = f"b{b}_v{str(v).replace('.', 'p')}"
+            predicted = vco_model.at(b, amp, v)
             print(f"f_{tag}_ghz = {result['f_ghz']:.5f}")
+            print(f"model_f_{tag}_ghz = {predicted['f_ghz']:.5f}")
             print(f"amp_{tag}_vppd = {result['amp_vppd']:.4f}")
+            print(f"model_amp_{tag}_vppd = {predicted['amp_vppd']:.4f}")
             print(f"stress_{tag}_v = {result['stress_v']:.4f}")
             if "startup_ns" in result:
                 print(f"startup_{tag}_ns = {result['startup_ns']:.2f}")
@@ -246,16 +251,26 @@ def main():
         print(f"amplitude_max_vppd = {high:.4f}")
         print(f"stress_v = {max(r['stress_v'] for r in chosen):.4f}")
 
-        edges = [run[(b, v)] for b in (0, BANDS - 1) for v in CONTROLS]
-        print(f"startup_ns = {max(r['startup_ns'] for r in edges if r['vctrl'] != TRIM_CONTROL):.2f}")
-        print(f"f_top_ghz = {max(r['f_ghz'] for r in edges if r['band'] == 0):.5f}")
-        print(f"f_bottom_ghz = {min(r['f_ghz'] for r in edges if r['band'] == BANDS - 1):.5f}")
-        overlap = measure.overlap_pct([run[(15, v)]["f_ghz"] for v in CONTROLS], [run[(16, v)]["f_ghz"] for v in CONTROLS])
+        ends = [run[(b, v)] for b in (0, BANDS - 1) for v in (CONTROLS[0], CONTROLS[-1])]
+        print(f"startup_ns = {max(r['startup_ns'] for r in ends):.2f}")
+        print(f"f_top_ghz = {max(r['f_ghz'] for r in ends if r['band'] == 0):.5f}")
+        print(f"f_bottom_ghz = {min(r['f_ghz'] for r in ends if r['band'] == BANDS - 1):.5f}")
+        overlap = measure.overlap_pct([run[(15, v)]["f_ghz"] for v in (CONTROLS[0], CONTROLS[-1])],
+                                      [run[(16, v)]["f_ghz"] for v in (CONTROLS[0], CONTROLS[-1])])
         print(f"overlap_15_16_pct = {overlap:.2f}")
 
+        # the model against the transistors: frequency at the four bands and both control ends, amplitude at
+        # the chosen codes
+        errors = [model_error_pct(vco_model.at(b, amp, v)["f_ghz"], run[(b, v)]["f_ghz"])
+                  for b in (0, 15, 16, BANDS - 1) for v in (CONTROLS[0], CONTROLS[-1])]
+        print(f"model_error_pct = {max(errors):.3f}")
+        swing_errors = [model_error_pct(vco_model.at(band, amp, v)["amp_vppd"], run[(band, v)]["amp_vppd"]) for v in CONTROLS]
+        print(f"model_amp_error_pct = {max(swing_errors):.2f}")
+
         # the trim point must leave the PLL room on both sides, and the band must reach the target
-        neighbours = [b for b in (band - 1, band + 1) if 0 <= b < BANDS]
-        step = np.mean([abs(near[b] - near[band]) for b in neighbours])
+        near = {b: run[(b, TRIM_CONTROL)]["f_ghz"] for b in (band - 1, band, band + 1) if 0 <= b < BANDS}
+        neighbours_of = [b for b in near if b != band]
+        step = np.mean([abs(near[b] - near[band]) for b in neighbours_of])
         f_chosen = [r["f_ghz"] for r in chosen]
         share = min(f_chosen[0] - f_chosen[1], f_chosen[1] - f_chosen[2]) / step
         print(f"band_step_mhz = {step * 1e3:.2f}")
@@ -268,10 +283,18 @@ def main():
 
         # power with every block, at the chosen codes
         print(f"power_mw = {trimmed['power_mw']:.3f}")
-    except (BenchError, search.SearchError, measure.MeasureError, ValueError, KeyError) as problem:
+    except (BenchError, search.SearchError, measure.MeasureError, model.ModelError, characterise.CharacteriseError,
+            ValueError, KeyError) as problem:
         print(f"trimmed bench failed: {problem}", file=sys.stderr)
         return 1
     return 0
+
+
+def model_error_pct(predicted, measured):
+    """Error of a model figure against the transistors', in percent of the transistors' (0 reads as a failure)."""
+    if measured <= 0:
+        raise measure.MeasureError("the transistors did not oscillate at a model checkpoint")
+    return 100 * abs(predicted - measured) / measured
 
 
 if __name__ == "__main__":

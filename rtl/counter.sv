@@ -1,8 +1,9 @@
 // Self-test frequency counter of lovat-tank.
-// A free-running Gray count of CK_DIV is sampled every REFCLK cycle through two flops,
+// A free-running Gray count of CK_DIV is sampled every REFCLK cycle through two flops and decoded into a third,
 // and the REFCLK domain takes the difference over a window of 2^(4+3*WIN) REFCLK cycles.
 // COUNT holds the last whole window and COUNT_VALID toggles each time it is written.
-// TEST_EN low resets both domains, each released through its own synchroniser.
+// TEST_EN low resets the REFCLK domain, whose synchronised reset also clears the CK_DIV domain
+// without a CK_DIV edge; each domain is released through its own synchroniser.
 `timescale 1ns / 1ps
 
 module counter (
@@ -18,16 +19,18 @@ module counter (
     logic [1:0] div_reset_sync, ref_reset_sync;
     logic div_reset_n, ref_reset_n;
 
-    always_ff @(posedge CK_DIV or negedge TEST_EN)
-        if (!TEST_EN) div_reset_sync <= 2'b00;
-        else          div_reset_sync <= {div_reset_sync[0], 1'b1};
-
     always_ff @(posedge REFCLK or negedge TEST_EN)
         if (!TEST_EN) ref_reset_sync <= 2'b00;
         else          ref_reset_sync <= {ref_reset_sync[0], 1'b1};
 
-    assign div_reset_n = div_reset_sync[1];
     assign ref_reset_n = ref_reset_sync[1];
+
+    // cleared by the REFCLK domain's reset, so a stopped CK_DIV still resets; released on CK_DIV
+    always_ff @(posedge CK_DIV or negedge ref_reset_n)
+        if (!ref_reset_n) div_reset_sync <= 2'b00;
+        else              div_reset_sync <= {div_reset_sync[0], 1'b1};
+
+    assign div_reset_n = div_reset_sync[1];
 
     // Gray count in the CK_DIV domain
     logic [15:0] div_binary, div_gray;
@@ -58,8 +61,12 @@ module counter (
             gray_to_binary[bit_index] = ^(gray >> bit_index);
     endfunction
 
+    // decoded into a register: decode and subtraction in one REFCLK cycle missed 6.4 ns by 0.4 ns at ss
     logic [15:0] sampled_binary;
-    assign sampled_binary = gray_to_binary(gray_sampled);
+
+    always_ff @(posedge REFCLK or negedge ref_reset_n)
+        if (!ref_reset_n) sampled_binary <= '0;
+        else              sampled_binary <= gray_to_binary(gray_sampled);
 
     // window in the REFCLK domain
     logic [1:0]  win_held;

@@ -4,274 +4,442 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=OUTP}
-C {iopin.sym} -400 -570 0 0 {name=p2 lab=OUTN}
-C {ipin.sym} -400 -540 0 0 {name=p3 lab=VCTRL}
-C {ipin.sym} -400 -510 0 0 {name=p4 lab=BAND0}
-C {ipin.sym} -400 -480 0 0 {name=p5 lab=BAND1}
-C {ipin.sym} -400 -450 0 0 {name=p6 lab=BAND2}
-C {ipin.sym} -400 -420 0 0 {name=p7 lab=BAND3}
-C {ipin.sym} -400 -390 0 0 {name=p8 lab=BAND4}
-C {iopin.sym} -400 -360 0 0 {name=p9 lab=VDD}
-C {iopin.sym} -400 -330 0 0 {name=p10 lab=VSS}
-T {bank units: bottom plate (c1) on the tank, top plate on the switch node to keep the off-state capacitance low} 0 -150 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=XP0}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=OUTP}
-T {unit 60 fF: LSB 28 fF differential after the off state} 20 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C2 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=XN0}
-C {lab_pin.sym} 200 30 0 0 {name=l4 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l5 lab=XP0}
-C {lab_pin.sym} -20 300 0 0 {name=l6 lab=BON0}
-C {lab_pin.sym} 20 330 0 1 {name=l7 lab=XN0}
-C {lab_pin.sym} 20 300 0 1 {name=l8 lab=VSS}
-T {switch 16 um a unit: about 50 ohm, Q near 50 at 2.1 GHz} 40 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 570 0 0 {name=l9 lab=XP0}
-C {lab_pin.sym} 0 630 0 0 {name=l10 lab=BOFF0}
-C {lab_pin.sym} -20 600 0 0 {name=l11 lab=VSS}
-T {50 k: off-state loss under 1% of the tank} 20 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 600 0 0 {name=R2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 570 0 0 {name=l12 lab=XN0}
-C {lab_pin.sym} 200 630 0 0 {name=l13 lab=BOFF0}
-C {lab_pin.sym} 180 600 0 0 {name=l14 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 870 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} -20 900 0 0 {name=l16 lab=BAND0}
-C {lab_pin.sym} 20 930 0 1 {name=l17 lab=BOFF0}
-C {lab_pin.sym} 20 900 0 1 {name=l18 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l19 lab=BOFF0}
-C {lab_pin.sym} -20 1000 0 0 {name=l20 lab=BAND0}
-C {lab_pin.sym} 20 1030 0 1 {name=l21 lab=VSS}
-C {lab_pin.sym} 20 1000 0 1 {name=l22 lab=VSS}
-T {BOFF: switch nodes to VDD when off, to VSS when on} 40 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 870 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 180 900 0 0 {name=l24 lab=BOFF0}
-C {lab_pin.sym} 220 930 0 1 {name=l25 lab=BON0}
-C {lab_pin.sym} 220 900 0 1 {name=l26 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 970 0 1 {name=l27 lab=BON0}
-C {lab_pin.sym} 180 1000 0 0 {name=l28 lab=BOFF0}
-C {lab_pin.sym} 220 1030 0 1 {name=l29 lab=VSS}
-C {lab_pin.sym} 220 1000 0 1 {name=l30 lab=VSS}
-T {switch gate driver, static} 240 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C3 model=cap_mim_m3_1 W=5.3 L=5.3 MF=2 spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l31 lab=XP1}
-C {lab_pin.sym} 600 30 0 0 {name=l32 lab=OUTP}
-T {bit 1: 2 units} 620 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C4 model=cap_mim_m3_1 W=5.3 L=5.3 MF=2 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l33 lab=XN1}
-C {lab_pin.sym} 800 30 0 0 {name=l34 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M6 L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l35 lab=XP1}
-C {lab_pin.sym} 580 300 0 0 {name=l36 lab=BON1}
-C {lab_pin.sym} 620 330 0 1 {name=l37 lab=XN1}
-C {lab_pin.sym} 620 300 0 1 {name=l38 lab=VSS}
-T {switch, 2 units} 640 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 600 0 0 {name=R3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 570 0 0 {name=l39 lab=XP1}
-C {lab_pin.sym} 600 630 0 0 {name=l40 lab=BOFF1}
-C {lab_pin.sym} 580 600 0 0 {name=l41 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=R4 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 570 0 0 {name=l42 lab=XN1}
-C {lab_pin.sym} 800 630 0 0 {name=l43 lab=BOFF1}
-C {lab_pin.sym} 780 600 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 870 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 580 900 0 0 {name=l46 lab=BAND1}
-C {lab_pin.sym} 620 930 0 1 {name=l47 lab=BOFF1}
-C {lab_pin.sym} 620 900 0 1 {name=l48 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 970 0 1 {name=l49 lab=BOFF1}
-C {lab_pin.sym} 580 1000 0 0 {name=l50 lab=BAND1}
-C {lab_pin.sym} 620 1030 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 620 1000 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 870 0 1 {name=l53 lab=VDD}
-C {lab_pin.sym} 780 900 0 0 {name=l54 lab=BOFF1}
-C {lab_pin.sym} 820 930 0 1 {name=l55 lab=BON1}
-C {lab_pin.sym} 820 900 0 1 {name=l56 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 970 0 1 {name=l57 lab=BON1}
-C {lab_pin.sym} 780 1000 0 0 {name=l58 lab=BOFF1}
-C {lab_pin.sym} 820 1030 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 820 1000 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C5 model=cap_mim_m3_1 W=5.3 L=5.3 MF=4 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l61 lab=XP2}
-C {lab_pin.sym} 1200 30 0 0 {name=l62 lab=OUTP}
-T {bit 2: 4 units} 1220 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C6 model=cap_mim_m3_1 W=5.3 L=5.3 MF=4 spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l63 lab=XN2}
-C {lab_pin.sym} 1400 30 0 0 {name=l64 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M11 L=0.15 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l65 lab=XP2}
-C {lab_pin.sym} 1180 300 0 0 {name=l66 lab=BON2}
-C {lab_pin.sym} 1220 330 0 1 {name=l67 lab=XN2}
-C {lab_pin.sym} 1220 300 0 1 {name=l68 lab=VSS}
-T {switch, 4 units} 1240 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R5 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 570 0 0 {name=l69 lab=XP2}
-C {lab_pin.sym} 1200 630 0 0 {name=l70 lab=BOFF2}
-C {lab_pin.sym} 1180 600 0 0 {name=l71 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1400 600 0 0 {name=R6 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 570 0 0 {name=l72 lab=XN2}
-C {lab_pin.sym} 1400 630 0 0 {name=l73 lab=BOFF2}
-C {lab_pin.sym} 1380 600 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 1 {name=l75 lab=VDD}
-C {lab_pin.sym} 1180 900 0 0 {name=l76 lab=BAND2}
-C {lab_pin.sym} 1220 930 0 1 {name=l77 lab=BOFF2}
-C {lab_pin.sym} 1220 900 0 1 {name=l78 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 1 {name=l79 lab=BOFF2}
-C {lab_pin.sym} 1180 1000 0 0 {name=l80 lab=BAND2}
-C {lab_pin.sym} 1220 1030 0 1 {name=l81 lab=VSS}
-C {lab_pin.sym} 1220 1000 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 900 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 870 0 1 {name=l83 lab=VDD}
-C {lab_pin.sym} 1380 900 0 0 {name=l84 lab=BOFF2}
-C {lab_pin.sym} 1420 930 0 1 {name=l85 lab=BON2}
-C {lab_pin.sym} 1420 900 0 1 {name=l86 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 970 0 1 {name=l87 lab=BON2}
-C {lab_pin.sym} 1380 1000 0 0 {name=l88 lab=BOFF2}
-C {lab_pin.sym} 1420 1030 0 1 {name=l89 lab=VSS}
-C {lab_pin.sym} 1420 1000 0 1 {name=l90 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C7 model=cap_mim_m3_1 W=5.3 L=5.3 MF=8 spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l91 lab=XP3}
-C {lab_pin.sym} 1800 30 0 0 {name=l92 lab=OUTP}
-T {bit 3: 8 units} 1820 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=C8 model=cap_mim_m3_1 W=5.3 L=5.3 MF=8 spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 0 {name=l93 lab=XN3}
-C {lab_pin.sym} 2000 30 0 0 {name=l94 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M16 L=0.15 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 1 {name=l95 lab=XP3}
-C {lab_pin.sym} 1780 300 0 0 {name=l96 lab=BON3}
-C {lab_pin.sym} 1820 330 0 1 {name=l97 lab=XN3}
-C {lab_pin.sym} 1820 300 0 1 {name=l98 lab=VSS}
-T {switch, 8 units} 1840 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 600 0 0 {name=R7 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 570 0 0 {name=l99 lab=XP3}
-C {lab_pin.sym} 1800 630 0 0 {name=l100 lab=BOFF3}
-C {lab_pin.sym} 1780 600 0 0 {name=l101 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2000 600 0 0 {name=R8 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 570 0 0 {name=l102 lab=XN3}
-C {lab_pin.sym} 2000 630 0 0 {name=l103 lab=BOFF3}
-C {lab_pin.sym} 1980 600 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 900 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 870 0 1 {name=l105 lab=VDD}
-C {lab_pin.sym} 1780 900 0 0 {name=l106 lab=BAND3}
-C {lab_pin.sym} 1820 930 0 1 {name=l107 lab=BOFF3}
-C {lab_pin.sym} 1820 900 0 1 {name=l108 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 970 0 1 {name=l109 lab=BOFF3}
-C {lab_pin.sym} 1780 1000 0 0 {name=l110 lab=BAND3}
-C {lab_pin.sym} 1820 1030 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 1820 1000 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 900 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 870 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 1980 900 0 0 {name=l114 lab=BOFF3}
-C {lab_pin.sym} 2020 930 0 1 {name=l115 lab=BON3}
-C {lab_pin.sym} 2020 900 0 1 {name=l116 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1000 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 970 0 1 {name=l117 lab=BON3}
-C {lab_pin.sym} 1980 1000 0 0 {name=l118 lab=BOFF3}
-C {lab_pin.sym} 2020 1030 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 2020 1000 0 1 {name=l120 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C9 model=cap_mim_m3_1 W=5.3 L=5.3 MF=16 spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 0 {name=l121 lab=XP4}
-C {lab_pin.sym} 2400 30 0 0 {name=l122 lab=OUTP}
-T {bit 4: 16 units} 2420 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=C10 model=cap_mim_m3_1 W=5.3 L=5.3 MF=16 spiceprefix=X}
-C {lab_pin.sym} 2600 -30 0 0 {name=l123 lab=XN4}
-C {lab_pin.sym} 2600 30 0 0 {name=l124 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M21 L=0.15 W=256 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 270 0 1 {name=l125 lab=XP4}
-C {lab_pin.sym} 2380 300 0 0 {name=l126 lab=BON4}
-C {lab_pin.sym} 2420 330 0 1 {name=l127 lab=XN4}
-C {lab_pin.sym} 2420 300 0 1 {name=l128 lab=VSS}
-T {switch, 16 units} 2440 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 600 0 0 {name=R9 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 570 0 0 {name=l129 lab=XP4}
-C {lab_pin.sym} 2400 630 0 0 {name=l130 lab=BOFF4}
-C {lab_pin.sym} 2380 600 0 0 {name=l131 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2600 600 0 0 {name=R10 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2600 570 0 0 {name=l132 lab=XN4}
-C {lab_pin.sym} 2600 630 0 0 {name=l133 lab=BOFF4}
-C {lab_pin.sym} 2580 600 0 0 {name=l134 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 900 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 870 0 1 {name=l135 lab=VDD}
-C {lab_pin.sym} 2380 900 0 0 {name=l136 lab=BAND4}
-C {lab_pin.sym} 2420 930 0 1 {name=l137 lab=BOFF4}
-C {lab_pin.sym} 2420 900 0 1 {name=l138 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 970 0 1 {name=l139 lab=BOFF4}
-C {lab_pin.sym} 2380 1000 0 0 {name=l140 lab=BAND4}
-C {lab_pin.sym} 2420 1030 0 1 {name=l141 lab=VSS}
-C {lab_pin.sym} 2420 1000 0 1 {name=l142 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 900 0 0 {name=M24 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 870 0 1 {name=l143 lab=VDD}
-C {lab_pin.sym} 2580 900 0 0 {name=l144 lab=BOFF4}
-C {lab_pin.sym} 2620 930 0 1 {name=l145 lab=BON4}
-C {lab_pin.sym} 2620 900 0 1 {name=l146 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1000 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 970 0 1 {name=l147 lab=BON4}
-C {lab_pin.sym} 2580 1000 0 0 {name=l148 lab=BOFF4}
-C {lab_pin.sym} 2620 1030 0 1 {name=l149 lab=VSS}
-C {lab_pin.sym} 2620 1000 0 1 {name=l150 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=C11 model=cap_mim_m3_1 W=28 L=28 MF=2 spiceprefix=X}
-C {lab_pin.sym} 3000 -30 0 0 {name=l151 lab=GP}
-C {lab_pin.sym} 3000 30 0 0 {name=l152 lab=OUTP}
-T {varactor coupling, 3.2 pF: four times the varactor, keeps most of its range} 3020 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=C12 model=cap_mim_m3_1 W=28 L=28 MF=2 spiceprefix=X}
-C {lab_pin.sym} 3200 -30 0 0 {name=l153 lab=GN}
-C {lab_pin.sym} 3200 30 0 0 {name=l154 lab=OUTN}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 300 0 0 {name=M26 L=0.15 W=450 nf=90 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 270 0 1 {name=l155 lab=VCTRL}
-C {lab_pin.sym} 2980 300 0 0 {name=l156 lab=GP}
-C {lab_pin.sym} 3020 330 0 1 {name=l157 lab=VCTRL}
-C {lab_pin.sym} 3020 300 0 1 {name=l158 lab=VCTRL}
-T {varactor: W for 1.4 band steps either side of 0.9 V at the worst corner; more range would widen the swing over the control range} 3040 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 300 0 0 {name=M27 L=0.15 W=450 nf=90 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 270 0 1 {name=l159 lab=VCTRL}
-C {lab_pin.sym} 3180 300 0 0 {name=l160 lab=GN}
-C {lab_pin.sym} 3220 330 0 1 {name=l161 lab=VCTRL}
-C {lab_pin.sym} 3220 300 0 1 {name=l162 lab=VCTRL}
-C {sky130_fd_pr/res_high_po.sym} 3000 600 0 0 {name=R11 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3000 570 0 0 {name=l163 lab=GP}
-C {lab_pin.sym} 3000 630 0 0 {name=l164 lab=VB}
-C {lab_pin.sym} 2980 600 0 0 {name=l165 lab=VSS}
-T {gate bias 40 k from VB: loss under 0.5% of the tank} 3020 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3200 600 0 0 {name=R12 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3200 570 0 0 {name=l166 lab=GN}
-C {lab_pin.sym} 3200 630 0 0 {name=l167 lab=VB}
-C {lab_pin.sym} 3180 600 0 0 {name=l168 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3000 900 0 0 {name=R13 W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3000 870 0 0 {name=l177 lab=VDD}
-C {lab_pin.sym} 3000 930 0 0 {name=l178 lab=VA}
-C {lab_pin.sym} 2980 900 0 0 {name=l179 lab=VSS}
-T {divider top, 22 k: VA about 0.48 VDD, which centres the C-V slope on 0.9 V} 3020 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3200 900 0 0 {name=R14 W=0.35 L=23 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3200 870 0 0 {name=l180 lab=VA}
-C {lab_pin.sym} 3200 930 0 0 {name=l181 lab=VSS}
-C {lab_pin.sym} 3180 900 0 0 {name=l182 lab=VSS}
-T {divider bottom} 3220 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 900 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 870 0 1 {name=l183 lab=VA}
-C {lab_pin.sym} 3380 900 0 0 {name=l184 lab=VB}
-C {lab_pin.sym} 3420 930 0 1 {name=l185 lab=VB}
-C {lab_pin.sym} 3420 900 0 1 {name=l186 lab=VA}
-T {varactor replica, L as the varactor: VB = VA - Vsg sits at the varactor's threshold, so the C-V slope stays near 0.9 V at fast and hot corners} 3440 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 900 0 0 {name=R15 W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3600 870 0 0 {name=l187 lab=VB}
-C {lab_pin.sym} 3600 930 0 0 {name=l188 lab=VSS}
-C {lab_pin.sym} 3580 900 0 0 {name=l189 lab=VSS}
-T {replica sink, 100 k: about 1 uA; VB rests on VSS where the threshold exceeds VA} 3620 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 900 0 0 {name=C17 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3800 870 0 0 {name=l190 lab=VB}
-C {lab_pin.sym} 3800 930 0 0 {name=l191 lab=VSS}
-T {VB decoupling, 0.8 pF: the 2f ripple from the gate resistors stays off VB} 3820 910 0 0 0.2 0.2 {}
+C {iopin.sym} -100 -300 0 1 {name=p1 lab=OUTP}
+C {iopin.sym} -100 -260 0 1 {name=p2 lab=OUTN}
+C {ipin.sym} 3040 70 0 0 {name=p3 lab=VCTRL}
+C {ipin.sym} 180 340 0 0 {name=p4 lab=BAND0}
+C {ipin.sym} 700 340 0 0 {name=p5 lab=BAND1}
+C {ipin.sym} 1220 340 0 0 {name=p6 lab=BAND2}
+C {ipin.sym} 1740 340 0 0 {name=p7 lab=BAND3}
+C {ipin.sym} 2260 340 0 0 {name=p8 lab=BAND4}
+C {iopin.sym} -100 180 0 1 {name=p9 lab=VDD}
+C {iopin.sym} -100 520 0 1 {name=p10 lab=VSS}
+N -100 -300 300 -300 {}
+N 300 -300 820 -300 {}
+N 820 -300 1340 -300 {}
+N 1340 -300 1860 -300 {}
+N 1860 -300 2380 -300 {}
+N 2380 -300 2920 -300 {}
+N 2920 -300 3280 -300 {}
+N -100 -260 500 -260 {}
+N 500 -260 1020 -260 {}
+N 1020 -260 1540 -260 {}
+N 1540 -260 2060 -260 {}
+N 2060 -260 2580 -260 {}
+N 2580 -260 3280 -260 {}
+N -100 180 300 180 {}
+N 300 180 480 180 {}
+N 480 180 820 180 {}
+N 820 180 1000 180 {}
+N 1000 180 1340 180 {}
+N 1340 180 1520 180 {}
+N 1520 180 1860 180 {}
+N 1860 180 2040 180 {}
+N 2040 180 2380 180 {}
+N 2380 180 2560 180 {}
+N -100 520 300 520 {}
+N 300 520 480 520 {}
+N 480 520 820 520 {}
+N 820 520 1000 520 {}
+N 1000 520 1340 520 {}
+N 1340 520 1520 520 {}
+N 1520 520 1860 520 {}
+N 1860 520 2040 520 {}
+N 2040 520 2380 520 {}
+N 2380 520 2560 520 {}
+N 2560 520 3240 520 {}
+N 3240 520 3420 520 {}
+N 3420 520 3760 520 {}
+N 300 -300 300 -210 {}
+N 500 -260 500 -210 {}
+N 300 -150 300 -60 {}
+N 300 -60 370 -60 {}
+N 300 -60 300 10 {}
+N 500 -150 500 -60 {}
+N 430 -60 500 -60 {}
+N 500 -60 500 10 {}
+N 400 -170 400 -60 {}
+N 400 -20 400 0 {}
+N 250 40 280 40 {}
+N 520 40 550 40 {}
+N 300 70 300 110 {}
+N 300 110 440 110 {}
+N 440 110 500 110 {}
+N 500 70 500 110 {}
+N 300 260 320 260 {}
+N 320 230 320 260 {}
+N 300 230 320 230 {}
+N 300 420 320 420 {}
+N 320 420 320 450 {}
+N 300 450 320 450 {}
+N 300 180 300 230 {}
+N 300 450 300 520 {}
+N 260 260 260 340 {}
+N 260 340 260 420 {}
+N 300 290 300 340 {}
+N 300 340 300 390 {}
+N 480 260 500 260 {}
+N 500 230 500 260 {}
+N 480 230 500 230 {}
+N 480 420 500 420 {}
+N 500 420 500 450 {}
+N 480 450 500 450 {}
+N 480 180 480 230 {}
+N 480 450 480 520 {}
+N 440 260 440 340 {}
+N 440 340 440 420 {}
+N 480 290 480 340 {}
+N 480 340 480 390 {}
+N 300 340 440 340 {}
+N 440 110 440 260 {}
+N 180 340 260 340 {}
+N 480 340 540 340 {}
+N 820 -300 820 -210 {}
+N 1020 -260 1020 -210 {}
+N 820 -150 820 -60 {}
+N 820 -60 890 -60 {}
+N 820 -60 820 10 {}
+N 1020 -150 1020 -60 {}
+N 950 -60 1020 -60 {}
+N 1020 -60 1020 10 {}
+N 920 -170 920 -60 {}
+N 920 -20 920 0 {}
+N 770 40 800 40 {}
+N 1040 40 1070 40 {}
+N 820 70 820 110 {}
+N 820 110 960 110 {}
+N 960 110 1020 110 {}
+N 1020 70 1020 110 {}
+N 820 260 840 260 {}
+N 840 230 840 260 {}
+N 820 230 840 230 {}
+N 820 420 840 420 {}
+N 840 420 840 450 {}
+N 820 450 840 450 {}
+N 820 180 820 230 {}
+N 820 450 820 520 {}
+N 780 260 780 340 {}
+N 780 340 780 420 {}
+N 820 290 820 340 {}
+N 820 340 820 390 {}
+N 1000 260 1020 260 {}
+N 1020 230 1020 260 {}
+N 1000 230 1020 230 {}
+N 1000 420 1020 420 {}
+N 1020 420 1020 450 {}
+N 1000 450 1020 450 {}
+N 1000 180 1000 230 {}
+N 1000 450 1000 520 {}
+N 960 260 960 340 {}
+N 960 340 960 420 {}
+N 1000 290 1000 340 {}
+N 1000 340 1000 390 {}
+N 820 340 960 340 {}
+N 960 110 960 260 {}
+N 700 340 780 340 {}
+N 1000 340 1060 340 {}
+N 1340 -300 1340 -210 {}
+N 1540 -260 1540 -210 {}
+N 1340 -150 1340 -60 {}
+N 1340 -60 1410 -60 {}
+N 1340 -60 1340 10 {}
+N 1540 -150 1540 -60 {}
+N 1470 -60 1540 -60 {}
+N 1540 -60 1540 10 {}
+N 1440 -170 1440 -60 {}
+N 1440 -20 1440 0 {}
+N 1290 40 1320 40 {}
+N 1560 40 1590 40 {}
+N 1340 70 1340 110 {}
+N 1340 110 1480 110 {}
+N 1480 110 1540 110 {}
+N 1540 70 1540 110 {}
+N 1340 260 1360 260 {}
+N 1360 230 1360 260 {}
+N 1340 230 1360 230 {}
+N 1340 420 1360 420 {}
+N 1360 420 1360 450 {}
+N 1340 450 1360 450 {}
+N 1340 180 1340 230 {}
+N 1340 450 1340 520 {}
+N 1300 260 1300 340 {}
+N 1300 340 1300 420 {}
+N 1340 290 1340 340 {}
+N 1340 340 1340 390 {}
+N 1520 260 1540 260 {}
+N 1540 230 1540 260 {}
+N 1520 230 1540 230 {}
+N 1520 420 1540 420 {}
+N 1540 420 1540 450 {}
+N 1520 450 1540 450 {}
+N 1520 180 1520 230 {}
+N 1520 450 1520 520 {}
+N 1480 260 1480 340 {}
+N 1480 340 1480 420 {}
+N 1520 290 1520 340 {}
+N 1520 340 1520 390 {}
+N 1340 340 1480 340 {}
+N 1480 110 1480 260 {}
+N 1220 340 1300 340 {}
+N 1520 340 1580 340 {}
+N 1860 -300 1860 -210 {}
+N 2060 -260 2060 -210 {}
+N 1860 -150 1860 -60 {}
+N 1860 -60 1930 -60 {}
+N 1860 -60 1860 10 {}
+N 2060 -150 2060 -60 {}
+N 1990 -60 2060 -60 {}
+N 2060 -60 2060 10 {}
+N 1960 -170 1960 -60 {}
+N 1960 -20 1960 0 {}
+N 1810 40 1840 40 {}
+N 2080 40 2110 40 {}
+N 1860 70 1860 110 {}
+N 1860 110 2000 110 {}
+N 2000 110 2060 110 {}
+N 2060 70 2060 110 {}
+N 1860 260 1880 260 {}
+N 1880 230 1880 260 {}
+N 1860 230 1880 230 {}
+N 1860 420 1880 420 {}
+N 1880 420 1880 450 {}
+N 1860 450 1880 450 {}
+N 1860 180 1860 230 {}
+N 1860 450 1860 520 {}
+N 1820 260 1820 340 {}
+N 1820 340 1820 420 {}
+N 1860 290 1860 340 {}
+N 1860 340 1860 390 {}
+N 2040 260 2060 260 {}
+N 2060 230 2060 260 {}
+N 2040 230 2060 230 {}
+N 2040 420 2060 420 {}
+N 2060 420 2060 450 {}
+N 2040 450 2060 450 {}
+N 2040 180 2040 230 {}
+N 2040 450 2040 520 {}
+N 2000 260 2000 340 {}
+N 2000 340 2000 420 {}
+N 2040 290 2040 340 {}
+N 2040 340 2040 390 {}
+N 1860 340 2000 340 {}
+N 2000 110 2000 260 {}
+N 1740 340 1820 340 {}
+N 2040 340 2100 340 {}
+N 2380 -300 2380 -210 {}
+N 2580 -260 2580 -210 {}
+N 2380 -150 2380 -60 {}
+N 2380 -60 2450 -60 {}
+N 2380 -60 2380 10 {}
+N 2580 -150 2580 -60 {}
+N 2510 -60 2580 -60 {}
+N 2580 -60 2580 10 {}
+N 2480 -170 2480 -60 {}
+N 2480 -20 2480 0 {}
+N 2330 40 2360 40 {}
+N 2600 40 2630 40 {}
+N 2380 70 2380 110 {}
+N 2380 110 2520 110 {}
+N 2520 110 2580 110 {}
+N 2580 70 2580 110 {}
+N 2380 260 2400 260 {}
+N 2400 230 2400 260 {}
+N 2380 230 2400 230 {}
+N 2380 420 2400 420 {}
+N 2400 420 2400 450 {}
+N 2380 450 2400 450 {}
+N 2380 180 2380 230 {}
+N 2380 450 2380 520 {}
+N 2340 260 2340 340 {}
+N 2340 340 2340 420 {}
+N 2380 290 2380 340 {}
+N 2380 340 2380 390 {}
+N 2560 260 2580 260 {}
+N 2580 230 2580 260 {}
+N 2560 230 2580 230 {}
+N 2560 420 2580 420 {}
+N 2580 420 2580 450 {}
+N 2560 450 2580 450 {}
+N 2560 180 2560 230 {}
+N 2560 450 2560 520 {}
+N 2520 260 2520 340 {}
+N 2520 340 2520 420 {}
+N 2560 290 2560 340 {}
+N 2560 340 2560 390 {}
+N 2380 340 2520 340 {}
+N 2520 110 2520 260 {}
+N 2260 340 2340 340 {}
+N 2560 340 2620 340 {}
+N 2920 -300 2920 -210 {}
+N 3280 -260 3280 -210 {}
+N 2920 -150 2920 -40 {}
+N 2920 -40 2920 90 {}
+N 3280 -150 3280 -40 {}
+N 3280 -40 3280 90 {}
+N 2920 -40 2960 -40 {}
+N 3240 -40 3280 -40 {}
+N 3000 -70 3000 -10 {}
+N 3200 -70 3200 -10 {}
+N 3000 -10 3000 30 {}
+N 3000 30 3100 30 {}
+N 3100 30 3200 30 {}
+N 3200 -10 3200 30 {}
+N 3100 30 3100 70 {}
+N 3040 70 3100 70 {}
+N 2870 120 2900 120 {}
+N 3300 120 3330 120 {}
+N 2920 150 2920 260 {}
+N 2920 260 3240 260 {}
+N 3240 260 3280 260 {}
+N 3280 260 3420 260 {}
+N 3420 260 3500 260 {}
+N 3500 260 3560 260 {}
+N 3280 150 3280 260 {}
+N 3560 200 3580 200 {}
+N 3580 170 3580 200 {}
+N 3560 170 3580 170 {}
+N 3560 230 3560 260 {}
+N 3500 200 3520 200 {}
+N 3500 200 3500 260 {}
+N 3560 130 3560 170 {}
+N 3560 130 3760 130 {}
+N 3760 90 3760 130 {}
+N 3760 130 3760 170 {}
+N 3760 -10 3760 30 {}
+N 3760 230 3760 520 {}
+N 3420 260 3420 300 {}
+N 3240 260 3240 300 {}
+N 3420 360 3420 520 {}
+N 3240 360 3240 520 {}
+N 3780 60 3810 60 {}
+N 3780 200 3810 200 {}
+N 3440 330 3470 330 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -180 2 0 {name=C1 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -180 2 1 {name=C2 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -40 3 0 {name=M1 L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 300 40 0 0 {name=R1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 40 0 1 {name=R2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 280 260 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 420 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 260 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 420 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -180 2 0 {name=C3 model=cap_mim_m3_1 W=5.3 L=5.3 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -180 2 1 {name=C4 model=cap_mim_m3_1 W=5.3 L=5.3 MF=2 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 -40 3 0 {name=M6 L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 820 40 0 0 {name=R3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1020 40 0 1 {name=R4 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 420 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 260 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 420 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -180 2 0 {name=C5 model=cap_mim_m3_1 W=5.3 L=5.3 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 -180 2 1 {name=C6 model=cap_mim_m3_1 W=5.3 L=5.3 MF=4 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -40 3 0 {name=M11 L=0.15 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1340 40 0 0 {name=R5 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1540 40 0 1 {name=R6 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 260 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 420 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 260 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 420 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 -180 2 0 {name=C7 model=cap_mim_m3_1 W=5.3 L=5.3 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 -180 2 1 {name=C8 model=cap_mim_m3_1 W=5.3 L=5.3 MF=8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 -40 3 0 {name=M16 L=0.15 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1860 40 0 0 {name=R7 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2060 40 0 1 {name=R8 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 260 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 420 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 260 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 420 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 -180 2 0 {name=C9 model=cap_mim_m3_1 W=5.3 L=5.3 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 -180 2 1 {name=C10 model=cap_mim_m3_1 W=5.3 L=5.3 MF=16 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 -40 3 0 {name=M21 L=0.15 W=256 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2380 40 0 0 {name=R9 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2580 40 0 1 {name=R10 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 260 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 420 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 260 0 0 {name=M24 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 420 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 -180 2 0 {name=C11 model=cap_mim_m3_1 W=28 L=28 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3280 -180 2 1 {name=C12 model=cap_mim_m3_1 W=28 L=28 MF=2 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2980 -40 0 0 {name=M26 L=0.15 W=450 nf=90 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3220 -40 0 1 {name=M27 L=0.15 W=450 nf=90 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2920 120 0 0 {name=R11 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3280 120 0 1 {name=R12 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3760 60 0 1 {name=R13 W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3760 200 0 1 {name=R14 W=0.35 L=23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3540 200 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 3420 330 0 1 {name=R15 W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3240 330 0 0 {name=C17 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_wire.sym} 300 -100 1 0 {name=l1 lab=XP0}
+C {lab_wire.sym} 500 -100 1 0 {name=l2 lab=XN0}
+C {lab_pin.sym} 400 -170 1 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 400 0 0 1 {name=l4 lab=BON0}
+C {lab_pin.sym} 250 40 0 0 {name=l5 lab=VSS}
+C {lab_pin.sym} 550 40 0 1 {name=l6 lab=VSS}
+C {lab_wire.sym} 340 340 0 0 {name=l7 lab=BOFF0}
+C {lab_pin.sym} 540 340 0 1 {name=l8 lab=BON0}
+C {lab_wire.sym} 820 -100 1 0 {name=l9 lab=XP1}
+C {lab_wire.sym} 1020 -100 1 0 {name=l10 lab=XN1}
+C {lab_pin.sym} 920 -170 1 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 920 0 0 1 {name=l12 lab=BON1}
+C {lab_pin.sym} 770 40 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 1070 40 0 1 {name=l14 lab=VSS}
+C {lab_wire.sym} 860 340 0 0 {name=l15 lab=BOFF1}
+C {lab_pin.sym} 1060 340 0 1 {name=l16 lab=BON1}
+C {lab_wire.sym} 1340 -100 1 0 {name=l17 lab=XP2}
+C {lab_wire.sym} 1540 -100 1 0 {name=l18 lab=XN2}
+C {lab_pin.sym} 1440 -170 1 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 1440 0 0 1 {name=l20 lab=BON2}
+C {lab_pin.sym} 1290 40 0 0 {name=l21 lab=VSS}
+C {lab_pin.sym} 1590 40 0 1 {name=l22 lab=VSS}
+C {lab_wire.sym} 1380 340 0 0 {name=l23 lab=BOFF2}
+C {lab_pin.sym} 1580 340 0 1 {name=l24 lab=BON2}
+C {lab_wire.sym} 1860 -100 1 0 {name=l25 lab=XP3}
+C {lab_wire.sym} 2060 -100 1 0 {name=l26 lab=XN3}
+C {lab_pin.sym} 1960 -170 1 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 1960 0 0 1 {name=l28 lab=BON3}
+C {lab_pin.sym} 1810 40 0 0 {name=l29 lab=VSS}
+C {lab_pin.sym} 2110 40 0 1 {name=l30 lab=VSS}
+C {lab_wire.sym} 1900 340 0 0 {name=l31 lab=BOFF3}
+C {lab_pin.sym} 2100 340 0 1 {name=l32 lab=BON3}
+C {lab_wire.sym} 2380 -100 1 0 {name=l33 lab=XP4}
+C {lab_wire.sym} 2580 -100 1 0 {name=l34 lab=XN4}
+C {lab_pin.sym} 2480 -170 1 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 2480 0 0 1 {name=l36 lab=BON4}
+C {lab_pin.sym} 2330 40 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 2630 40 0 1 {name=l38 lab=VSS}
+C {lab_wire.sym} 2420 340 0 0 {name=l39 lab=BOFF4}
+C {lab_pin.sym} 2620 340 0 1 {name=l40 lab=BON4}
+C {lab_wire.sym} 2920 -100 1 0 {name=l41 lab=GP}
+C {lab_wire.sym} 3280 -100 1 0 {name=l42 lab=GN}
+C {lab_pin.sym} 2870 120 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 3330 120 0 1 {name=l44 lab=VSS}
+C {lab_wire.sym} 3400 260 0 0 {name=l45 lab=VB}
+C {lab_wire.sym} 3640 130 0 0 {name=l46 lab=VA}
+C {lab_pin.sym} 3760 -10 1 0 {name=l47 lab=VDD}
+C {lab_pin.sym} 3810 60 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 3810 200 0 1 {name=l49 lab=VSS}
+C {lab_pin.sym} 3470 330 0 1 {name=l50 lab=VSS}
+T {bank units: bottom plate (c1) on the tank, top plate on the switch node to keep the off-state capacitance low} 300 -480 0 0 0.25 0.25 {}
+T {unit 60 fF: LSB 28 fF differential after the off state} 300 -400 0 0 0.2 0.2 {}
+T {switch 16 um a unit: about 50 ohm, Q near 50 at 2.1 GHz} -20 -30 0 0 0.2 0.2 {}
+T {50 k: off-state loss under 1% of the tank} -50 70 0 0 0.2 0.2 {}
+T {BOFF: switch nodes to VDD when off, to VSS when on} 240 550 0 0 0.2 0.2 {}
+T {switch gate driver, static} 490 460 0 0 0.2 0.2 {}
+T {bit 1: 2 units} 820 -380 0 0 0.2 0.2 {}
+T {switch, 2 units} 730 -30 0 0 0.2 0.2 {}
+T {bit 2: 4 units} 1340 -380 0 0 0.2 0.2 {}
+T {switch, 4 units} 1250 -30 0 0 0.2 0.2 {}
+T {bit 3: 8 units} 1860 -380 0 0 0.2 0.2 {}
+T {switch, 8 units} 1770 -30 0 0 0.2 0.2 {}
+T {bit 4: 16 units} 2380 -380 0 0 0.2 0.2 {}
+T {switch, 16 units} 2285 -30 0 0 0.2 0.2 {}
+T {varactor coupling, 3.2 pF: four times the varactor, keeps most of its range} 2920 -380 0 0 0.2 0.2 {}
+T {varactor: W for 1.4 band steps either side of 0.9 V at the worst corner; more range would widen the swing over the control range} 3330 -90 0 0 0.2 0.2 {}
+T {gate bias 40 k from VB: loss under 0.5% of the tank} 3370 90 0 0 0.2 0.2 {}
+T {divider top, 22 k: VA about 0.48 VDD, which centres the C-V slope on 0.9 V} 3860 40 0 0 0.2 0.2 {}
+T {divider bottom} 3860 180 0 0 0.2 0.2 {}
+T {varactor replica, L as the varactor: VB = VA - Vsg sits at the varactor's threshold, so the C-V slope stays near 0.9 V at fast and hot corners} 3860 225 0 0 0.2 0.2 {}
+T {replica sink, 100 k: about 1 uA; VB rests on VSS where the threshold exceeds VA} 3420 550 0 0 0.2 0.2 {}
+T {VB decoupling, 0.8 pF: the 2f ripple from the gate resistors stays off VB} 3240 580 0 0 0.2 0.2 {}
+T {varactor pair and its gate bias} 2920 -480 0 0 0.25 0.25 {}

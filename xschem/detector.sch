@@ -4,315 +4,486 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -300 0 0 {name=p1 lab=OUTP}
-C {ipin.sym} -400 -250 0 0 {name=p2 lab=OUTN}
-C {ipin.sym} -400 -200 0 0 {name=p3 lab=NBIAS}
-C {ipin.sym} -400 -150 0 0 {name=p4 lab=TEST_EN}
-C {opin.sym} -300 -300 0 0 {name=p5 lab=DET}
-C {iopin.sym} -300 -250 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -300 -200 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ENB}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=TEST_EN}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {enable inverter: minimum size, static} 40 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} -20 200 0 0 {name=l6 lab=TEST_EN}
-C {lab_pin.sym} 20 230 0 1 {name=l7 lab=ENB}
-C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VDD}
-T {enable inverter: 2x for equal drive} 40 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l9 lab=NBIAS}
-C {lab_pin.sym} 280 0 0 0 {name=l10 lab=TEST_EN}
-C {lab_pin.sym} 320 30 0 1 {name=l11 lab=NB}
-C {lab_pin.sym} 320 0 0 1 {name=l12 lab=VSS}
-T {bias pass: gate line only, no DC current} 340 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M4 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l13 lab=NB}
-C {lab_pin.sym} 280 200 0 0 {name=l14 lab=ENB}
-C {lab_pin.sym} 320 230 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 320 200 0 1 {name=l16 lab=VSS}
-T {mirrors off when disabled} 340 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R1 W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -30 0 1 {name=l17 lab=OUTP}
-C {lab_pin.sym} 600 30 0 1 {name=l18 lab=VCM}
-C {lab_pin.sym} 580 0 0 0 {name=l19 lab=VSS}
-T {midpoint: 50k, 100k across the tank against its 280 ohm} 620 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R2 W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 170 0 1 {name=l20 lab=OUTN}
-C {lab_pin.sym} 600 230 0 1 {name=l21 lab=VCM}
-C {lab_pin.sym} 580 200 0 0 {name=l22 lab=VSS}
-T {midpoint: matches R1} 620 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 0 {name=l23 lab=VCM}
-C {lab_pin.sym} 900 30 0 0 {name=l24 lab=VSS}
-T {takes the 2f ripple off the replica gate: 25k x 130f} 920 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M5 L=0.5 W=10 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} -20 400 0 0 {name=l26 lab=OUTP}
-C {lab_pin.sym} 20 430 0 1 {name=l27 lab=VS}
-C {lab_pin.sym} 20 400 0 1 {name=l28 lab=VSS}
-T {rectifier: weak inversion at 3 uA, L for matching vs tank load} 40 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M6 L=0.5 W=10 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 370 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 280 400 0 0 {name=l30 lab=OUTN}
-C {lab_pin.sym} 320 430 0 1 {name=l31 lab=VS}
-C {lab_pin.sym} 320 400 0 1 {name=l32 lab=VSS}
-T {rectifier: matches M5} 340 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M7 L=0.5 W=10 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 580 400 0 0 {name=l34 lab=VCM}
-C {lab_pin.sym} 620 430 0 1 {name=l35 lab=VR}
-C {lab_pin.sym} 620 400 0 1 {name=l36 lab=VSS}
-T {replica: rectifier size, 2x its density (four copies on four sinks)} 640 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M8 L=0.5 W=10 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 370 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 880 400 0 0 {name=l38 lab=VCM}
-C {lab_pin.sym} 920 430 0 1 {name=l39 lab=VR}
-C {lab_pin.sym} 920 400 0 1 {name=l40 lab=VSS}
-T {replica: second of four copies; four halve the offset of two} 940 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 0 {name=l41 lab=VS}
-C {lab_pin.sym} 1200 430 0 0 {name=l42 lab=VSS}
-T {hold: 0.2 pF; droop 6 mV per 5 GHz peak, hold tau about 2 ns, far below 100 ns} 1220 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 370 0 0 {name=l43 lab=VR}
-C {lab_pin.sym} 1500 430 0 0 {name=l44 lab=VSS}
-T {replica hold: matches C2} 1520 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M9 L=5 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l45 lab=VS}
-C {lab_pin.sym} -20 600 0 0 {name=l46 lab=NB}
-C {lab_pin.sym} 20 630 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 20 600 0 1 {name=l48 lab=VSS}
-T {rectifier sink: about 6 uA, long L for matching} 40 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M10 L=5 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 570 0 1 {name=l49 lab=VR}
-C {lab_pin.sym} 280 600 0 0 {name=l50 lab=NB}
-C {lab_pin.sym} 320 630 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 320 600 0 1 {name=l52 lab=VSS}
-T {replica sink: matches M9} 340 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M11 L=5 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l53 lab=VR}
-C {lab_pin.sym} 580 600 0 0 {name=l54 lab=NB}
-C {lab_pin.sym} 620 630 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 620 600 0 1 {name=l56 lab=VSS}
-T {replica sink: second copy for 2x density} 640 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M12 L=2 W=80 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l57 lab=VDDF}
-C {lab_pin.sym} -20 800 0 0 {name=l58 lab=VS}
-C {lab_pin.sym} 20 830 0 1 {name=l59 lab=VSF}
-C {lab_pin.sym} 20 800 0 1 {name=l60 lab=VSS}
-T {follower: keeps R3 off the hold node; standard vt for matching (0.35 mV), VSF 0.27 V at ss_cold} 40 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M13 L=2 W=80 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 770 0 1 {name=l61 lab=VDDF}
-C {lab_pin.sym} 280 800 0 0 {name=l62 lab=VR}
-C {lab_pin.sym} 320 830 0 1 {name=l63 lab=VRF}
-C {lab_pin.sym} 320 800 0 1 {name=l64 lab=VSS}
-T {follower: matches M12} 340 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M14 L=4 W=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 770 0 1 {name=l65 lab=VSF}
-C {lab_pin.sym} 580 800 0 0 {name=l66 lab=NB}
-C {lab_pin.sym} 620 830 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 620 800 0 1 {name=l68 lab=VSS}
-T {follower sink: 17 uA, stiff against the divider current; long for matching} 640 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M15 L=4 W=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 770 0 1 {name=l69 lab=VRF}
-C {lab_pin.sym} 880 800 0 0 {name=l70 lab=NB}
-C {lab_pin.sym} 920 830 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 920 800 0 1 {name=l72 lab=VSS}
-T {follower sink: matches M14} 940 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=R3 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 970 0 1 {name=l73 lab=VSF}
-C {lab_pin.sym} 0 1030 0 1 {name=l74 lab=REF}
-C {lab_pin.sym} -20 1000 0 0 {name=l75 lab=VSS}
-T {input: 12.5k unit, W=1 for matching; 10k at REF against the pair gate} 20 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1000 0 0 {name=R4 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 970 0 1 {name=l76 lab=REF}
-C {lab_pin.sym} 300 1030 0 1 {name=l77 lab=RA1}
-C {lab_pin.sym} 280 1000 0 0 {name=l78 lab=VSS}
-T {gain 4 to VSS: first of four units in series with R8 to R10} 320 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1000 0 0 {name=R5 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 970 0 1 {name=l79 lab=VRF}
-C {lab_pin.sym} 600 1030 0 1 {name=l80 lab=FB}
-C {lab_pin.sym} 580 1000 0 0 {name=l81 lab=VSS}
-T {input: matches R3} 620 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 1000 0 0 {name=R6 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 970 0 1 {name=l82 lab=FB}
-C {lab_pin.sym} 900 1030 0 1 {name=l83 lab=RB1}
-C {lab_pin.sym} 880 1000 0 0 {name=l84 lab=VSS}
-T {feedback: first of four units in series with R11 to R13} 920 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=C4 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 970 0 0 {name=l85 lab=FB}
-C {lab_pin.sym} 1200 1030 0 0 {name=l86 lab=DET}
-T {lead: 0.17 pF, cancels the pair's gate pole at FB and adds 15 degrees at crossover} 1220 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M16 L=1 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l87 lab=PB}
-C {lab_pin.sym} -20 1200 0 0 {name=l88 lab=NB}
-C {lab_pin.sym} 20 1230 0 1 {name=l89 lab=VSS}
-C {lab_pin.sym} 20 1200 0 1 {name=l90 lab=VSS}
-T {pmos reference: 10 uA} 40 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1200 0 0 {name=M17 L=1 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1170 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 280 1200 0 0 {name=l92 lab=PB}
-C {lab_pin.sym} 320 1230 0 1 {name=l93 lab=PB}
-C {lab_pin.sym} 320 1200 0 1 {name=l94 lab=VDD}
-T {pmos diode: unit of M19, M25} 340 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 1 {name=l95 lab=VDD}
-C {lab_pin.sym} 580 1200 0 0 {name=l96 lab=TEST_EN}
-C {lab_pin.sym} 620 1230 0 1 {name=l97 lab=PB}
-C {lab_pin.sym} 620 1200 0 1 {name=l98 lab=VDD}
-T {pmos sources off when disabled} 640 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M19 L=1 W=12 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} -20 1400 0 0 {name=l100 lab=PB}
-C {lab_pin.sym} 20 1430 0 1 {name=l101 lab=TAIL}
-C {lab_pin.sym} 20 1400 0 1 {name=l102 lab=VDD}
-T {tail: 3x M17, about 24 uA for the pair gm (loop crossover 15 MHz)} 40 1410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1400 0 0 {name=M20 L=2 W=80 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1370 0 1 {name=l103 lab=TAIL}
-C {lab_pin.sym} 280 1400 0 0 {name=l104 lab=FB}
-C {lab_pin.sym} 320 1430 0 1 {name=l105 lab=X}
-C {lab_pin.sym} 320 1400 0 1 {name=l106 lab=TAIL}
-T {pair: pmos for the 0.2 to 0.5 V input level; 160 um2 for offset; own well on TAIL} 340 1410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=M21 L=2 W=80 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1370 0 1 {name=l107 lab=TAIL}
-C {lab_pin.sym} 580 1400 0 0 {name=l108 lab=REF}
-C {lab_pin.sym} 620 1430 0 1 {name=l109 lab=Y}
-C {lab_pin.sym} 620 1400 0 1 {name=l110 lab=TAIL}
-T {pair: matches M20} 640 1410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=M25 L=1 W=36 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1370 0 1 {name=l111 lab=VDD}
-C {lab_pin.sym} 880 1400 0 0 {name=l112 lab=PB}
-C {lab_pin.sym} 920 1430 0 1 {name=l113 lab=DET}
-C {lab_pin.sym} 920 1400 0 1 {name=l114 lab=VDD}
-T {output source: 9x M17, about 75 uA, slews 5 pF at 15 V/us} 940 1410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=M22 L=4 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1570 0 1 {name=l115 lab=X}
-C {lab_pin.sym} 280 1600 0 0 {name=l116 lab=X}
-C {lab_pin.sym} 320 1630 0 1 {name=l117 lab=VSS}
-C {lab_pin.sym} 320 1600 0 1 {name=l118 lab=VSS}
-T {mirror load: W/L 0.5 so its offset counts a fifth at the input; pole near 50 MHz} 340 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=M23 L=4 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1570 0 1 {name=l119 lab=Y}
-C {lab_pin.sym} 580 1600 0 0 {name=l120 lab=X}
-C {lab_pin.sym} 620 1630 0 1 {name=l121 lab=VSS}
-C {lab_pin.sym} 620 1600 0 1 {name=l122 lab=VSS}
-T {mirror load: matches M22} 640 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=M24 L=0.25 W=30 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1570 0 1 {name=l123 lab=DET}
-C {lab_pin.sym} 880 1600 0 0 {name=l124 lab=Y}
-C {lab_pin.sym} 920 1630 0 1 {name=l125 lab=VSS}
-C {lab_pin.sym} 920 1600 0 1 {name=l126 lab=VSS}
-T {output: gm about 1.5 mS, 5 pF pole near 45 MHz; short L keeps Y light} 940 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1600 0 0 {name=R7 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 1570 0 1 {name=l127 lab=Y}
-C {lab_pin.sym} 1200 1630 0 1 {name=l128 lab=Z}
-C {lab_pin.sym} 1180 1600 0 0 {name=l129 lab=VSS}
-T {nulling: 20k, zero in the left half plane; 16k left 58 degrees of margin with R and C low} 1220 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1600 0 0 {name=C5 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 1570 0 0 {name=l130 lab=Z}
-C {lab_pin.sym} 1500 1630 0 0 {name=l131 lab=DET}
-T {Miller: 0.4 pF, loop crossover near 15 MHz} 1520 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=M26 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 1 {name=l132 lab=Y}
-C {lab_pin.sym} 1180 1800 0 0 {name=l133 lab=ENB}
-C {lab_pin.sym} 1220 1830 0 1 {name=l134 lab=VSS}
-C {lab_pin.sym} 1220 1800 0 1 {name=l135 lab=VSS}
-T {output stage off when disabled} 1240 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1800 0 0 {name=M27 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1770 0 1 {name=l136 lab=DET}
-C {lab_pin.sym} 1480 1800 0 0 {name=l137 lab=ENB}
-C {lab_pin.sym} 1520 1830 0 1 {name=l138 lab=VSS}
-C {lab_pin.sym} 1520 1800 0 1 {name=l139 lab=VSS}
-T {DET held low when disabled} 1540 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M28 L=0.5 W=10 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=lM28d lab=VDD}
-C {lab_pin.sym} -20 2200 0 0 {name=lM28g lab=VCM}
-C {lab_pin.sym} 20 2230 0 1 {name=lM28s lab=VR}
-C {lab_pin.sym} 20 2200 0 1 {name=lM28b lab=VSS}
-T {replica: third copy} 40 2210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2200 0 0 {name=M29 L=0.5 W=10 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 2170 0 1 {name=lM29d lab=VDD}
-C {lab_pin.sym} 280 2200 0 0 {name=lM29g lab=VCM}
-C {lab_pin.sym} 320 2230 0 1 {name=lM29s lab=VR}
-C {lab_pin.sym} 320 2200 0 1 {name=lM29b lab=VSS}
-T {replica: fourth copy} 340 2210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2200 0 0 {name=M30 L=5 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 2170 0 1 {name=lM30d lab=VR}
-C {lab_pin.sym} 580 2200 0 0 {name=lM30g lab=NB}
-C {lab_pin.sym} 620 2230 0 1 {name=lM30s lab=VSS}
-C {lab_pin.sym} 620 2200 0 1 {name=lM30b lab=VSS}
-T {replica sink: third copy for 2x density} 640 2210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2200 0 0 {name=M31 L=5 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 2170 0 1 {name=lM31d lab=VR}
-C {lab_pin.sym} 880 2200 0 0 {name=lM31g lab=NB}
-C {lab_pin.sym} 920 2230 0 1 {name=lM31s lab=VSS}
-C {lab_pin.sym} 920 2200 0 1 {name=lM31b lab=VSS}
-T {replica sink: fourth copy for 2x density} 940 2210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2200 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2170 0 1 {name=lM32d lab=VDD}
-C {lab_pin.sym} 1180 2200 0 0 {name=lM32g lab=ENB}
-C {lab_pin.sym} 1220 2230 0 1 {name=lM32s lab=VDDF}
-C {lab_pin.sym} 1220 2200 0 1 {name=lM32b lab=VDD}
-T {follower supply: off when disabled, so the dividers draw nothing} 1240 2210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=R8 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2370 0 1 {name=lR8a lab=RA1}
-C {lab_pin.sym} 0 2430 0 1 {name=lR8b lab=RA2}
-C {lab_pin.sym} -20 2400 0 0 {name=lR8s lab=VSS}
-T {gain 4 to VSS: second unit} 20 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 2400 0 0 {name=R9 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 2370 0 1 {name=lR9a lab=RA2}
-C {lab_pin.sym} 300 2430 0 1 {name=lR9b lab=RA3}
-C {lab_pin.sym} 280 2400 0 0 {name=lR9s lab=VSS}
-T {gain 4 to VSS: third unit} 320 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 2400 0 0 {name=R10 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 2370 0 1 {name=lR10a lab=RA3}
-C {lab_pin.sym} 600 2430 0 1 {name=lR10b lab=VSS}
-C {lab_pin.sym} 580 2400 0 0 {name=lR10s lab=VSS}
-T {gain 4 to VSS: fourth unit} 620 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 2400 0 0 {name=R11 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 2370 0 1 {name=lR11a lab=RB1}
-C {lab_pin.sym} 900 2430 0 1 {name=lR11b lab=RB2}
-C {lab_pin.sym} 880 2400 0 0 {name=lR11s lab=VSS}
-T {feedback: second unit} 920 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2400 0 0 {name=R12 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 2370 0 1 {name=lR12a lab=RB2}
-C {lab_pin.sym} 1200 2430 0 1 {name=lR12b lab=RB3}
-C {lab_pin.sym} 1180 2400 0 0 {name=lR12s lab=VSS}
-T {feedback: third unit} 1220 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 2400 0 0 {name=R13 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 2370 0 1 {name=lR13a lab=RB3}
-C {lab_pin.sym} 1500 2430 0 1 {name=lR13b lab=DET}
-C {lab_pin.sym} 1480 2400 0 0 {name=lR13s lab=VSS}
-T {feedback: fourth unit} 1520 2410 0 0 0.2 0.2 {}
-C {capa.sym} 0 2000 0 0 {name=C6 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 1970 0 0 {name=l140 lab=OUTP}
-C {lab_pin.sym} 0 2030 0 0 {name=l141 lab=VSS}
-T {wire estimate: tank tap to rectifier gate} 20 2010 0 0 0.2 0.2 {}
-C {capa.sym} 300 2000 0 0 {name=C7 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 300 1970 0 0 {name=l142 lab=OUTN}
-C {lab_pin.sym} 300 2030 0 0 {name=l143 lab=VSS}
-T {wire estimate: tank tap to rectifier gate} 320 2010 0 0 0.2 0.2 {}
-C {capa.sym} 600 2000 0 0 {name=C8 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 1970 0 0 {name=l144 lab=NB}
-C {lab_pin.sym} 600 2030 0 0 {name=l145 lab=VSS}
-T {wire estimate: bias line} 620 2010 0 0 0.2 0.2 {}
-C {capa.sym} 900 2000 0 0 {name=C9 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 1970 0 0 {name=l146 lab=FB}
-C {lab_pin.sym} 900 2030 0 0 {name=l147 lab=VSS}
-T {wire estimate: input node} 920 2010 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2000 0 0 {name=C10 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 1970 0 0 {name=l148 lab=REF}
-C {lab_pin.sym} 1200 2030 0 0 {name=l149 lab=VSS}
-T {wire estimate: input node} 1220 2010 0 0 0.2 0.2 {}
-C {capa.sym} 1500 2000 0 0 {name=C11 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1500 1970 0 0 {name=l150 lab=Y}
-C {lab_pin.sym} 1500 2030 0 0 {name=l151 lab=VSS}
-T {wire estimate: first-stage output} 1520 2010 0 0 0.2 0.2 {}
-C {capa.sym} 1800 2000 0 0 {name=C12 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1800 1970 0 0 {name=l152 lab=DET}
-C {lab_pin.sym} 1800 2030 0 0 {name=l153 lab=VSS}
-T {wire estimate: route to the test pad} 1820 2010 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -450 0 0 {name=p1 lab=OUTP}
+C {ipin.sym} -400 -280 0 0 {name=p2 lab=OUTN}
+C {ipin.sym} 120 230 0 0 {name=p3 lab=NBIAS}
+C {ipin.sym} -280 240 0 0 {name=p4 lab=TEST_EN}
+C {opin.sym} 6420 -100 0 0 {name=p5 lab=DET}
+C {iopin.sym} -400 -680 0 1 {name=p6 lab=VDD}
+C {iopin.sym} -400 600 0 1 {name=p7 lab=VSS}
+N 200 -450 200 -420 {}
+N 200 -360 200 -350 {}
+N 200 -350 200 -340 {}
+N 200 -350 300 -350 {}
+N 220 -390 250 -390 {}
+N 220 -310 250 -310 {}
+N -400 -450 200 -450 {}
+N 200 -450 600 -450 {}
+N -400 -280 980 -280 {}
+N 980 -450 980 -280 {}
+N 920 -450 980 -450 {}
+N 640 -680 640 -480 {}
+N 640 -450 680 -450 {}
+N 880 -680 880 -480 {}
+N 840 -450 880 -450 {}
+N 640 -420 640 -380 {}
+N 640 -380 760 -380 {}
+N 760 -380 880 -380 {}
+N 880 -420 880 -380 {}
+N 760 -380 760 30 {}
+N 760 30 760 270 {}
+N 760 30 860 30 {}
+N 1900 -680 1900 -590 {}
+N 1900 -560 1920 -560 {}
+N 1920 -590 1920 -560 {}
+N 1900 -590 1920 -590 {}
+N 1900 -530 1900 -460 {}
+N 1620 -460 1900 -460 {}
+N 1900 -460 2180 -460 {}
+N 1620 -460 1620 -410 {}
+N 2180 -460 2180 -410 {}
+N 880 -380 1580 -380 {}
+N 1620 -380 1780 -380 {}
+N 2020 -380 2180 -380 {}
+N 1620 -350 1620 -310 {}
+N 1620 -310 1620 270 {}
+N 2180 -350 2180 -310 {}
+N 2180 -310 2180 270 {}
+N 1480 -310 1620 -310 {}
+N 1480 -310 1480 -270 {}
+N 2180 -310 2320 -310 {}
+N 2320 -310 2320 -270 {}
+N 1500 -240 1530 -240 {}
+N 1500 -140 1530 -140 {}
+N 1500 -40 1530 -40 {}
+N 1500 60 1530 60 {}
+N 1500 160 1530 160 {}
+N 1480 -210 1480 -190 {}
+N 1480 -190 1480 -170 {}
+N 1480 -110 1480 -70 {}
+N 1480 -10 1480 30 {}
+N 1480 90 1480 130 {}
+N 2270 -240 2300 -240 {}
+N 2270 -140 2300 -140 {}
+N 2270 -40 2300 -40 {}
+N 2270 60 2300 60 {}
+N 2270 160 2300 160 {}
+N 2320 -210 2320 -190 {}
+N 2320 -190 2320 -170 {}
+N 2320 -110 2320 -70 {}
+N 2320 -10 2320 30 {}
+N 2320 90 2320 130 {}
+N 1480 -190 1560 -190 {}
+N 2320 -190 2820 -190 {}
+N 3160 -540 3380 -540 {}
+N 3380 -540 3600 -540 {}
+N 3600 -540 3820 -540 {}
+N 3820 -540 4020 -540 {}
+N 3220 -680 3220 -480 {}
+N 3160 -450 3180 -450 {}
+N 3160 -540 3160 -450 {}
+N 3220 -420 3220 -380 {}
+N 3220 -450 3260 -450 {}
+N 3440 -680 3440 -480 {}
+N 3380 -450 3400 -450 {}
+N 3380 -540 3380 -450 {}
+N 3440 -420 3440 -380 {}
+N 3440 -450 3480 -450 {}
+N 3660 -680 3660 -480 {}
+N 3600 -450 3620 -450 {}
+N 3600 -540 3600 -450 {}
+N 3660 -420 3660 -380 {}
+N 3660 -450 3700 -450 {}
+N 3880 -680 3880 -480 {}
+N 3820 -450 3840 -450 {}
+N 3820 -540 3820 -450 {}
+N 3880 -420 3880 -380 {}
+N 3880 -450 3920 -450 {}
+N 2220 -380 3220 -380 {}
+N 3220 -380 3440 -380 {}
+N 3440 -380 3660 -380 {}
+N 3660 -380 3880 -380 {}
+N 3880 -380 3880 30 {}
+N 3880 30 3880 230 {}
+N 3220 230 3440 230 {}
+N 3440 230 3660 230 {}
+N 3660 230 3880 230 {}
+N 3220 230 3220 270 {}
+N 3440 230 3440 270 {}
+N 3660 230 3660 270 {}
+N 3880 230 3880 270 {}
+N 3880 30 3980 30 {}
+N 260 230 260 270 {}
+N 120 230 260 230 {}
+N 260 330 260 400 {}
+N 360 400 360 470 {}
+N 360 530 360 600 {}
+N 360 500 380 500 {}
+N 380 500 380 530 {}
+N 360 530 380 530 {}
+N 260 300 300 300 {}
+N 440 400 440 470 {}
+N 440 530 440 600 {}
+N -180 160 -160 160 {}
+N -160 130 -160 160 {}
+N -180 130 -160 130 {}
+N -180 320 -160 320 {}
+N -160 320 -160 350 {}
+N -180 350 -160 350 {}
+N -220 160 -220 240 {}
+N -220 240 -220 320 {}
+N -180 190 -180 240 {}
+N -180 240 -180 290 {}
+N -180 110 -180 130 {}
+N -180 350 -180 600 {}
+N -280 240 -220 240 {}
+N -180 240 -120 240 {}
+N 4960 -450 4980 -450 {}
+N 4980 -480 4980 -450 {}
+N 4960 -480 4980 -480 {}
+N 4960 -680 4960 -480 {}
+N 4540 -450 4560 -450 {}
+N 4540 -480 4540 -450 {}
+N 4540 -480 4560 -480 {}
+N 4560 -680 4560 -480 {}
+N 4380 -450 4400 -450 {}
+N 4400 -480 4400 -450 {}
+N 4380 -480 4400 -480 {}
+N 4380 -680 4380 -480 {}
+N 4600 -450 4640 -450 {}
+N 4640 -450 4920 -450 {}
+N 4380 -420 4380 -390 {}
+N 4380 -390 4560 -390 {}
+N 4560 -390 4640 -390 {}
+N 4640 -450 4640 -390 {}
+N 4560 -420 4560 -390 {}
+N 4560 -390 4560 270 {}
+N 4560 300 4580 300 {}
+N 4580 300 4580 330 {}
+N 4560 330 4580 330 {}
+N 4560 330 4560 600 {}
+N 4720 -60 4740 -60 {}
+N 4740 -90 4740 -60 {}
+N 4720 -90 4740 -90 {}
+N 5180 -60 5200 -60 {}
+N 5180 -90 5180 -60 {}
+N 5180 -90 5200 -90 {}
+N 4720 -130 4720 -90 {}
+N 4720 -130 4960 -130 {}
+N 4960 -130 5200 -130 {}
+N 5200 -130 5200 -90 {}
+N 4960 -420 4960 -130 {}
+N 4700 300 4720 300 {}
+N 4700 300 4700 330 {}
+N 4700 330 4720 330 {}
+N 4720 330 4720 600 {}
+N 5200 300 5220 300 {}
+N 5220 300 5220 330 {}
+N 5200 330 5220 330 {}
+N 5200 330 5200 600 {}
+N 4760 300 4800 300 {}
+N 4800 300 5160 300 {}
+N 4720 -30 4720 230 {}
+N 4720 230 4720 270 {}
+N 5200 -30 5200 60 {}
+N 5200 60 5200 200 {}
+N 5200 200 5200 270 {}
+N 4720 230 4800 230 {}
+N 4800 230 4800 300 {}
+N 5680 -450 5700 -450 {}
+N 5700 -480 5700 -450 {}
+N 5680 -480 5700 -480 {}
+N 5680 300 5700 300 {}
+N 5700 300 5700 330 {}
+N 5680 330 5700 330 {}
+N 5680 -680 5680 -480 {}
+N 5680 330 5680 600 {}
+N 5680 -420 5680 -100 {}
+N 5680 -100 5680 40 {}
+N 5680 40 5680 60 {}
+N 5680 60 5680 270 {}
+N 5200 200 5440 200 {}
+N 5440 200 5620 200 {}
+N 5620 200 5620 300 {}
+N 5620 300 5640 300 {}
+N 5200 60 5260 60 {}
+N 5320 60 5450 60 {}
+N 5510 60 5680 60 {}
+N 5290 80 5290 100 {}
+N 5440 300 5460 300 {}
+N 5460 300 5460 330 {}
+N 5440 330 5460 330 {}
+N 5440 200 5440 270 {}
+N 5440 330 5440 600 {}
+N 6200 100 6220 100 {}
+N 6220 100 6220 130 {}
+N 6200 130 6220 130 {}
+N 6200 40 6200 70 {}
+N 5680 40 6200 40 {}
+N 6200 130 6200 600 {}
+N 5680 -100 6420 -100 {}
+N -400 -680 640 -680 {}
+N 640 -680 880 -680 {}
+N 880 -680 1900 -680 {}
+N 1900 -680 3220 -680 {}
+N 3220 -680 3440 -680 {}
+N 3440 -680 3660 -680 {}
+N 3660 -680 3880 -680 {}
+N 3880 -680 4380 -680 {}
+N 4380 -680 4560 -680 {}
+N 4560 -680 4960 -680 {}
+N 4960 -680 5680 -680 {}
+N -400 600 -180 600 {}
+N -180 600 360 600 {}
+N 360 600 440 600 {}
+N 440 600 760 600 {}
+N 760 600 1620 600 {}
+N 1620 600 2180 600 {}
+N 2180 600 3220 600 {}
+N 3220 600 3440 600 {}
+N 3440 600 3660 600 {}
+N 3660 600 3880 600 {}
+N 3880 600 4560 600 {}
+N 4560 600 4720 600 {}
+N 4720 600 5200 600 {}
+N 5200 600 5440 600 {}
+N 5440 600 5680 600 {}
+N 5680 600 6200 600 {}
+N 760 300 780 300 {}
+N 780 300 780 330 {}
+N 760 330 780 330 {}
+N 760 330 760 600 {}
+N 1620 300 1640 300 {}
+N 1640 300 1640 330 {}
+N 1620 330 1640 330 {}
+N 1620 330 1620 600 {}
+N 2160 300 2180 300 {}
+N 2160 300 2160 330 {}
+N 2160 330 2180 330 {}
+N 2180 330 2180 600 {}
+N 3220 300 3240 300 {}
+N 3240 300 3240 330 {}
+N 3220 330 3240 330 {}
+N 3220 330 3220 600 {}
+N 3440 300 3460 300 {}
+N 3460 300 3460 330 {}
+N 3440 330 3460 330 {}
+N 3440 330 3440 600 {}
+N 3660 300 3680 300 {}
+N 3680 300 3680 330 {}
+N 3660 330 3680 330 {}
+N 3660 330 3660 600 {}
+N 3880 300 3900 300 {}
+N 3900 300 3900 330 {}
+N 3880 330 3900 330 {}
+N 3880 330 3880 600 {}
+N 700 300 720 300 {}
+N 700 300 700 400 {}
+N 1560 300 1580 300 {}
+N 1560 300 1560 400 {}
+N 2220 300 2240 300 {}
+N 2240 300 2240 400 {}
+N 4500 300 4520 300 {}
+N 4500 300 4500 400 {}
+N 3160 300 3180 300 {}
+N 3160 300 3160 400 {}
+N 3380 300 3400 300 {}
+N 3380 300 3380 400 {}
+N 3600 300 3620 300 {}
+N 3600 300 3600 400 {}
+N 3820 300 3840 300 {}
+N 3820 300 3820 400 {}
+N 260 400 360 400 {}
+N 360 400 440 400 {}
+N 440 400 700 400 {}
+N 700 400 1560 400 {}
+N 1560 400 2240 400 {}
+N 2240 400 3160 400 {}
+N 3160 400 3380 400 {}
+N 3380 400 3600 400 {}
+N 3600 400 3820 400 {}
+N 3820 400 4500 400 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 320 0 0 {name=M1 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 160 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 300 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 500 0 0 {name=M4 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 200 -390 0 1 {name=R1 W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -310 2 0 {name=R2 W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4020 -510 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -450 0 0 {name=M5 L=0.5 W=10 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -450 0 1 {name=M6 L=0.5 W=10 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -450 0 0 {name=M7 L=0.5 W=10 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3420 -450 0 0 {name=M8 L=0.5 W=10 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 60 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3980 60 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 300 0 0 {name=M9 L=5 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=M10 L=5 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3420 300 0 0 {name=M11 L=5 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -380 0 0 {name=M12 L=2 W=80 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -380 0 1 {name=M13 L=2 W=80 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M14 L=4 W=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 1 {name=M15 L=4 W=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1480 -240 0 1 {name=R3 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1480 -140 0 1 {name=R4 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2320 -240 0 0 {name=R5 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2320 -140 0 0 {name=R6 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 -160 0 0 {name=C4 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4540 300 0 0 {name=M16 L=1 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4580 -450 0 1 {name=M17 L=1 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4360 -450 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4940 -450 0 0 {name=M19 L=1 W=12 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4700 -60 0 0 {name=M20 L=2 W=80 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5220 -60 0 1 {name=M21 L=2 W=80 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5660 -450 0 0 {name=M25 L=1 W=36 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4740 300 0 1 {name=M22 L=4 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5180 300 0 0 {name=M23 L=4 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5660 300 0 0 {name=M24 L=0.25 W=30 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 5290 60 3 0 {name=R7 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5480 60 3 0 {name=C5 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5420 300 0 0 {name=M26 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6180 100 0 0 {name=M27 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3640 -450 0 0 {name=M28 L=0.5 W=10 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3860 -450 0 0 {name=M29 L=0.5 W=10 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3640 300 0 0 {name=M30 L=5 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3860 300 0 0 {name=M31 L=5 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 -560 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1480 -40 0 1 {name=R8 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1480 60 0 1 {name=R9 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1480 160 0 1 {name=R10 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2320 -40 0 0 {name=R11 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2320 60 0 0 {name=R12 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2320 160 0 0 {name=R13 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+C {capa.sym} 20 -420 0 0 {name=C6 m=1 value=5f footprint=1206 device="wire estimate"}
+C {capa.sym} 20 -250 0 0 {name=C7 m=1 value=5f footprint=1206 device="wire estimate"}
+C {capa.sym} 440 500 0 0 {name=C8 m=1 value=10f footprint=1206 device="wire estimate"}
+C {capa.sym} 2700 -160 0 0 {name=C9 m=1 value=3f footprint=1206 device="wire estimate"}
+C {capa.sym} 1560 -160 0 0 {name=C10 m=1 value=3f footprint=1206 device="wire estimate"}
+C {capa.sym} 5340 230 0 0 {name=C11 m=1 value=3f footprint=1206 device="wire estimate"}
+C {capa.sym} 5960 -70 0 0 {name=C12 m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 20 -390 3 0 {name=l1 lab=VSS}
+C {lab_pin.sym} 20 -220 3 0 {name=l2 lab=VSS}
+C {lab_pin.sym} 300 -350 0 1 {name=l3 lab=VCM}
+C {lab_pin.sym} 250 -390 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} 250 -310 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 680 -450 0 1 {name=l6 lab=VSS}
+C {lab_pin.sym} 840 -450 0 0 {name=l7 lab=VSS}
+C {lab_wire.sym} 760 120 1 0 {name=l8 lab=VS}
+C {lab_pin.sym} 860 90 3 0 {name=l9 lab=VSS}
+C {lab_wire.sym} 1800 -460 0 0 {name=l10 lab=VDDF}
+C {lab_pin.sym} 1860 -560 0 0 {name=l11 lab=ENB}
+C {lab_pin.sym} 1780 -380 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 2020 -380 0 0 {name=l13 lab=VSS}
+C {lab_wire.sym} 1620 230 1 0 {name=l14 lab=VSF}
+C {lab_wire.sym} 2180 230 1 0 {name=l15 lab=VRF}
+C {lab_pin.sym} 1530 -240 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 1530 -140 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 1530 -40 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} 1530 60 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 1530 160 0 1 {name=l20 lab=VSS}
+C {lab_wire.sym} 1480 -80 1 0 {name=l21 lab=RA1}
+C {lab_wire.sym} 1480 20 1 0 {name=l22 lab=RA2}
+C {lab_wire.sym} 1480 120 1 0 {name=l23 lab=RA3}
+C {lab_pin.sym} 2270 -240 0 0 {name=l24 lab=VSS}
+C {lab_pin.sym} 2270 -140 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 2270 -40 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} 2270 60 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 2270 160 0 0 {name=l28 lab=VSS}
+C {lab_wire.sym} 2320 -80 1 0 {name=l29 lab=RB1}
+C {lab_wire.sym} 2320 20 1 0 {name=l30 lab=RB2}
+C {lab_wire.sym} 2320 120 1 0 {name=l31 lab=RB3}
+C {lab_pin.sym} 1480 190 3 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 2320 190 3 0 {name=l33 lab=DET}
+C {lab_wire.sym} 1530 -190 0 0 {name=l34 lab=REF}
+C {lab_pin.sym} 1560 -130 3 0 {name=l35 lab=VSS}
+C {lab_wire.sym} 2470 -190 0 0 {name=l36 lab=FB}
+C {lab_pin.sym} 2700 -130 3 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 2820 -130 3 0 {name=l38 lab=DET}
+C {lab_pin.sym} 3160 -540 0 0 {name=l39 lab=VCM}
+C {lab_pin.sym} 3260 -450 0 1 {name=l40 lab=VSS}
+C {lab_pin.sym} 3480 -450 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 3700 -450 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 3920 -450 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 4020 -480 3 0 {name=l44 lab=VSS}
+C {lab_wire.sym} 3880 0 1 0 {name=l45 lab=VR}
+C {lab_pin.sym} 3980 90 3 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 220 300 0 0 {name=l47 lab=TEST_EN}
+C {lab_pin.sym} 300 300 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 320 500 0 0 {name=l49 lab=ENB}
+C {lab_pin.sym} -180 110 1 0 {name=l50 lab=VDD}
+C {lab_pin.sym} -120 240 0 1 {name=l51 lab=ENB}
+C {lab_wire.sym} 4560 -200 1 0 {name=l52 lab=PB}
+C {lab_pin.sym} 4340 -450 0 0 {name=l53 lab=TEST_EN}
+C {lab_wire.sym} 4960 -250 1 0 {name=l54 lab=TAIL}
+C {lab_pin.sym} 4680 -60 0 0 {name=l55 lab=FB}
+C {lab_pin.sym} 5240 -60 0 1 {name=l56 lab=REF}
+C {lab_wire.sym} 4720 120 1 0 {name=l57 lab=X}
+C {lab_wire.sym} 5200 120 1 0 {name=l58 lab=Y}
+C {lab_pin.sym} 5640 -450 0 0 {name=l59 lab=PB}
+C {lab_wire.sym} 5390 60 0 0 {name=l60 lab=Z}
+C {lab_pin.sym} 5290 100 3 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 5400 300 0 0 {name=l62 lab=ENB}
+C {lab_pin.sym} 6160 100 0 0 {name=l63 lab=ENB}
+C {lab_pin.sym} 5340 260 3 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 5960 -40 3 0 {name=l65 lab=VSS}
+C {lab_wire.sym} 700 400 0 0 {name=l66 lab=NB}
+T {rectifiers and midpoint} 300 -780 0 0 0.3 0.3 {}
+T {followers and resistor strings} 1520 -780 0 0 0.3 0.3 {}
+T {replica, four copies} 3160 -780 0 0 0.3 0.3 {}
+T {amplifier: FB held at REF, DET out} 4360 -780 0 0 0.3 0.3 {}
+T {wire estimate: tank tap to rectifier gate} -190 -480 0 0 0.2 0.2 {}
+T {wire estimate: tank tap to rectifier gate} -210 -265 0 0 0.2 0.2 {}
+T {midpoint: 50k, 100k across the tank against its 280 ohm} 300 -420 0 0 0.2 0.2 {}
+T {midpoint: matches R1} 290 -317 0 0 0.2 0.2 {}
+T {rectifier: weak inversion at 3 uA, L for matching vs tank load} 300 -530 0 0 0.2 0.2 {}
+T {rectifier: matches M5} 990 -455 0 0 0.2 0.2 {}
+T {hold: 0.2 pF; droop 6 mV per 5 GHz peak, hold tau about 2 ns, far below 100 ns} 350 50 0 0 0.2 0.2 {}
+T {rectifier sink: about 6 uA, long L for matching} 860 290 0 0 0.2 0.2 {}
+T {follower supply: off when disabled, so the dividers draw nothing} 2040 -575 0 0 0.2 0.2 {}
+T {follower: keeps R3 off the hold node; standard vt for matching (0.35 mV), VSF 0.27 V at ss_cold} 1635 -290 0 0 0.2 0.2 {}
+T {follower: matches M12} 1635 -265 0 0 0.2 0.2 {}
+T {follower sink: 17 uA, stiff against the divider current; long for matching} 1635 200 0 0 0.2 0.2 {}
+T {follower sink: matches M14} 1635 225 0 0 0.2 0.2 {}
+T {input: 12.5k unit, W=1 for matching; 10k at REF against the pair gate} 1025 -245 0 0 0.2 0.2 {}
+T {gain 4 to VSS: first of four units in series with R8 to R10} 1075 -145 0 0 0.2 0.2 {}
+T {gain 4 to VSS: second unit} 1240 -45 0 0 0.2 0.2 {}
+T {gain 4 to VSS: third unit} 1245 55 0 0 0.2 0.2 {}
+T {gain 4 to VSS: fourth unit} 1240 155 0 0 0.2 0.2 {}
+T {input: matches R3} 2405 -245 0 0 0.2 0.2 {}
+T {feedback: first of four units in series with R11 to R13} 2405 -145 0 0 0.2 0.2 {}
+T {feedback: second unit} 2405 -45 0 0 0.2 0.2 {}
+T {feedback: third unit} 2405 55 0 0 0.2 0.2 {}
+T {feedback: fourth unit} 2405 155 0 0 0.2 0.2 {}
+T {wire estimate: input node} 1240 -195 0 0 0.2 0.2 {}
+T {wire estimate: input node} 2720 -80 0 0 0.2 0.2 {}
+T {lead: 0.17 pF, cancels the pair's gate pole at FB and adds 15 degrees at crossover} 2740 -250 0 0 0.2 0.2 {}
+T {replica: rectifier size, 2x its density (four copies on four sinks)} 3080 -360 0 0 0.2 0.2 {}
+T {replica: second of four copies; four halve the offset of two} 3300 -335 0 0 0.2 0.2 {}
+T {replica: third copy} 3520 -310 0 0 0.2 0.2 {}
+T {replica: fourth copy} 3740 -285 0 0 0.2 0.2 {}
+T {takes the 2f ripple off the replica gate: 25k x 130f} 4090 -550 0 0 0.2 0.2 {}
+T {replica hold: matches C2} 4060 95 0 0 0.2 0.2 {}
+T {replica sink: matches M9} 3230 415 0 0 0.2 0.2 {}
+T {replica sink: second copy for 2x density} 3450 440 0 0 0.2 0.2 {}
+T {replica sink: third copy for 2x density} 3670 415 0 0 0.2 0.2 {}
+T {replica sink: fourth copy for 2x density} 3890 440 0 0 0.2 0.2 {}
+T {bias pass: gate line only, no DC current} 270 340 0 0 0.2 0.2 {}
+T {mirrors off when disabled} 170 545 0 0 0.2 0.2 {}
+T {wire estimate: bias line} 490 525 0 0 0.2 0.2 {}
+T {enable inverter: 2x for equal drive} -150 100 0 0 0.2 0.2 {}
+T {enable inverter: minimum size, static} -150 375 0 0 0.2 0.2 {}
+T {tail: 3x M17, about 24 uA for the pair gm (loop crossover 15 MHz)} 5090 -455 0 0 0.2 0.2 {}
+T {pmos diode: unit of M19, M25} 4660 -430 0 0 0.2 0.2 {}
+T {pmos sources off when disabled} 4130 -420 0 0 0.2 0.2 {}
+T {pmos reference: 10 uA} 4570 345 0 0 0.2 0.2 {}
+T {pair: pmos for the 0.2 to 0.5 V input level; 160 um2 for offset; own well on TAIL} 4730 150 0 0 0.2 0.2 {}
+T {pair: matches M20} 4730 175 0 0 0.2 0.2 {}
+T {mirror load: W/L 0.5 so its offset counts a fifth at the input; pole near 50 MHz} 4750 345 0 0 0.2 0.2 {}
+T {mirror load: matches M22} 4750 370 0 0 0.2 0.2 {}
+T {output source: 9x M17, about 75 uA, slews 5 pF at 15 V/us} 5790 -455 0 0 0.2 0.2 {}
+T {output: gm about 1.5 mS, 5 pF pole near 45 MHz; short L keeps Y light} 5790 295 0 0 0.2 0.2 {}
+T {nulling: 20k, zero in the left half plane; 16k left 58 degrees of margin with R and C low} 5210 140 0 0 0.2 0.2 {}
+T {Miller: 0.4 pF, loop crossover near 15 MHz} 5400 158 0 0 0.2 0.2 {}
+T {output stage off when disabled} 5450 345 0 0 0.2 0.2 {}
+T {DET held low when disabled} 6310 95 0 0 0.2 0.2 {}
+T {wire estimate: first-stage output} 5210 175 0 0 0.2 0.2 {}
+T {wire estimate: route to the test pad} 6020 -60 0 0 0.2 0.2 {}

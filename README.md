@@ -27,13 +27,39 @@ so one straight transfer line, fitted once at typical, holds over the corners.
 
 ## Trim
 
-In test mode the tester holds VCTRL at 0.9 V, reads every band at the scan code AMP 12 and takes the band nearest
-2.5 GHz. It then steps AMP up from 0 until DET reads 0.6 Vppd through the detector's stated line, DET = -0.0262 V +
-0.5005 Vppd (`benches/detector_transfer.spice`, fitted by `lovat/fit_detector.py` on the typical schematic at 0, 27
-and 85 C). The scan code swings the tank harder than the trimmed code, and frequency moves with amplitude, so the
-tester then reads the band's neighbours at the trimmed code and moves to a nearer one, trimming AMP again, until
-the band is the nearest of the three. Until the model is built, the trimmed bench runs this search on the
-transistors, taking the frequency from the waveform rather than from the counter.
+In test mode the tester sets WIN to 2 (1024 REFCLK cycles of 6.4 ns, so 1024 counts is 2.5 GHz and one count
+2.44 MHz), holds VCTRL at 0.9 V, reads the count of every band at the scan code AMP 12, discarding the first
+window after each change, and takes the band whose count lies nearest 1024; a band that reads 0 is not oscillating.
+It then steps AMP up from 0 until DET reads 0.6 Vppd through the detector's stated line, DET = -0.0262 V + 0.5005
+Vppd (`benches/detector_transfer.spice`, fitted by `lovat/fit_detector.py` on the typical schematic at 0, 27 and
+85 C). The scan code swings the tank harder than the trimmed code, and frequency moves with amplitude, so the tester
+then reads the band's neighbours at the trimmed code and moves to a nearer one, trimming AMP again, until the band
+is the nearest of the three. An AMP that never reaches 0.6 Vppd stops the trim with an error.
+
+The procedure is `lovat/tester.py`. It drives the model and the counter RTL in Icarus through cocotb
+(`lovat/tester_cocotb.py`, `model/tester_top.sv`), and its tests run it on band tables typed from `doc/bands.rst`
+with the model 0.2% high and low and the count rounded either way. `make trim CORNER=ff TEMP=85` makes the block
+simulations of that corner, runs the procedure on the model, and then runs the whole VCO on transistors (the drawn
+core, extracted) at the chosen codes, printing the codes, the counts, DET and the transistors' frequency and
+amplitude against the model's. It gives the other blocks as schematics without signoff's estimated wire loads, so
+its figures differ slightly from the trimmed bench's. On a fresh clone of commit 6b72b23 with an empty HOME, held
+to two cores, it took 3.1 minutes with the build and chose band 15 and AMP 5 at ff, 1.8 V, 85 C, where the model's
+frequency lay within 0.04% of the transistors' and the transistors swung 0.669 to 0.742 Vppd from 1.5 to 0.3 V: the
+same excess at the low codes as the missed amplitude rows below.
+
+## The model
+
+`model/lovat_vco.sv` is a real-number model of the tank. Its parameter file comes from block simulations at one
+corner (`lovat/characterise.py`): the drawn core with the detector, the buffer and the divider on it, driven by a
+differential sine whose amplitude steps from 0.1 to 0.9 Vppd, gives the first-harmonic capacitance C and
+conductance G at every step, at seven control voltages, for each bank bit alone and taken off band 31, and at three
+tail currents. A second drive frequency gives C's slope with frequency, an operating point at every code gives the
+tail current, the detector alone gives DET at six swings, and an AC run gives the coil's L and R. The model then
+sums C and G over the bits that are on, less a coupling c_i c_j for each pair of bits on (the bits give a few fF
+less together than alone), solves Im(Y) = 0 on the coil for frequency and Re(Y) = 0 for the swing, together,
+and gives CK_DIV at f/16 and DET through the detector's own transfer with its time constant. Below the start-up
+code it gives no oscillation, so CK_DIV stops and DET sits at its floor. The parameter files are written into
+`build/model/cache/`, one for each corner's header and netlist, and the benches at one corner share them.
 
 ## Results
 
@@ -41,7 +67,8 @@ The figures below come from the whole `signoff run signoff/vco.toml` of `.ci/run
 on two cores on 2026-12-25 (`build/signoff/vco/spec/table.md`), and are the worst case over tt, ss_cold and ff_hot.
 "Extracted" means that the run simulated tank_core as Magic extracted it from its layout, with the buffer, divider
 and detector as schematics with junction areas and estimated wire loads. "Schematic" means a bench of a schematic
-block alone.
+block alone, and "model" the real-number model with its parameters from the block runs of the same corner.
+`doc/datasheet.rst`, written by `make datasheet` from the same run, gives every row at each corner.
 
 | row | limit | worst figure | at | from |
 |---|---|---|---|---|
@@ -49,32 +76,44 @@ block alone.
 | top of band 0 over 0.3 to 1.5 V | at least 2.70 GHz | 2.943 GHz | ss_cold | extracted |
 | bottom of band 31 over 0.3 to 1.5 V | at most 2.30 GHz | 2.208 GHz | ff_hot | extracted |
 | overlap of bands 15 and 16 | at least 30% | 71.6% | ss_cold | extracted |
+| overlap of every adjacent pair | at least 30% | 68.8% | ss_cold | model |
+| overlap of every adjacent pair, bank with mismatch, 10 samples | at least 30% | 71.1% | tt, sample 3 | model |
 | least amplitude at the trimmed codes | at least 0.48 Vppd | 0.582 Vppd | tt | extracted |
-| greatest amplitude at the trimmed codes | at most 0.72 Vppd | 0.692 Vppd | ff_hot | extracted |
-| stress across any two terminals of a core device | at most 2.1 V | 2.069 V | ff_hot | extracted |
+| greatest amplitude at the trimmed codes | at most 0.72 Vppd | **0.743 Vppd**, missed | ff_hot | extracted |
+| stress across any two terminals of a core device | at most 2.1 V | 2.083 V | ff_hot | extracted |
 | power, all blocks and the bias input | at most 12 mW | 4.38 mW | tt | extracted core, other blocks schematic |
+| model frequency against the transistors, bands 0, 15, 16 and 31 at 0.3 and 1.5 V | at most 0.5% | 0.123% | tt | model against extracted |
 | detector error, 0.4 to 0.9 Vppd | at most 10% | 3.04% | ff_hot, 0.6 Vppd | schematic |
 | detector error with mismatch, 10 samples | at most 10% | 4.64% | tt, 0.4 Vppd, sample 10 | schematic |
 | detector amplifier phase margin into 5 pF | at least 60 deg | 66.6 deg | ff_hot | schematic |
 | DET settles within 1 mV into 5 pF (project row) | at most 100 ns | 87.5 ns | ss_cold, 0.9 Vppd | schematic |
 | buffer start-up after the supply ramp | at most 100 ns | 0.68 ns | ss_cold | schematic |
 | counter reading against f/16, 16-cycle window | at most 1 count | 0.65 count | tt | extracted core, other blocks schematic, counter RTL |
-| trim point: least control swing either side of 0.9 V, in band steps (project row) | at least 1.2 | 1.902 | ss_cold | extracted |
-| the chosen band's neighbours bracket 2.5 GHz (project row) | at least 0 MHz | 12.0 MHz | ff_hot | extracted |
-| the chosen band reaches 2.5 GHz (project row) | at least 0 MHz | 29.8 MHz | ff_hot | extracted |
-| AMP code that the trim chooses (project row) | at most 13 | 7 | ss_cold | extracted |
+| counter's self-checking bench around the model, 62 windows | no failure | 0 | | counter RTL and model |
+| counter outputs unknown after reset with CK_DIV stopped | none | 0 | | counter RTL in Icarus |
+| counter's setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.430 and 0.098 ns | | routed counter (ORFS) |
+| counter's detailed-route violations | none | 0 | | routed counter (ORFS) |
+| phase noise at 1 MHz (stretch, an estimate) | at most -102 dBc/Hz | -117.6 dBc/Hz | tt | .noise and model |
+| KVCO spread over the bands centred within 2.30 to 2.70 GHz (stretch) | at most 2 | 1.55 | tt | model |
+| trim point: least control swing either side of 0.9 V, in band steps (project row) | at least 1.2 | 1.877 | ff_hot | extracted |
+| the chosen band's neighbours bracket 2.5 GHz (project row) | at least 0 MHz | 12.3 MHz | tt | extracted |
+| the chosen band reaches 2.5 GHz (project row) | at least 0 MHz | 46.8 MHz | ff_hot | extracted |
+| AMP code that the trim chooses (project row) | at most 13 | 7 | ss_cold | model |
 | crossing ss, 1.71 V, 85 C, R/C high: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.627 and 0.712 Vppd | | extracted |
-| the same crossing: AMP code, and control swing in band steps | at most 13, at least 1.2 | 13 and 1.425 | | extracted |
-| crossing ff, 1.71 V, 85 C, R/C low: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.651 and **0.722** Vppd, missed | | extracted |
+| the same crossing: AMP code, and control swing in band steps | at most 13, at least 1.2 | 13 and 1.425 | | model, extracted |
+| crossing ff, 1.71 V, 85 C, R/C low: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.651 and **0.723** Vppd, missed | | extracted |
 | DET settling at ss, 1.71 V, 85 C (project row) | at most 100 ns | **106.7 ns**, missed | 0.9 Vppd | schematic |
 | tank_core alone: start-up loop gain at band 31 and the trimmed AMP | at least 2 | 2.01, 2.12, 2.02; **1.79** missed | tt, ss_cold, ff_hot; ss at 85 C | extracted |
-| model agreement, overlap of every pair, KVCO spread, phase noise, counter bench, reset test and flow | | not built yet | | listed in signoff/pending |
 
-The tester's search chose band 13 and AMP 4 at tt, band 10 and AMP 7 at ss_cold, band 15 and AMP 4 at ff_hot, band 9
-and AMP 13 at ss with 85 C, and band 15 and AMP 5 at ff with 1.71 V. At those codes the detector's reading, through
-its stated line, was 1.2, 1.2, 3.7, 5.4 and 6.5% below the tank's own amplitude. The missed rows (in bold) stay in signoff/pending with their
-figures. The start-up loop gain of 1.79 at AMP 13 with ss and 85 C is a row of tank_core's own configuration; the
-oscillator still starts within 11 ns from EN there in the trimmed bench.
+The tester's procedure on the model chose band 13 and AMP 4 at tt, band 10 and AMP 7 at ss_cold, band 16 and AMP 4
+at ff_hot, band 9 and AMP 13 at ss with 85 C, and band 15 and AMP 5 at ff with 1.71 V. The missed rows (in bold) stay
+in signoff/pending with their figures. The greatest amplitude at ff_hot was met (0.692 Vppd) while the trimmed bench
+searched on transistors, which took band 15; the counter on the model takes band 16 (1020 counts against 1030), and
+there the trim lands on AMP 4. The transistors' own DET at AMP 3 reads 0.6005 Vppd, so a tester on silicon would
+take AMP 3, where tank_core's start-up loop gain is 1.86. One DAC step at ff_hot spans the top of the amplitude window and tank_core's start-up
+margin (loop gain 1.86 at AMP 3, 2.02 at AMP 4), so the design needs finer tail steps there (`doc/failures.rst`).
+The model's frequency lies within 0.082 to 0.123% of the transistors at the three corners and within 0.202% at the
+crossing ss, 85 C; its amplitude at the chosen codes within 0.78 to 3.05%.
 
 ### Crossings and bands
 
@@ -122,7 +161,11 @@ make sim                      # the whole VCO at typical, 1.8 V, 27 C, band 16, 
 make sim CORNER=ss VDD=1.71 TEMP=0 BAND=31 AMP=8
 make sim CORNER=ss TEMP=85 RC=typical VIEW=schematic
 make layout                   # tank_core drawn by Magic, and its extracted netlist, in build/layout/
+make trim CORNER=ff TEMP=85   # the tester's procedure on the model of that corner, then the transistors
+make counter_reset            # the counter's reset test in Icarus
+make counter_flow             # the counter through the kit's stock OpenROAD flow, in build/counter_flow/
 make test                     # builds everything, runs the short tests, then signoff run on each configuration
+make datasheet                # doc/datasheet.rst and its plots from the run that make test left in build/signoff
 ```
 
 `make sim` runs the whole circuit in ngspice from EN, with the counter RTL in Icarus through d_cosim, and prints the
@@ -132,8 +175,9 @@ typical at tt, sf and fs; `RC=typical`, `RC=high` or `RC=low` overrides it. `VIE
 tank_core as extracted from its layout, `VIEW=schematic` as its schematic. `make tank TEMPS="0 27 85"` writes the
 coil after checking the top level's connections to it.
 
-Two commands run outside CI and write their table into `doc/`: `make bands` (31 minutes on 6 cores) runs all 32
-bands at the band-scan AMP code and at the trimmed one, at ff_hot, ss_cold and ss with 1.71 V, 85 C and R/C high
+Two commands run outside CI and write their table into `doc/`: `make bands` (31 minutes on 6 cores) runs the
+tester's search on the transistors (`Bench.trim` in `lovat/trimmed.py`), then all 32 bands at the band-scan AMP code
+and at the trimmed one, at ff_hot, ss_cold and ss with 1.71 V, 85 C and R/C high
 (`doc/bands.rst`); `make crossings` (13 minutes on 6 cores) runs each block's bench once at the five crossings of
 the plan that the locked corners leave out (`doc/crossings.rst`). Both use `crossings/vco.toml`, a configuration
 that `make test` does not run, take `JOBS=` for the benches run at once, and name their run in the table from
@@ -146,8 +190,10 @@ that `make test` does not run, take `JOBS=` for the benches run at once, and nam
 | ngspice 45 with XSPICE and d_cosim | every simulation |
 | xschem | netlists of the five leaf blocks |
 | Magic 8.3 | the layout of tank_core (`layout/tank_core.tcl`) and its extraction (`layout/extract.tcl`) |
-| Icarus Verilog 13 (iverilog, vvp, ivlng) | the counter RTL inside ngspice |
-| Python 3 with NumPy and pytest | coil writer, measurements, trim search, extraction reduction, tests |
+| Icarus Verilog 13 (iverilog, vvp, ivlng) | the counter RTL inside ngspice, the model, the counter's bench and reset test |
+| cocotb 2 (from PyPI) | the tester's procedure on the model and the counter RTL |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with Yosys and OpenROAD | the counter's flow on sky130_fd_sc_hd (`make counter_flow`) |
+| Python 3 with NumPy, pytest and Matplotlib | coil writer, measurements, block simulations for the model, trim, extraction reduction, datasheet plots, tests |
 | KLayout (`klayout`, outside CI) | the layout's picture |
 | SKY130 (sky130A) in `$PDK_ROOT` | device models, xschem symbols, Magic's technology and device generators |
 | `signoff` | the project's sign-off, with its own DRC, LVS (netgen) and extraction of the drawn core |
@@ -165,8 +211,10 @@ installs the Python packages and runs `make test`.
 | `layout/` | tank_core's layout script and its extraction script, both Magic Tcl |
 | `tank/write_coil.py` | the coil writer (`make tank`) |
 | `rtl/counter.sv` | the self-test counter |
+| `model/` | the real-number model of the VCO, its sweep bench and the tester's top level for cocotb |
+| `flow/` | the counter's ORFS configuration, constraints and report hook |
 | `benches/` | ngspice decks, the benches and project rows that both configurations share (`benches.toml`), and the detector's fitted transfer (generated by `lovat/fit_detector.py`) |
-| `lovat/` | measurements, the trimmed bench, `make bands` and `make crossings`, the extraction reduction, the chain bench's reading, `make sim` |
+| `lovat/` | measurements, the model's block simulations and bench, the tester's procedure, the trimmed bench, `make trim`, `make bands` and `make crossings`, the extraction reduction, the chain bench's reading, the counter's bench and flow, the phase noise estimate, `make sim`, `make datasheet` |
 | `signoff/` | the configurations (the VCO, and tank_core as drawn), the VCO's locked limits and the pending list |
 | `crossings/` | the configuration with the five crossings, for `make crossings` and `make bands` |
 | `tests/` | short tests; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
@@ -178,28 +226,28 @@ skips them.
 
 ## CPU time per bench
 
-The whole `.ci/run` on a fresh clone with an empty HOME, held to two cores (`taskset -c 0,1`) on an otherwise idle
-machine, took 29.0 minutes of wall time and 56.9 minutes of CPU time (user and system, from `/usr/bin/time -v`, for
-every process that it started: ngspice, Icarus, Magic, Netgen and Python). The ngspice share is therefore at most
-56.9 minutes in that run, and at most 69.2 in any of the three runs, against the budget of 100. A run of the commit
-before, with the same circuits and benches and a `make bands` run busy on the machine's other six cores, took 35.2
-minutes and 69.2 CPU-minutes, with the same figures. The last run, after edits to documents, comments, the pending
-list and the Makefile's default name for an outside-CI run only, took 32.4 minutes and 63.6 CPU-minutes on two
-cores, again with the same figures. The table below sums, per bench, the analysis time that ngspice prints at the
-end of each run (`rusage time`), with `python3 -m lovat.cpu_table build/signoff/vco/spec`, from the 29.0-minute run.
-That figure is wall-clock time, so on two cores, where up to four ngspice runs share them, it reads higher than the
-CPU time; it shows the benches' shares, not the total.
+The whole `.ci/run` on a fresh clone with an empty HOME, held to two cores (`taskset -c 2,3`), on commit 6b72b23, took 40.3
+minutes of wall time and 75.7 minutes of CPU time (user and system, from `/usr/bin/time -v`, for every process that it started:
+ngspice, Icarus, cocotb, Magic, Netgen, Yosys, OpenROAD and Python). The ngspice share is therefore at most 75.7
+minutes, against the budget of 100. An earlier run with the same figures (commit 62031b3) took 41.4 and 78.4, and the run on commit 01fbe7b, which changed only documents, the pending list and a log file's name, took 50.3 minutes and 93.1 CPU-minutes with the same figures, so the bound over these runs is 93.1, close to the budget; the block runs for the model and the trimmed bench's transistor runs are where CPU would come from next. The table below sums, per bench, the analysis time that ngspice prints at the end
+of each run (`rusage time`), with `python3 -m lovat.cpu_table build/signoff/vco/spec build/model/cache`, from that
+run. That figure is wall-clock time, so on two cores, where several ngspice runs share them at once, it reads higher
+than the CPU time; it shows the benches' shares, not the total. The model's block runs are made once for each corner and
+mismatch sample and shared by the trimmed, model, counter_bench and phase_noise benches, so they have a row of their
+own. The planted faults run in copies of the tree and are not in the table.
 
 | bench | ngspice runs | ngspice analysis minutes |
 |---|---|---|
-| trimmed (five runs of the command: tt, ss_cold, ff_hot and the two crossings) | 139 | 84.0 |
-| chain | 3 | 2.8 |
-| detector (nominal, settling and 10 mismatch samples) | 40 | 2.2 |
-| buffer_startup | 3 | 0.2 |
+| model block runs (five corners and 10 mismatch samples) | 205 | 37.6 |
+| trimmed (five runs of the command: tt, ss_cold, ff_hot and the two crossings) | 75 | 43.7 |
+| chain | 3 | 3.1 |
+| detector (nominal, settling and 10 mismatch samples) | 40 | 1.9 |
+| buffer_startup | 3 | 0.1 |
+| phase_noise | 1 | 0.0 |
 | detector_loop | 3 | 0.0 |
-| all | 188 | 89.3 |
+| all | 330 | 86.5 |
 
 tank_core's own configuration adds four AC runs of its start-up bench (under a second) and signoff's DRC, LVS
-and extraction. The trimmed bench dominates: each corner needs about 28 runs of the whole VCO with the drawn core,
-for the search, the chosen codes and the band edges. Its `minutes` (60) and the chain's (40) leave room for a
-2-core machine.
+and extraction. The counter's flow took about 2 minutes of CPU in its runs outside CI, and the tester's procedure about 10 s a run. The
+trimmed bench now runs the whole VCO 15 times a corner, at the chosen codes and the rows' points only, where the
+search on transistors needed about 28; its `minutes` (60) and the chain's (40) leave room for a 2-core machine.
