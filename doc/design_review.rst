@@ -34,7 +34,11 @@ of the trimmed bench at two crossings.
    * - R3
      - With a fixed tail, band 0 swings near twice band 31.
      - high
-     - BAND[4:2] steps the tail's reference mirror in the core (56 + 8 g uA for g = BAND[4:2]).
+     - BAND[4:2] steps the tail's reference mirror in the core: 48 + 20 BAND2 + 24 BAND3 + 44 BAND4 uA, so bands
+       28-31 get 2.8 times the tail of bands 0-3. The first weighting, 56 + 8 g uA for g = BAND[4:2], held the
+       swing across the bands but left band 31 a start-up loop gain of 1.79 at ss with 85 C at the trimmed code;
+       the steeper one gives 2.10 there, at the cost of bands 12-15 sharing the tail of bands 16-19
+       (``doc/failures.rst``).
      - ``make bands`` runs all 32 bands at the band-scan and the trimmed AMP code at ff_hot, ss_cold and ss with
        1.71 V, 85 C and R/C high (``doc/bands.rst``). Across the bands at one control voltage, greatest over least
        amplitude at the trimmed code is at most 1.262 (ss with 85 C, 0.3 V), against the plan's 1.3. Taken over the
@@ -57,8 +61,9 @@ of the trimmed bench at two crossings.
    * - R6
      - One 27 C line for the detector drifts with n V_T, and the tank's 2f ripple moves the rectifiers only.
      - high
-     - Replica at about twice the rectifiers' current density, its gate on the drains' DC through a res_high_po
-       midpoint.
+     - Replica at four times the rectifiers' current density (four copies on eight sinks), its gate on the drains'
+       DC through a res_high_po midpoint. At twice the density, as planned, DET still read 3 to 4% lower at 85 C than
+       at 0 C at 0.6 Vppd; at four times the two readings lie within 0.6% (``doc/failures.rst``).
      - Detector bench at every corner, with the 2f common-mode ripple through the tank's source impedance, and
        its mismatch row.
    * - R7

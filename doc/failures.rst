@@ -75,15 +75,21 @@ The swing grew 9.5% from 0.9 to 0.3 V of control
   reading 6% low at ss with 85 C, the swing at 0.3 V reached 0.745 Vppd there. The varactor went from W 560 to
   450: each side now spans at least 1.42 band steps, and the crossing's swing at 0.3 V is 0.712 Vppd.
 
-Start-up loop gain under 2 at the trimmed code (open)
-  At band 31 and the code that the trim chose, the small-signal loop gain of the drawn core on the coil is 2.01 at
-  tt, 2.12 at ss_cold, 1.86 at ff_hot and 1.79 at ss with 1.71 V, 85 C and R/C high. At fixed current a 1.33 times
-  wider pair lowered it at ff_hot from 1.85 to 1.76 and a 1.67 times wider one to 1.67, because its capacitance
-  lowers band 31's frequency and the coil's parallel resistance with it. What remains is more tail at band 31
-  against the chosen band (a steeper band weighting), which also moves the trim to lower, coarser AMP codes; not
-  tried yet. Start-up from EN at bands 0 and 31 at the trimmed codes takes 10 to 15 ns in the trimmed bench.
-  Once the trim walked to the band nearest 2.5 GHz at the trimmed code, ff_hot trimmed AMP 4 on band 15 in place
-  of AMP 3 on band 16, where the loop gain is 2.02, so that row is met; ss with 85 C stays open.
+Start-up loop gain under 2 at the trimmed code
+  At band 31 and the code that the trim chose, the small-signal loop gain of the drawn core on the coil was 2.01 at
+  tt, 2.12 at ss_cold, 1.86 at ff_hot (AMP 3) and 1.79 at ss with 1.71 V, 85 C and R/C high (AMP 13; 1.94 at AMP
+  15, ``signoff sim signoff/tank_core.toml startup_gain --corner ss_cold --at temp=85 --at amp=13,15``). First
+  attempt: at fixed current a 1.33 times wider pair lowered it at ff_hot from 1.85 to 1.76. Second: a 1.67 times
+  wider one, to 1.67, because its capacitance lowers band 31's frequency and the coil's parallel resistance with
+  it. Third attempt, kept: a steeper band weighting of the tail. The reference segments went from 8 to 4 uA (the
+  turn-around diode M3 now has ten segments), with 12 fixed and 5, 6 and 11 switched by BAND2, BAND3 and BAND4, so
+  that bands 28-31 get 2.8 times the tail of bands 0-3, where they had 2.0, while bands 8-11, where ss with 85 C
+  trims, keep theirs. At ss with 85 C the loop gain at band 31 is then 2.19 at AMP 12 and 2.29 at AMP 13. In the
+  trimmed bench (``signoff sim signoff/vco.toml trimmed``, with the detector change below) the trim lands on AMP 2
+  at tt and ff_hot, 6 at ss_cold and 11 at ss with 85 C, where tank_core's loop gain is 2.20, 2.57, 2.19 and 2.10.
+  The costs: bands 12-15 get the same tail as bands 16-19, so band 15 swings about 5% more than band 16 at one code
+  (at ff_hot, AMP 2, band 15 swung 0.729 Vppd in a trial of the model that chose it, band 16 0.692), and start-up from EN
+  takes 17 to 19 ns at tt and ff_hot, where it took 11 to 12.
 
 Detector
 --------
@@ -143,6 +149,39 @@ The phase margin fell to 58 degrees at ss, 0 C, with R and C low
   to 20): the margin is 61.7 degrees there and 64.8 at ff, 1.71 V, 85 C. A larger lead capacitor at FB (0.24 pF)
   gave 61.9 degrees but slowed DET's settling at ss_cold from 79 to 129 ns. The new resistor costs some settling
   too: 87 ns at ss_cold, and 107 ns at ss, 85 C, which stays listed in signoff/pending.
+  Mended with a larger output stage and the resistor lower again: the source M25 went from W 36 to 48 (about 100
+  uA) and M24 from W 30 to 40, which moves the output pole up. With the replica change below DET settled in 102 ns
+  at ss with 85 C; with the larger stage and 20k, in 111 ns (more margin, slower); with 16k in 100.5 ns; with 14k
+  in 95.1 ns, but 59.5 degrees at ss, 0 C, R/C low; with 15k, kept, in 97.8 ns, with 60.6 degrees there and 65.1
+  at ff_hot (``signoff sim signoff/vco.toml detector detector_loop`` and ``signoff sim crossings/vco.toml
+  detector_loop --corner ss_cold_cap_low``).
+
+DET read 3 to 4% lower at 85 C than at 0 C
+  The detector bench at tt, ss_cold and ff_hot, each at 0, 27 and 85 C (``signoff sim signoff/vco.toml detector
+  --corner tt,ss_cold,ff_hot --at temp=0,27,85 --samples 0``), read 0.6 Vppd +1.0, -0.3 and -3.2% off at tt,
+  -0.2, -1.3 and -4.0% at ss_cold and +1.2, -0.1 and -3.0% at ff_hot through the stated line, and the trimmed
+  bench read the drawn core's tank 3.7% low at ff_hot and 5.4% low at ss with 85 C. The rectified voltage's
+  slope, about 1 - nV_T/2A for a peak A a side, falls as V_T rises, and the replica's nV_T ln 2 left about half of
+  that uncovered at 0.6 Vppd. With the replica at three times the rectifiers' density (four copies on six sinks)
+  the hot readings at 0.6 Vppd came to -1.9, -2.9 and -1.9%; at four times (eight sinks), kept, to -1.0, -2.0 and
+  -1.2%, with 0 C at -0.7, -2.3 and -0.6%. The line, refitted by lovat/fit_detector.py, is DET = 0.0603 V + 0.4947
+  Vppd: the replica's extra current lifts DET by about 86 mV at every swing. The trimmed bench now reads the tank
+  1.4% low at tt, 2.8% at ss_cold, 1.9% at ff_hot and 3.3% at ss with 85 C, and the worst of the 10 mismatch
+  samples rose from 4.6 to 5.8%.
+
+DET read 5% low at ff, 1.71 V, 85 C
+  The crossing row amplitude_high_ff_low_supply. Scratch runs of the detector bench's deck at ff, 85 C, printing
+  the inner nodes, put the loss in the follower on the replica side: as the swing goes from 0.4 to 0.9 Vppd the
+  feedback string's current into VRF changes by about 4 uA, and VRF moves 16 mV at 1.71 V (14.7 mV at 1.89 V),
+  where that follower carries 11.7 to 15.7 uA; the follower on the rectifier side, whose string goes to VSS,
+  follows VS within 5%. Attempts at the detector bench (``--corner ff_hot --at vdd=1.71``), each with the line
+  refitted: the replica at four times the density (above) read -5.1% at 0.6 Vppd, about as before; the
+  followers' body on their sources, in a p-well of their own in deep n-well, read -5.2%, and slowed DET at
+  ss_cold, 0 C, to 101 ns; three times the followers' current read -3.3%, but ss_cold read 5.7% low at 0 C and
+  settled in 104 to 111 ns. The last two were not kept. With the steeper band weighting the trim at that crossing
+  takes band 15 at AMP 3 (a step of 10% over AMP 2) and swings 0.779 Vppd at 0.3 V, against 0.723 before; the
+  transistors' own DET at AMP 2 reads 0.6065 Vppd, over the target, where the model's reads under it. Not mended;
+  the row stays in signoff/pending.
 
 The detector settling row ran no amplitude
   Its deck takes the swing from the row's amplitude_vppd, which the row did not give, so every run stopped in
@@ -292,8 +331,24 @@ The trimmed amplitude reached 0.743 Vppd at ff_hot once the tester's count chose
   amp=3,4``), so at ff_hot one DAC step spans both the start-up margin and the top of the amplitude window. The
   mend needs finer tail steps where ff_hot trims, such as a DAC whose steps are a constant ratio, or a swing that
   varies less with the control voltage. Re-fitting the
-  detector's line over the three corners moves the reading at AMP 3 only from 0.596 to 0.598 Vppd. Not mended;
-  the row stays in signoff/pending with its figure.
+  detector's line over the three corners moves the reading at AMP 3 only from 0.596 to 0.598 Vppd. Mended for the
+  locked corners by the steeper band weighting (Core and bank above): ff_hot now trims band 16 at AMP 2 and swings
+  0.693 Vppd at most. A trial of the model with the pair taken at five tail currents in place of three lowered its
+  amplitude error at the chosen codes at ff_hot from 4.8 to 3.6%, moved its choice to band 15, and the trim took
+  band 15 at AMP 2, where the transistors swung 0.729 Vppd; the trial was not kept. The row holds by where the
+  landing falls, as the next note shows.
+
+The amplitude window is narrower than a DAC step
+  From the trimmed bench's DET at the chosen code and the one below, the tail current at which DET reaches 0.6
+  Vppd and the one at which the swing at 0.3 V reaches 0.72 Vppd lie 4.7% apart on band 16 at ff_hot, 6% on band
+  15 there, about 6% at tt and 2.9% at ss with 85 C (DET 3.3% low there and the swing 8% up from 0.9 to 0.3 V).
+  The DAC steps 11% from AMP 1 to 2 and 5% from AMP 10 to 11, and a trim that stops at the first code reaching the
+  target lands anywhere in a step, so the upper amplitude row holds where the 0.6 Vppd point falls low in a step
+  and misses where it falls high: the run names which. The range that the corners need (ff at 0 C with R low
+  trims AMP 0 and still reads 0.653 Vppd; ss at 85 C with R high takes AMP 11 with four codes in hand) is about
+  2.9 to 1, and 16 codes over that range cannot step finer than 7.4% even in equal ratios. What would close it is
+  a fifth amplitude bit, a tail that follows the coil's loss with temperature (about 2.2 to 1 left for the code),
+  or a DAC in equal ratios together with a detector within 1% of the tank.
 
 DET read 15% low at ss with 85 C
   The AMP search ran 150 ns with the old detector, which needed about 300 ns to settle. With the faster detector

@@ -108,6 +108,8 @@ N 3880 30 3880 230 {}
 N 3220 230 3440 230 {}
 N 3440 230 3660 230 {}
 N 3660 230 3880 230 {}
+N 3880 230 4100 230 {}
+N 4100 230 4320 230 {}
 N 3220 230 3220 270 {}
 N 3440 230 3440 270 {}
 N 3660 230 3660 270 {}
@@ -243,7 +245,9 @@ N 2180 600 3220 600 {}
 N 3220 600 3440 600 {}
 N 3440 600 3660 600 {}
 N 3660 600 3880 600 {}
-N 3880 600 4560 600 {}
+N 3880 600 4100 600 {}
+N 4100 600 4320 600 {}
+N 4320 600 4560 600 {}
 N 4560 600 4720 600 {}
 N 4720 600 5200 600 {}
 N 5200 600 5440 600 {}
@@ -302,7 +306,23 @@ N 2240 400 3160 400 {}
 N 3160 400 3380 400 {}
 N 3380 400 3600 400 {}
 N 3600 400 3820 400 {}
-N 3820 400 4500 400 {}
+N 3820 400 4040 400 {}
+N 4040 400 4260 400 {}
+N 4260 400 4500 400 {}
+N 4100 230 4100 270 {}
+N 4040 300 4060 300 {}
+N 4040 300 4040 400 {}
+N 4100 300 4120 300 {}
+N 4120 300 4120 330 {}
+N 4100 330 4120 330 {}
+N 4100 330 4100 600 {}
+N 4320 230 4320 270 {}
+N 4260 300 4280 300 {}
+N 4260 300 4260 400 {}
+N 4320 300 4340 300 {}
+N 4340 300 4340 330 {}
+N 4320 330 4340 330 {}
+N 4320 330 4320 600 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 320 0 0 {name=M1 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -200 160 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 240 300 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -334,11 +354,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 4360 -450 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 
 C {sky130_fd_pr/pfet_01v8.sym} 4940 -450 0 0 {name=M19 L=1 W=12 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 -60 0 0 {name=M20 L=2 W=80 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 5220 -60 0 1 {name=M21 L=2 W=80 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 5660 -450 0 0 {name=M25 L=1 W=36 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5660 -450 0 0 {name=M25 L=1 W=48 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4740 300 0 1 {name=M22 L=4 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5180 300 0 0 {name=M23 L=4 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 5660 300 0 0 {name=M24 L=0.25 W=30 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 5290 60 3 0 {name=R7 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 5660 300 0 0 {name=M24 L=0.25 W=40 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 5290 60 3 0 {name=R7 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5480 60 3 0 {name=C5 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5420 300 0 0 {name=M26 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6180 100 0 0 {name=M27 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -346,6 +366,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 3640 -450 0 0 {name=M28 L=0.5 W=10 nf=2 mult=1 ad
 C {sky130_fd_pr/nfet_01v8.sym} 3860 -450 0 0 {name=M29 L=0.5 W=10 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3640 300 0 0 {name=M30 L=5 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3860 300 0 0 {name=M31 L=5 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 300 0 0 {name=M33 L=5 W=4 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 300 0 0 {name=M34 L=5 W=4 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 -560 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1480 -40 0 1 {name=R8 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1480 60 0 1 {name=R9 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
@@ -456,16 +478,18 @@ T {feedback: fourth unit} 2405 155 0 0 0.2 0.2 {}
 T {wire estimate: input node} 1240 -195 0 0 0.2 0.2 {}
 T {wire estimate: input node} 2720 -80 0 0 0.2 0.2 {}
 T {lead: 0.17 pF, cancels the pair's gate pole at FB and adds 15 degrees at crossover} 2740 -250 0 0 0.2 0.2 {}
-T {replica: rectifier size, 2x its density (four copies on four sinks)} 3080 -360 0 0 0.2 0.2 {}
+T {replica: rectifier size, 4x its density (four copies on eight sinks): nVt ln 4 cancels the slope's fall with temperature at 0.6 Vppd} 3080 -360 0 0 0.2 0.2 {}
 T {replica: second of four copies; four halve the offset of two} 3300 -335 0 0 0.2 0.2 {}
 T {replica: third copy} 3520 -310 0 0 0.2 0.2 {}
 T {replica: fourth copy} 3740 -285 0 0 0.2 0.2 {}
 T {takes the 2f ripple off the replica gate: 25k x 130f} 4090 -550 0 0 0.2 0.2 {}
 T {replica hold: matches C2} 4060 95 0 0 0.2 0.2 {}
 T {replica sink: matches M9} 3230 415 0 0 0.2 0.2 {}
-T {replica sink: second copy for 2x density} 3450 440 0 0 0.2 0.2 {}
-T {replica sink: third copy for 2x density} 3670 415 0 0 0.2 0.2 {}
-T {replica sink: fourth copy for 2x density} 3890 440 0 0 0.2 0.2 {}
+T {replica sink: second copy for 4x density} 3450 440 0 0 0.2 0.2 {}
+T {replica sink: third copy for 4x density} 3670 415 0 0 0.2 0.2 {}
+T {replica sink: fourth copy for 4x density} 3890 440 0 0 0.2 0.2 {}
+T {replica sink: fifth and sixth copies for 4x density} 4110 415 0 0 0.2 0.2 {}
+T {replica sink: seventh and eighth copies for 4x density} 4330 440 0 0 0.2 0.2 {}
 T {bias pass: gate line only, no DC current} 270 340 0 0 0.2 0.2 {}
 T {mirrors off when disabled} 170 545 0 0 0.2 0.2 {}
 T {wire estimate: bias line} 490 525 0 0 0.2 0.2 {}
@@ -479,9 +503,9 @@ T {pair: pmos for the 0.2 to 0.5 V input level; 160 um2 for offset; own well on 
 T {pair: matches M20} 4730 175 0 0 0.2 0.2 {}
 T {mirror load: W/L 0.5 so its offset counts a fifth at the input; pole near 50 MHz} 4750 345 0 0 0.2 0.2 {}
 T {mirror load: matches M22} 4750 370 0 0 0.2 0.2 {}
-T {output source: 9x M17, about 75 uA, slews 5 pF at 15 V/us} 5790 -455 0 0 0.2 0.2 {}
-T {output: gm about 1.5 mS, 5 pF pole near 45 MHz; short L keeps Y light} 5790 295 0 0 0.2 0.2 {}
-T {nulling: 20k, zero in the left half plane; 16k left 58 degrees of margin with R and C low} 5210 140 0 0 0.2 0.2 {}
+T {output source: 12x M17, about 100 uA, slews 5 pF at 20 V/us} 5790 -455 0 0 0.2 0.2 {}
+T {output: gm about 2 mS, 5 pF pole near 60 MHz, for 60 degrees at ss, 0 C, R/C low; short L keeps Y light} 5790 295 0 0 0.2 0.2 {}
+T {nulling: 15k, zero in the left half plane: 60.6 degrees at ss, 0 C, R/C low, DET settled in 98 ns at ss, 85 C; 14k left 59.5 degrees} 5210 140 0 0 0.2 0.2 {}
 T {Miller: 0.4 pF, loop crossover near 15 MHz} 5400 158 0 0 0.2 0.2 {}
 T {output stage off when disabled} 5450 345 0 0 0.2 0.2 {}
 T {DET held low when disabled} 6310 95 0 0 0.2 0.2 {}

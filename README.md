@@ -21,16 +21,17 @@ band and amplitude codes.
 ```
 
 The detector is what sets the design apart. Its two weak-inversion rectifiers are referred to a replica run at
-twice their current density, with the replica's gate on the drains' DC. The rectified voltage then follows the
-amplitude less a term in n V_T, and the replica's n V_T ln 2 cancels most of that term's drift with temperature,
-so one straight transfer line, fitted once at typical, holds over the corners.
+four times their current density, with the replica's gate on the drains' DC. The rectified voltage then follows
+the amplitude less a term in n V_T, and the replica's n V_T ln 4 cancels that term's drift with temperature at the
+0.6 Vppd target (twice the density, as first planned, left half of it), so one straight transfer line, fitted once
+at typical, holds over the corners.
 
 ## Trim
 
 In test mode the tester sets WIN to 2 (1024 REFCLK cycles of 6.4 ns, so 1024 counts is 2.5 GHz and one count
 2.44 MHz), holds VCTRL at 0.9 V, reads the count of every band at the scan code AMP 12, discarding the first
 window after each change, and takes the band whose count lies nearest 1024; a band that reads 0 is not oscillating.
-It then steps AMP up from 0 until DET reads 0.6 Vppd through the detector's stated line, DET = -0.0262 V + 0.5005
+It then steps AMP up from 0 until DET reads 0.6 Vppd through the detector's stated line, DET = 0.0603 V + 0.4947
 Vppd (`benches/detector_transfer.spice`, fitted by `lovat/fit_detector.py` on the typical schematic at 0, 27 and
 85 C). The scan code swings the tank harder than the trimmed code, and frequency moves with amplitude, so the tester
 then reads the band's neighbours at the trimmed code and moves to a nearer one, trimming AMP again, until the band
