@@ -3,7 +3,7 @@ Crossings
 
 Each bench run once at the five crossings of the plan that the locked corners leave out, with the corners of crossings/vco.toml: ss_hot (ss, 1.71 V, 85 C, R/C high), ff_hot_low_supply (ff, 1.71 V, 85 C, R/C low), ff_cold (ff, 1.89 V, 0 C, R/C low), ss_cold_cap_low (ss, 1.71 V, 0 C, R/C low) and ff_hot_cap_high (ff, 1.89 V, 85 C, R/C high). The tables are written by ``python3 -m lovat.crossings`` from the run of ``make crossings`` and are not edited by hand. Mismatch samples were not run.
 
-Run: make crossings on the tree of commit 9948c8d, 2026-12-25, three benches at once on 6 cores, 13 minutes of wall time.
+Run: make crossings on 1010d16, 2026-12-25.
 
 Rows
 ----
@@ -18,427 +18,452 @@ Rows
      - result
    * - startup
      - ss_hot
-     - 10.32 ns
+     - 10.61 ns
      - at most 100
      - met
    * - startup
      - ff_hot_low_supply
-     - 12.11 ns
+     - 18.57 ns
      - at most 100
      - met
    * - startup
      - ff_cold
-     - 12.34 ns
+     - 13.75 ns
      - at most 100
      - met
    * - startup
      - ss_cold_cap_low
-     - 12.19 ns
+     - 16.19 ns
      - at most 100
      - met
    * - startup
      - ff_hot_cap_high
-     - 8.74 ns
+     - 9.29 ns
      - at most 100
      - met
    * - coverage_top
      - ss_hot
-     - 2.91625 GHz
+     - 2.89999 GHz
      - at least 2.7
      - met
    * - coverage_top
      - ff_hot_low_supply
-     - 2.97405 GHz
+     - 2.95869 GHz
      - at least 2.7
      - met
    * - coverage_top
      - ff_cold
-     - 3.0123 GHz
+     - 3.00868 GHz
      - at least 2.7
      - met
    * - coverage_top
      - ss_cold_cap_low
-     - 2.96848 GHz
+     - 2.95559 GHz
      - at least 2.7
      - met
    * - coverage_top
      - ff_hot_cap_high
-     - 2.95969 GHz
+     - 2.94395 GHz
      - at least 2.7
      - met
    * - coverage_bottom
      - ss_hot
-     - 2.01555 GHz
+     - 2.02805 GHz
      - at most 2.3
      - met
    * - coverage_bottom
      - ff_hot_low_supply
-     - 2.20645 GHz
+     - 2.21274 GHz
      - at most 2.3
      - met
    * - coverage_bottom
      - ff_cold
-     - 2.22504 GHz
+     - 2.23911 GHz
      - at most 2.3
      - met
    * - coverage_bottom
      - ss_cold_cap_low
-     - 2.21225 GHz
+     - 2.22348 GHz
      - at most 2.3
      - met
    * - coverage_bottom
      - ff_hot_cap_high
-     - 2.0171 GHz
+     - 2.02528 GHz
      - at most 2.3
      - met
    * - overlap_15_16
      - ss_hot
-     - 71.53 %
+     - 62.78 %
      - at least 30
      - met
    * - overlap_15_16
      - ff_hot_low_supply
-     - 73.89 %
+     - 68.03 %
      - at least 30
      - met
    * - overlap_15_16
      - ff_cold
-     - 74.07 %
+     - 69.24 %
      - at least 30
      - met
    * - overlap_15_16
      - ss_cold_cap_low
-     - 76.55 %
+     - 70.75 %
      - at least 30
      - met
    * - overlap_15_16
      - ff_hot_cap_high
-     - 68.18 %
+     - 60.92 %
      - at least 30
      - met
    * - amplitude_low
      - ss_hot
-     - 0.6265 Vppd
+     - 0.6185 Vppd
      - at least 0.48
      - met
    * - amplitude_low
      - ff_hot_low_supply
-     - 0.6507 Vppd
+     - 0.7032 Vppd
      - at least 0.48
      - met
    * - amplitude_low
      - ff_cold
-     - 0.6141 Vppd
+     - 0.7238 Vppd
      - at least 0.48
      - met
    * - amplitude_low
      - ss_cold_cap_low
-     - 0.6582 Vppd
+     - 0.7399 Vppd
      - at least 0.48
      - met
    * - amplitude_low
      - ff_hot_cap_high
-     - 0.5925 Vppd
+     - 0.5705 Vppd
      - at least 0.48
      - met
    * - amplitude_high
      - ss_hot
-     - 0.7124 Vppd
+     - 0.7038 Vppd
      - at most 0.72
      - met
    * - amplitude_high
      - ff_hot_low_supply
-     - 0.7224 Vppd
+     - 0.7785 Vppd
      - at most 0.72
      - missed
    * - amplitude_high
      - ff_cold
-     - 0.6765 Vppd
+     - 0.7947 Vppd
      - at most 0.72
-     - met
+     - missed
    * - amplitude_high
      - ss_cold_cap_low
-     - 0.7294 Vppd
+     - 0.8156 Vppd
      - at most 0.72
      - missed
    * - amplitude_high
      - ff_hot_cap_high
-     - 0.6689 Vppd
+     - 0.6453 Vppd
      - at most 0.72
      - met
    * - stress
      - ss_hot
-     - 1.8867 V
+     - 1.8842 V
      - at most 2.1
      - met
    * - stress
      - ff_hot_low_supply
-     - 1.8909 V
+     - 1.9051 V
      - at most 2.1
      - met
    * - stress
      - ff_cold
-     - 2.0644 V
+     - 2.096 V
      - at most 2.1
      - met
    * - stress
      - ss_cold_cap_low
-     - 1.8933 V
+     - 1.9133 V
      - at most 2.1
      - met
    * - stress
      - ff_hot_cap_high
-     - 2.0571 V
+     - 2.0507 V
      - at most 2.1
      - met
    * - power
      - ss_hot
-     - 4.96 mW
+     - 5.027 mW
      - at most 12
      - met
    * - power
      - ff_hot_low_supply
-     - 4.489 mW
+     - 4.735 mW
      - at most 12
      - met
    * - power
      - ff_cold
-     - 4.48 mW
+     - 4.808 mW
      - at most 12
      - met
    * - power
      - ss_cold_cap_low
-     - 3.438 mW
+     - 3.752 mW
      - at most 12
      - met
    * - power
      - ff_hot_cap_high
-     - 6.225 mW
+     - 6.247 mW
      - at most 12
+     - met
+   * - model_agreement
+     - ss_hot
+     - 0.236 %
+     - at most 0.5
+     - met
+   * - model_agreement
+     - ff_hot_low_supply
+     - 0.268 %
+     - at most 0.5
+     - met
+   * - model_agreement
+     - ff_cold
+     - 0.537 %
+     - at most 0.5
+     - missed
+   * - model_agreement
+     - ss_cold_cap_low
+     - 0.212 %
+     - at most 0.5
+     - met
+   * - model_agreement
+     - ff_hot_cap_high
+     - 0.192 %
+     - at most 0.5
      - met
    * - detector
      - ss_hot amplitude_vppd=0.4
-     - 1.0526 %
+     - 1.91227 %
      - at most 10
      - met
    * - detector
      - ss_hot amplitude_vppd=0.5
-     - 3.52802 %
+     - 1.12302 %
      - at most 10
      - met
    * - detector
      - ss_hot amplitude_vppd=0.6
-     - 4.03631 %
+     - 2.01569 %
      - at most 10
      - met
    * - detector
      - ss_hot amplitude_vppd=0.7
-     - 3.7706 %
+     - 2.03584 %
      - at most 10
      - met
    * - detector
      - ss_hot amplitude_vppd=0.8
-     - 3.19962 %
+     - 1.69085 %
      - at most 10
      - met
    * - detector
      - ss_hot amplitude_vppd=0.9
-     - 2.52763 %
+     - 1.20662 %
      - at most 10
      - met
    * - detector
      - ff_hot_low_supply amplitude_vppd=0.4
-     - 2.52541 %
+     - 1.17615 %
      - at most 10
      - met
    * - detector
      - ff_hot_low_supply amplitude_vppd=0.5
-     - 5.19201 %
+     - 4.15209 %
      - at most 10
      - met
    * - detector
      - ff_hot_low_supply amplitude_vppd=0.6
-     - 5.89442 %
+     - 5.08242 %
      - at most 10
      - met
    * - detector
      - ff_hot_low_supply amplitude_vppd=0.7
-     - 5.81784 %
+     - 5.18886 %
      - at most 10
      - met
    * - detector
      - ff_hot_low_supply amplitude_vppd=0.8
-     - 5.42954 %
+     - 4.95772 %
      - at most 10
      - met
    * - detector
      - ff_hot_low_supply amplitude_vppd=0.9
-     - 4.93544 %
+     - 4.60586 %
      - at most 10
      - met
    * - detector
      - ff_cold amplitude_vppd=0.4
-     - 3.11545 %
+     - 0.455996 %
      - at most 10
      - met
    * - detector
      - ff_cold amplitude_vppd=0.5
-     - 1.40131 %
+     - 0.694582 %
      - at most 10
      - met
    * - detector
      - ff_cold amplitude_vppd=0.6
-     - 1.17995 %
+     - 0.553718 %
      - at most 10
      - met
    * - detector
      - ff_cold amplitude_vppd=0.7
-     - 1.51134 %
+     - 0.0216299 %
      - at most 10
      - met
    * - detector
      - ff_cold amplitude_vppd=0.8
-     - 2.03895 %
+     - 0.716641 %
      - at most 10
      - met
    * - detector
      - ff_cold amplitude_vppd=0.9
-     - 2.61548 %
+     - 1.40684 %
      - at most 10
      - met
    * - detector
      - ss_cold_cap_low amplitude_vppd=0.4
-     - 1.80554 %
+     - 6.82013 %
      - at most 10
      - met
    * - detector
      - ss_cold_cap_low amplitude_vppd=0.5
-     - 3.4678 %
+     - 7.50731 %
      - at most 10
      - met
    * - detector
      - ss_cold_cap_low amplitude_vppd=0.6
-     - 3.68471 %
+     - 7.09615 %
      - at most 10
      - met
    * - detector
      - ss_cold_cap_low amplitude_vppd=0.7
-     - 3.37013 %
+     - 6.35534 %
      - at most 10
      - met
    * - detector
      - ss_cold_cap_low amplitude_vppd=0.8
-     - 2.87548 %
+     - 5.56424 %
      - at most 10
      - met
    * - detector
      - ss_cold_cap_low amplitude_vppd=0.9
-     - 2.34645 %
+     - 4.82897 %
      - at most 10
      - met
    * - detector
      - ff_hot_cap_high amplitude_vppd=0.4
-     - 3.18993 %
+     - 7.74542 %
      - at most 10
      - met
    * - detector
      - ff_hot_cap_high amplitude_vppd=0.5
-     - 0.509958 %
+     - 4.22345 %
      - at most 10
      - met
    * - detector
      - ff_hot_cap_high amplitude_vppd=0.6
-     - 0.105467 %
+     - 3.04038 %
      - at most 10
      - met
    * - detector
      - ff_hot_cap_high amplitude_vppd=0.7
-     - 0.101533 %
+     - 2.83453 %
      - at most 10
      - met
    * - detector
      - ff_hot_cap_high amplitude_vppd=0.8
-     - 0.643117 %
+     - 3.05833 %
      - at most 10
      - met
    * - detector
      - ff_hot_cap_high amplitude_vppd=0.9
-     - 1.30497 %
+     - 3.46437 %
      - at most 10
      - met
    * - function_typical
      - ss_hot
-     - 0.74968 counts
+     - 0.17151 counts
      - at most 1
      - met
    * - function_typical
      - ff_hot_low_supply
-     - 0.043697 counts
+     - 0.0095445 counts
      - at most 1
      - met
    * - function_typical
      - ff_cold
-     - 0.34898 counts
+     - 0.63346 counts
      - at most 1
      - met
    * - function_typical
      - ss_cold_cap_low
-     - 0.13832 counts
+     - 0.19609 counts
      - at most 1
      - met
    * - function_typical
      - ff_hot_cap_high
-     - 0.045549 counts
+     - 0.015356 counts
      - at most 1
      - met
    * - function
      - ss_hot
-     - 0.74968 counts
+     - 0.17151 counts
      - at most 1
      - met
    * - function
      - ff_hot_low_supply
-     - 0.043697 counts
+     - 0.0095445 counts
      - at most 1
      - met
    * - function
      - ff_cold
-     - 0.34898 counts
+     - 0.63346 counts
      - at most 1
      - met
    * - function
      - ss_cold_cap_low
-     - 0.13832 counts
+     - 0.19609 counts
      - at most 1
      - met
    * - function
      - ff_hot_cap_high
-     - 0.045549 counts
+     - 0.015356 counts
      - at most 1
      - met
    * - detector_stability
      - ss_hot
-     - 81.4428 deg
+     - 80.8248 deg
      - at least 60
      - met
    * - detector_stability
      - ff_hot_low_supply
-     - 64.8489 deg
+     - 63.2866 deg
      - at least 60
      - met
    * - detector_stability
      - ff_cold
-     - 66.5814 deg
+     - 65.458 deg
      - at least 60
      - met
    * - detector_stability
      - ss_cold_cap_low
-     - 61.6957 deg
+     - 60.5613 deg
      - at least 60
      - met
    * - detector_stability
      - ff_hot_cap_high
-     - 82.6907 deg
+     - 84.75 deg
      - at least 60
      - met
    * - buffer_startup
@@ -468,137 +493,137 @@ Rows
      - met
    * - detector_settle
      - ss_hot amplitude_vppd=0.4
-     - 94.2228 ns
+     - 83.5728 ns
      - at most 100
      - met
    * - detector_settle
      - ss_hot amplitude_vppd=0.9
-     - 106.713 ns
+     - 97.7828 ns
      - at most 100
-     - missed
+     - met
    * - detector_settle
      - ff_hot_low_supply amplitude_vppd=0.4
-     - 42.4628 ns
+     - 37.8428 ns
      - at most 100
      - met
    * - detector_settle
      - ff_hot_low_supply amplitude_vppd=0.9
-     - 67.0728 ns
+     - 61.3928 ns
      - at most 100
      - met
    * - detector_settle
      - ff_cold amplitude_vppd=0.4
-     - 41.8228 ns
+     - 36.3728 ns
      - at most 100
      - met
    * - detector_settle
      - ff_cold amplitude_vppd=0.9
-     - 69.9328 ns
+     - 56.7628 ns
      - at most 100
      - met
    * - detector_settle
      - ss_cold_cap_low amplitude_vppd=0.4
-     - 47.0728 ns
+     - 51.7328 ns
      - at most 100
      - met
    * - detector_settle
      - ss_cold_cap_low amplitude_vppd=0.9
-     - 85.0928 ns
+     - 75.0028 ns
      - at most 100
      - met
    * - detector_settle
      - ff_hot_cap_high amplitude_vppd=0.4
-     - 99.8128 ns
+     - 89.8628 ns
      - at most 100
      - met
    * - detector_settle
      - ff_hot_cap_high amplitude_vppd=0.9
-     - 115.723 ns
+     - 106.553 ns
      - at most 100
      - missed
    * - trim_control_share
      - ss_hot
-     - 1.425
+     - 1.424
      - at least 1.2
      - met
    * - trim_control_share
      - ff_hot_low_supply
-     - 1.698
+     - 1.474
      - at least 1.2
      - met
    * - trim_control_share
      - ff_cold
-     - 2.1
+     - 2.09
      - at least 1.2
      - met
    * - trim_control_share
      - ss_cold_cap_low
-     - 2.517
+     - 1.993
      - at least 1.2
      - met
    * - trim_control_share
      - ff_hot_cap_high
-     - 1.603
+     - 1.602
      - at least 1.2
      - met
    * - trim_bracket
      - ss_hot
-     - 31.44 MHz
+     - 30.53 MHz
      - at least 0
      - met
    * - trim_bracket
      - ff_hot_low_supply
-     - 16.97 MHz
+     - 21.03 MHz
      - at least 0
      - met
    * - trim_bracket
      - ff_cold
-     - 19.68 MHz
+     - 16.5 MHz
      - at least 0
      - met
    * - trim_bracket
      - ss_cold_cap_low
-     - 12.98 MHz
+     - 20.67 MHz
      - at least 0
      - met
    * - trim_bracket
      - ff_hot_cap_high
-     - 26.97 MHz
+     - 29.13 MHz
      - at least 0
      - met
    * - trim_reach
      - ss_hot
-     - 42.14 MHz
+     - 43.02 MHz
      - at least 0
      - met
    * - trim_reach
      - ff_hot_low_supply
-     - 33.64 MHz
+     - 29.75 MHz
      - at least 0
      - met
    * - trim_reach
      - ff_cold
-     - 46.3 MHz
+     - 47.82 MHz
      - at least 0
      - met
    * - trim_reach
      - ss_cold_cap_low
-     - 39.31 MHz
+     - 49.38 MHz
      - at least 0
      - met
    * - trim_reach
      - ff_hot_cap_high
-     - 51.89 MHz
+     - 54.01 MHz
      - at least 0
      - met
    * - amp_code_in_hand
      - ss_hot
-     - 13
+     - 11
      - at most 13
      - met
    * - amp_code_in_hand
      - ff_hot_low_supply
-     - 5
+     - 3
      - at most 13
      - met
    * - amp_code_in_hand
@@ -608,12 +633,12 @@ Rows
      - met
    * - amp_code_in_hand
      - ss_cold_cap_low
-     - 2
+     - 1
      - at most 13
      - met
    * - amp_code_in_hand
      - ff_hot_cap_high
-     - 11
+     - 9
      - at most 13
      - met
 
@@ -643,124 +668,124 @@ Printed figures
      - settle_ns 0.6658, start_ns 10.67, duty_pct 52.65, ck_div_mhz 187.5, ibuf_ua 843.1, idiv_ua 110.2
    * - chain
      - ff_cold
-     - count 16, count_expected 16.35, f_tank_ghz 2.554, window_ns 102.4, amp_vppd 1.408, det_v 0.6226, supply_ma 3.183, count_error 0.349
+     - count 17, count_expected 16.37, f_tank_ghz 2.557, window_ns 102.4, amp_vppd 1.596, det_v 0.5366, supply_ma 3.486, count_error 0.6335
    * - chain
      - ff_hot_cap_high
-     - count 15, count_expected 14.95, f_tank_ghz 2.337, window_ns 102.4, amp_vppd 0.5167, det_v 1.711, supply_ma 3.273, count_error 0.04555
+     - count 15, count_expected 15.02, f_tank_ghz 2.346, window_ns 102.4, amp_vppd 0.6169, det_v 1.872, supply_ma 3.482, count_error 0.01536
    * - chain
      - ff_hot_low_supply
-     - count 16, count_expected 15.96, f_tank_ghz 2.493, window_ns 102.4, amp_vppd 0.9307, det_v 0.4881, supply_ma 3.041, count_error 0.0437
+     - count 16, count_expected 16.01, f_tank_ghz 2.502, window_ns 102.4, amp_vppd 1.081, det_v 0.9561, supply_ma 3.356, count_error 0.009544
    * - chain
      - ss_cold_cap_low
-     - count 16, count_expected 16.14, f_tank_ghz 2.522, window_ns 102.4, amp_vppd 1.276, det_v 0.5927, supply_ma 2.675, count_error 0.1383
+     - count 16, count_expected 16.2, f_tank_ghz 2.531, window_ns 102.4, amp_vppd 1.488, det_v 0.5017, supply_ma 2.983, count_error 0.1961
    * - chain
      - ss_hot
-     - count 14, count_expected 14.75, f_tank_ghz 2.305, window_ns 102.4, amp_vppd 0.4345, det_v 0.766, supply_ma 2.735, count_error 0.7497
+     - count 15, count_expected 14.83, f_tank_ghz 2.317, window_ns 102.4, amp_vppd 0.5433, det_v 1.272, supply_ma 3.011, count_error 0.1715
    * - detector
      - ff_cold_amplitude_vppd_0.4
-     - det_v 0.1802, vppd_read 0.4125, settle_mv 0, supply_ua 180.2, settle_ns 41.82, error_pct 3.115
+     - det_v 0.259, vppd_read 0.4018, settle_mv 0, supply_ua 226.2, settle_ns 36.37, error_pct 0.456
    * - detector
      - ff_cold_amplitude_vppd_0.5
-     - det_v 0.2276, vppd_read 0.507, settle_mv 0, supply_ua 179.6, settle_ns 35.1, error_pct 1.401
+     - det_v 0.3059, vppd_read 0.4965, settle_mv 0.0001, supply_ua 225.6, settle_ns 34.8, error_pct 0.6946
    * - detector
      - ff_cold_amplitude_vppd_0.6
-     - det_v 0.2776, vppd_read 0.6071, settle_mv 0, supply_ua 178.9, settle_ns 42.28, error_pct 1.18
+     - det_v 0.3554, vppd_read 0.5967, settle_mv 0, supply_ua 224.9, settle_ns 51.01, error_pct 0.5537
    * - detector
      - ff_cold_amplitude_vppd_0.7
-     - det_v 0.3294, vppd_read 0.7106, settle_mv 0, supply_ua 178.2, settle_ns 57.83, error_pct 1.511
+     - det_v 0.4066, vppd_read 0.7002, settle_mv 0, supply_ua 224.2, settle_ns 53.68, error_pct 0.02163
    * - detector
      - ff_cold_amplitude_vppd_0.8
-     - det_v 0.3824, vppd_read 0.8163, settle_mv 0, supply_ua 177.5, settle_ns 64.13, error_pct 2.039
+     - det_v 0.4589, vppd_read 0.8057, settle_mv 0, supply_ua 223.5, settle_ns 55.17, error_pct 0.7166
    * - detector
      - ff_cold_amplitude_vppd_0.9
-     - det_v 0.436, vppd_read 0.9235, settle_mv 0.0001, supply_ua 176.8, settle_ns 69.93, error_pct 2.615
+     - det_v 0.5118, vppd_read 0.9127, settle_mv 0, supply_ua 222.7, settle_ns 56.76, error_pct 1.407
    * - detector
      - ff_hot_cap_high_amplitude_vppd_0.4
-     - det_v 0.1804, vppd_read 0.4128, settle_mv 0.055, supply_ua 180.2, settle_ns 99.81, error_pct 3.19
+     - det_v 0.2735, vppd_read 0.431, settle_mv 0.0191, supply_ua 226.4, settle_ns 89.86, error_pct 7.745
    * - detector
      - ff_hot_cap_high_amplitude_vppd_0.5
-     - det_v 0.2253, vppd_read 0.5025, settle_mv 0.0704, supply_ua 179.7, settle_ns 105.2, error_pct 0.51
+     - det_v 0.3181, vppd_read 0.5211, settle_mv 0.0259, supply_ua 226, settle_ns 95.44, error_pct 4.223
    * - detector
      - ff_hot_cap_high_amplitude_vppd_0.6
-     - det_v 0.2738, vppd_read 0.5994, settle_mv 0.0856, supply_ua 179.2, settle_ns 109.3, error_pct 0.1055
+     - det_v 0.3661, vppd_read 0.6182, settle_mv 0.0324, supply_ua 225.4, settle_ns 99.51, error_pct 3.04
    * - detector
      - ff_hot_cap_high_amplitude_vppd_0.7
-     - det_v 0.3245, vppd_read 0.7007, settle_mv 0.099, supply_ua 178.7, settle_ns 112.4, error_pct 0.1015
+     - det_v 0.4164, vppd_read 0.7198, settle_mv 0.038, supply_ua 224.9, settle_ns 102.6, error_pct 2.835
    * - detector
      - ff_hot_cap_high_amplitude_vppd_0.8
-     - det_v 0.3768, vppd_read 0.8051, settle_mv 0.1096, supply_ua 178.2, settle_ns 114.6, error_pct 0.6431
+     - det_v 0.4681, vppd_read 0.8245, settle_mv 0.0427, supply_ua 224.3, settle_ns 104.9, error_pct 3.058
    * - detector
      - ff_hot_cap_high_amplitude_vppd_0.9
-     - det_v 0.4301, vppd_read 0.9117, settle_mv 0.1154, supply_ua 177.6, settle_ns 115.7, error_pct 1.305
+     - det_v 0.5209, vppd_read 0.9312, settle_mv 0.0463, supply_ua 223.8, settle_ns 106.6, error_pct 3.464
    * - detector
      - ff_hot_low_supply_amplitude_vppd_0.4
-     - det_v 0.1689, vppd_read 0.3899, settle_mv 0, supply_ua 176.5, settle_ns 42.46, error_pct 2.525
+     - det_v 0.2558, vppd_read 0.3953, settle_mv 0.0001, supply_ua 221.7, settle_ns 37.84, error_pct 1.176
    * - detector
      - ff_hot_low_supply_amplitude_vppd_0.5
-     - det_v 0.2111, vppd_read 0.474, settle_mv 0.0001, supply_ua 176, settle_ns 38.38, error_pct 5.192
+     - det_v 0.2973, vppd_read 0.4792, settle_mv 0, supply_ua 221.2, settle_ns 56.93, error_pct 4.152
    * - detector
      - ff_hot_low_supply_amplitude_vppd_0.6
-     - det_v 0.2564, vppd_read 0.5646, settle_mv 0, supply_ua 175.4, settle_ns 55.03, error_pct 5.894
+     - det_v 0.342, vppd_read 0.5695, settle_mv 0.0001, supply_ua 220.6, settle_ns 59.51, error_pct 5.082
    * - detector
      - ff_hot_low_supply_amplitude_vppd_0.7
-     - det_v 0.3038, vppd_read 0.6593, settle_mv 0, supply_ua 174.8, settle_ns 59.31, error_pct 5.818
+     - det_v 0.3886, vppd_read 0.6637, settle_mv 0.0001, supply_ua 220, settle_ns 60.69, error_pct 5.189
    * - detector
      - ff_hot_low_supply_amplitude_vppd_0.8
-     - det_v 0.3525, vppd_read 0.7566, settle_mv 0.0001, supply_ua 174.2, settle_ns 63.03, error_pct 5.43
+     - det_v 0.4364, vppd_read 0.7603, settle_mv 0.0001, supply_ua 219.3, settle_ns 61.14, error_pct 4.958
    * - detector
      - ff_hot_low_supply_amplitude_vppd_0.9
-     - det_v 0.402, vppd_read 0.8556, settle_mv 0.0001, supply_ua 173.5, settle_ns 67.07, error_pct 4.935
+     - det_v 0.485, vppd_read 0.8585, settle_mv 0.0001, supply_ua 218.7, settle_ns 61.39, error_pct 4.606
    * - detector
      - ss_cold_cap_low_amplitude_vppd_0.4
-     - det_v 0.1704, vppd_read 0.3928, settle_mv 0.0027, supply_ua 167.1, settle_ns 47.07, error_pct 1.806
+     - det_v 0.2446, vppd_read 0.3727, settle_mv 0.0067, supply_ua 211.6, settle_ns 51.73, error_pct 6.82
    * - detector
      - ss_cold_cap_low_amplitude_vppd_0.5
-     - det_v 0.2154, vppd_read 0.4827, settle_mv 0.0039, supply_ua 166.6, settle_ns 51.89, error_pct 3.468
+     - det_v 0.289, vppd_read 0.4625, settle_mv 0.0098, supply_ua 211.1, settle_ns 54.23, error_pct 7.507
    * - detector
      - ss_cold_cap_low_amplitude_vppd_0.6
-     - det_v 0.263, vppd_read 0.5779, settle_mv 0.0053, supply_ua 166, settle_ns 54.56, error_pct 3.685
+     - det_v 0.336, vppd_read 0.5574, settle_mv 0.0139, supply_ua 210.5, settle_ns 55.09, error_pct 7.096
    * - detector
      - ss_cold_cap_low_amplitude_vppd_0.7
-     - det_v 0.3123, vppd_read 0.6764, settle_mv 0.007, supply_ua 165.4, settle_ns 57.4, error_pct 3.37
+     - det_v 0.3845, vppd_read 0.6555, settle_mv 0.0187, supply_ua 209.9, settle_ns 55.13, error_pct 6.355
    * - detector
      - ss_cold_cap_low_amplitude_vppd_0.8
-     - det_v 0.3627, vppd_read 0.777, settle_mv 0.009, supply_ua 164.7, settle_ns 61.58, error_pct 2.875
+     - det_v 0.434, vppd_read 0.7555, settle_mv 0.0246, supply_ua 209.3, settle_ns 55.29, error_pct 5.564
    * - detector
      - ss_cold_cap_low_amplitude_vppd_0.9
-     - det_v 0.4137, vppd_read 0.8789, settle_mv 0.0111, supply_ua 164, settle_ns 85.09, error_pct 2.346
+     - det_v 0.484, vppd_read 0.8565, settle_mv 0.0316, supply_ua 208.6, settle_ns 75, error_pct 4.829
    * - detector
      - ss_hot_amplitude_vppd_0.4
-     - det_v 0.1719, vppd_read 0.3958, settle_mv 0.0297, supply_ua 170.5, settle_ns 94.22, error_pct 1.053
+     - det_v 0.2619, vppd_read 0.4076, settle_mv 0.0041, supply_ua 215.7, settle_ns 83.57, error_pct 1.912
    * - detector
      - ss_hot_amplitude_vppd_0.5
-     - det_v 0.2152, vppd_read 0.4824, settle_mv 0.0372, supply_ua 170.1, settle_ns 98.75, error_pct 3.528
+     - det_v 0.3048, vppd_read 0.4944, settle_mv 0.006, supply_ua 215.3, settle_ns 88.44, error_pct 1.123
    * - detector
      - ss_hot_amplitude_vppd_0.6
-     - det_v 0.262, vppd_read 0.5758, settle_mv 0.045, supply_ua 169.6, settle_ns 102.3, error_pct 4.036
+     - det_v 0.3511, vppd_read 0.5879, settle_mv 0.0078, supply_ua 214.8, settle_ns 92, error_pct 2.016
    * - detector
      - ss_hot_amplitude_vppd_0.7
-     - det_v 0.3109, vppd_read 0.6736, settle_mv 0.0515, supply_ua 169.1, settle_ns 104.9, error_pct 3.771
+     - det_v 0.3995, vppd_read 0.6857, settle_mv 0.0093, supply_ua 214.3, settle_ns 94.65, error_pct 2.036
    * - detector
      - ss_hot_amplitude_vppd_0.8
-     - det_v 0.3614, vppd_read 0.7744, settle_mv 0.0556, supply_ua 168.6, settle_ns 106.4, error_pct 3.2
+     - det_v 0.4493, vppd_read 0.7865, settle_mv 0.01, supply_ua 213.7, settle_ns 96.53, error_pct 1.691
    * - detector
      - ss_hot_amplitude_vppd_0.9
-     - det_v 0.4129, vppd_read 0.8773, settle_mv 0.0556, supply_ua 168.1, settle_ns 106.7, error_pct 2.528
+     - det_v 0.5001, vppd_read 0.8891, settle_mv 0.0099, supply_ua 213.2, settle_ns 97.78, error_pct 1.207
    * - detector_loop
      - ff_cold
-     - det_low 0.11, det_high 0.4877, margin_low 72.05, margin_high 66.58, loop_gain_db 54.56, phase_margin_deg 66.58, unity_gain_mhz 19.13
+     - det_low 0.1894, det_high 0.5626, margin_low 68.68, margin_high 65.46, loop_gain_db 60.6, phase_margin_deg 65.46, unity_gain_mhz 18.18
    * - detector_loop
      - ff_hot_cap_high
-     - det_low 0.116, det_high 0.49, margin_low 90.97, margin_high 82.69, loop_gain_db 47.64, phase_margin_deg 82.69, unity_gain_mhz 18.22
+     - det_low 0.2095, det_high 0.5801, margin_low 86.96, margin_high 84.75, loop_gain_db 55.87, phase_margin_deg 84.75, unity_gain_mhz 15
    * - detector_loop
      - ff_hot_low_supply
-     - det_low 0.1085, det_high 0.4578, margin_low 71.97, margin_high 64.85, loop_gain_db 46.32, phase_margin_deg 64.85, unity_gain_mhz 15.41
+     - det_low 0.1961, det_high 0.5396, margin_low 66.7, margin_high 63.29, loop_gain_db 55.66, phase_margin_deg 63.29, unity_gain_mhz 15.04
    * - detector_loop
      - ss_cold_cap_low
-     - det_low 0.1039, det_high 0.4634, margin_low 68.24, margin_high 61.7, loop_gain_db 53.65, phase_margin_deg 61.7, unity_gain_mhz 17.35
+     - det_low 0.1789, det_high 0.5326, margin_low 64.66, margin_high 60.56, loop_gain_db 60.21, phase_margin_deg 60.56, unity_gain_mhz 16.96
    * - detector_loop
      - ss_hot
-     - det_low 0.1099, det_high 0.4714, margin_low 87.1, margin_high 81.44, loop_gain_db 46.74, phase_margin_deg 81.44, unity_gain_mhz 14.97
+     - det_low 0.2005, det_high 0.5578, margin_low 82.39, margin_high 80.82, loop_gain_db 55.78, phase_margin_deg 80.82, unity_gain_mhz 13.34
    * - divider_speed
      - ff_cold
      - ck_div_mhz 187.5, ck_mhz 3000, ratio 16, duty_pct 49.07, idd_div_ua 117.3, div_ok 1
@@ -778,16 +803,16 @@ Printed figures
      - ck_div_mhz 187.5, ck_mhz 3000, ratio 16, duty_pct 48.41, idd_div_ua 110.2, div_ok 1
    * - trimmed
      - ff_cold
-     - temperature_c 0, noise_density_pa 5.645, scan_amp_code 12, scan_band_code 19, band_code 17, amp_code 0, scan_amp_min_vppd 1.642, det_reading_vppd 0.6531, det_tank_vppd 0.6488, det_error_pct 0.658, det_reading_below_vppd 0, amplitude_min_vppd 0.6141, amplitude_max_vppd 0.6765, stress_v 2.064, startup_ns 12.34, f_top_ghz 3.012, f_bottom_ghz 2.225, overlap_15_16_pct 74.07, band_step_mhz 21.94, control_share_of_step 2.1, bracket_margin_mhz 19.68, reach_margin_mhz 46.3, power_mw 4.48
+     - temperature_c 0, noise_density_pa 5.645, scan_band_code 21, band_code 17, amp_code 0, count_chosen 1027, det_v 0.4163, det_reading_vppd 0.7628, det_tank_vppd 0.7636, det_error_pct -0.105, model_f_b0_v0p3_ghz 2.999, model_amp_b0_v0p3_vppd 0.5898, model_f_b0_v1p5_ghz 2.837, model_amp_b0_v1p5_vppd 0.5048, model_f_b15_v0p3_ghz 2.603, model_amp_b15_v0p3_vppd 0.8234, model_f_b15_v1p5_ghz 2.495, model_amp_b15_v1p5_vppd 0.7465, model_f_b16_v0p3_ghz 2.572, model_amp_b16_v0p3_vppd 0.766, model_f_b16_v0p9_ghz 2.525, model_amp_b16_v0p9_vppd 0.7326, model_f_b16_v1p5_ghz 2.468, model_amp_b16_v1p5_vppd 0.6928, model_f_b17_v0p3_ghz 2.552, model_amp_b17_v0p3_vppd 0.7515, model_f_b17_v0p9_ghz 2.506, model_amp_b17_v0p9_vppd 0.7181, model_f_b17_v1p5_ghz 2.45, model_amp_b17_v1p5_vppd 0.6837, model_f_b18_v0p9_ghz 2.481, model_amp_b18_v0p9_vppd 0.6979, model_f_b31_v0p3_ghz 2.303, model_amp_b31_v0p3_vppd 0.8712, model_f_b31_v1p5_ghz 2.227, model_amp_b31_v1p5_vppd 0.8153, amplitude_min_vppd 0.7238, amplitude_max_vppd 0.7947, stress_v 2.096, startup_ns 13.75, f_top_ghz 3.009, f_bottom_ghz 2.239, overlap_15_16_pct 69.24, model_error_pct 0.537, model_amp_error_pct 5.96, band_step_mhz 21.99, control_share_of_step 2.09, bracket_margin_mhz 16.5, reach_margin_mhz 47.82, power_mw 4.808
    * - trimmed
      - ff_hot_cap_high
-     - temperature_c 85, noise_density_pa 8.842, scan_amp_code 12, scan_band_code 10, band_code 10, amp_code 11, scan_amp_min_vppd 0.6287, det_reading_vppd 0.6171, det_tank_vppd 0.6262, det_error_pct -1.453, det_reading_below_vppd 0.5738, amplitude_min_vppd 0.5925, amplitude_max_vppd 0.6689, stress_v 2.057, startup_ns 8.74, f_top_ghz 2.96, f_bottom_ghz 2.017, overlap_15_16_pct 68.18, band_step_mhz 30.65, control_share_of_step 1.603, bracket_margin_mhz 26.97, reach_margin_mhz 51.89, power_mw 6.225
+     - temperature_c 85, noise_density_pa 8.842, scan_band_code 11, band_code 10, amp_code 9, count_chosen 1025, det_v 0.3647, det_reading_vppd 0.6149, det_tank_vppd 0.6035, det_error_pct 1.897, det_reading_below_vppd 0.5676, model_f_b0_v0p3_ghz 2.944, model_amp_b0_v0p3_vppd 0.607, model_f_b0_v1p5_ghz 2.779, model_amp_b0_v1p5_vppd 0.5048, model_f_b9_v0p9_ghz 2.535, model_amp_b9_v0p9_vppd 0.6282, model_f_b10_v0p3_ghz 2.565, model_amp_b10_v0p3_vppd 0.6419, model_f_b10_v0p9_ghz 2.501, model_amp_b10_v0p9_vppd 0.6031, model_f_b10_v1p5_ghz 2.451, model_amp_b10_v1p5_vppd 0.5702, model_f_b11_v0p9_ghz 2.475, model_amp_b11_v0p9_vppd 0.5836, model_f_b15_v0p3_ghz 2.439, model_amp_b15_v0p3_vppd 0.7386, model_f_b15_v1p5_ghz 2.341, model_amp_b15_v1p5_vppd 0.6691, model_f_b16_v0p3_ghz 2.4, model_amp_b16_v0p3_vppd 0.6909, model_f_b16_v1p5_ghz 2.306, model_amp_b16_v1p5_vppd 0.6333, model_f_b31_v0p3_ghz 2.094, model_amp_b31_v0p3_vppd 0.7635, model_f_b31_v1p5_ghz 2.029, model_amp_b31_v1p5_vppd 0.7038, amplitude_min_vppd 0.5705, amplitude_max_vppd 0.6453, stress_v 2.051, startup_ns 9.29, f_top_ghz 2.944, f_bottom_ghz 2.025, overlap_15_16_pct 60.92, model_error_pct 0.192, model_amp_error_pct 0.53, band_step_mhz 30.63, control_share_of_step 1.602, bracket_margin_mhz 29.13, reach_margin_mhz 54.01, power_mw 6.247
    * - trimmed
      - ff_hot_low_supply
-     - temperature_c 85, noise_density_pa 7.454, scan_amp_code 12, scan_band_code 16, band_code 15, amp_code 5, scan_amp_min_vppd 1.153, det_reading_vppd 0.6313, det_tank_vppd 0.6753, det_error_pct -6.521, det_reading_below_vppd 0.5666, amplitude_min_vppd 0.6507, amplitude_max_vppd 0.7224, stress_v 1.891, startup_ns 12.11, f_top_ghz 2.974, f_bottom_ghz 2.206, overlap_15_16_pct 73.89, band_step_mhz 20.25, control_share_of_step 1.698, bracket_margin_mhz 16.97, reach_margin_mhz 33.64, power_mw 4.489
+     - temperature_c 85, noise_density_pa 7.454, scan_band_code 17, band_code 15, amp_code 3, count_chosen 1026, det_v 0.3906, det_reading_vppd 0.687, det_tank_vppd 0.7288, det_error_pct -5.735, det_reading_below_vppd 0.6064, model_f_b0_v0p3_ghz 2.956, model_amp_b0_v0p3_vppd 0.5178, model_f_b0_v1p5_ghz 2.802, model_amp_b0_v1p5_vppd 0.4384, model_f_b14_v0p9_ghz 2.521, model_amp_b14_v0p9_vppd 0.7193, model_f_b15_v0p3_ghz 2.572, model_amp_b15_v0p3_vppd 0.7573, model_f_b15_v0p9_ghz 2.504, model_amp_b15_v0p9_vppd 0.7032, model_f_b15_v1p5_ghz 2.469, model_amp_b15_v1p5_vppd 0.6818, model_f_b16_v0p3_ghz 2.539, model_amp_b16_v0p3_vppd 0.7011, model_f_b16_v0p9_ghz 2.473, model_amp_b16_v0p9_vppd 0.6633, model_f_b16_v1p5_ghz 2.439, model_amp_b16_v1p5_vppd 0.6428, model_f_b31_v0p3_ghz 2.28, model_amp_b31_v0p3_vppd 0.8235, model_f_b31_v1p5_ghz 2.207, model_amp_b31_v1p5_vppd 0.7633, amplitude_min_vppd 0.7032, amplitude_max_vppd 0.7785, stress_v 1.905, startup_ns 18.57, f_top_ghz 2.959, f_bottom_ghz 2.213, overlap_15_16_pct 68.03, model_error_pct 0.268, model_amp_error_pct 3.51, band_step_mhz 23.42, control_share_of_step 1.474, bracket_margin_mhz 21.03, reach_margin_mhz 29.75, power_mw 4.735
    * - trimmed
      - ss_cold_cap_low
-     - temperature_c 0, noise_density_pa 5.718, scan_amp_code 12, scan_band_code 18, band_code 15, amp_code 2, scan_amp_min_vppd 1.539, det_reading_vppd 0.6631, det_tank_vppd 0.6914, det_error_pct -4.083, det_reading_below_vppd 0.5773, amplitude_min_vppd 0.6582, amplitude_max_vppd 0.7294, stress_v 1.893, startup_ns 12.19, f_top_ghz 2.968, f_bottom_ghz 2.212, overlap_15_16_pct 76.55, band_step_mhz 20.03, control_share_of_step 2.517, bracket_margin_mhz 12.98, reach_margin_mhz 39.31, power_mw 3.438
+     - temperature_c 0, noise_density_pa 5.718, scan_band_code 19, band_code 16, amp_code 1, count_chosen 1020, det_v 0.4005, det_reading_vppd 0.7259, det_tank_vppd 0.7751, det_error_pct -6.343, det_reading_below_vppd 0.6226, model_f_b0_v0p3_ghz 2.949, model_amp_b0_v0p3_vppd 0.5889, model_f_b0_v1p5_ghz 2.783, model_amp_b0_v1p5_vppd 0.497, model_f_b15_v0p3_ghz 2.584, model_amp_b15_v0p3_vppd 0.8378, model_f_b15_v0p9_ghz 2.522, model_amp_b15_v0p9_vppd 0.7951, model_f_b15_v1p5_ghz 2.471, model_amp_b15_v1p5_vppd 0.7566, model_f_b16_v0p3_ghz 2.551, model_amp_b16_v0p3_vppd 0.7759, model_f_b16_v0p9_ghz 2.491, model_amp_b16_v0p9_vppd 0.732, model_f_b16_v1p5_ghz 2.441, model_amp_b16_v1p5_vppd 0.6953, model_f_b17_v0p9_ghz 2.473, model_amp_b17_v0p9_vppd 0.7162, model_f_b31_v0p3_ghz 2.302, model_amp_b31_v0p3_vppd 0.8912, model_f_b31_v1p5_ghz 2.221, model_amp_b31_v1p5_vppd 0.8319, amplitude_min_vppd 0.7399, amplitude_max_vppd 0.8156, stress_v 1.913, startup_ns 16.19, f_top_ghz 2.956, f_bottom_ghz 2.223, overlap_15_16_pct 70.75, model_error_pct 0.212, model_amp_error_pct 6.02, band_step_mhz 24.68, control_share_of_step 1.993, bracket_margin_mhz 20.67, reach_margin_mhz 49.38, power_mw 3.752
    * - trimmed
      - ss_hot
-     - temperature_c 85, noise_density_pa 8.894, scan_amp_code 12, scan_band_code 9, band_code 9, amp_code 13, scan_amp_min_vppd 0.5615, det_reading_vppd 0.624, det_tank_vppd 0.6595, det_error_pct -5.382, det_reading_below_vppd 0.5827, amplitude_min_vppd 0.6265, amplitude_max_vppd 0.7124, stress_v 1.887, startup_ns 10.32, f_top_ghz 2.916, f_bottom_ghz 2.016, overlap_15_16_pct 71.53, band_step_mhz 31.85, control_share_of_step 1.425, bracket_margin_mhz 31.44, reach_margin_mhz 42.14, power_mw 4.96
+     - temperature_c 85, noise_density_pa 8.894, scan_band_code 9, band_code 9, amp_code 11, count_chosen 1027, det_v 0.3723, det_reading_vppd 0.6296, det_tank_vppd 0.6512, det_error_pct -3.315, det_reading_below_vppd 0.5846, model_f_b0_v0p3_ghz 2.904, model_amp_b0_v0p3_vppd 0.6204, model_f_b0_v1p5_ghz 2.734, model_amp_b0_v1p5_vppd 0.5129, model_f_b8_v0p9_ghz 2.535, model_amp_b8_v0p9_vppd 0.6686, model_f_b9_v0p3_ghz 2.583, model_amp_b9_v0p3_vppd 0.6931, model_f_b9_v0p9_ghz 2.507, model_amp_b9_v0p9_vppd 0.6484, model_f_b9_v1p5_ghz 2.461, model_amp_b9_v1p5_vppd 0.6186, model_f_b10_v0p9_ghz 2.474, model_amp_b10_v0p9_vppd 0.623, model_f_b15_v0p3_ghz 2.429, model_amp_b15_v0p3_vppd 0.7846, model_f_b15_v1p5_ghz 2.328, model_amp_b15_v1p5_vppd 0.6989, model_f_b16_v0p3_ghz 2.392, model_amp_b16_v0p3_vppd 0.7322, model_f_b16_v1p5_ghz 2.294, model_amp_b16_v1p5_vppd 0.6621, model_f_b31_v0p3_ghz 2.101, model_amp_b31_v0p3_vppd 0.8191, model_f_b31_v1p5_ghz 2.033, model_amp_b31_v1p5_vppd 0.7581, amplitude_min_vppd 0.6185, amplitude_max_vppd 0.7038, stress_v 1.884, startup_ns 10.61, f_top_ghz 2.9, f_bottom_ghz 2.028, overlap_15_16_pct 62.78, model_error_pct 0.236, model_amp_error_pct 1.51, band_step_mhz 31.84, control_share_of_step 1.424, bracket_margin_mhz 30.53, reach_margin_mhz 43.02, power_mw 5.027

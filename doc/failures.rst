@@ -81,15 +81,34 @@ Start-up loop gain under 2 at the trimmed code
   15, ``signoff sim signoff/tank_core.toml startup_gain --corner ss_cold --at temp=85 --at amp=13,15``). First
   attempt: at fixed current a 1.33 times wider pair lowered it at ff_hot from 1.85 to 1.76. Second: a 1.67 times
   wider one, to 1.67, because its capacitance lowers band 31's frequency and the coil's parallel resistance with
-  it. Third attempt, kept: a steeper band weighting of the tail. The reference segments went from 8 to 4 uA (the
-  turn-around diode M3 now has ten segments), with 12 fixed and 5, 6 and 11 switched by BAND2, BAND3 and BAND4, so
-  that bands 28-31 get 2.8 times the tail of bands 0-3, where they had 2.0, while bands 8-11, where ss with 85 C
-  trims, keep theirs. At ss with 85 C the loop gain at band 31 is then 2.19 at AMP 12 and 2.29 at AMP 13. In the
-  trimmed bench (``signoff sim signoff/vco.toml trimmed``, with the detector change below) the trim lands on AMP 2
-  at tt and ff_hot, 6 at ss_cold and 11 at ss with 85 C, where tank_core's loop gain is 2.20, 2.57, 2.19 and 2.10.
-  The costs: bands 12-15 get the same tail as bands 16-19, so band 15 swings about 5% more than band 16 at one code
-  (at ff_hot, AMP 2, band 15 swung 0.729 Vppd in a trial of the model that chose it, band 16 0.692), and start-up from EN
-  takes 17 to 19 ns at tt and ff_hot, where it took 11 to 12.
+  it. Third attempt, kept: a steeper band weighting of the tail. The reference went from 8 uA segments, 7 fixed
+  and 1, 2 and 4 switched by BAND2, BAND3 and BAND4, to 12 fixed and 5, 6 and 11, so that bands 28-31 get 2.8 times
+  the tail of bands 0-3, where they had 2.0, while bands 8-11, where ss with 85 C trims, keep about theirs. With 4
+  uA segments (the turn-around diode M3 in ten) the loop gain at band 31 at ss with 85 C was 2.19 at AMP 12 and 2.29
+  at AMP 13; the segments are now 3.6 uA (M3 in eleven, next note but one). In the trimmed bench (``signoff sim
+  signoff/vco.toml trimmed``, with the detector change below) the trim lands on AMP 3 at tt and ff_hot, 7 at
+  ss_cold and 12 at ss with 85 C, where tank_core's loop gain is 2.24, 2.23, 2.56 and 2.05. The costs: bands 12-15
+  get the same tail as bands 16-19, so band 15 swings about 5% more than band 16 at one code (at ff_hot, AMP 2 with
+  4 uA segments, band 15 swung 0.729 Vppd in a trial of the model that chose it, band 16 0.692), and start-up from
+  EN takes 18 to 22 ns at tt, ff_hot and ff, 1.71 V, where it took 11 to 12.
+
+The reference diode broke the latch-up rule once it was W 16
+  With ten 4 uA segments the turn-around diode M3 was W 16, and drawn in one finger its diffusion reached more
+  than 15 um from the row's tap along the bottom (Magic, LU.3, two errors at the axis). It is drawn in two fingers,
+  now of 8.8 with eleven segments.
+
+The steeper weighting left the high-Q crossings below the DAC's first code
+  With 4 uA segments the CI corners trimmed at AMP 2 (tt, ff_hot) to 11 (ss with 85 C) and swung at most 0.693 to
+  0.704 Vppd, but ``make crossings`` on that tree found ff, 1.89 V, 0 C at AMP 0 with DET at 0.763 Vppd, swinging
+  0.795 Vppd and with the model 0.537% off the transistors (its band 31 swung 0.87 Vppd there, near the top of the
+  0.1 to 0.9 Vppd over which it is characterised); and ss, 1.71 V, 0 C, R/C low at AMP 1, 0.816 Vppd. The turn-around diode went to eleven segments, 3.6 uA
+  each, which moves every code's current down by about a step at the low codes: AMP 3 now carries what AMP 2 did.
+  The CI corners then trim at AMP 3, 7, 3 and 12 and swing at most 0.710 (tt), 0.695 (ss_cold), 0.709 (ff_hot)
+  and 0.681 Vppd (ss with 85 C), and ff with 1.71 V at AMP 3 swings 0.707 (``signoff sim signoff/vco.toml
+  trimmed``). At the crossings (``signoff sim crossings/vco.toml trimmed --corner
+  ff_cold,ss_cold_cap_low,ff_hot_cap_high``) ff, 0 C still takes AMP 0 (DET 0.696 Vppd) and swings 0.729 Vppd
+  with the model 0.474% off, and ss, 0 C, R/C low takes AMP 1 at 0.745 Vppd, against 0.729 with the first
+  weighting; ``doc/crossings.rst`` has the whole crossing run.
 
 Detector
 --------
@@ -178,10 +197,11 @@ DET read 5% low at ff, 1.71 V, 85 C
   refitted: the replica at four times the density (above) read -5.1% at 0.6 Vppd, about as before; the
   followers' body on their sources, in a p-well of their own in deep n-well, read -5.2%, and slowed DET at
   ss_cold, 0 C, to 101 ns; three times the followers' current read -3.3%, but ss_cold read 5.7% low at 0 C and
-  settled in 104 to 111 ns. The last two were not kept. With the steeper band weighting the trim at that crossing
-  takes band 15 at AMP 3 (a step of 10% over AMP 2) and swings 0.779 Vppd at 0.3 V, against 0.723 before; the
-  transistors' own DET at AMP 2 reads 0.6065 Vppd, over the target, where the model's reads under it. Not mended;
-  the row stays in signoff/pending.
+  settled in 104 to 111 ns. The last two were not kept. With the steeper band weighting in 4 uA segments the trim
+  at that crossing took band 15 at AMP 3 (a step of 10% over AMP 2) and swung 0.779 Vppd at 0.3 V, against 0.723
+  before, where the transistors' own DET at AMP 2 read 0.6065 Vppd, over the target, and the model's under it. In
+  3.6 uA segments AMP 3 carries about what AMP 2 did, and the row is met at 0.707 Vppd: by where the landing
+  falls (the note on the amplitude window below), not by a mend of the detector, which still reads 5.8% low there.
 
 The detector settling row ran no amplitude
   Its deck takes the swing from the row's amplitude_vppd, which the row did not give, so every run stopped in
@@ -332,20 +352,21 @@ The trimmed amplitude reached 0.743 Vppd at ff_hot once the tester's count chose
   mend needs finer tail steps where ff_hot trims, such as a DAC whose steps are a constant ratio, or a swing that
   varies less with the control voltage. Re-fitting the
   detector's line over the three corners moves the reading at AMP 3 only from 0.596 to 0.598 Vppd. Mended for the
-  locked corners by the steeper band weighting (Core and bank above): ff_hot now trims band 16 at AMP 2 and swings
-  0.693 Vppd at most. A trial of the model with the pair taken at five tail currents in place of three lowered its
+  locked corners by the steeper band weighting (Core and bank above): ff_hot now trims band 16 at AMP 3 and swings
+  0.709 Vppd at most. A trial of the model with the pair taken at five tail currents in place of three lowered its
   amplitude error at the chosen codes at ff_hot from 4.8 to 3.6%, moved its choice to band 15, and the trim took
   band 15 at AMP 2, where the transistors swung 0.729 Vppd; the trial was not kept. The row holds by where the
   landing falls, as the next note shows.
 
 The amplitude window is narrower than a DAC step
-  From the trimmed bench's DET at the chosen code and the one below, the tail current at which DET reaches 0.6
+  From the trimmed bench's DET at the chosen code and the one below (the runs with 4 uA reference segments), the
+  tail current at which DET reaches 0.6
   Vppd and the one at which the swing at 0.3 V reaches 0.72 Vppd lie 4.7% apart on band 16 at ff_hot, 6% on band
   15 there, about 6% at tt and 2.9% at ss with 85 C (DET 3.3% low there and the swing 8% up from 0.9 to 0.3 V).
   The DAC steps 11% from AMP 1 to 2 and 5% from AMP 10 to 11, and a trim that stops at the first code reaching the
   target lands anywhere in a step, so the upper amplitude row holds where the 0.6 Vppd point falls low in a step
   and misses where it falls high: the run names which. The range that the corners need (ff at 0 C with R low
-  trims AMP 0 and still reads 0.653 Vppd; ss at 85 C with R high takes AMP 11 with four codes in hand) is about
+  trims AMP 0 and still reads 0.696 Vppd; ss at 85 C with R high takes AMP 12 with three codes in hand) is about
   2.9 to 1, and 16 codes over that range cannot step finer than 7.4% even in equal ratios. What would close it is
   a fifth amplitude bit, a tail that follows the coil's loss with temperature (about 2.2 to 1 left for the code),
   or a DAC in equal ratios together with a detector within 1% of the tank.
