@@ -3,7 +3,7 @@ Crossings
 
 Each bench run once at the five crossings of the plan that the locked corners leave out, with the corners of crossings/vco.toml: ss_hot (ss, 1.71 V, 85 C, R/C high), ff_hot_low_supply (ff, 1.71 V, 85 C, R/C low), ff_cold (ff, 1.89 V, 0 C, R/C low), ss_cold_cap_low (ss, 1.71 V, 0 C, R/C low) and ff_hot_cap_high (ff, 1.89 V, 85 C, R/C high). The tables are written by ``python3 -m lovat.crossings`` from the run of ``make crossings`` and are not edited by hand. Mismatch samples were not run.
 
-Run: make crossings on 1010d16, 2026-12-25.
+Run: make crossings on eb5d9dc, 2026-12-25.
 
 Rows
 ----
@@ -18,202 +18,202 @@ Rows
      - result
    * - startup
      - ss_hot
-     - 10.61 ns
+     - 9.14 ns
      - at most 100
      - met
    * - startup
      - ff_hot_low_supply
-     - 18.57 ns
+     - 22.17 ns
      - at most 100
      - met
    * - startup
      - ff_cold
-     - 13.75 ns
+     - 14.81 ns
      - at most 100
      - met
    * - startup
      - ss_cold_cap_low
-     - 16.19 ns
+     - 18 ns
      - at most 100
      - met
    * - startup
      - ff_hot_cap_high
-     - 9.29 ns
+     - 7.83 ns
      - at most 100
      - met
    * - coverage_top
      - ss_hot
-     - 2.89999 GHz
+     - 2.89812 GHz
      - at least 2.7
      - met
    * - coverage_top
      - ff_hot_low_supply
-     - 2.95869 GHz
+     - 2.9543 GHz
      - at least 2.7
      - met
    * - coverage_top
      - ff_cold
-     - 3.00868 GHz
+     - 3.00433 GHz
      - at least 2.7
      - met
    * - coverage_top
      - ss_cold_cap_low
-     - 2.95559 GHz
+     - 2.95018 GHz
      - at least 2.7
      - met
    * - coverage_top
      - ff_hot_cap_high
-     - 2.94395 GHz
+     - 2.94292 GHz
      - at least 2.7
      - met
    * - coverage_bottom
      - ss_hot
-     - 2.02805 GHz
+     - 2.02679 GHz
      - at most 2.3
      - met
    * - coverage_bottom
      - ff_hot_low_supply
-     - 2.21274 GHz
+     - 2.20874 GHz
      - at most 2.3
      - met
    * - coverage_bottom
      - ff_cold
-     - 2.23911 GHz
+     - 2.23576 GHz
      - at most 2.3
      - met
    * - coverage_bottom
      - ss_cold_cap_low
-     - 2.22348 GHz
+     - 2.2192 GHz
      - at most 2.3
      - met
    * - coverage_bottom
      - ff_hot_cap_high
-     - 2.02528 GHz
+     - 2.0245 GHz
      - at most 2.3
      - met
    * - overlap_15_16
      - ss_hot
-     - 62.78 %
+     - 62.9 %
      - at least 30
      - met
    * - overlap_15_16
      - ff_hot_low_supply
-     - 68.03 %
+     - 68.11 %
      - at least 30
      - met
    * - overlap_15_16
      - ff_cold
-     - 69.24 %
+     - 69.28 %
      - at least 30
      - met
    * - overlap_15_16
      - ss_cold_cap_low
-     - 70.75 %
+     - 70.86 %
      - at least 30
      - met
    * - overlap_15_16
      - ff_hot_cap_high
-     - 60.92 %
+     - 61.01 %
      - at least 30
      - met
    * - amplitude_low
      - ss_hot
-     - 0.6185 Vppd
+     - 0.597 Vppd
      - at least 0.48
      - met
    * - amplitude_low
      - ff_hot_low_supply
-     - 0.7032 Vppd
+     - 0.6363 Vppd
      - at least 0.48
      - met
    * - amplitude_low
      - ff_cold
-     - 0.7238 Vppd
+     - 0.6633 Vppd
      - at least 0.48
      - met
    * - amplitude_low
      - ss_cold_cap_low
-     - 0.7399 Vppd
+     - 0.6746 Vppd
      - at least 0.48
      - met
    * - amplitude_low
      - ff_hot_cap_high
-     - 0.5705 Vppd
+     - 0.5556 Vppd
      - at least 0.48
      - met
    * - amplitude_high
      - ss_hot
-     - 0.7038 Vppd
+     - 0.6805 Vppd
      - at most 0.72
      - met
    * - amplitude_high
      - ff_hot_low_supply
-     - 0.7785 Vppd
+     - 0.7072 Vppd
+     - at most 0.72
+     - met
+   * - amplitude_high
+     - ff_cold
+     - 0.7294 Vppd
      - at most 0.72
      - missed
    * - amplitude_high
-     - ff_cold
-     - 0.7947 Vppd
-     - at most 0.72
-     - missed
-   * - amplitude_high
      - ss_cold_cap_low
-     - 0.8156 Vppd
+     - 0.7449 Vppd
      - at most 0.72
      - missed
    * - amplitude_high
      - ff_hot_cap_high
-     - 0.6453 Vppd
+     - 0.6294 Vppd
      - at most 0.72
      - met
    * - stress
      - ss_hot
-     - 1.8842 V
+     - 1.8844 V
      - at most 2.1
      - met
    * - stress
      - ff_hot_low_supply
-     - 1.9051 V
+     - 1.8869 V
      - at most 2.1
      - met
    * - stress
      - ff_cold
-     - 2.096 V
+     - 2.0786 V
      - at most 2.1
      - met
    * - stress
      - ss_cold_cap_low
-     - 1.9133 V
+     - 1.8956 V
      - at most 2.1
      - met
    * - stress
      - ff_hot_cap_high
-     - 2.0507 V
+     - 2.0534 V
      - at most 2.1
      - met
    * - power
      - ss_hot
-     - 5.027 mW
+     - 4.943 mW
      - at most 12
      - met
    * - power
      - ff_hot_low_supply
-     - 4.735 mW
+     - 4.56 mW
      - at most 12
      - met
    * - power
      - ff_cold
-     - 4.808 mW
+     - 4.674 mW
      - at most 12
      - met
    * - power
      - ss_cold_cap_low
-     - 3.752 mW
+     - 3.617 mW
      - at most 12
      - met
    * - power
      - ff_hot_cap_high
-     - 6.247 mW
+     - 6.183 mW
      - at most 12
      - met
    * - model_agreement
@@ -223,22 +223,22 @@ Rows
      - met
    * - model_agreement
      - ff_hot_low_supply
-     - 0.268 %
+     - 0.222 %
      - at most 0.5
      - met
    * - model_agreement
      - ff_cold
-     - 0.537 %
+     - 0.474 %
      - at most 0.5
-     - missed
+     - met
    * - model_agreement
      - ss_cold_cap_low
-     - 0.212 %
+     - 0.21 %
      - at most 0.5
      - met
    * - model_agreement
      - ff_hot_cap_high
-     - 0.192 %
+     - 0.264 %
      - at most 0.5
      - met
    * - detector
@@ -393,52 +393,52 @@ Rows
      - met
    * - function_typical
      - ss_hot
-     - 0.17151 counts
+     - 0.21392 counts
      - at most 1
      - met
    * - function_typical
      - ff_hot_low_supply
-     - 0.0095445 counts
+     - 0.01746 counts
      - at most 1
      - met
    * - function_typical
      - ff_cold
-     - 0.63346 counts
+     - 0.36268 counts
      - at most 1
      - met
    * - function_typical
      - ss_cold_cap_low
-     - 0.19609 counts
+     - 0.16932 counts
      - at most 1
      - met
    * - function_typical
      - ff_hot_cap_high
-     - 0.015356 counts
+     - 0.018932 counts
      - at most 1
      - met
    * - function
      - ss_hot
-     - 0.17151 counts
+     - 0.21392 counts
      - at most 1
      - met
    * - function
      - ff_hot_low_supply
-     - 0.0095445 counts
+     - 0.01746 counts
      - at most 1
      - met
    * - function
      - ff_cold
-     - 0.63346 counts
+     - 0.36268 counts
      - at most 1
      - met
    * - function
      - ss_cold_cap_low
-     - 0.19609 counts
+     - 0.16932 counts
      - at most 1
      - met
    * - function
      - ff_hot_cap_high
-     - 0.015356 counts
+     - 0.018932 counts
      - at most 1
      - met
    * - detector_stability
@@ -543,82 +543,82 @@ Rows
      - missed
    * - trim_control_share
      - ss_hot
-     - 1.424
+     - 1.422
      - at least 1.2
      - met
    * - trim_control_share
      - ff_hot_low_supply
-     - 1.474
+     - 1.469
      - at least 1.2
      - met
    * - trim_control_share
      - ff_cold
-     - 2.09
+     - 2.096
      - at least 1.2
      - met
    * - trim_control_share
      - ss_cold_cap_low
-     - 1.993
+     - 1.988
      - at least 1.2
      - met
    * - trim_control_share
      - ff_hot_cap_high
-     - 1.602
+     - 1.601
      - at least 1.2
      - met
    * - trim_bracket
      - ss_hot
-     - 30.53 MHz
+     - 28.47 MHz
      - at least 0
      - met
    * - trim_bracket
      - ff_hot_low_supply
-     - 21.03 MHz
+     - 16.13 MHz
      - at least 0
      - met
    * - trim_bracket
      - ff_cold
-     - 16.5 MHz
+     - 20.32 MHz
      - at least 0
      - met
    * - trim_bracket
      - ss_cold_cap_low
-     - 20.67 MHz
+     - 15.49 MHz
      - at least 0
      - met
    * - trim_bracket
      - ff_hot_cap_high
-     - 29.13 MHz
+     - 30.37 MHz
      - at least 0
      - met
    * - trim_reach
      - ss_hot
-     - 43.02 MHz
+     - 45.12 MHz
      - at least 0
      - met
    * - trim_reach
      - ff_hot_low_supply
-     - 29.75 MHz
+     - 34.44 MHz
      - at least 0
      - met
    * - trim_reach
      - ff_cold
-     - 47.82 MHz
+     - 50.13 MHz
      - at least 0
      - met
    * - trim_reach
      - ss_cold_cap_low
-     - 49.38 MHz
+     - 44.56 MHz
      - at least 0
      - met
    * - trim_reach
      - ff_hot_cap_high
-     - 54.01 MHz
+     - 55.34 MHz
      - at least 0
      - met
    * - amp_code_in_hand
      - ss_hot
-     - 11
+     - 12
      - at most 13
      - met
    * - amp_code_in_hand
@@ -638,7 +638,7 @@ Rows
      - met
    * - amp_code_in_hand
      - ff_hot_cap_high
-     - 9
+     - 10
      - at most 13
      - met
 
@@ -668,19 +668,19 @@ Printed figures
      - settle_ns 0.6658, start_ns 10.67, duty_pct 52.65, ck_div_mhz 187.5, ibuf_ua 843.1, idiv_ua 110.2
    * - chain
      - ff_cold
-     - count 17, count_expected 16.37, f_tank_ghz 2.557, window_ns 102.4, amp_vppd 1.596, det_v 0.5366, supply_ma 3.486, count_error 0.6335
+     - count 16, count_expected 16.36, f_tank_ghz 2.557, window_ns 102.4, amp_vppd 1.494, det_v 0.5105, supply_ma 3.349, count_error 0.3627
    * - chain
      - ff_hot_cap_high
-     - count 15, count_expected 15.02, f_tank_ghz 2.346, window_ns 102.4, amp_vppd 0.6169, det_v 1.872, supply_ma 3.482, count_error 0.01536
+     - count 15, count_expected 14.98, f_tank_ghz 2.341, window_ns 102.4, amp_vppd 0.5566, det_v 1.872, supply_ma 3.339, count_error 0.01893
    * - chain
      - ff_hot_low_supply
-     - count 16, count_expected 16.01, f_tank_ghz 2.502, window_ns 102.4, amp_vppd 1.081, det_v 0.9561, supply_ma 3.356, count_error 0.009544
+     - count 16, count_expected 15.98, f_tank_ghz 2.497, window_ns 102.4, amp_vppd 0.9944, det_v 0.9525, supply_ma 3.194, count_error 0.01746
    * - chain
      - ss_cold_cap_low
-     - count 16, count_expected 16.2, f_tank_ghz 2.531, window_ns 102.4, amp_vppd 1.488, det_v 0.5017, supply_ma 2.983, count_error 0.1961
+     - count 16, count_expected 16.17, f_tank_ghz 2.526, window_ns 102.4, amp_vppd 1.374, det_v 0.465, supply_ma 2.846, count_error 0.1693
    * - chain
      - ss_hot
-     - count 15, count_expected 14.83, f_tank_ghz 2.317, window_ns 102.4, amp_vppd 0.5433, det_v 1.272, supply_ma 3.011, count_error 0.1715
+     - count 15, count_expected 14.79, f_tank_ghz 2.31, window_ns 102.4, amp_vppd 0.4821, det_v 1.272, supply_ma 2.876, count_error 0.2139
    * - detector
      - ff_cold_amplitude_vppd_0.4
      - det_v 0.259, vppd_read 0.4018, settle_mv 0, supply_ua 226.2, settle_ns 36.37, error_pct 0.456
@@ -803,16 +803,16 @@ Printed figures
      - ck_div_mhz 187.5, ck_mhz 3000, ratio 16, duty_pct 48.41, idd_div_ua 110.2, div_ok 1
    * - trimmed
      - ff_cold
-     - temperature_c 0, noise_density_pa 5.645, scan_band_code 21, band_code 17, amp_code 0, count_chosen 1027, det_v 0.4163, det_reading_vppd 0.7628, det_tank_vppd 0.7636, det_error_pct -0.105, model_f_b0_v0p3_ghz 2.999, model_amp_b0_v0p3_vppd 0.5898, model_f_b0_v1p5_ghz 2.837, model_amp_b0_v1p5_vppd 0.5048, model_f_b15_v0p3_ghz 2.603, model_amp_b15_v0p3_vppd 0.8234, model_f_b15_v1p5_ghz 2.495, model_amp_b15_v1p5_vppd 0.7465, model_f_b16_v0p3_ghz 2.572, model_amp_b16_v0p3_vppd 0.766, model_f_b16_v0p9_ghz 2.525, model_amp_b16_v0p9_vppd 0.7326, model_f_b16_v1p5_ghz 2.468, model_amp_b16_v1p5_vppd 0.6928, model_f_b17_v0p3_ghz 2.552, model_amp_b17_v0p3_vppd 0.7515, model_f_b17_v0p9_ghz 2.506, model_amp_b17_v0p9_vppd 0.7181, model_f_b17_v1p5_ghz 2.45, model_amp_b17_v1p5_vppd 0.6837, model_f_b18_v0p9_ghz 2.481, model_amp_b18_v0p9_vppd 0.6979, model_f_b31_v0p3_ghz 2.303, model_amp_b31_v0p3_vppd 0.8712, model_f_b31_v1p5_ghz 2.227, model_amp_b31_v1p5_vppd 0.8153, amplitude_min_vppd 0.7238, amplitude_max_vppd 0.7947, stress_v 2.096, startup_ns 13.75, f_top_ghz 3.009, f_bottom_ghz 2.239, overlap_15_16_pct 69.24, model_error_pct 0.537, model_amp_error_pct 5.96, band_step_mhz 21.99, control_share_of_step 2.09, bracket_margin_mhz 16.5, reach_margin_mhz 47.82, power_mw 4.808
+     - temperature_c 0, noise_density_pa 5.645, scan_band_code 21, band_code 17, amp_code 0, count_chosen 1025, det_v 0.3886, det_reading_vppd 0.6962, det_tank_vppd 0.7002, det_error_pct -0.558, model_f_b0_v0p3_ghz 2.995, model_amp_b0_v0p3_vppd 0.5309, model_f_b0_v1p5_ghz 2.834, model_amp_b0_v1p5_vppd 0.4634, model_f_b15_v0p3_ghz 2.6, model_amp_b15_v0p3_vppd 0.7571, model_f_b15_v1p5_ghz 2.492, model_amp_b15_v1p5_vppd 0.6839, model_f_b16_v0p3_ghz 2.569, model_amp_b16_v0p3_vppd 0.6965, model_f_b16_v0p9_ghz 2.522, model_amp_b16_v0p9_vppd 0.674, model_f_b16_v1p5_ghz 2.465, model_amp_b16_v1p5_vppd 0.6443, model_f_b17_v0p3_ghz 2.549, model_amp_b17_v0p3_vppd 0.6868, model_f_b17_v0p9_ghz 2.503, model_amp_b17_v0p9_vppd 0.6642, model_f_b17_v1p5_ghz 2.447, model_amp_b17_v1p5_vppd 0.6345, model_f_b18_v0p9_ghz 2.478, model_amp_b18_v0p9_vppd 0.6498, model_f_b31_v0p3_ghz 2.302, model_amp_b31_v0p3_vppd 0.8107, model_f_b31_v1p5_ghz 2.225, model_amp_b31_v1p5_vppd 0.7506, amplitude_min_vppd 0.6633, amplitude_max_vppd 0.7294, stress_v 2.079, startup_ns 14.81, f_top_ghz 3.004, f_bottom_ghz 2.236, overlap_15_16_pct 69.28, model_error_pct 0.474, model_amp_error_pct 5.85, band_step_mhz 21.97, control_share_of_step 2.096, bracket_margin_mhz 20.32, reach_margin_mhz 50.13, power_mw 4.674
    * - trimmed
      - ff_hot_cap_high
-     - temperature_c 85, noise_density_pa 8.842, scan_band_code 11, band_code 10, amp_code 9, count_chosen 1025, det_v 0.3647, det_reading_vppd 0.6149, det_tank_vppd 0.6035, det_error_pct 1.897, det_reading_below_vppd 0.5676, model_f_b0_v0p3_ghz 2.944, model_amp_b0_v0p3_vppd 0.607, model_f_b0_v1p5_ghz 2.779, model_amp_b0_v1p5_vppd 0.5048, model_f_b9_v0p9_ghz 2.535, model_amp_b9_v0p9_vppd 0.6282, model_f_b10_v0p3_ghz 2.565, model_amp_b10_v0p3_vppd 0.6419, model_f_b10_v0p9_ghz 2.501, model_amp_b10_v0p9_vppd 0.6031, model_f_b10_v1p5_ghz 2.451, model_amp_b10_v1p5_vppd 0.5702, model_f_b11_v0p9_ghz 2.475, model_amp_b11_v0p9_vppd 0.5836, model_f_b15_v0p3_ghz 2.439, model_amp_b15_v0p3_vppd 0.7386, model_f_b15_v1p5_ghz 2.341, model_amp_b15_v1p5_vppd 0.6691, model_f_b16_v0p3_ghz 2.4, model_amp_b16_v0p3_vppd 0.6909, model_f_b16_v1p5_ghz 2.306, model_amp_b16_v1p5_vppd 0.6333, model_f_b31_v0p3_ghz 2.094, model_amp_b31_v0p3_vppd 0.7635, model_f_b31_v1p5_ghz 2.029, model_amp_b31_v1p5_vppd 0.7038, amplitude_min_vppd 0.5705, amplitude_max_vppd 0.6453, stress_v 2.051, startup_ns 9.29, f_top_ghz 2.944, f_bottom_ghz 2.025, overlap_15_16_pct 60.92, model_error_pct 0.192, model_amp_error_pct 0.53, band_step_mhz 30.63, control_share_of_step 1.602, bracket_margin_mhz 29.13, reach_margin_mhz 54.01, power_mw 6.247
+     - temperature_c 85, noise_density_pa 8.842, scan_band_code 10, band_code 10, amp_code 10, count_chosen 1024, det_v 0.3587, det_reading_vppd 0.6005, det_tank_vppd 0.5882, det_error_pct 2.105, det_reading_below_vppd 0.5551, model_f_b0_v0p3_ghz 2.943, model_amp_b0_v0p3_vppd 0.591, model_f_b0_v1p5_ghz 2.777, model_amp_b0_v1p5_vppd 0.4905, model_f_b9_v0p9_ghz 2.534, model_amp_b9_v0p9_vppd 0.6161, model_f_b10_v0p3_ghz 2.564, model_amp_b10_v0p3_vppd 0.63, model_f_b10_v0p9_ghz 2.5, model_amp_b10_v0p9_vppd 0.5905, model_f_b10_v1p5_ghz 2.45, model_amp_b10_v1p5_vppd 0.557, model_f_b11_v0p9_ghz 2.474, model_amp_b11_v0p9_vppd 0.5705, model_f_b15_v0p3_ghz 2.438, model_amp_b15_v0p3_vppd 0.7259, model_f_b15_v1p5_ghz 2.34, model_amp_b15_v1p5_vppd 0.6595, model_f_b16_v0p3_ghz 2.4, model_amp_b16_v0p3_vppd 0.6822, model_f_b16_v1p5_ghz 2.305, model_amp_b16_v1p5_vppd 0.6236, model_f_b31_v0p3_ghz 2.094, model_amp_b31_v0p3_vppd 0.7557, model_f_b31_v1p5_ghz 2.03, model_amp_b31_v1p5_vppd 0.6969, amplitude_min_vppd 0.5556, amplitude_max_vppd 0.6294, stress_v 2.053, startup_ns 7.83, f_top_ghz 2.943, f_bottom_ghz 2.025, overlap_15_16_pct 61.01, model_error_pct 0.264, model_amp_error_pct 0.4, band_step_mhz 30.62, control_share_of_step 1.601, bracket_margin_mhz 30.37, reach_margin_mhz 55.34, power_mw 6.183
    * - trimmed
      - ff_hot_low_supply
-     - temperature_c 85, noise_density_pa 7.454, scan_band_code 17, band_code 15, amp_code 3, count_chosen 1026, det_v 0.3906, det_reading_vppd 0.687, det_tank_vppd 0.7288, det_error_pct -5.735, det_reading_below_vppd 0.6064, model_f_b0_v0p3_ghz 2.956, model_amp_b0_v0p3_vppd 0.5178, model_f_b0_v1p5_ghz 2.802, model_amp_b0_v1p5_vppd 0.4384, model_f_b14_v0p9_ghz 2.521, model_amp_b14_v0p9_vppd 0.7193, model_f_b15_v0p3_ghz 2.572, model_amp_b15_v0p3_vppd 0.7573, model_f_b15_v0p9_ghz 2.504, model_amp_b15_v0p9_vppd 0.7032, model_f_b15_v1p5_ghz 2.469, model_amp_b15_v1p5_vppd 0.6818, model_f_b16_v0p3_ghz 2.539, model_amp_b16_v0p3_vppd 0.7011, model_f_b16_v0p9_ghz 2.473, model_amp_b16_v0p9_vppd 0.6633, model_f_b16_v1p5_ghz 2.439, model_amp_b16_v1p5_vppd 0.6428, model_f_b31_v0p3_ghz 2.28, model_amp_b31_v0p3_vppd 0.8235, model_f_b31_v1p5_ghz 2.207, model_amp_b31_v1p5_vppd 0.7633, amplitude_min_vppd 0.7032, amplitude_max_vppd 0.7785, stress_v 1.905, startup_ns 18.57, f_top_ghz 2.959, f_bottom_ghz 2.213, overlap_15_16_pct 68.03, model_error_pct 0.268, model_amp_error_pct 3.51, band_step_mhz 23.42, control_share_of_step 1.474, bracket_margin_mhz 21.03, reach_margin_mhz 29.75, power_mw 4.735
+     - temperature_c 85, noise_density_pa 7.454, scan_band_code 17, band_code 15, amp_code 3, count_chosen 1024, det_v 0.3637, det_reading_vppd 0.6221, det_tank_vppd 0.6602, det_error_pct -5.767, det_reading_below_vppd 0.5473, model_f_b0_v0p3_ghz 2.952, model_amp_b0_v0p3_vppd 0.4601, model_f_b0_v1p5_ghz 2.798, model_amp_b0_v1p5_vppd 0.3797, model_f_b14_v0p9_ghz 2.517, model_amp_b14_v0p9_vppd 0.6578, model_f_b15_v0p3_ghz 2.568, model_amp_b15_v0p3_vppd 0.6857, model_f_b15_v0p9_ghz 2.5, model_amp_b15_v0p9_vppd 0.6459, model_f_b15_v1p5_ghz 2.465, model_amp_b15_v1p5_vppd 0.6241, model_f_b16_v0p3_ghz 2.535, model_amp_b16_v0p3_vppd 0.645, model_f_b16_v0p9_ghz 2.469, model_amp_b16_v0p9_vppd 0.6046, model_f_b16_v1p5_ghz 2.435, model_amp_b16_v1p5_vppd 0.5826, model_f_b31_v0p3_ghz 2.277, model_amp_b31_v0p3_vppd 0.7541, model_f_b31_v1p5_ghz 2.204, model_amp_b31_v1p5_vppd 0.6929, amplitude_min_vppd 0.6363, amplitude_max_vppd 0.7072, stress_v 1.887, startup_ns 22.17, f_top_ghz 2.954, f_bottom_ghz 2.209, overlap_15_16_pct 68.11, model_error_pct 0.222, model_amp_error_pct 3.04, band_step_mhz 23.36, control_share_of_step 1.469, bracket_margin_mhz 16.13, reach_margin_mhz 34.44, power_mw 4.56
    * - trimmed
      - ss_cold_cap_low
-     - temperature_c 0, noise_density_pa 5.718, scan_band_code 19, band_code 16, amp_code 1, count_chosen 1020, det_v 0.4005, det_reading_vppd 0.7259, det_tank_vppd 0.7751, det_error_pct -6.343, det_reading_below_vppd 0.6226, model_f_b0_v0p3_ghz 2.949, model_amp_b0_v0p3_vppd 0.5889, model_f_b0_v1p5_ghz 2.783, model_amp_b0_v1p5_vppd 0.497, model_f_b15_v0p3_ghz 2.584, model_amp_b15_v0p3_vppd 0.8378, model_f_b15_v0p9_ghz 2.522, model_amp_b15_v0p9_vppd 0.7951, model_f_b15_v1p5_ghz 2.471, model_amp_b15_v1p5_vppd 0.7566, model_f_b16_v0p3_ghz 2.551, model_amp_b16_v0p3_vppd 0.7759, model_f_b16_v0p9_ghz 2.491, model_amp_b16_v0p9_vppd 0.732, model_f_b16_v1p5_ghz 2.441, model_amp_b16_v1p5_vppd 0.6953, model_f_b17_v0p9_ghz 2.473, model_amp_b17_v0p9_vppd 0.7162, model_f_b31_v0p3_ghz 2.302, model_amp_b31_v0p3_vppd 0.8912, model_f_b31_v1p5_ghz 2.221, model_amp_b31_v1p5_vppd 0.8319, amplitude_min_vppd 0.7399, amplitude_max_vppd 0.8156, stress_v 1.913, startup_ns 16.19, f_top_ghz 2.956, f_bottom_ghz 2.223, overlap_15_16_pct 70.75, model_error_pct 0.212, model_amp_error_pct 6.02, band_step_mhz 24.68, control_share_of_step 1.993, bracket_margin_mhz 20.67, reach_margin_mhz 49.38, power_mw 3.752
+     - temperature_c 0, noise_density_pa 5.718, scan_band_code 18, band_code 16, amp_code 1, count_chosen 1018, det_v 0.3707, det_reading_vppd 0.6586, det_tank_vppd 0.707, det_error_pct -6.836, det_reading_below_vppd 0.5634, model_f_b0_v0p3_ghz 2.944, model_amp_b0_v0p3_vppd 0.5261, model_f_b0_v1p5_ghz 2.779, model_amp_b0_v1p5_vppd 0.4538, model_f_b15_v0p3_ghz 2.58, model_amp_b15_v0p3_vppd 0.7679, model_f_b15_v0p9_ghz 2.517, model_amp_b15_v0p9_vppd 0.7213, model_f_b15_v1p5_ghz 2.466, model_amp_b15_v1p5_vppd 0.6871, model_f_b16_v0p3_ghz 2.546, model_amp_b16_v0p3_vppd 0.7016, model_f_b16_v0p9_ghz 2.486, model_amp_b16_v0p9_vppd 0.6709, model_f_b16_v1p5_ghz 2.437, model_amp_b16_v1p5_vppd 0.6442, model_f_b17_v0p9_ghz 2.468, model_amp_b17_v0p9_vppd 0.6602, model_f_b31_v0p3_ghz 2.301, model_amp_b31_v0p3_vppd 0.8302, model_f_b31_v1p5_ghz 2.218, model_amp_b31_v1p5_vppd 0.766, amplitude_min_vppd 0.6746, amplitude_max_vppd 0.7449, stress_v 1.896, startup_ns 18, f_top_ghz 2.95, f_bottom_ghz 2.219, overlap_15_16_pct 70.86, model_error_pct 0.21, model_amp_error_pct 5.82, band_step_mhz 24.55, control_share_of_step 1.988, bracket_margin_mhz 15.49, reach_margin_mhz 44.56, power_mw 3.617
    * - trimmed
      - ss_hot
-     - temperature_c 85, noise_density_pa 8.894, scan_band_code 9, band_code 9, amp_code 11, count_chosen 1027, det_v 0.3723, det_reading_vppd 0.6296, det_tank_vppd 0.6512, det_error_pct -3.315, det_reading_below_vppd 0.5846, model_f_b0_v0p3_ghz 2.904, model_amp_b0_v0p3_vppd 0.6204, model_f_b0_v1p5_ghz 2.734, model_amp_b0_v1p5_vppd 0.5129, model_f_b8_v0p9_ghz 2.535, model_amp_b8_v0p9_vppd 0.6686, model_f_b9_v0p3_ghz 2.583, model_amp_b9_v0p3_vppd 0.6931, model_f_b9_v0p9_ghz 2.507, model_amp_b9_v0p9_vppd 0.6484, model_f_b9_v1p5_ghz 2.461, model_amp_b9_v1p5_vppd 0.6186, model_f_b10_v0p9_ghz 2.474, model_amp_b10_v0p9_vppd 0.623, model_f_b15_v0p3_ghz 2.429, model_amp_b15_v0p3_vppd 0.7846, model_f_b15_v1p5_ghz 2.328, model_amp_b15_v1p5_vppd 0.6989, model_f_b16_v0p3_ghz 2.392, model_amp_b16_v0p3_vppd 0.7322, model_f_b16_v1p5_ghz 2.294, model_amp_b16_v1p5_vppd 0.6621, model_f_b31_v0p3_ghz 2.101, model_amp_b31_v0p3_vppd 0.8191, model_f_b31_v1p5_ghz 2.033, model_amp_b31_v1p5_vppd 0.7581, amplitude_min_vppd 0.6185, amplitude_max_vppd 0.7038, stress_v 1.884, startup_ns 10.61, f_top_ghz 2.9, f_bottom_ghz 2.028, overlap_15_16_pct 62.78, model_error_pct 0.236, model_amp_error_pct 1.51, band_step_mhz 31.84, control_share_of_step 1.424, bracket_margin_mhz 30.53, reach_margin_mhz 43.02, power_mw 5.027
+     - temperature_c 85, noise_density_pa 8.895, scan_band_code 9, band_code 9, amp_code 12, count_chosen 1026, det_v 0.3637, det_reading_vppd 0.609, det_tank_vppd 0.629, det_error_pct -3.178, det_reading_below_vppd 0.565, model_f_b0_v0p3_ghz 2.902, model_amp_b0_v0p3_vppd 0.599, model_f_b0_v1p5_ghz 2.733, model_amp_b0_v1p5_vppd 0.4917, model_f_b8_v0p9_ghz 2.532, model_amp_b8_v0p9_vppd 0.6514, model_f_b9_v0p3_ghz 2.58, model_amp_b9_v0p3_vppd 0.6765, model_f_b9_v0p9_ghz 2.505, model_amp_b9_v0p9_vppd 0.6308, model_f_b9_v1p5_ghz 2.458, model_amp_b9_v1p5_vppd 0.6003, model_f_b10_v0p9_ghz 2.471, model_amp_b10_v0p9_vppd 0.6047, model_f_b15_v0p3_ghz 2.427, model_amp_b15_v0p3_vppd 0.7647, model_f_b15_v1p5_ghz 2.325, model_amp_b15_v1p5_vppd 0.6841, model_f_b16_v0p3_ghz 2.39, model_amp_b16_v0p3_vppd 0.7129, model_f_b16_v1p5_ghz 2.292, model_amp_b16_v1p5_vppd 0.6476, model_f_b31_v0p3_ghz 2.1, model_amp_b31_v0p3_vppd 0.8051, model_f_b31_v1p5_ghz 2.032, model_amp_b31_v1p5_vppd 0.7433, amplitude_min_vppd 0.597, amplitude_max_vppd 0.6805, stress_v 1.884, startup_ns 9.14, f_top_ghz 2.898, f_bottom_ghz 2.027, overlap_15_16_pct 62.9, model_error_pct 0.236, model_amp_error_pct 0.58, band_step_mhz 31.82, control_share_of_step 1.422, bracket_margin_mhz 28.47, reach_margin_mhz 45.12, power_mw 4.943

@@ -75,40 +75,38 @@ The swing grew 9.5% from 0.9 to 0.3 V of control
   reading 6% low at ss with 85 C, the swing at 0.3 V reached 0.745 Vppd there. The varactor went from W 560 to
   450: each side now spans at least 1.42 band steps, and the crossing's swing at 0.3 V is 0.712 Vppd.
 
-Start-up loop gain under 2 at the trimmed code
-  At band 31 and the code that the trim chose, the small-signal loop gain of the drawn core on the coil was 2.01 at
-  tt, 2.12 at ss_cold, 1.86 at ff_hot (AMP 3) and 1.79 at ss with 1.71 V, 85 C and R/C high (AMP 13; 1.94 at AMP
-  15, ``signoff sim signoff/tank_core.toml startup_gain --corner ss_cold --at temp=85 --at amp=13,15``). First
-  attempt: at fixed current a 1.33 times wider pair lowered it at ff_hot from 1.85 to 1.76. Second: a 1.67 times
-  wider one, to 1.67, because its capacitance lowers band 31's frequency and the coil's parallel resistance with
-  it. Third attempt, kept: a steeper band weighting of the tail. The reference went from 8 uA segments, 7 fixed
-  and 1, 2 and 4 switched by BAND2, BAND3 and BAND4, to 12 fixed and 5, 6 and 11, so that bands 28-31 get 2.8 times
-  the tail of bands 0-3, where they had 2.0, while bands 8-11, where ss with 85 C trims, keep about theirs. With 4
-  uA segments (the turn-around diode M3 in ten) the loop gain at band 31 at ss with 85 C was 2.19 at AMP 12 and 2.29
-  at AMP 13; the segments are now 3.6 uA (M3 in eleven, next note but one). In the trimmed bench (``signoff sim
-  signoff/vco.toml trimmed``, with the detector change below) the trim lands on AMP 3 at tt and ff_hot, 7 at
-  ss_cold and 12 at ss with 85 C, where tank_core's loop gain is 2.24, 2.23, 2.56 and 2.05. The costs: bands 12-15
-  get the same tail as bands 16-19, so band 15 swings about 5% more than band 16 at one code (at ff_hot, AMP 2 with
-  4 uA segments, band 15 swung 0.729 Vppd in a trial of the model that chose it, band 16 0.692), and start-up from
-  EN takes 18 to 22 ns at tt, ff_hot and ff, 1.71 V, where it took 11 to 12.
+Start-up loop gain under 2 at the trimmed code (open)
+  At band 31 and the code that the trim chose, the small-signal loop gain of the drawn core on the coil is 2.01 at
+  tt (AMP 4), 2.12 at ss_cold (AMP 7), 2.02 at ff_hot (AMP 4) and 1.79 at ss with 1.71 V, 85 C and R/C high (AMP
+  13; 1.94 at AMP 15, ``signoff sim signoff/tank_core.toml startup_gain --corner ss_cold --at temp=85 --at
+  amp=13,15``). First attempt: at fixed current a 1.33 times wider pair lowered it at ff_hot from 1.85 to 1.76.
+  Second: a 1.67 times wider one, to 1.67, because its capacitance lowers band 31's frequency and the coil's
+  parallel resistance with it. Third: a steeper band weighting of the tail, not kept. The reference went from 8 uA
+  segments, 7 fixed and 1, 2 and 4 switched by BAND2, BAND3 and BAND4, to 4 uA segments (the turn-around diode M3
+  in ten), 12 fixed and 5, 6 and 11, so that bands 28-31 got 2.8 times the tail of bands 0-3 where they had 2.0.
+  At ss with 85 C the loop gain at band 31 rose to 2.19 at AMP 12 and 2.29 at AMP 13, and with the segments at 3.6
+  uA (eleven) the trimmed bench met every row at the CI corners, trimming AMP 3, 7, 3 and 12 at tt, ss_cold, ff_hot
+  and ss with 85 C with loop gains of 2.24, 2.56, 2.23 and 2.05. But the current came from bands 0-3: at tt, AMP 3,
+  band 0 swung 0.49 Vppd at 0.3 V and 0.41 at 1.5 V, under the 0.48 Vppd that the buffer is sized for, its loop
+  gain was 1.53 at AMP 2 (1.06 at tt with 85 C), and the model bench's mismatch samples trimmed AMP 2 and stopped,
+  since the model, fitted over 0.1 to 0.9 Vppd, gave no oscillation at all for bands 1 to 3 at AMP 2 with tt's
+  nominal parameters (where the transistors' band 0 still has a loop gain of 1.53). The weighting is a sum of switched segments, so bands 12-19 always get the
+  mean of bands 0-3 and 28-31: more tail at band 31 against the trimmed band is taken from band 0. The core went
+  back to the first weighting. The row stays in signoff/pending; what remains is more gm for the current at band
+  31 without its capacitance, which the pair's width does not give.
 
 The reference diode broke the latch-up rule once it was W 16
-  With ten 4 uA segments the turn-around diode M3 was W 16, and drawn in one finger its diffusion reached more
-  than 15 um from the row's tap along the bottom (Magic, LU.3, two errors at the axis). It is drawn in two fingers,
-  now of 8.8 with eleven segments.
+  In the third attempt above the turn-around diode M3 was W 16, and drawn in one finger its diffusion reached more
+  than 15 um from the row's tap along the bottom (Magic, LU.3, two errors at the axis). It was drawn in two
+  fingers; the attempt was not kept.
 
 The steeper weighting left the high-Q crossings below the DAC's first code
-  With 4 uA segments the CI corners trimmed at AMP 2 (tt, ff_hot) to 11 (ss with 85 C) and swung at most 0.693 to
-  0.704 Vppd, but ``make crossings`` on that tree found ff, 1.89 V, 0 C at AMP 0 with DET at 0.763 Vppd, swinging
-  0.795 Vppd and with the model 0.537% off the transistors (its band 31 swung 0.87 Vppd there, near the top of the
-  0.1 to 0.9 Vppd over which it is characterised); and ss, 1.71 V, 0 C, R/C low at AMP 1, 0.816 Vppd. The turn-around diode went to eleven segments, 3.6 uA
-  each, which moves every code's current down by about a step at the low codes: AMP 3 now carries what AMP 2 did.
-  The CI corners then trim at AMP 3, 7, 3 and 12 and swing at most 0.710 (tt), 0.695 (ss_cold), 0.709 (ff_hot)
-  and 0.681 Vppd (ss with 85 C), and ff with 1.71 V at AMP 3 swings 0.707 (``signoff sim signoff/vco.toml
-  trimmed``). At the crossings (``signoff sim crossings/vco.toml trimmed --corner
-  ff_cold,ss_cold_cap_low,ff_hot_cap_high``) ff, 0 C still takes AMP 0 (DET 0.696 Vppd) and swings 0.729 Vppd
-  with the model 0.474% off, and ss, 0 C, R/C low takes AMP 1 at 0.745 Vppd, against 0.729 with the first
-  weighting; ``doc/crossings.rst`` has the whole crossing run.
+  Also in the third attempt above: with 4 uA segments the CI corners trimmed at AMP 2 (tt, ff_hot) to 11 (ss with
+  85 C), but ``make crossings`` on that tree found ff, 1.89 V, 0 C at AMP 0 with DET at 0.763 Vppd, swinging
+  0.795 Vppd, with the model 0.537% off the transistors (its band 31 swung 0.87 Vppd there, near the top of the
+  0.1 to 0.9 Vppd over which it is characterised), and ss, 1.71 V, 0 C, R/C low at AMP 1, 0.816 Vppd. With the
+  segments at 3.6 uA, AMP 3 carried what AMP 2 had, and the crossings (``signoff sim crossings/vco.toml trimmed
+  --corner ff_cold,ss_cold_cap_low,ff_hot_cap_high``) swung 0.729 and 0.745 Vppd with the model 0.474% off.
 
 Detector
 --------
@@ -185,7 +183,7 @@ DET read 3 to 4% lower at 85 C than at 0 C
   the hot readings at 0.6 Vppd came to -1.9, -2.9 and -1.9%; at four times (eight sinks), kept, to -1.0, -2.0 and
   -1.2%, with 0 C at -0.7, -2.3 and -0.6%. The line, refitted by lovat/fit_detector.py, is DET = 0.0603 V + 0.4947
   Vppd: the replica's extra current lifts DET by about 86 mV at every swing. The trimmed bench now reads the tank
-  1.4% low at tt, 2.8% at ss_cold, 1.9% at ff_hot and 3.3% at ss with 85 C, and the worst of the 10 mismatch
+  1.5% low at tt, 3.0% at ss_cold, 2.0% at ff_hot and 3.3% at ss with 85 C, and the worst of the 10 mismatch
   samples rose from 4.6 to 5.8%.
 
 DET read 5% low at ff, 1.71 V, 85 C
@@ -197,11 +195,10 @@ DET read 5% low at ff, 1.71 V, 85 C
   refitted: the replica at four times the density (above) read -5.1% at 0.6 Vppd, about as before; the
   followers' body on their sources, in a p-well of their own in deep n-well, read -5.2%, and slowed DET at
   ss_cold, 0 C, to 101 ns; three times the followers' current read -3.3%, but ss_cold read 5.7% low at 0 C and
-  settled in 104 to 111 ns. The last two were not kept. With the steeper band weighting in 4 uA segments the trim
-  at that crossing took band 15 at AMP 3 (a step of 10% over AMP 2) and swung 0.779 Vppd at 0.3 V, against 0.723
-  before, where the transistors' own DET at AMP 2 read 0.6065 Vppd, over the target, and the model's under it. In
-  3.6 uA segments AMP 3 carries about what AMP 2 did, and the row is met at 0.707 Vppd: by where the landing
-  falls (the note on the amplitude window below), not by a mend of the detector, which still reads 5.8% low there.
+  settled in 104 to 111 ns. The last two were not kept. With the steeper band weighting in 4 uA segments (Core
+  and bank above) the trim at that crossing took band 15 at AMP 3 and swung 0.779 Vppd at 0.3 V; in 3.6 uA
+  segments it met the row at 0.707 Vppd, by where the landing fell. On the kept core the trim takes band 15 at AMP
+  5 and swings 0.723 Vppd, with DET 5.8% under the tank. Not mended; the row stays in signoff/pending.
 
 The detector settling row ran no amplitude
   Its deck takes the swing from the row's amplitude_vppd, which the row did not give, so every run stopped in
@@ -351,22 +348,25 @@ The trimmed amplitude reached 0.743 Vppd at ff_hot once the tester's count chose
   amp=3,4``), so at ff_hot one DAC step spans both the start-up margin and the top of the amplitude window. The
   mend needs finer tail steps where ff_hot trims, such as a DAC whose steps are a constant ratio, or a swing that
   varies less with the control voltage. Re-fitting the
-  detector's line over the three corners moves the reading at AMP 3 only from 0.596 to 0.598 Vppd. Mended for the
-  locked corners by the steeper band weighting (Core and bank above): ff_hot now trims band 16 at AMP 3 and swings
-  0.709 Vppd at most. A trial of the model with the pair taken at five tail currents in place of three lowered its
-  amplitude error at the chosen codes at ff_hot from 4.8 to 3.6%, moved its choice to band 15, and the trim took
-  band 15 at AMP 2, where the transistors swung 0.729 Vppd; the trial was not kept. The row holds by where the
-  landing falls, as the next note shows.
+  detector's line over the three corners moves the reading at AMP 3 only from 0.596 to 0.598 Vppd. The steeper
+  band weighting (Core and bank above) met it, trimming band 16 at AMP 3 with 0.709 Vppd at most, but was not kept.
+  A trial of the model with the pair taken at five tail currents in place of three lowered its amplitude error at
+  the chosen codes at ff_hot from 4.8 to 3.6% under that weighting, moved its choice to band 15, and the trim took
+  band 15 at AMP 2, where the transistors swung 0.729 Vppd; the trial was not kept either. With the detector's
+  replica at four times the density (Detector above) DET reads the tank 1.9% low at ff_hot where it read 3.7%, the
+  model's count puts band 15 nearest 2.5 GHz, and the trim takes band 15 at AMP 4, 0.693 Vppd at most, as the
+  search on transistors did. The row holds by where the landing falls, as the next note shows.
 
 The amplitude window is narrower than a DAC step
-  From the trimmed bench's DET at the chosen code and the one below (the runs with 4 uA reference segments), the
-  tail current at which DET reaches 0.6
+  From the trimmed bench's DET at the chosen code and the one below (the runs of the steeper weighting in 4 uA
+  segments, Core and bank above), the tail current at which DET reaches 0.6
   Vppd and the one at which the swing at 0.3 V reaches 0.72 Vppd lie 4.7% apart on band 16 at ff_hot, 6% on band
   15 there, about 6% at tt and 2.9% at ss with 85 C (DET 3.3% low there and the swing 8% up from 0.9 to 0.3 V).
   The DAC steps 11% from AMP 1 to 2 and 5% from AMP 10 to 11, and a trim that stops at the first code reaching the
   target lands anywhere in a step, so the upper amplitude row holds where the 0.6 Vppd point falls low in a step
-  and misses where it falls high: the run names which. The range that the corners need (ff at 0 C with R low
-  trims AMP 0 and still reads 0.696 Vppd; ss at 85 C with R high takes AMP 12 with three codes in hand) is about
+  and misses where it falls high: the run names which. On the kept core, ss at 85 C reads 0.597 Vppd at AMP 12,
+  0.003 under the target, and swings 0.713 Vppd at AMP 13. The range that the corners need (ff at 0 C with R low
+  trims AMP 0 and still reads 0.653 Vppd; ss at 85 C with R high takes AMP 13 with two codes in hand) is about
   2.9 to 1, and 16 codes over that range cannot step finer than 7.4% even in equal ratios. What would close it is
   a fifth amplitude bit, a tail that follows the coil's loss with temperature (about 2.2 to 1 left for the code),
   or a DAC in equal ratios together with a detector within 1% of the tank.

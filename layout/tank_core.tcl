@@ -22,8 +22,8 @@ set tail_unit_w 8
 set tail_diode {M5 NT 7.81}
 set tail_units {M10 TF 8 M11 TD0 1 M12 TD1 2 M13 TD2 4 M14 TD3 8}   ;# fixed F, then the DAC
 set ref_unit {w 1.6 l 1}
-set ref_units {M4 NT 12 M60 SG2 5 M61 SG3 6 M62 SG4 11}            ;# mirrors of the PB diode M3
-set ref_diode_w 17.6                   ;# M3 in two fingers of 8.8, within LU.3 of the row's tap
+set ref_units {M4 NT 7 M60 SG2 1 M61 SG3 2 M62 SG4 4}               ;# mirrors of the PB diode M3
+set ref_diode_w 8
 set bank_unit 5.3
 set bank_switch_w 8                     ;# finger width of M1, M6, M11, M16, M21
 set bank_column 8                       ;# units in a column of the MIM arrays
@@ -102,7 +102,7 @@ proc reference_row {} {
         lappend row [mos ${name}_$i p $w $l 1 [list $drain PB VDD]]
     }
     set middle [expr {[llength $row] / 2}]
-    return [linsert $row $middle [mos M3 p $ref_diode_w $l 2 {PB PB VDD}]]
+    return [linsert $row $middle [mos M3 p $ref_diode_w $l 1 {PB PB VDD}]]
 }
 
 # a resistor in straight pieces in series, the inner nodes alternating below and above

@@ -431,8 +431,8 @@ N 2520 1340 2580 1340 {}
 C {sky130_fd_pr/res_high_po.sym} 220 240 0 0 {name=R1 W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 240 400 0 1 {name=M1 L=1 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 400 0 0 {name=M2 L=1 W=4 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 520 -540 0 1 {name=M3 L=1 W=1.6 nf=1 mult=11 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 760 -540 0 0 {name=M4 L=1 W=1.6 nf=1 mult=12 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -540 0 1 {name=M3 L=1 W=1.6 nf=1 mult=5 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -540 0 0 {name=M4 L=1 W=1.6 nf=1 mult=7 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 760 400 0 0 {name=M5 L=0.5 W=7.81 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=M10 L=0.5 W=8 nf=1 mult=8 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 400 0 0 {name=M11 L=0.5 W=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -478,9 +478,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 2120 1420 0 0 {name=M50 L=0.15 W=2 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet_01v8.sym} 2120 1540 0 0 {name=M51 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 1260 0 0 {name=M52 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 1420 0 0 {name=M53 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -540 0 0 {name=M60 L=1 W=1.6 nf=1 mult=5 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -540 0 0 {name=M61 L=1 W=1.6 nf=1 mult=6 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 -540 0 0 {name=M62 L=1 W=1.6 nf=1 mult=11 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -540 0 0 {name=M60 L=1 W=1.6 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -540 0 0 {name=M61 L=1 W=1.6 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -540 0 0 {name=M62 L=1 W=1.6 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M63 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -400 0 0 {name=M64 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -400 0 0 {name=M65 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -549,21 +549,21 @@ C {lab_wire.sym} 2140 1480 1 0 {name=l60 lab=NS3}
 C {lab_pin.sym} 2280 1260 0 0 {name=l61 lab=AMP3}
 C {lab_wire.sym} 2380 1340 0 0 {name=l62 lab=A3N}
 C {lab_pin.sym} 2580 1340 0 1 {name=l63 lab=AE3}
-T {tail reference: 3.6 uA segments from the 40 uA turn-around} 720 -760 0 0 0.3 0.3 {}
+T {tail reference: 8 uA segments from the 40 uA turn-around} 720 -760 0 0 0.3 0.3 {}
 T {bias: IBIAS into the reference diode} 60 60 0 0 0.3 0.3 {}
 T {pin isolation, about 2.7 k} 240 180 0 0 0.2 0.2 {}
 T {reference diode, 20 uA: keep W=4 L=1, detector and buffer mirror NBIAS with L=1} 100 530 0 0 0.2 0.2 {}
 T {2x reference, 40 uA} 420 560 0 0 0.2 0.2 {}
-T {turn-around diode, 40 uA: eleven segments as the reference's, so that narrow-width effects cancel} 0 -440 0 0 0.2 0.2 {}
-T {reference segments of 3.6 uA: 12 fixed, 44 uA into the tail diode at bands 0-3} 720 -690 0 0 0.2 0.2 {}
-T {BAND2 reference segments, 18 uA: with BAND3's, as much as BAND4's, so bands 12-15 run as 16-19} 1030 -490 0 0 0.2 0.2 {}
-T {BAND3 reference segments, 22 uA} 1270 -490 0 0 0.2 0.2 {}
-T {BAND4 reference segments, 40 uA. Band 31 gets 2.8 times band 0's tail, for a start-up loop gain of 2 at band 31 at the trimmed code} 1600 -550 0 0 0.2 0.2 {}
+T {turn-around diode, 40 uA: five segments as the reference's, so that narrow-width effects cancel} 0 -440 0 0 0.2 0.2 {}
+T {reference segments of 8 uA: 7 fixed, 56 uA into the tail diode at bands 0-3} 720 -690 0 0 0.2 0.2 {}
+T {BAND2 reference segment, 8 uA} 1030 -490 0 0 0.2 0.2 {}
+T {BAND3 reference segment, 16 uA} 1270 -490 0 0 0.2 0.2 {}
+T {BAND4 reference segment, 32 uA. The tail follows 1/f^2 of the band, which keeps every band's swing within 15%} 1600 -550 0 0 0.2 0.2 {}
 T {segment switch, on when BAND2 is high} 1030 -362 0 0 0.2 0.2 {}
 T {segment switch} 1270 -362 0 0 0.2 0.2 {}
 T {segment switch} 1510 -362 0 0 0.2 0.2 {}
-T {tail diode: tail unit 45 uA at bands 0-3, 127 uA at bands 28-31} 560 530 0 0 0.2 0.2 {}
-T {fixed tail, 8 units = 0.35 of the top: the trim spans the coil's Q of 5.6 to 10.8 with steps of 5 to 12%} 1040 560 0 0 0.2 0.2 {}
+T {tail diode: tail unit 57 uA at bands 0-3, 8 uA more for each step of BAND[4:2]} 560 530 0 0 0.2 0.2 {}
+T {fixed tail, 8 units = 0.35 of the top: the trim spans the coil's Q of 5.6 to 10.8 with steps of 5 to 9%} 1040 560 0 0 0.2 0.2 {}
 T {DAC LSB: one unit, 0.043 of the top} 1300 530 0 0 0.2 0.2 {}
 T {DAC bit 1: 2 units} 1540 530 0 0 0.2 0.2 {}
 T {DAC bit 2: 4 units} 1780 530 0 0 0.2 0.2 {}
