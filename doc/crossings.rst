@@ -3,7 +3,7 @@ Crossings
 
 Each bench run once at the five crossings of the plan that the locked corners leave out, with the corners of crossings/vco.toml: ss_hot (ss, 1.71 V, 85 C, R/C high), ff_hot_low_supply (ff, 1.71 V, 85 C, R/C low), ff_cold (ff, 1.89 V, 0 C, R/C low), ss_cold_cap_low (ss, 1.71 V, 0 C, R/C low) and ff_hot_cap_high (ff, 1.89 V, 85 C, R/C high). The tables are written by ``python3 -m lovat.crossings`` from the run of ``make crossings`` and are not edited by hand. Mismatch samples were not run.
 
-Run: make crossings on eb5d9dc, 2026-12-25.
+Run: make crossings on 61d10c5, 2026-12-25.
 
 Rows
 ----
@@ -18,227 +18,227 @@ Rows
      - result
    * - startup
      - ss_hot
-     - 9.14 ns
+     - 10.32 ns
      - at most 100
      - met
    * - startup
      - ff_hot_low_supply
-     - 22.17 ns
+     - 12.11 ns
      - at most 100
      - met
    * - startup
      - ff_cold
-     - 14.81 ns
+     - 12.69 ns
      - at most 100
      - met
    * - startup
      - ss_cold_cap_low
-     - 18 ns
+     - 12.19 ns
      - at most 100
      - met
    * - startup
      - ff_hot_cap_high
-     - 7.83 ns
+     - 9.24 ns
      - at most 100
      - met
    * - coverage_top
      - ss_hot
-     - 2.89812 GHz
+     - 2.91632 GHz
      - at least 2.7
      - met
    * - coverage_top
      - ff_hot_low_supply
-     - 2.9543 GHz
+     - 2.97408 GHz
      - at least 2.7
      - met
    * - coverage_top
      - ff_cold
-     - 3.00433 GHz
+     - 3.01239 GHz
      - at least 2.7
      - met
    * - coverage_top
      - ss_cold_cap_low
-     - 2.95018 GHz
+     - 2.96857 GHz
      - at least 2.7
      - met
    * - coverage_top
      - ff_hot_cap_high
-     - 2.94292 GHz
+     - 2.95969 GHz
      - at least 2.7
      - met
    * - coverage_bottom
      - ss_hot
-     - 2.02679 GHz
+     - 2.01558 GHz
      - at most 2.3
      - met
    * - coverage_bottom
      - ff_hot_low_supply
-     - 2.20874 GHz
+     - 2.20648 GHz
      - at most 2.3
      - met
    * - coverage_bottom
      - ff_cold
-     - 2.23576 GHz
+     - 2.22511 GHz
      - at most 2.3
      - met
    * - coverage_bottom
      - ss_cold_cap_low
-     - 2.2192 GHz
+     - 2.21232 GHz
      - at most 2.3
      - met
    * - coverage_bottom
      - ff_hot_cap_high
-     - 2.0245 GHz
+     - 2.01713 GHz
      - at most 2.3
      - met
    * - overlap_15_16
      - ss_hot
-     - 62.9 %
+     - 71.53 %
      - at least 30
      - met
    * - overlap_15_16
      - ff_hot_low_supply
-     - 68.11 %
+     - 73.88 %
      - at least 30
      - met
    * - overlap_15_16
      - ff_cold
-     - 69.28 %
+     - 74.07 %
      - at least 30
      - met
    * - overlap_15_16
      - ss_cold_cap_low
-     - 70.86 %
+     - 76.48 %
      - at least 30
      - met
    * - overlap_15_16
      - ff_hot_cap_high
-     - 61.01 %
+     - 68.18 %
      - at least 30
      - met
    * - amplitude_low
      - ss_hot
-     - 0.597 Vppd
+     - 0.6266 Vppd
      - at least 0.48
      - met
    * - amplitude_low
      - ff_hot_low_supply
-     - 0.6363 Vppd
+     - 0.6511 Vppd
      - at least 0.48
      - met
    * - amplitude_low
      - ff_cold
-     - 0.6633 Vppd
+     - 0.6141 Vppd
      - at least 0.48
      - met
    * - amplitude_low
      - ss_cold_cap_low
-     - 0.6746 Vppd
+     - 0.706 Vppd
      - at least 0.48
      - met
    * - amplitude_low
      - ff_hot_cap_high
-     - 0.5556 Vppd
+     - 0.5925 Vppd
      - at least 0.48
      - met
    * - amplitude_high
      - ss_hot
-     - 0.6805 Vppd
+     - 0.7125 Vppd
      - at most 0.72
      - met
    * - amplitude_high
      - ff_hot_low_supply
-     - 0.7072 Vppd
-     - at most 0.72
-     - met
-   * - amplitude_high
-     - ff_cold
-     - 0.7294 Vppd
+     - 0.7229 Vppd
      - at most 0.72
      - missed
    * - amplitude_high
+     - ff_cold
+     - 0.6765 Vppd
+     - at most 0.72
+     - met
+   * - amplitude_high
      - ss_cold_cap_low
-     - 0.7449 Vppd
+     - 0.7789 Vppd
      - at most 0.72
      - missed
    * - amplitude_high
      - ff_hot_cap_high
-     - 0.6294 Vppd
+     - 0.6689 Vppd
      - at most 0.72
      - met
    * - stress
      - ss_hot
-     - 1.8844 V
+     - 1.8866 V
      - at most 2.1
      - met
    * - stress
      - ff_hot_low_supply
-     - 1.8869 V
+     - 1.8909 V
      - at most 2.1
      - met
    * - stress
      - ff_cold
-     - 2.0786 V
+     - 2.0643 V
      - at most 2.1
      - met
    * - stress
      - ss_cold_cap_low
-     - 1.8956 V
+     - 1.9047 V
      - at most 2.1
      - met
    * - stress
      - ff_hot_cap_high
-     - 2.0534 V
+     - 2.057 V
      - at most 2.1
      - met
    * - power
      - ss_hot
-     - 4.943 mW
+     - 5.038 mW
      - at most 12
      - met
    * - power
      - ff_hot_low_supply
-     - 4.56 mW
+     - 4.567 mW
      - at most 12
      - met
    * - power
      - ff_cold
-     - 4.674 mW
+     - 4.567 mW
      - at most 12
      - met
    * - power
      - ss_cold_cap_low
-     - 3.617 mW
+     - 3.657 mW
      - at most 12
      - met
    * - power
      - ff_hot_cap_high
-     - 6.183 mW
+     - 6.312 mW
      - at most 12
      - met
    * - model_agreement
      - ss_hot
-     - 0.236 %
+     - 0.201 %
      - at most 0.5
      - met
    * - model_agreement
      - ff_hot_low_supply
-     - 0.222 %
+     - 0.075 %
      - at most 0.5
      - met
    * - model_agreement
      - ff_cold
-     - 0.474 %
+     - 0.328 %
      - at most 0.5
      - met
    * - model_agreement
      - ss_cold_cap_low
-     - 0.21 %
+     - 0.205 %
      - at most 0.5
      - met
    * - model_agreement
      - ff_hot_cap_high
-     - 0.264 %
+     - 0.176 %
      - at most 0.5
      - met
    * - detector
@@ -393,52 +393,52 @@ Rows
      - met
    * - function_typical
      - ss_hot
-     - 0.21392 counts
+     - 0.24859 counts
      - at most 1
      - met
    * - function_typical
      - ff_hot_low_supply
-     - 0.01746 counts
+     - 0.041624 counts
      - at most 1
      - met
    * - function_typical
      - ff_cold
-     - 0.36268 counts
+     - 0.64967 counts
      - at most 1
      - met
    * - function_typical
      - ss_cold_cap_low
-     - 0.16932 counts
+     - 0.13874 counts
      - at most 1
      - met
    * - function_typical
      - ff_hot_cap_high
-     - 0.018932 counts
+     - 0.95479 counts
      - at most 1
      - met
    * - function
      - ss_hot
-     - 0.21392 counts
+     - 0.24859 counts
      - at most 1
      - met
    * - function
      - ff_hot_low_supply
-     - 0.01746 counts
+     - 0.041624 counts
      - at most 1
      - met
    * - function
      - ff_cold
-     - 0.36268 counts
+     - 0.64967 counts
      - at most 1
      - met
    * - function
      - ss_cold_cap_low
-     - 0.16932 counts
+     - 0.13874 counts
      - at most 1
      - met
    * - function
      - ff_hot_cap_high
-     - 0.018932 counts
+     - 0.95479 counts
      - at most 1
      - met
    * - detector_stability
@@ -543,87 +543,87 @@ Rows
      - missed
    * - trim_control_share
      - ss_hot
-     - 1.422
+     - 1.425
      - at least 1.2
      - met
    * - trim_control_share
      - ff_hot_low_supply
-     - 1.469
+     - 1.697
      - at least 1.2
      - met
    * - trim_control_share
      - ff_cold
-     - 2.096
+     - 2.1
      - at least 1.2
      - met
    * - trim_control_share
      - ss_cold_cap_low
-     - 1.988
+     - 2.298
      - at least 1.2
      - met
    * - trim_control_share
      - ff_hot_cap_high
-     - 1.601
+     - 1.603
      - at least 1.2
      - met
    * - trim_bracket
      - ss_hot
-     - 28.47 MHz
+     - 31.46 MHz
      - at least 0
      - met
    * - trim_bracket
      - ff_hot_low_supply
-     - 16.13 MHz
+     - 16.99 MHz
      - at least 0
      - met
    * - trim_bracket
      - ff_cold
-     - 20.32 MHz
+     - 19.73 MHz
      - at least 0
      - met
    * - trim_bracket
      - ss_cold_cap_low
-     - 15.49 MHz
+     - 11.21 MHz
      - at least 0
      - met
    * - trim_bracket
      - ff_hot_cap_high
-     - 30.37 MHz
+     - 26.95 MHz
      - at least 0
      - met
    * - trim_reach
      - ss_hot
-     - 45.12 MHz
+     - 42.14 MHz
      - at least 0
      - met
    * - trim_reach
      - ff_hot_low_supply
-     - 34.44 MHz
+     - 33.62 MHz
      - at least 0
      - met
    * - trim_reach
      - ff_cold
-     - 50.13 MHz
+     - 46.3 MHz
      - at least 0
      - met
    * - trim_reach
      - ss_cold_cap_low
-     - 44.56 MHz
+     - 46.73 MHz
      - at least 0
      - met
    * - trim_reach
      - ff_hot_cap_high
-     - 55.34 MHz
+     - 51.89 MHz
      - at least 0
      - met
    * - amp_code_in_hand
      - ss_hot
-     - 12
+     - 13
      - at most 13
      - met
    * - amp_code_in_hand
      - ff_hot_low_supply
-     - 3
+     - 5
      - at most 13
      - met
    * - amp_code_in_hand
@@ -633,12 +633,12 @@ Rows
      - met
    * - amp_code_in_hand
      - ss_cold_cap_low
-     - 1
+     - 2
      - at most 13
      - met
    * - amp_code_in_hand
      - ff_hot_cap_high
-     - 10
+     - 11
      - at most 13
      - met
 
@@ -668,19 +668,19 @@ Printed figures
      - settle_ns 0.6658, start_ns 10.67, duty_pct 52.65, ck_div_mhz 187.5, ibuf_ua 843.1, idiv_ua 110.2
    * - chain
      - ff_cold
-     - count 16, count_expected 16.36, f_tank_ghz 2.557, window_ns 102.4, amp_vppd 1.494, det_v 0.5105, supply_ma 3.349, count_error 0.3627
+     - count 17, count_expected 16.35, f_tank_ghz 2.555, window_ns 102.4, amp_vppd 1.406, det_v 0.4888, supply_ma 3.23, count_error 0.6497
    * - chain
      - ff_hot_cap_high
-     - count 15, count_expected 14.98, f_tank_ghz 2.341, window_ns 102.4, amp_vppd 0.5566, det_v 1.872, supply_ma 3.339, count_error 0.01893
+     - count 14, count_expected 14.96, f_tank_ghz 2.337, window_ns 102.4, amp_vppd 0.5171, det_v 1.872, supply_ma 3.252, count_error 0.9548
    * - chain
      - ff_hot_low_supply
-     - count 16, count_expected 15.98, f_tank_ghz 2.497, window_ns 102.4, amp_vppd 0.9944, det_v 0.9525, supply_ma 3.194, count_error 0.01746
+     - count 16, count_expected 15.96, f_tank_ghz 2.494, window_ns 102.4, amp_vppd 0.9317, det_v 0.9498, supply_ma 3.1, count_error 0.04162
    * - chain
      - ss_cold_cap_low
-     - count 16, count_expected 16.17, f_tank_ghz 2.526, window_ns 102.4, amp_vppd 1.374, det_v 0.465, supply_ma 2.846, count_error 0.1693
+     - count 16, count_expected 16.14, f_tank_ghz 2.522, window_ns 102.4, amp_vppd 1.273, det_v 0.4313, supply_ma 2.72, count_error 0.1387
    * - chain
      - ss_hot
-     - count 15, count_expected 14.79, f_tank_ghz 2.31, window_ns 102.4, amp_vppd 0.4821, det_v 1.272, supply_ma 2.876, count_error 0.2139
+     - count 15, count_expected 14.75, f_tank_ghz 2.305, window_ns 102.4, amp_vppd 0.4363, det_v 1.27, supply_ma 2.774, count_error 0.2486
    * - detector
      - ff_cold_amplitude_vppd_0.4
      - det_v 0.259, vppd_read 0.4018, settle_mv 0, supply_ua 226.2, settle_ns 36.37, error_pct 0.456
@@ -803,16 +803,16 @@ Printed figures
      - ck_div_mhz 187.5, ck_mhz 3000, ratio 16, duty_pct 48.41, idd_div_ua 110.2, div_ok 1
    * - trimmed
      - ff_cold
-     - temperature_c 0, noise_density_pa 5.645, scan_band_code 21, band_code 17, amp_code 0, count_chosen 1025, det_v 0.3886, det_reading_vppd 0.6962, det_tank_vppd 0.7002, det_error_pct -0.558, model_f_b0_v0p3_ghz 2.995, model_amp_b0_v0p3_vppd 0.5309, model_f_b0_v1p5_ghz 2.834, model_amp_b0_v1p5_vppd 0.4634, model_f_b15_v0p3_ghz 2.6, model_amp_b15_v0p3_vppd 0.7571, model_f_b15_v1p5_ghz 2.492, model_amp_b15_v1p5_vppd 0.6839, model_f_b16_v0p3_ghz 2.569, model_amp_b16_v0p3_vppd 0.6965, model_f_b16_v0p9_ghz 2.522, model_amp_b16_v0p9_vppd 0.674, model_f_b16_v1p5_ghz 2.465, model_amp_b16_v1p5_vppd 0.6443, model_f_b17_v0p3_ghz 2.549, model_amp_b17_v0p3_vppd 0.6868, model_f_b17_v0p9_ghz 2.503, model_amp_b17_v0p9_vppd 0.6642, model_f_b17_v1p5_ghz 2.447, model_amp_b17_v1p5_vppd 0.6345, model_f_b18_v0p9_ghz 2.478, model_amp_b18_v0p9_vppd 0.6498, model_f_b31_v0p3_ghz 2.302, model_amp_b31_v0p3_vppd 0.8107, model_f_b31_v1p5_ghz 2.225, model_amp_b31_v1p5_vppd 0.7506, amplitude_min_vppd 0.6633, amplitude_max_vppd 0.7294, stress_v 2.079, startup_ns 14.81, f_top_ghz 3.004, f_bottom_ghz 2.236, overlap_15_16_pct 69.28, model_error_pct 0.474, model_amp_error_pct 5.85, band_step_mhz 21.97, control_share_of_step 2.096, bracket_margin_mhz 20.32, reach_margin_mhz 50.13, power_mw 4.674
+     - temperature_c 0, noise_density_pa 5.645, scan_band_code 20, band_code 17, amp_code 0, count_chosen 1025, det_v 0.3723, det_reading_vppd 0.6431, det_tank_vppd 0.6489, det_error_pct -0.886, model_f_b0_v0p3_ghz 3.002, model_amp_b0_v0p3_vppd 0.6313, model_f_b0_v1p5_ghz 2.841, model_amp_b0_v1p5_vppd 0.5508, model_f_b15_v0p3_ghz 2.596, model_amp_b15_v0p3_vppd 0.6385, model_f_b15_v1p5_ghz 2.488, model_amp_b15_v1p5_vppd 0.5787, model_f_b16_v0p3_ghz 2.567, model_amp_b16_v0p3_vppd 0.6667, model_f_b16_v0p9_ghz 2.52, model_amp_b16_v0p9_vppd 0.6428, model_f_b16_v1p5_ghz 2.463, model_amp_b16_v1p5_vppd 0.6115, model_f_b17_v0p3_ghz 2.548, model_amp_b17_v0p3_vppd 0.6564, model_f_b17_v0p9_ghz 2.502, model_amp_b17_v0p9_vppd 0.6326, model_f_b17_v1p5_ghz 2.446, model_amp_b17_v1p5_vppd 0.6012, model_f_b18_v0p9_ghz 2.477, model_amp_b18_v0p9_vppd 0.6176, model_f_b31_v0p3_ghz 2.297, model_amp_b31_v0p3_vppd 0.6636, model_f_b31_v1p5_ghz 2.221, model_amp_b31_v1p5_vppd 0.6188, amplitude_min_vppd 0.6141, amplitude_max_vppd 0.6765, stress_v 2.064, startup_ns 12.69, f_top_ghz 3.012, f_bottom_ghz 2.225, overlap_15_16_pct 74.07, model_error_pct 0.328, model_amp_error_pct 2.96, band_step_mhz 21.94, control_share_of_step 2.1, bracket_margin_mhz 19.73, reach_margin_mhz 46.3, power_mw 4.567
    * - trimmed
      - ff_hot_cap_high
-     - temperature_c 85, noise_density_pa 8.842, scan_band_code 10, band_code 10, amp_code 10, count_chosen 1024, det_v 0.3587, det_reading_vppd 0.6005, det_tank_vppd 0.5882, det_error_pct 2.105, det_reading_below_vppd 0.5551, model_f_b0_v0p3_ghz 2.943, model_amp_b0_v0p3_vppd 0.591, model_f_b0_v1p5_ghz 2.777, model_amp_b0_v1p5_vppd 0.4905, model_f_b9_v0p9_ghz 2.534, model_amp_b9_v0p9_vppd 0.6161, model_f_b10_v0p3_ghz 2.564, model_amp_b10_v0p3_vppd 0.63, model_f_b10_v0p9_ghz 2.5, model_amp_b10_v0p9_vppd 0.5905, model_f_b10_v1p5_ghz 2.45, model_amp_b10_v1p5_vppd 0.557, model_f_b11_v0p9_ghz 2.474, model_amp_b11_v0p9_vppd 0.5705, model_f_b15_v0p3_ghz 2.438, model_amp_b15_v0p3_vppd 0.7259, model_f_b15_v1p5_ghz 2.34, model_amp_b15_v1p5_vppd 0.6595, model_f_b16_v0p3_ghz 2.4, model_amp_b16_v0p3_vppd 0.6822, model_f_b16_v1p5_ghz 2.305, model_amp_b16_v1p5_vppd 0.6236, model_f_b31_v0p3_ghz 2.094, model_amp_b31_v0p3_vppd 0.7557, model_f_b31_v1p5_ghz 2.03, model_amp_b31_v1p5_vppd 0.6969, amplitude_min_vppd 0.5556, amplitude_max_vppd 0.6294, stress_v 2.053, startup_ns 7.83, f_top_ghz 2.943, f_bottom_ghz 2.025, overlap_15_16_pct 61.01, model_error_pct 0.264, model_amp_error_pct 0.4, band_step_mhz 30.62, control_share_of_step 1.601, bracket_margin_mhz 30.37, reach_margin_mhz 55.34, power_mw 6.183
+     - temperature_c 85, noise_density_pa 8.842, scan_band_code 10, band_code 10, amp_code 11, count_chosen 1026, det_v 0.3763, det_reading_vppd 0.6374, det_tank_vppd 0.6262, det_error_pct 1.785, det_reading_below_vppd 0.594, model_f_b0_v0p3_ghz 2.961, model_amp_b0_v0p3_vppd 0.7587, model_f_b0_v1p5_ghz 2.795, model_amp_b0_v1p5_vppd 0.6538, model_f_b9_v0p9_ghz 2.538, model_amp_b9_v0p9_vppd 0.6507, model_f_b10_v0p3_ghz 2.567, model_amp_b10_v0p3_vppd 0.6637, model_f_b10_v0p9_ghz 2.503, model_amp_b10_v0p9_vppd 0.626, model_f_b10_v1p5_ghz 2.453, model_amp_b10_v1p5_vppd 0.5939, model_f_b11_v0p9_ghz 2.477, model_amp_b11_v0p9_vppd 0.6067, model_f_b15_v0p3_ghz 2.43, model_amp_b15_v0p3_vppd 0.6437, model_f_b15_v1p5_ghz 2.332, model_amp_b15_v1p5_vppd 0.5802, model_f_b16_v0p3_ghz 2.4, model_amp_b16_v0p3_vppd 0.684, model_f_b16_v1p5_ghz 2.306, model_amp_b16_v1p5_vppd 0.6257, model_f_b31_v0p3_ghz 2.085, model_amp_b31_v0p3_vppd 0.6229, model_f_b31_v1p5_ghz 2.021, model_amp_b31_v1p5_vppd 0.5758, amplitude_min_vppd 0.5925, amplitude_max_vppd 0.6689, stress_v 2.057, startup_ns 9.24, f_top_ghz 2.96, f_bottom_ghz 2.017, overlap_15_16_pct 68.18, model_error_pct 0.176, model_amp_error_pct 0.78, band_step_mhz 30.65, control_share_of_step 1.603, bracket_margin_mhz 26.95, reach_margin_mhz 51.89, power_mw 6.312
    * - trimmed
      - ff_hot_low_supply
-     - temperature_c 85, noise_density_pa 7.454, scan_band_code 17, band_code 15, amp_code 3, count_chosen 1024, det_v 0.3637, det_reading_vppd 0.6221, det_tank_vppd 0.6602, det_error_pct -5.767, det_reading_below_vppd 0.5473, model_f_b0_v0p3_ghz 2.952, model_amp_b0_v0p3_vppd 0.4601, model_f_b0_v1p5_ghz 2.798, model_amp_b0_v1p5_vppd 0.3797, model_f_b14_v0p9_ghz 2.517, model_amp_b14_v0p9_vppd 0.6578, model_f_b15_v0p3_ghz 2.568, model_amp_b15_v0p3_vppd 0.6857, model_f_b15_v0p9_ghz 2.5, model_amp_b15_v0p9_vppd 0.6459, model_f_b15_v1p5_ghz 2.465, model_amp_b15_v1p5_vppd 0.6241, model_f_b16_v0p3_ghz 2.535, model_amp_b16_v0p3_vppd 0.645, model_f_b16_v0p9_ghz 2.469, model_amp_b16_v0p9_vppd 0.6046, model_f_b16_v1p5_ghz 2.435, model_amp_b16_v1p5_vppd 0.5826, model_f_b31_v0p3_ghz 2.277, model_amp_b31_v0p3_vppd 0.7541, model_f_b31_v1p5_ghz 2.204, model_amp_b31_v1p5_vppd 0.6929, amplitude_min_vppd 0.6363, amplitude_max_vppd 0.7072, stress_v 1.887, startup_ns 22.17, f_top_ghz 2.954, f_bottom_ghz 2.209, overlap_15_16_pct 68.11, model_error_pct 0.222, model_amp_error_pct 3.04, band_step_mhz 23.36, control_share_of_step 1.469, bracket_margin_mhz 16.13, reach_margin_mhz 34.44, power_mw 4.56
+     - temperature_c 85, noise_density_pa 7.454, scan_band_code 16, band_code 15, amp_code 5, count_chosen 1025, det_v 0.3726, det_reading_vppd 0.6363, det_tank_vppd 0.6753, det_error_pct -5.777, det_reading_below_vppd 0.5721, model_f_b0_v0p3_ghz 2.972, model_amp_b0_v0p3_vppd 0.7131, model_f_b0_v1p5_ghz 2.817, model_amp_b0_v1p5_vppd 0.6262, model_f_b14_v0p9_ghz 2.519, model_amp_b14_v0p9_vppd 0.6766, model_f_b15_v0p3_ghz 2.57, model_amp_b15_v0p3_vppd 0.7056, model_f_b15_v0p9_ghz 2.502, model_amp_b15_v0p9_vppd 0.6648, model_f_b15_v1p5_ghz 2.467, model_amp_b15_v1p5_vppd 0.6434, model_f_b16_v0p3_ghz 2.543, model_amp_b16_v0p3_vppd 0.7551, model_f_b16_v0p9_ghz 2.477, model_amp_b16_v0p9_vppd 0.7026, model_f_b16_v1p5_ghz 2.443, model_amp_b16_v1p5_vppd 0.682, model_f_b31_v0p3_ghz 2.278, model_amp_b31_v0p3_vppd 0.7285, model_f_b31_v1p5_ghz 2.205, model_amp_b31_v1p5_vppd 0.6743, amplitude_min_vppd 0.6511, amplitude_max_vppd 0.7229, stress_v 1.891, startup_ns 12.11, f_top_ghz 2.974, f_bottom_ghz 2.206, overlap_15_16_pct 73.88, model_error_pct 0.075, model_amp_error_pct 2.4, band_step_mhz 20.25, control_share_of_step 1.697, bracket_margin_mhz 16.99, reach_margin_mhz 33.62, power_mw 4.567
    * - trimmed
      - ss_cold_cap_low
-     - temperature_c 0, noise_density_pa 5.718, scan_band_code 18, band_code 16, amp_code 1, count_chosen 1018, det_v 0.3707, det_reading_vppd 0.6586, det_tank_vppd 0.707, det_error_pct -6.836, det_reading_below_vppd 0.5634, model_f_b0_v0p3_ghz 2.944, model_amp_b0_v0p3_vppd 0.5261, model_f_b0_v1p5_ghz 2.779, model_amp_b0_v1p5_vppd 0.4538, model_f_b15_v0p3_ghz 2.58, model_amp_b15_v0p3_vppd 0.7679, model_f_b15_v0p9_ghz 2.517, model_amp_b15_v0p9_vppd 0.7213, model_f_b15_v1p5_ghz 2.466, model_amp_b15_v1p5_vppd 0.6871, model_f_b16_v0p3_ghz 2.546, model_amp_b16_v0p3_vppd 0.7016, model_f_b16_v0p9_ghz 2.486, model_amp_b16_v0p9_vppd 0.6709, model_f_b16_v1p5_ghz 2.437, model_amp_b16_v1p5_vppd 0.6442, model_f_b17_v0p9_ghz 2.468, model_amp_b17_v0p9_vppd 0.6602, model_f_b31_v0p3_ghz 2.301, model_amp_b31_v0p3_vppd 0.8302, model_f_b31_v1p5_ghz 2.218, model_amp_b31_v1p5_vppd 0.766, amplitude_min_vppd 0.6746, amplitude_max_vppd 0.7449, stress_v 1.896, startup_ns 18, f_top_ghz 2.95, f_bottom_ghz 2.219, overlap_15_16_pct 70.86, model_error_pct 0.21, model_amp_error_pct 5.82, band_step_mhz 24.55, control_share_of_step 1.988, bracket_margin_mhz 15.49, reach_margin_mhz 44.56, power_mw 3.617
+     - temperature_c 0, noise_density_pa 5.718, scan_band_code 18, band_code 16, amp_code 2, count_chosen 1020, det_v 0.3929, det_reading_vppd 0.6906, det_tank_vppd 0.7392, det_error_pct -6.575, det_reading_below_vppd 0.5998, model_f_b0_v0p3_ghz 2.962, model_amp_b0_v0p3_vppd 0.7035, model_f_b0_v1p5_ghz 2.795, model_amp_b0_v1p5_vppd 0.6213, model_f_b15_v0p3_ghz 2.575, model_amp_b15_v0p3_vppd 0.7154, model_f_b15_v0p9_ghz 2.514, model_amp_b15_v0p9_vppd 0.6789, model_f_b15_v1p5_ghz 2.463, model_amp_b15_v1p5_vppd 0.6513, model_f_b16_v0p3_ghz 2.549, model_amp_b16_v0p3_vppd 0.7611, model_f_b16_v0p9_ghz 2.49, model_amp_b16_v0p9_vppd 0.7164, model_f_b16_v1p5_ghz 2.44, model_amp_b16_v1p5_vppd 0.6849, model_f_b17_v0p9_ghz 2.472, model_amp_b17_v0p9_vppd 0.7006, model_f_b31_v0p3_ghz 2.293, model_amp_b31_v0p3_vppd 0.7415, model_f_b31_v1p5_ghz 2.213, model_amp_b31_v1p5_vppd 0.6825, amplitude_min_vppd 0.706, amplitude_max_vppd 0.7789, stress_v 1.905, startup_ns 12.19, f_top_ghz 2.969, f_bottom_ghz 2.212, overlap_15_16_pct 76.48, model_error_pct 0.205, model_amp_error_pct 3.07, band_step_mhz 21.29, control_share_of_step 2.298, bracket_margin_mhz 11.21, reach_margin_mhz 46.73, power_mw 3.657
    * - trimmed
      - ss_hot
-     - temperature_c 85, noise_density_pa 8.895, scan_band_code 9, band_code 9, amp_code 12, count_chosen 1026, det_v 0.3637, det_reading_vppd 0.609, det_tank_vppd 0.629, det_error_pct -3.178, det_reading_below_vppd 0.565, model_f_b0_v0p3_ghz 2.902, model_amp_b0_v0p3_vppd 0.599, model_f_b0_v1p5_ghz 2.733, model_amp_b0_v1p5_vppd 0.4917, model_f_b8_v0p9_ghz 2.532, model_amp_b8_v0p9_vppd 0.6514, model_f_b9_v0p3_ghz 2.58, model_amp_b9_v0p3_vppd 0.6765, model_f_b9_v0p9_ghz 2.505, model_amp_b9_v0p9_vppd 0.6308, model_f_b9_v1p5_ghz 2.458, model_amp_b9_v1p5_vppd 0.6003, model_f_b10_v0p9_ghz 2.471, model_amp_b10_v0p9_vppd 0.6047, model_f_b15_v0p3_ghz 2.427, model_amp_b15_v0p3_vppd 0.7647, model_f_b15_v1p5_ghz 2.325, model_amp_b15_v1p5_vppd 0.6841, model_f_b16_v0p3_ghz 2.39, model_amp_b16_v0p3_vppd 0.7129, model_f_b16_v1p5_ghz 2.292, model_amp_b16_v1p5_vppd 0.6476, model_f_b31_v0p3_ghz 2.1, model_amp_b31_v0p3_vppd 0.8051, model_f_b31_v1p5_ghz 2.032, model_amp_b31_v1p5_vppd 0.7433, amplitude_min_vppd 0.597, amplitude_max_vppd 0.6805, stress_v 1.884, startup_ns 9.14, f_top_ghz 2.898, f_bottom_ghz 2.027, overlap_15_16_pct 62.9, model_error_pct 0.236, model_amp_error_pct 0.58, band_step_mhz 31.82, control_share_of_step 1.422, bracket_margin_mhz 28.47, reach_margin_mhz 45.12, power_mw 4.943
+     - temperature_c 85, noise_density_pa 8.894, scan_band_code 9, band_code 9, amp_code 13, count_chosen 1027, det_v 0.3759, det_reading_vppd 0.6377, det_tank_vppd 0.6596, det_error_pct -3.318, det_reading_below_vppd 0.5966, model_f_b0_v0p3_ghz 2.922, model_amp_b0_v0p3_vppd 0.7673, model_f_b0_v1p5_ghz 2.752, model_amp_b0_v1p5_vppd 0.654, model_f_b8_v0p9_ghz 2.536, model_amp_b8_v0p9_vppd 0.6759, model_f_b9_v0p3_ghz 2.584, model_amp_b9_v0p3_vppd 0.7001, model_f_b9_v0p9_ghz 2.508, model_amp_b9_v0p9_vppd 0.6558, model_f_b9_v1p5_ghz 2.462, model_amp_b9_v1p5_vppd 0.6263, model_f_b10_v0p9_ghz 2.475, model_amp_b10_v0p9_vppd 0.6304, model_f_b15_v0p3_ghz 2.417, model_amp_b15_v0p3_vppd 0.6573, model_f_b15_v1p5_ghz 2.316, model_amp_b15_v1p5_vppd 0.5901, model_f_b16_v0p3_ghz 2.389, model_amp_b16_v0p3_vppd 0.6997, model_f_b16_v1p5_ghz 2.291, model_amp_b16_v1p5_vppd 0.6379, model_f_b31_v0p3_ghz 2.087, model_amp_b31_v0p3_vppd 0.6432, model_f_b31_v1p5_ghz 2.019, model_amp_b31_v1p5_vppd 0.5933, amplitude_min_vppd 0.6266, amplitude_max_vppd 0.7125, stress_v 1.887, startup_ns 10.32, f_top_ghz 2.916, f_bottom_ghz 2.016, overlap_15_16_pct 71.53, model_error_pct 0.201, model_amp_error_pct 1.74, band_step_mhz 31.85, control_share_of_step 1.425, bracket_margin_mhz 31.46, reach_margin_mhz 42.14, power_mw 5.038

@@ -1,7 +1,7 @@
 lovat-tank datasheet
 ====================
 
-Written by ``make datasheet`` (``lovat/datasheet.py``) from the whole signoff run of .ci/run on a fresh clone of commit 6b72b23, two cores, 2026-12-25; do not edit by hand.
+Written by ``make datasheet`` (``lovat/datasheet.py``) from the whole signoff run of .ci/run on a fresh clone of commit 61d10c5, two cores, 2026-12-25; do not edit by hand.
 
 lovat-tank is a 2.5 GHz LC VCO for the clock multiplier of a 2.5 Gb/s optical transceiver, on SKY130 at 1.71 to 1.89 V and 0 to 85 C. A 3 nH centre-tapped coil resonates with a 5-bit switched MIM bank and an inversion-mode PMOS varactor. An NMOS cross-coupled pair with a trimmed tail keeps it oscillating. A self-biased buffer and a TSPC divide-by-16 give CK_OUT and CK_DIV. In test mode a counter reads CK_DIV against the tester's reference and a peak detector drives the DET pin, so that the tester can choose the band and amplitude codes.
 
@@ -105,52 +105,52 @@ Each figure is the worst case that the named run measured at each corner (over t
      - model, bank block simulated with mismatch
    * - least differential peak-to-peak amplitude at the trimmed codes, control 0.3 to 1.5 V
      - at least 0.48
-     - 0.5819 (tt, 1.8 V, 27 C); 0.5967 (ss, 1.71 V, 0 C, R/C high); 0.6711 (ff, 1.89 V, 85 C, R/C low)
+     - 0.5819 (tt, 1.8 V, 27 C); 0.5967 (ss, 1.71 V, 0 C, R/C high); 0.6227 (ff, 1.89 V, 85 C, R/C low)
      - Vppd
      - extracted
    * - largest differential peak-to-peak amplitude at the trimmed codes, control 0.3 to 1.5 V
      - at most 0.72
-     - 0.6517 (tt, 1.8 V, 27 C); 0.6716 (ss, 1.71 V, 0 C, R/C high); 0.7428 (ff, 1.89 V, 85 C, R/C low)
+     - 0.6517 (tt, 1.8 V, 27 C); 0.6717 (ss, 1.71 V, 0 C, R/C high); 0.6934 (ff, 1.89 V, 85 C, R/C low)
      - Vppd
      - extracted
    * - largest voltage across any two terminals of any core device, start-up included
      - at most 2.1
-     - 2.083 (ff, 1.89 V, 85 C, R/C low)
+     - 2.068 (ff, 1.89 V, 85 C, R/C low)
      - V
      - extracted
    * - all five blocks and the bias input, at the trimmed codes
      - at most 12
-     - 4.381 (tt, 1.8 V, 27 C)
+     - 4.463 (tt, 1.8 V, 27 C)
      - mW
      - transistors
    * - largest frequency error at bands 0, 15, 16 and 31, control at 0.3 and 1.5 V
      - at most 0.5
-     - 0.123 (tt, 1.8 V, 27 C); 0.082 (ss, 1.71 V, 0 C, R/C high); 0.112 (ff, 1.89 V, 85 C, R/C low)
+     - 0.126 (tt, 1.8 V, 27 C); 0.082 (ss, 1.71 V, 0 C, R/C high); 0.115 (ff, 1.89 V, 85 C, R/C low)
      - %
      - model against extracted transistors
    * - test-pin reading converted by the detector's stated transfer, against the true differential amplitude, 5 pF tester load
      - at most 10
-     - 1.975 (tt, 1.8 V, 27 C, worst of 6); 1.626 (ss, 1.71 V, 0 C, R/C high, worst of 6); 3.042 (ff, 1.89 V, 85 C, R/C low, worst of 6)
+     - 1.208 (tt, 1.8 V, 27 C, worst of 6); 2.745 (ss, 1.71 V, 0 C, R/C high, worst of 6); 3.233 (ff, 1.89 V, 85 C, R/C low, worst of 6)
      - %
      - schematic
    * - detector error at both ends of its range
      - at most 10
-     - 4.641 (tt, 1.8 V, 27 C, worst of 20)
+     - 5.807 (tt, 1.8 V, 27 C, worst of 20)
      - %
      - schematic with mismatch
    * - counter reading over the shortest window against the tank frequency divided by 16
      - at most 1
-     - 0.6468 (tt, 1.8 V, 27 C)
+     - 0.3513 (tt, 1.8 V, 27 C)
      - counts
      - transistors
    * - counter reading over the shortest window against the tank frequency divided by 16
      - at most 1
-     - 0.6468 (tt, 1.8 V, 27 C); 0.1208 (ss, 1.71 V, 0 C, R/C high); 0.06652 (ff, 1.89 V, 85 C, R/C low)
+     - 0.3513 (tt, 1.8 V, 27 C); 0.1217 (ss, 1.71 V, 0 C, R/C high); 0.06757 (ff, 1.89 V, 85 C, R/C low)
      - counts
      - transistors
    * - phase margin of the detector's output amplifier into the 5 pF tester load
      - at least 60
-     - 74.84 (tt, 1.8 V, 27 C); 79.33 (ss, 1.71 V, 0 C, R/C high); 66.6 (ff, 1.89 V, 85 C, R/C low)
+     - 74.02 (tt, 1.8 V, 27 C); 81.39 (ss, 1.71 V, 0 C, R/C high); 65.08 (ff, 1.89 V, 85 C, R/C low)
      - deg
      - schematic
    * - the self-biased buffer reaches its bias and switches rail to rail after the supply ramps
@@ -195,22 +195,22 @@ Each figure is the worst case that the named run measured at each corner (over t
      - model
    * - last time DET is more than 1 mV from its final value, swing applied at 0 ns, 5 pF load
      - at most 100
-     - 71.07 (tt, 1.8 V, 27 C, worst of 2); 87.49 (ss, 1.71 V, 0 C, R/C high, worst of 2); 67.49 (ff, 1.89 V, 85 C, R/C low, worst of 2)
+     - 59.11 (tt, 1.8 V, 27 C, worst of 2); 87.93 (ss, 1.71 V, 0 C, R/C high, worst of 2); 60.55 (ff, 1.89 V, 85 C, R/C low, worst of 2)
      - ns
      - schematic
    * - least of f(0.3 V) - f(0.9 V) and f(0.9 V) - f(1.5 V) of the chosen band, as a share of the local band step
      - at least 1.2
-     - 2.123 (tt, 1.8 V, 27 C); 1.902 (ss, 1.71 V, 0 C, R/C high); 1.877 (ff, 1.89 V, 85 C, R/C low)
+     - 2.123 (tt, 1.8 V, 27 C); 1.902 (ss, 1.71 V, 0 C, R/C high); 2.058 (ff, 1.89 V, 85 C, R/C low)
      - 
      - transistors
    * - the chosen band's neighbours at 0.9 V bracket 2.5 GHz
      - at least 0
-     - 12.32 (tt, 1.8 V, 27 C); 24.35 (ss, 1.71 V, 0 C, R/C high); 12.8 (ff, 1.89 V, 85 C, R/C low)
+     - 12.39 (tt, 1.8 V, 27 C); 24.35 (ss, 1.71 V, 0 C, R/C high); 11.89 (ff, 1.89 V, 85 C, R/C low)
      - MHz
      - transistors
    * - the chosen band reaches 2.5 GHz within 0.3 to 1.5 V
      - at least 0
-     - 49.68 (tt, 1.8 V, 27 C); 56.86 (ss, 1.71 V, 0 C, R/C high); 46.8 (ff, 1.89 V, 85 C, R/C low)
+     - 49.68 (tt, 1.8 V, 27 C); 56.86 (ss, 1.71 V, 0 C, R/C high); 29.71 (ff, 1.89 V, 85 C, R/C low)
      - MHz
      - transistors
    * - the AMP code that the trim chooses
@@ -220,12 +220,12 @@ Each figure is the worst case that the named run measured at each corner (over t
      - transistors
    * - least differential amplitude at the trimmed codes, control 0.3 to 1.5 V, ss, 1.71 V, 85 C, R/C high
      - at least 0.48
-     - 0.6265 (ss, 1.71 V, 85 C, R/C high)
+     - 0.6266 (ss, 1.71 V, 85 C, R/C high)
      - Vppd
      - extracted
    * - largest differential amplitude at the trimmed codes, control 0.3 to 1.5 V, ss, 1.71 V, 85 C, R/C high
      - at most 0.72
-     - 0.7124 (ss, 1.71 V, 85 C, R/C high)
+     - 0.7125 (ss, 1.71 V, 85 C, R/C high)
      - Vppd
      - extracted
    * - the AMP code that the trim chooses at ss, 1.71 V, 85 C, R/C high
@@ -240,17 +240,17 @@ Each figure is the worst case that the named run measured at each corner (over t
      - transistors
    * - least differential amplitude at the trimmed codes, control 0.3 to 1.5 V, ff, 1.71 V, 85 C, R/C low
      - at least 0.48
-     - 0.6508 (ff, 1.71 V, 85 C, R/C low)
+     - 0.6511 (ff, 1.71 V, 85 C, R/C low)
      - Vppd
      - extracted
    * - largest differential amplitude at the trimmed codes, control 0.3 to 1.5 V, ff, 1.71 V, 85 C, R/C low
      - at most 0.72
-     - 0.7226 (ff, 1.71 V, 85 C, R/C low)
+     - 0.7229 (ff, 1.71 V, 85 C, R/C low)
      - Vppd
      - extracted
    * - last time DET is more than 1 mV from its final value, 5 pF load, ss, 1.71 V, 85 C, R/C high
      - at most 100
-     - 106.7 (ss, 1.71 V, 85 C, R/C high, worst of 2)
+     - 97.78 (ss, 1.71 V, 85 C, R/C high, worst of 2)
      - ns
      - schematic
 
@@ -367,7 +367,7 @@ Every band at the AMP code trimmed at tt, from the model of tt. KVCO is negative
 Trim
 ----
 
-The tester sets TEST_EN and EN, holds VCTRL at 0.9 V and sets WIN to 2 (1024 REFCLK cycles, 2.44 MHz a count). It reads COUNT for every band at AMP 12, discarding the first window after each change, and takes the band whose count lies nearest 1024 (2.5 GHz); a band reading 0 is not oscillating. It then steps AMP up from 0 until DET, through the stated line DET = -0.0262 V + 0.5005 Vppd, reads 0.6 Vppd, and moves to a neighbouring band if that one lies nearer 2.5 GHz at the trimmed code, trimming AMP again.
+The tester sets TEST_EN and EN, holds VCTRL at 0.9 V and sets WIN to 2 (1024 REFCLK cycles, 2.44 MHz a count). It reads COUNT for every band at AMP 12, discarding the first window after each change, and takes the band whose count lies nearest 1024 (2.5 GHz); a band reading 0 is not oscillating. It then steps AMP up from 0 until DET, through the stated line DET = 0.0603 V + 0.4947 Vppd, reads 0.6 Vppd, and moves to a neighbouring band if that one lies nearer 2.5 GHz at the trimmed code, trimming AMP again.
 
 .. image:: datasheet_amplitude.png
 

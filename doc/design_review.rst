@@ -34,10 +34,9 @@ of the trimmed bench at two crossings.
    * - R3
      - With a fixed tail, band 0 swings near twice band 31.
      - high
-     - BAND[4:2] steps the tail's reference mirror in the core: 48 + 20 BAND2 + 24 BAND3 + 44 BAND4 uA, so bands
-       28-31 get 2.8 times the tail of bands 0-3. The first weighting, 56 + 8 g uA for g = BAND[4:2], held the
-       swing across the bands but left band 31 a start-up loop gain of 1.79 at ss with 85 C at the trimmed code;
-       the steeper one gives 2.10 there, at the cost of bands 12-15 sharing the tail of bands 16-19
+     - BAND[4:2] steps the tail's reference mirror in the core (56 + 8 g uA for g = BAND[4:2]). A steeper
+       weighting (48 + 20 BAND2 + 24 BAND3 + 44 BAND4 uA) lifted band 31's start-up loop gain at ss with 85 C
+       from 1.79 to 2.05 but took the tail from bands 0-3 (band 0 at 0.41 Vppd at tt) and was not kept
        (``doc/failures.rst``).
      - ``make bands`` runs all 32 bands at the band-scan and the trimmed AMP code at ff_hot, ss_cold and ss with
        1.71 V, 85 C and R/C high (``doc/bands.rst``). Across the bands at one control voltage, greatest over least
@@ -146,8 +145,8 @@ of the trimmed bench at two crossings.
        solves frequency and amplitude together. Below the start-up code it gives no oscillation.
      - Row model_agreement at every corner: the trimmed bench prints model_error_pct at bands 0, 15, 16 and 31 at
        0.3 and 1.5 V and model_amp_error_pct at the chosen codes. The whole CI run named in the README gave
-       0.123, 0.082 and 0.112% at tt, ss_cold and ff_hot, and 0.202 and 0.074% at ss, 85 C and ff, 1.71 V; the
-       amplitude at the chosen codes within 0.78, 1.47, 3.05, 1.71 and 2.35%. ``tests/test_model.py`` checks the
+       0.126, 0.082 and 0.115% at tt, ss_cold and ff_hot, and 0.201 and 0.075% at ss, 85 C and ff, 1.71 V; the
+       amplitude at the chosen codes within 0.80, 1.49, 1.97, 1.74 and 2.40%. ``tests/test_model.py`` checks the
        first-harmonic fit on a known capacitor and conductance.
    * - S4
      - CI would not finish on a 2-core machine once the core was extracted; DET needed 300 ns to settle.

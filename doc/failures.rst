@@ -177,7 +177,7 @@ DET read 3 to 4% lower at 85 C than at 0 C
   The detector bench at tt, ss_cold and ff_hot, each at 0, 27 and 85 C (``signoff sim signoff/vco.toml detector
   --corner tt,ss_cold,ff_hot --at temp=0,27,85 --samples 0``), read 0.6 Vppd +1.0, -0.3 and -3.2% off at tt,
   -0.2, -1.3 and -4.0% at ss_cold and +1.2, -0.1 and -3.0% at ff_hot through the stated line, and the trimmed
-  bench read the drawn core's tank 3.7% low at ff_hot and 5.4% low at ss with 85 C. The rectified voltage's
+  bench read the drawn core's tank 3.6% low at ff_hot and 5.4% low at ss with 85 C. The rectified voltage's
   slope, about 1 - nV_T/2A for a peak A a side, falls as V_T rises, and the replica's nV_T ln 2 left about half of
   that uncovered at 0.6 Vppd. With the replica at three times the rectifiers' density (four copies on six sinks)
   the hot readings at 0.6 Vppd came to -1.9, -2.9 and -1.9%; at four times (eight sinks), kept, to -1.0, -2.0 and
@@ -353,7 +353,7 @@ The trimmed amplitude reached 0.743 Vppd at ff_hot once the tester's count chose
   A trial of the model with the pair taken at five tail currents in place of three lowered its amplitude error at
   the chosen codes at ff_hot from 4.8 to 3.6% under that weighting, moved its choice to band 15, and the trim took
   band 15 at AMP 2, where the transistors swung 0.729 Vppd; the trial was not kept either. With the detector's
-  replica at four times the density (Detector above) DET reads the tank 1.9% low at ff_hot where it read 3.7%, the
+  replica at four times the density (Detector above) DET reads the tank 2.0% low at ff_hot where it read 3.6%, the
   model's count puts band 15 nearest 2.5 GHz, and the trim takes band 15 at AMP 4, 0.693 Vppd at most, as the
   search on transistors did. The row holds by where the landing falls, as the next note shows.
 
@@ -365,8 +365,9 @@ The amplitude window is narrower than a DAC step
   The DAC steps 11% from AMP 1 to 2 and 5% from AMP 10 to 11, and a trim that stops at the first code reaching the
   target lands anywhere in a step, so the upper amplitude row holds where the 0.6 Vppd point falls low in a step
   and misses where it falls high: the run names which. On the kept core, ss at 85 C reads 0.597 Vppd at AMP 12,
-  0.003 under the target, and swings 0.713 Vppd at AMP 13. The range that the corners need (ff at 0 C with R low
-  trims AMP 0 and still reads 0.653 Vppd; ss at 85 C with R high takes AMP 13 with two codes in hand) is about
+  0.003 under the target, and swings 0.713 Vppd at AMP 13; ss, 1.71 V, 0 C, R/C low reads 0.5998 Vppd at AMP 1
+  and swings 0.779 Vppd at AMP 2 (``make crossings``). The range that the corners need (ff at 0 C with R low trims
+  AMP 0 and still reads 0.643 Vppd; ss at 85 C with R high takes AMP 13 with two codes in hand) is about
   2.9 to 1, and 16 codes over that range cannot step finer than 7.4% even in equal ratios. What would close it is
   a fifth amplitude bit, a tail that follows the coil's loss with temperature (about 2.2 to 1 left for the code),
   or a DAC in equal ratios together with a detector within 1% of the tank.

@@ -43,10 +43,9 @@ with the model 0.2% high and low and the count rounded either way. `make trim CO
 simulations of that corner, runs the procedure on the model, and then runs the whole VCO on transistors (the drawn
 core, extracted) at the chosen codes, printing the codes, the counts, DET and the transistors' frequency and
 amplitude against the model's. It gives the other blocks as schematics without signoff's estimated wire loads, so
-its figures differ slightly from the trimmed bench's. On a fresh clone of commit 6b72b23 with an empty HOME, held
-to two cores, it took 3.1 minutes with the build and chose band 15 and AMP 5 at ff, 1.8 V, 85 C, where the model's
-frequency lay within 0.04% of the transistors' and the transistors swung 0.669 to 0.742 Vppd from 1.5 to 0.3 V: the
-same excess at the low codes as the missed amplitude rows below.
+its figures differ slightly from the trimmed bench's. On a fresh clone of commit 61d10c5 with an empty HOME, held
+to two cores, it took 4.3 minutes with the build and chose band 15 and AMP 4 at ff, 1.8 V, 85 C, where the model's
+frequency lay within 0.04% of the transistors' and the transistors swung 0.600 to 0.669 Vppd from 1.5 to 0.3 V.
 
 ## The model
 
@@ -64,8 +63,8 @@ code it gives no oscillation, so CK_DIV stops and DET sits at its floor. The par
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/vco.toml` of `.ci/run` on a fresh clone of this tree, run
-on two cores on 2026-12-25 (`build/signoff/vco/spec/table.md`), and are the worst case over tt, ss_cold and ff_hot.
+The figures below come from the whole `signoff run signoff/vco.toml` of `.ci/run` on a fresh clone of commit 61d10c5,
+run on two cores on 2026-12-25 (`build/signoff/vco/spec/table.md`), and are the worst case over tt, ss_cold and ff_hot.
 "Extracted" means that the run simulated tank_core as Magic extracted it from its layout, with the buffer, divider
 and detector as schematics with junction areas and estimated wire loads. "Schematic" means a bench of a schematic
 block alone, and "model" the real-number model with its parameters from the block runs of the same corner.
@@ -80,51 +79,55 @@ block alone, and "model" the real-number model with its parameters from the bloc
 | overlap of every adjacent pair | at least 30% | 68.8% | ss_cold | model |
 | overlap of every adjacent pair, bank with mismatch, 10 samples | at least 30% | 71.1% | tt, sample 3 | model |
 | least amplitude at the trimmed codes | at least 0.48 Vppd | 0.582 Vppd | tt | extracted |
-| greatest amplitude at the trimmed codes | at most 0.72 Vppd | **0.743 Vppd**, missed | ff_hot | extracted |
-| stress across any two terminals of a core device | at most 2.1 V | 2.083 V | ff_hot | extracted |
-| power, all blocks and the bias input | at most 12 mW | 4.38 mW | tt | extracted core, other blocks schematic |
-| model frequency against the transistors, bands 0, 15, 16 and 31 at 0.3 and 1.5 V | at most 0.5% | 0.123% | tt | model against extracted |
-| detector error, 0.4 to 0.9 Vppd | at most 10% | 3.04% | ff_hot, 0.6 Vppd | schematic |
-| detector error with mismatch, 10 samples | at most 10% | 4.64% | tt, 0.4 Vppd, sample 10 | schematic |
-| detector amplifier phase margin into 5 pF | at least 60 deg | 66.6 deg | ff_hot | schematic |
-| DET settles within 1 mV into 5 pF (project row) | at most 100 ns | 87.5 ns | ss_cold, 0.9 Vppd | schematic |
+| greatest amplitude at the trimmed codes | at most 0.72 Vppd | 0.693 Vppd | ff_hot | extracted |
+| stress across any two terminals of a core device | at most 2.1 V | 2.069 V | ff_hot | extracted |
+| power, all blocks and the bias input | at most 12 mW | 4.46 mW | tt | extracted core, other blocks schematic |
+| model frequency against the transistors, bands 0, 15, 16 and 31 at 0.3 and 1.5 V | at most 0.5% | 0.126% | tt | model against extracted |
+| detector error, 0.4 to 0.9 Vppd | at most 10% | 3.23% | ff_hot, 0.4 Vppd | schematic |
+| detector error with mismatch, 10 samples | at most 10% | 5.81% | tt, 0.4 Vppd, sample 10 | schematic |
+| detector amplifier phase margin into 5 pF | at least 60 deg | 65.1 deg | ff_hot | schematic |
+| DET settles within 1 mV into 5 pF (project row) | at most 100 ns | 87.9 ns | ss_cold, 0.9 Vppd | schematic |
 | buffer start-up after the supply ramp | at most 100 ns | 0.68 ns | ss_cold | schematic |
-| counter reading against f/16, 16-cycle window | at most 1 count | 0.65 count | tt | extracted core, other blocks schematic, counter RTL |
+| counter reading against f/16, 16-cycle window | at most 1 count | 0.35 count | tt | extracted core, other blocks schematic, counter RTL |
 | counter's self-checking bench around the model, 62 windows | no failure | 0 | | counter RTL and model |
 | counter outputs unknown after reset with CK_DIV stopped | none | 0 | | counter RTL in Icarus |
 | counter's setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.430 and 0.098 ns | | routed counter (ORFS) |
 | counter's detailed-route violations | none | 0 | | routed counter (ORFS) |
 | phase noise at 1 MHz (stretch, an estimate) | at most -102 dBc/Hz | -117.6 dBc/Hz | tt | .noise and model |
 | KVCO spread over the bands centred within 2.30 to 2.70 GHz (stretch) | at most 2 | 1.55 | tt | model |
-| trim point: least control swing either side of 0.9 V, in band steps (project row) | at least 1.2 | 1.877 | ff_hot | extracted |
-| the chosen band's neighbours bracket 2.5 GHz (project row) | at least 0 MHz | 12.3 MHz | tt | extracted |
-| the chosen band reaches 2.5 GHz (project row) | at least 0 MHz | 46.8 MHz | ff_hot | extracted |
+| trim point: least control swing either side of 0.9 V, in band steps (project row) | at least 1.2 | 1.902 | ss_cold | extracted |
+| the chosen band's neighbours bracket 2.5 GHz (project row) | at least 0 MHz | 11.9 MHz | ff_hot | extracted |
+| the chosen band reaches 2.5 GHz (project row) | at least 0 MHz | 29.7 MHz | ff_hot | extracted |
 | AMP code that the trim chooses (project row) | at most 13 | 7 | ss_cold | model |
-| crossing ss, 1.71 V, 85 C, R/C high: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.627 and 0.712 Vppd | | extracted |
+| crossing ss, 1.71 V, 85 C, R/C high: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.627 and 0.713 Vppd | | extracted |
 | the same crossing: AMP code, and control swing in band steps | at most 13, at least 1.2 | 13 and 1.425 | | model, extracted |
 | crossing ff, 1.71 V, 85 C, R/C low: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.651 and **0.723** Vppd, missed | | extracted |
-| DET settling at ss, 1.71 V, 85 C (project row) | at most 100 ns | **106.7 ns**, missed | 0.9 Vppd | schematic |
+| DET settling at ss, 1.71 V, 85 C (project row) | at most 100 ns | 97.8 ns | 0.9 Vppd | schematic |
 | tank_core alone: start-up loop gain at band 31 and the trimmed AMP | at least 2 | 2.01, 2.12, 2.02; **1.79** missed | tt, ss_cold, ff_hot; ss at 85 C | extracted |
 
-The tester's procedure on the model chose band 13 and AMP 4 at tt, band 10 and AMP 7 at ss_cold, band 16 and AMP 4
-at ff_hot, band 9 and AMP 13 at ss with 85 C, and band 15 and AMP 5 at ff with 1.71 V. The missed rows (in bold) stay
-in signoff/pending with their figures. The greatest amplitude at ff_hot was met (0.692 Vppd) while the trimmed bench
-searched on transistors, which took band 15; the counter on the model takes band 16 (1020 counts against 1030), and
-there the trim lands on AMP 4. The transistors' own DET at AMP 3 reads 0.6005 Vppd, so a tester on silicon would
-take AMP 3, where tank_core's start-up loop gain is 1.86. One DAC step at ff_hot spans the top of the amplitude window and tank_core's start-up
-margin (loop gain 1.86 at AMP 3, 2.02 at AMP 4), so the design needs finer tail steps there (`doc/failures.rst`).
-The model's frequency lies within 0.082 to 0.123% of the transistors at the three corners and within 0.202% at the
-crossing ss, 85 C; its amplitude at the chosen codes within 0.78 to 3.05%.
+The tester's procedure on the model chose band 13 and AMP 4 at tt, band 10 and AMP 7 at ss_cold, band 15 and AMP 4
+at ff_hot, band 9 and AMP 13 at ss with 85 C, and band 15 and AMP 5 at ff with 1.71 V. The missed rows (in bold)
+stay in signoff/pending with their figures and their recorded attempts (`doc/failures.rst`). The greatest amplitude
+at ff_hot, missed at 0.743 Vppd when the model's count first took band 16, is met again: with the detector's
+replica at four times the density DET reads the tank 2.0% low at ff_hot where it read 3.6%, and the count takes
+band 15, as the search on transistors did. It holds by where DET's 0.6 Vppd point falls within a DAC step of 9 to
+12%, not by margin (`doc/failures.rst`, the amplitude window). A steeper band weighting of the tail met every row
+of the CI corners and tank_core's start-up row at ss with 85 C, but took the tail from bands 0 to 3 (band 0 at 0.41
+Vppd at tt) and was not kept. The model's frequency lies within 0.082 to 0.126% of the transistors at the three
+corners and within 0.201 and 0.075% at the crossings ss, 85 C and ff, 1.71 V; its amplitude at the chosen codes
+within 0.80 to 2.40%.
 
 ### Crossings and bands
 
-`make crossings` ran every block's bench at the five crossings of the plan (`doc/crossings.rst`). Every row holds
-there except four, which are listed in signoff/pending with their figures: the trimmed amplitude reaches 0.7294
-Vppd at ss, 1.71 V, 0 C, R/C low and 0.7224 Vppd at ff, 1.71 V, 85 C against 0.72, and DET settles in 107 ns at
-ss, 1.71 V, 85 C and in 116 ns at ff, 1.89 V, 85 C, R/C high against the project's 100 ns. The crossing at
-ff, 1.71 V, 85 C and DET's settling at ss, 85 C are now rows of signoff/vco.toml, next to the first crossing row
-(ss, 1.71 V, 85 C, R/C high). At ff, 1.89 V, 0 C, where the coil's Q is highest, the trim uses AMP 0, so the
-DAC has no code in hand downwards there.
+`make crossings` on commit 61d10c5 ran every block's bench at the five crossings of the plan (`doc/crossings.rst`).
+Every row holds there except three, which are listed in signoff/pending with their figures: the trimmed amplitude
+reaches 0.7789 Vppd at ss, 1.71 V, 0 C, R/C low, where the transistors' DET at the code below read 0.5998 Vppd, 0.0002
+under the target, and 0.7229 Vppd at ff, 1.71 V, 85 C, against 0.72; and DET settles in 106.6 ns at ff, 1.89 V, 85
+C, R/C high, against the project's 100 ns. The crossing at ff, 1.71 V, 85 C and DET's settling at ss, 85 C (now
+met) are rows of signoff/vco.toml, next to the first crossing row (ss, 1.71 V, 85 C, R/C high). At ff, 1.89 V, 0 C,
+where the coil's Q is highest, the trim uses AMP 0, so the DAC has no code in hand downwards there. Why the upper
+amplitude row holds or misses by where the target falls within a DAC step is in `doc/failures.rst` (the amplitude
+window).
 
 `make bands` ran all 32 bands at the scan code (AMP 12) and at the trimmed code at ff_hot, ss_cold and ss with
 1.71 V, 85 C and R/C high (`doc/bands.rst`). Every band oscillates at the scan code, with at least 0.540 Vppd. At
@@ -132,8 +135,9 @@ the trimmed code the greatest over least swing across the bands at one control v
 taken over the control range too, since each band's own swing falls by up to 18% from 0.3 to 1.5 V. At ff_hot the
 scan code drives the drains to 2.25 V for the time of the band scan, which is above the 2.1 V that the
 specification holds at the trimmed codes. The ss_cold and ss_hot runs predate the detector's nulling resistor
-change and the trim's band walk, which leave their trimmed codes where they were; ff_hot, whose codes moved, was
-run again on the final circuit.
+change and the trim's band walk, and all three predate the detector's replica at four times the density and its
+larger output stage; none of these touches the core, and the trimmed bench of the CI run still chose the codes of
+those runs (band 15 and AMP 4 at ff_hot, band 10 and AMP 7 at ss_cold, band 9 and AMP 13 at ss with 85 C).
 
 ## The drawn core
 
@@ -226,6 +230,13 @@ divider alone at 3 GHz), are declared in the configuration for `signoff sim`; no
 skips them.
 
 ## CPU time per bench
+
+The whole `.ci/run` on a fresh clone with an empty HOME, held to two cores (`taskset -c 0,1`), on commit 61d10c5
+exited 0 after 58.0 minutes of wall time and 109.1 minutes of CPU time, but `make crossings` and `make trim` ran beside
+it for its first half on this machine, whose eight logical cores share fewer physical ones, and its ngspice runs took
+up to twice as long as alone (the trimmed bench's band 0 run at ff_hot and 0.3 V: 57.5 s of analysis against 26.4 s in
+an earlier run of the same circuit), so it is no measure of the budget. The benches run the same ngspice runs as on
+commit 6b72b23 below (the circuits differ since in the detector's replica sinks and output stage only).
 
 The whole `.ci/run` on a fresh clone with an empty HOME, held to two cores (`taskset -c 2,3`), on commit 6b72b23, took 40.3
 minutes of wall time and 75.7 minutes of CPU time (user and system, from `/usr/bin/time -v`, for every process that it started:
