@@ -236,7 +236,12 @@ exited 0 after 58.0 minutes of wall time and 109.1 minutes of CPU time, but `mak
 it for its first half on this machine, whose eight logical cores share fewer physical ones, and its ngspice runs took
 up to twice as long as alone (the trimmed bench's band 0 run at ff_hot and 0.3 V: 57.5 s of analysis against 26.4 s in
 an earlier run of the same circuit), so it is no measure of the budget. The benches run the same ngspice runs as on
-commit 6b72b23 below (the circuits differ since in the detector's replica sinks and output stage only).
+commit 6b72b23 below (the circuits differ since in the detector's replica sinks and output stage only). A second
+run, on commit 5d28e37 (the records of 61d10c5 added) with nothing else running, exited 0 with the same figures after
+53.6 minutes and 101.3 CPU-minutes for every process it started; its single ngspice runs still took about twice as
+long as the same runs made with six jobs earlier that day, which was not explained. Its ngspice share alone was not
+measured, so this circuit is not shown to stay within the budget of 100 ngspice CPU-minutes, and the table below is
+still that of commit 6b72b23.
 
 The whole `.ci/run` on a fresh clone with an empty HOME, held to two cores (`taskset -c 2,3`), on commit 6b72b23, took 40.3
 minutes of wall time and 75.7 minutes of CPU time (user and system, from `/usr/bin/time -v`, for every process that it started:
