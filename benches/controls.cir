@@ -3,7 +3,8 @@
 
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 0.2
-Iref vdd ibias 20u
+Xbias vdd ibias bias_source
+.include bias.cir
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 100p} {vdd})
 Ren en_src en 1k
 Vctrl vctrl_src 0 {vctrl}

@@ -17,7 +17,8 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
 
 * bias reference as in the core: 20 uA into a W=4 L=1 diode
-Iref vref nbias 20u
+Xbias vref nbias bias_source
+.include bias.cir
 Xref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
 * test enable from a CMOS driver

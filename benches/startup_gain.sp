@@ -1,5 +1,6 @@
 * startup_gain: small-signal loop gain of tank_core on the coil, EN low against EN high
 .include ../build/tank/coil.spice
+.include bias.cir
 .param band=31 amp=4 vctrl=0.9
 .param bit(code, k) = {floor(code / pwr(2, k)) - 2 * floor(code / pwr(2, k + 1))}
 
@@ -24,7 +25,7 @@ Ven_on en_on_src 0 {vdd}
 * EN low
 Vdd_off vdd_off_src 0 {vdd}
 Rdd_off vdd_off_src vdd_off 0.2
-Iref_off vdd_off ibias_off 20u
+Xbias_off vdd_off ibias_off bias_source
 Ren_off en_off_src en_off 1k
 Rctrl_off vctrl_src vctrl_off 1k
 Rb0_off b0_src b0_off 1k
@@ -46,7 +47,7 @@ Itest_off outn_off outp_off dc 0 ac 1
 * EN high
 Vdd_on vdd_on_src 0 {vdd}
 Rdd_on vdd_on_src vdd_on 0.2
-Iref_on vdd_on ibias_on 20u
+Xbias_on vdd_on ibias_on bias_source
 Ren_on en_on_src en_on 1k
 Rctrl_on vctrl_src vctrl_on 1k
 Rb0_on b0_src b0_on 1k

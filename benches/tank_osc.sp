@@ -8,11 +8,12 @@
 
 .include spice/tank_core.spice
 .include build/tank/coil.spice
+.include bias.cir
 
 * supply and bias
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.1
-IB vsup ibias 20u
+Xbias vsup ibias bias_source
 
 * tank and the loads of the buffer (30 fF) and the detector (10 fF) on each side
 Xcoil outp outn vdd coil
