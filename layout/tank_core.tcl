@@ -19,11 +19,12 @@ set pair_unit {w 5 l 0.15 nf 16}        ;# M20, M21: W 480, nf 96 each
 set pair_units 6                        ;# units per device, half of them in each pair row
 set tail_l 0.5
 set tail_unit_w 8
-set tail_diode {M5 NT 7.81}
-set tail_units {M10 TF 8 M11 TD0 1 M12 TD1 2 M13 TD2 4 M14 TD3 8}   ;# fixed F, then the DAC
+set tail_diode {M5 NT 8}
+set tail_switched {M5b ND5 4.93}         ;# the diode's part that AMP3 switches off
+set tail_units {M10 TF 15 M11 TD0 1 M12 TD1 2 M13 TD2 4}   ;# fixed F, then the DAC's three lower bits
 set ref_unit {w 1.6 l 1}
-set ref_units {M4 NT 7 M60 SG2 1 M61 SG3 2 M62 SG4 4}               ;# mirrors of the PB diode M3
-set ref_diode_w 8
+set ref_units {M4 NT 7 M60 SG2 1 M61 SG3 2 M62 SG4 4 M69 SG5 4 M75 SG6 2}   ;# mirrors of the PB diode M3
+set ref_diode {M3 PB 5}                 ;# the PB diode, in units as the schematic draws it
 set bank_unit 5.3
 set bank_switch_w 8                     ;# finger width of M1, M6, M11, M16, M21
 set bank_column 8                       ;# units in a column of the MIM arrays
@@ -72,14 +73,15 @@ proc spread {groups} {
 
 # the tail mirror: every device split in two halves, mirrored about the axis, the diode in the middle
 proc tail_row {} {
-    global tail_l tail_unit_w tail_units tail_diode
+    global tail_l tail_unit_w tail_units tail_diode tail_switched
     set half {}
     foreach unit [spread [concat [list [list {*}[lrange $tail_diode 0 1] 0]] [lmap {n d c} $tail_units {list $n $d $c}]]] {
         lassign $unit key name drain i
         lappend half [list $name $drain [expr {$tail_unit_w / 2.0}] $i]
     }
     lassign $tail_diode name drain w
-    set half [linsert $half 0 [list $name $drain [expr {$w / 2.0}] 0]]
+    lassign $tail_switched sname sdrain sw
+    set half [linsert $half 0 [list $name $drain [expr {$w / 2.0}] 0] [list $sname $sdrain [expr {$sw / 2.0}] 0]]
     set left {}
     set right {}
     foreach unit $half {
@@ -92,17 +94,16 @@ proc tail_row {} {
     return [concat [list [list DT0 dummy $dummy VSS]] $left $right [list [list DT1 dummy $dummy VSS]]]
 }
 
-# the PMOS reference mirror: the PB diode in the middle, its unit mirrors spread about it
+# the PMOS reference mirror: the PB diode's units spread among its mirrors' units, all of one size
 proc reference_row {} {
-    global ref_unit ref_units ref_diode_w
+    global ref_unit ref_units ref_diode
     lassign $ref_unit - w - l
     set row {}
-    foreach unit [spread [lmap {n d c} $ref_units {list $n $d $c}]] {
+    foreach unit [spread [lmap {n d c} [concat $ref_diode $ref_units] {list $n $d $c}]] {
         lassign $unit key name drain i
         lappend row [mos ${name}_$i p $w $l 1 [list $drain PB VDD]]
     }
-    set middle [expr {[llength $row] / 2}]
-    return [linsert $row $middle [mos M3 p $ref_diode_w $l 1 {PB PB VDD}]]
+    return $row
 }
 
 # a resistor in straight pieces in series, the inner nodes alternating below and above
@@ -130,14 +131,15 @@ proc amp_bits {kind} {
     set out {}
     for {set k 0} {$k < 4} {incr k} {
         set m [expr {30 + 6 * $k}]
+        # AMP3's NAND drives M5b's switch itself, with no driver after it
         if {$kind eq "n"} {
             lappend out [mos M[expr {$m + 2}] n 2 0.15 1 [list A${k}N ENB NS$k]]
             lappend out [mos M[expr {$m + 3}] n 2 0.15 1 [list NS$k AMP$k VSS]]
-            lappend out [mos M[expr {$m + 5}] n 1 0.15 1 [list AE$k A${k}N VSS]]
+            if {$k < 3} {lappend out [mos M[expr {$m + 5}] n 1 0.15 1 [list AE$k A${k}N VSS]]}
         } else {
             lappend out [mos M$m p 2 0.15 1 [list A${k}N ENB VDD]]
             lappend out [mos M[expr {$m + 1}] p 2 0.15 1 [list A${k}N AMP$k VDD]]
-            lappend out [mos M[expr {$m + 4}] p 2 0.15 1 [list AE$k A${k}N VDD]]
+            if {$k < 3} {lappend out [mos M[expr {$m + 4}] p 2 0.15 1 [list AE$k A${k}N VDD]]}
         }
     }
     return $out
@@ -165,7 +167,7 @@ lappend rows [list pair_upper n VSS [pair_row ABBA]]
 lappend rows [list pair_lower n VSS [pair_row BAAB]]
 lappend rows [list tail_switches n VSS [list \
     [mos M15 n 36 0.15 4 {TAIL ENB TF}] [mos M16 n 2 0.15 1 {TAIL AE0 TD0}] [mos M17 n 4 0.15 1 {TAIL AE1 TD1}] \
-    [mos M18 n 8 0.15 2 {TAIL AE2 TD2}] [mos M19 n 16 0.15 2 {TAIL AE3 TD3}]]]
+    [mos M18 n 8 0.15 2 {TAIL AE2 TD2}] [mos M19 n 8 0.15 1 {NT A3N ND5}]]]
 lappend rows mim
 # each switch in two halves, one right under its bit's columns on each side (a fifth field: bit, side),
 # XP on the outer contacts of the left half and XN on those of the right, so that both switch nodes
@@ -199,6 +201,9 @@ lappend rows [list reference p VDD [reference_row]]
 # side by side they coupled 30 fF, and EN's edge kicked ENN 0.34 V above VDD
 lappend rows [list core_p p VDD [concat [list \
     [mos M63 p 2 0.15 1 {NT B2N SG2}] [mos M64 p 2 0.15 1 {NT B3N SG3}] [mos M65 p 2 0.15 1 {NT B4N SG4}] \
+    [mos M68 p 2 0.15 1 {NT B34N SG5}] [mos M74 p 2 0.15 1 {NT B34O SG6}] \
+    [mos M70 p 2 0.15 1 {B34N BAND3 VDD}] [mos M71 p 2 0.15 1 {B34N BAND4 VDD}] \
+    [mos M76 p 2 0.15 1 {B34O B3N VDD}] [mos M77 p 2 0.15 1 {B34O B4N VDD}] \
     [mos M24 p 4 0.15 1 {ENB ENN VDD}] [mos M66 p 2 0.15 1 {B2N BAND2 VDD}] \
     [mos M26 p 2 0.15 1 {B3N BAND3 VDD}] [mos M28 p 2 0.15 1 {B4N BAND4 VDD}]] [amp_bits p] \
     [list [mos M22 p 2 0.15 1 {ENN EN VDD}]]]]
@@ -206,7 +211,9 @@ lappend rows [list core_n n VSS [concat [list \
     [mos M1 n 4 1 1 {NBIAS NBIAS VSS}] [mos M2a n 4 1 1 {PB NBIAS VSS}] [mos M2b n 4 1 1 {PB NBIAS VSS}]] \
     [res R1 2 NBIAS IBIAS] [list \
     [mos M25 n 2 0.15 1 {ENB ENN VSS}] [mos M67 n 1 0.15 1 {B2N BAND2 VSS}] \
-    [mos M27 n 1 0.15 1 {B3N BAND3 VSS}] [mos M29 n 1 0.15 1 {B4N BAND4 VSS}]] [amp_bits n] \
+    [mos M27 n 1 0.15 1 {B3N BAND3 VSS}] [mos M29 n 1 0.15 1 {B4N BAND4 VSS}] \
+    [mos M72 n 2 0.15 1 {B34N BAND3 NS34}] [mos M73 n 2 0.15 1 {NS34 BAND4 VSS}] \
+    [mos M78 n 2 0.15 1 {B34O B3N NS43}] [mos M79 n 2 0.15 1 {NS43 B4N VSS}]] [amp_bits n] \
     [list [mos M23 n 1 0.15 1 {ENN EN VSS}]]]]
 lappend rows [list bank_p p VDD [bank_bits p]]
 lappend rows [list bank_n n VSS [bank_bits n]]

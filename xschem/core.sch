@@ -30,7 +30,6 @@ N 780 500 1120 500 {}
 N 1120 500 1360 500 {}
 N 1360 500 1600 500 {}
 N 1600 500 1840 500 {}
-N 1840 500 2080 500 {}
 N 200 400 220 400 {}
 N 200 400 200 430 {}
 N 200 430 220 430 {}
@@ -112,7 +111,6 @@ N 780 340 1060 340 {}
 N 1060 340 1300 340 {}
 N 1300 340 1540 340 {}
 N 1540 340 1780 340 {}
-N 1780 340 2020 340 {}
 N 1120 400 1140 400 {}
 N 1140 400 1140 430 {}
 N 1120 430 1140 430 {}
@@ -137,12 +135,6 @@ N 1840 430 1860 430 {}
 N 1840 430 1840 500 {}
 N 1780 400 1800 400 {}
 N 1780 340 1780 400 {}
-N 2080 400 2100 400 {}
-N 2100 400 2100 430 {}
-N 2080 430 2100 430 {}
-N 2080 430 2080 500 {}
-N 2020 400 2040 400 {}
-N 2020 340 2020 400 {}
 N 1120 250 1120 370 {}
 N 1120 120 1120 190 {}
 N 1120 220 1180 220 {}
@@ -155,13 +147,9 @@ N 1600 220 1660 220 {}
 N 1840 250 1840 370 {}
 N 1840 120 1840 190 {}
 N 1840 220 1900 220 {}
-N 2080 250 2080 370 {}
-N 2080 120 2080 190 {}
-N 2080 220 2140 220 {}
 N 1120 120 1360 120 {}
 N 1360 120 1600 120 {}
 N 1600 120 1840 120 {}
-N 1840 120 2080 120 {}
 N 1400 -60 1460 -60 {}
 N 1740 -60 1800 -60 {}
 N 1460 -30 1460 10 {}
@@ -273,8 +261,6 @@ N 1500 1180 1680 1180 {}
 N 1680 1180 1880 1180 {}
 N 1880 1180 2140 1180 {}
 N 2140 1180 2320 1180 {}
-N 2320 1180 2520 1180 {}
-N 2520 1180 2700 1180 {}
 N 0 1640 220 1640 {}
 N 220 1640 600 1640 {}
 N 600 1640 860 1640 {}
@@ -282,8 +268,6 @@ N 860 1640 1240 1640 {}
 N 1240 1640 1500 1640 {}
 N 1500 1640 1880 1640 {}
 N 1880 1640 2140 1640 {}
-N 2140 1640 2520 1640 {}
-N 2520 1640 2700 1640 {}
 N 220 1260 240 1260 {}
 N 240 1230 240 1260 {}
 N 220 1230 240 1230 {}
@@ -413,37 +397,21 @@ N 2000 1540 2100 1540 {}
 N 2140 1290 2140 1340 {}
 N 2140 1340 2140 1390 {}
 N 2320 1290 2320 1340 {}
-N 2520 1260 2540 1260 {}
-N 2540 1230 2540 1260 {}
-N 2520 1230 2540 1230 {}
-N 2520 1420 2540 1420 {}
-N 2540 1420 2540 1450 {}
-N 2520 1450 2540 1450 {}
-N 2520 1180 2520 1230 {}
-N 2520 1450 2520 1640 {}
-N 2480 1260 2480 1340 {}
-N 2480 1340 2480 1420 {}
-N 2520 1290 2520 1340 {}
-N 2520 1340 2520 1390 {}
 N 2140 1340 2320 1340 {}
-N 2320 1340 2480 1340 {}
-N 2520 1340 2580 1340 {}
 C {sky130_fd_pr/res_high_po.sym} 220 240 0 0 {name=R1 W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 240 400 0 1 {name=M1 L=1 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 400 0 0 {name=M2 L=1 W=4 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -540 0 1 {name=M3 L=1 W=1.6 nf=1 mult=5 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -540 0 0 {name=M4 L=1 W=1.6 nf=1 mult=7 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 760 400 0 0 {name=M5 L=0.5 W=7.81 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=M10 L=0.5 W=8 nf=1 mult=8 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 400 0 0 {name=M5 L=0.5 W=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=M10 L=0.5 W=8 nf=1 mult=15 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 400 0 0 {name=M11 L=0.5 W=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 400 0 0 {name=M12 L=0.5 W=8 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 400 0 0 {name=M13 L=0.5 W=8 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2060 400 0 0 {name=M14 L=0.5 W=8 nf=1 mult=8 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 220 0 0 {name=M15 L=0.15 W=36 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 220 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 220 0 0 {name=M17 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 220 0 0 {name=M18 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2060 220 0 0 {name=M19 L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 -60 0 1 {name=M20 L=0.15 W=480 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 -60 0 0 {name=M21 L=0.15 W=480 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -476,8 +444,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 2120 1260 0 0 {name=M48 L=0.15 W=2 nf=1 mult=1 ad
 C {sky130_fd_pr/pfet_01v8.sym} 2300 1260 0 0 {name=M49 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 1420 0 0 {name=M50 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 1540 0 0 {name=M51 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 1260 0 0 {name=M52 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1420 0 0 {name=M53 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -540 0 0 {name=M60 L=1 W=1.6 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -540 0 0 {name=M61 L=1 W=1.6 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -540 0 0 {name=M62 L=1 W=1.6 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -510,69 +476,64 @@ C {lab_pin.sym} 1660 220 0 1 {name=l21 lab=VSS}
 C {lab_wire.sym} 1840 300 1 0 {name=l22 lab=TD2}
 C {lab_pin.sym} 1800 220 0 0 {name=l23 lab=AE2}
 C {lab_pin.sym} 1900 220 0 1 {name=l24 lab=VSS}
-C {lab_wire.sym} 2080 300 1 0 {name=l25 lab=TD3}
-C {lab_pin.sym} 2040 220 0 0 {name=l26 lab=AE3}
-C {lab_pin.sym} 2140 220 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 1400 -60 0 0 {name=l28 lab=VSS}
-C {lab_pin.sym} 1800 -60 0 1 {name=l29 lab=VSS}
-C {lab_wire.sym} 1600 60 1 0 {name=l30 lab=TAIL}
-C {lab_pin.sym} 0 720 0 0 {name=l31 lab=VDD}
-C {lab_pin.sym} 0 1060 0 0 {name=l32 lab=VSS}
-C {lab_wire.sym} 300 880 0 0 {name=l33 lab=ENN}
-C {lab_pin.sym} 440 880 0 1 {name=l34 lab=ENB}
-C {lab_pin.sym} 980 880 0 1 {name=l35 lab=B2N}
-C {lab_pin.sym} 1340 880 0 1 {name=l36 lab=B3N}
-C {lab_pin.sym} 1700 880 0 1 {name=l37 lab=B4N}
-C {lab_pin.sym} 0 1180 0 0 {name=l38 lab=VDD}
-C {lab_pin.sym} 0 1640 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 280 1420 0 1 {name=l40 lab=VSS}
-C {lab_pin.sym} 140 1340 0 0 {name=l41 lab=ENB}
-C {lab_wire.sym} 220 1480 1 0 {name=l42 lab=NS0}
-C {lab_pin.sym} 360 1260 0 0 {name=l43 lab=AMP0}
-C {lab_wire.sym} 460 1340 0 0 {name=l44 lab=A0N}
-C {lab_pin.sym} 660 1340 0 1 {name=l45 lab=AE0}
-C {lab_pin.sym} 920 1420 0 1 {name=l46 lab=VSS}
-C {lab_pin.sym} 780 1340 0 0 {name=l47 lab=ENB}
-C {lab_wire.sym} 860 1480 1 0 {name=l48 lab=NS1}
-C {lab_pin.sym} 1000 1260 0 0 {name=l49 lab=AMP1}
-C {lab_wire.sym} 1100 1340 0 0 {name=l50 lab=A1N}
-C {lab_pin.sym} 1300 1340 0 1 {name=l51 lab=AE1}
-C {lab_pin.sym} 1560 1420 0 1 {name=l52 lab=VSS}
-C {lab_pin.sym} 1420 1340 0 0 {name=l53 lab=ENB}
-C {lab_wire.sym} 1500 1480 1 0 {name=l54 lab=NS2}
-C {lab_pin.sym} 1640 1260 0 0 {name=l55 lab=AMP2}
-C {lab_wire.sym} 1740 1340 0 0 {name=l56 lab=A2N}
-C {lab_pin.sym} 1940 1340 0 1 {name=l57 lab=AE2}
-C {lab_pin.sym} 2200 1420 0 1 {name=l58 lab=VSS}
-C {lab_pin.sym} 2060 1340 0 0 {name=l59 lab=ENB}
-C {lab_wire.sym} 2140 1480 1 0 {name=l60 lab=NS3}
-C {lab_pin.sym} 2280 1260 0 0 {name=l61 lab=AMP3}
-C {lab_wire.sym} 2380 1340 0 0 {name=l62 lab=A3N}
-C {lab_pin.sym} 2580 1340 0 1 {name=l63 lab=AE3}
+C {lab_pin.sym} 2140 220 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 1400 -60 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} 1800 -60 0 1 {name=l27 lab=VSS}
+C {lab_wire.sym} 1600 60 1 0 {name=l28 lab=TAIL}
+C {lab_pin.sym} 0 720 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} 0 1060 0 0 {name=l30 lab=VSS}
+C {lab_wire.sym} 300 880 0 0 {name=l31 lab=ENN}
+C {lab_pin.sym} 440 880 0 1 {name=l32 lab=ENB}
+C {lab_pin.sym} 980 880 0 1 {name=l33 lab=B2N}
+C {lab_pin.sym} 1340 880 0 1 {name=l34 lab=B3N}
+C {lab_pin.sym} 1700 880 0 1 {name=l35 lab=B4N}
+C {lab_pin.sym} 0 1180 0 0 {name=l36 lab=VDD}
+C {lab_pin.sym} 0 1640 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 280 1420 0 1 {name=l38 lab=VSS}
+C {lab_pin.sym} 140 1340 0 0 {name=l39 lab=ENB}
+C {lab_wire.sym} 220 1480 1 0 {name=l40 lab=NS0}
+C {lab_pin.sym} 360 1260 0 0 {name=l41 lab=AMP0}
+C {lab_wire.sym} 460 1340 0 0 {name=l42 lab=A0N}
+C {lab_pin.sym} 660 1340 0 1 {name=l43 lab=AE0}
+C {lab_pin.sym} 920 1420 0 1 {name=l44 lab=VSS}
+C {lab_pin.sym} 780 1340 0 0 {name=l45 lab=ENB}
+C {lab_wire.sym} 860 1480 1 0 {name=l46 lab=NS1}
+C {lab_pin.sym} 1000 1260 0 0 {name=l47 lab=AMP1}
+C {lab_wire.sym} 1100 1340 0 0 {name=l48 lab=A1N}
+C {lab_pin.sym} 1300 1340 0 1 {name=l49 lab=AE1}
+C {lab_pin.sym} 1560 1420 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 1420 1340 0 0 {name=l51 lab=ENB}
+C {lab_wire.sym} 1500 1480 1 0 {name=l52 lab=NS2}
+C {lab_pin.sym} 1640 1260 0 0 {name=l53 lab=AMP2}
+C {lab_wire.sym} 1740 1340 0 0 {name=l54 lab=A2N}
+C {lab_pin.sym} 1940 1340 0 1 {name=l55 lab=AE2}
+C {lab_pin.sym} 2200 1420 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} 2060 1340 0 0 {name=l57 lab=ENB}
+C {lab_wire.sym} 2140 1480 1 0 {name=l58 lab=NS3}
+C {lab_pin.sym} 2280 1260 0 0 {name=l59 lab=AMP3}
+C {lab_wire.sym} 2380 1340 0 0 {name=l60 lab=A3N}
 T {tail reference: 8 uA segments from the 40 uA turn-around} 720 -760 0 0 0.3 0.3 {}
 T {bias: IBIAS into the reference diode} 60 60 0 0 0.3 0.3 {}
 T {pin isolation, about 2.7 k} 240 180 0 0 0.2 0.2 {}
 T {reference diode, 20 uA: keep W=4 L=1, detector and buffer mirror NBIAS with L=1} 100 530 0 0 0.2 0.2 {}
 T {2x reference, 40 uA} 420 560 0 0 0.2 0.2 {}
 T {turn-around diode, 40 uA: five segments as the reference's, so that narrow-width effects cancel} 0 -440 0 0 0.2 0.2 {}
-T {reference segments of 8 uA: 7 fixed, 56 uA into the tail diode at bands 0-3} 720 -690 0 0 0.2 0.2 {}
+T {reference segments of 8 uA: 7 fixed, 56 uA into the tail diode, more with BAND[4:2] and at bands 0-7 and 24-31} 720 -690 0 0 0.2 0.2 {}
 T {BAND2 reference segment, 8 uA} 1030 -490 0 0 0.2 0.2 {}
 T {BAND3 reference segment, 16 uA} 1270 -490 0 0 0.2 0.2 {}
-T {BAND4 reference segment, 32 uA. The tail follows 1/f^2 of the band, which keeps every band's swing within 15%} 1600 -550 0 0 0.2 0.2 {}
+T {BAND4 reference segment, 32 uA: the tail follows the coil's loss, which goes as 1/f^2 across the bands} 1600 -550 0 0 0.2 0.2 {}
 T {segment switch, on when BAND2 is high} 1030 -362 0 0 0.2 0.2 {}
 T {segment switch} 1270 -362 0 0 0.2 0.2 {}
 T {segment switch} 1510 -362 0 0 0.2 0.2 {}
-T {tail diode: tail unit 57 uA at bands 0-3, 8 uA more for each step of BAND[4:2]} 560 530 0 0 0.2 0.2 {}
-T {fixed tail, 8 units = 0.35 of the top: the trim spans the coil's Q of 5.6 to 10.8 with steps of 5 to 9%} 1040 560 0 0 0.2 0.2 {}
-T {DAC LSB: one unit, 0.043 of the top} 1300 530 0 0 0.2 0.2 {}
+T {tail diode with M5b: a unit carries 0.69 of NT, 1.11 with AMP3 set} 560 530 0 0 0.2 0.2 {}
+T {fixed tail, 15 units: steps of at most 6.7% from code 0, and 2.3 times the current at code 15} 1040 560 0 0 0.2 0.2 {}
+T {DAC LSB: one unit, 6.7% of the current at code 0} 1300 530 0 0 0.2 0.2 {}
 T {DAC bit 1: 2 units} 1540 530 0 0 0.2 0.2 {}
 T {DAC bit 2: 4 units} 1780 530 0 0 0.2 0.2 {}
-T {DAC bit 3: 8 units} 2020 530 0 0 0.2 0.2 {}
 T {enable switch, 2 um a unit: under 40 mV drop} 860 258 0 0 0.2 0.2 {}
 T {bit switch, 2 um a unit} 1370 258 0 0 0.2 0.2 {}
 T {bit switch, 2 um a unit} 1610 258 0 0 0.2 0.2 {}
 T {bit switch, 2 um a unit} 1850 258 0 0 0.2 0.2 {}
-T {bit switch, 2 um a unit} 2090 258 0 0 0.2 0.2 {}
 T {pair: wide for gm/Id above 20 (loop gain 2 at band 31, ss_cold), L min} 1060 20 0 0 0.2 0.2 {}
 T {pair, as M20} 1740 20 0 0 0.2 0.2 {}
 T {enable and band inverters} 0 640 0 0 0.3 0.3 {}
@@ -588,5 +549,84 @@ T {NAND of ENB and AMP1} 870 1580 0 0 0.2 0.2 {}
 T {switch driver, minimum} 1250 1460 0 0 0.2 0.2 {}
 T {NAND of ENB and AMP2} 1510 1580 0 0 0.2 0.2 {}
 T {switch driver, minimum} 1890 1460 0 0 0.2 0.2 {}
-T {NAND of ENB and AMP3} 2150 1580 0 0 0.2 0.2 {}
-T {switch driver, minimum} 2530 1460 0 0 0.2 0.2 {}
+T {NAND of ENB and AMP3: A3N holds M5b's switch on} 2150 1580 0 0 0.2 0.2 {}
+T {BAND[4:3] = 11 reference segment, 32 uA: start-up gain at bands 24-31, taken from no other band} 1900 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -540 0 0 {name=M69 L=1 W=1.6 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -570 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 1920 -510 0 1 {name=l62 lab=SG5}
+C {lab_pin.sym} 1880 -540 0 0 {name=l63 lab=PB}
+C {lab_pin.sym} 1920 -540 0 1 {name=l64 lab=VDD}
+T {segment switch, on when BAND3 and BAND4 are high} 1930 -362 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -400 0 0 {name=M68 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -430 0 1 {name=l65 lab=SG5}
+C {lab_pin.sym} 1920 -370 0 1 {name=l66 lab=NT}
+C {lab_pin.sym} 1880 -400 0 0 {name=l67 lab=B34N}
+C {lab_pin.sym} 1920 -400 0 1 {name=l68 lab=VDD}
+T {NAND of BAND3 and BAND4, minimum} 2600 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 760 0 0 {name=M70 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 730 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 2620 790 0 1 {name=l70 lab=B34N}
+C {lab_pin.sym} 2580 760 0 0 {name=l71 lab=BAND3}
+C {lab_pin.sym} 2620 760 0 1 {name=l72 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2760 760 0 0 {name=M71 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 730 0 1 {name=l73 lab=VDD}
+C {lab_pin.sym} 2780 790 0 1 {name=l74 lab=B34N}
+C {lab_pin.sym} 2740 760 0 0 {name=l75 lab=BAND4}
+C {lab_pin.sym} 2780 760 0 1 {name=l76 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 880 0 0 {name=M72 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 850 0 1 {name=l77 lab=B34N}
+C {lab_pin.sym} 2620 910 0 1 {name=l78 lab=NS34}
+C {lab_pin.sym} 2580 880 0 0 {name=l79 lab=BAND3}
+C {lab_pin.sym} 2620 880 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 980 0 0 {name=M73 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 950 0 1 {name=l81 lab=NS34}
+C {lab_pin.sym} 2620 1010 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 2580 980 0 0 {name=l83 lab=BAND4}
+C {lab_pin.sym} 2620 980 0 1 {name=l84 lab=VSS}
+T {BAND[4:3] = 00 reference segment, 16 uA: start-up gain at bands 0-7} 2200 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -540 0 0 {name=M75 L=1 W=1.6 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -570 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 2220 -510 0 1 {name=l86 lab=SG6}
+C {lab_pin.sym} 2180 -540 0 0 {name=l87 lab=PB}
+C {lab_pin.sym} 2220 -540 0 1 {name=l88 lab=VDD}
+T {segment switch, on when BAND3 and BAND4 are low} 2230 -362 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -400 0 0 {name=M74 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -430 0 1 {name=l89 lab=SG6}
+C {lab_pin.sym} 2220 -370 0 1 {name=l90 lab=NT}
+C {lab_pin.sym} 2180 -400 0 0 {name=l91 lab=B34O}
+C {lab_pin.sym} 2220 -400 0 1 {name=l92 lab=VDD}
+T {NAND of the band inverters: OR of BAND3 and BAND4, minimum} 2950 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2950 760 0 0 {name=M76 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2970 730 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 2970 790 0 1 {name=l94 lab=B34O}
+C {lab_pin.sym} 2930 760 0 0 {name=l95 lab=B3N}
+C {lab_pin.sym} 2970 760 0 1 {name=l96 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3110 760 0 0 {name=M77 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3130 730 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 3130 790 0 1 {name=l98 lab=B34O}
+C {lab_pin.sym} 3090 760 0 0 {name=l99 lab=B4N}
+C {lab_pin.sym} 3130 760 0 1 {name=l100 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2950 880 0 0 {name=M78 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2970 850 0 1 {name=l101 lab=B34O}
+C {lab_pin.sym} 2970 910 0 1 {name=l102 lab=NS43}
+C {lab_pin.sym} 2930 880 0 0 {name=l103 lab=B3N}
+C {lab_pin.sym} 2970 880 0 1 {name=l104 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2950 980 0 0 {name=M79 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2970 950 0 1 {name=l105 lab=NS43}
+C {lab_pin.sym} 2970 1010 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 2930 980 0 0 {name=l107 lab=B4N}
+C {lab_pin.sym} 2970 980 0 1 {name=l108 lab=VSS}
+T {M5b: with M5 the unit is 15/23 of M5 alone, so AMP3 multiplies the lower codes' current} 2040 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 400 0 0 {name=M5b L=0.5 W=4.93 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2080 370 0 1 {name=l109 lab=ND5}
+C {lab_pin.sym} 2080 430 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 2040 400 0 0 {name=l111 lab=NT}
+C {lab_pin.sym} 2080 400 0 1 {name=l112 lab=VSS}
+T {M5b's switch, off when AMP3 is set: W 8, M5b stays saturated} 2040 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 220 0 0 {name=M19 L=0.15 W=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2080 190 0 1 {name=l113 lab=NT}
+C {lab_pin.sym} 2080 250 0 1 {name=l114 lab=ND5}
+C {lab_pin.sym} 2040 220 0 0 {name=l115 lab=A3N}
+C {lab_pin.sym} 2080 220 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} 2140 1290 0 1 {name=l117 lab=A3N}
+
