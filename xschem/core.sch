@@ -617,7 +617,7 @@ C {lab_pin.sym} 2970 1010 0 1 {name=l106 lab=VSS}
 C {lab_pin.sym} 2930 980 0 0 {name=l107 lab=B4N}
 C {lab_pin.sym} 2970 980 0 1 {name=l108 lab=VSS}
 T {M5b: with M5 the unit is 15/23 of M5 alone, so AMP3 multiplies the lower codes' current} 2040 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2060 400 0 0 {name=M5b L=0.5 W=4.93 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 400 0 0 {name=M5b L=0.5 W=4.75 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2080 370 0 1 {name=l109 lab=ND5}
 C {lab_pin.sym} 2080 430 0 1 {name=l110 lab=VSS}
 C {lab_pin.sym} 2040 400 0 0 {name=l111 lab=NT}
