@@ -75,7 +75,7 @@ The swing grew 9.5% from 0.9 to 0.3 V of control
   reading 6% low at ss with 85 C, the swing at 0.3 V reached 0.745 Vppd there. The varactor went from W 560 to
   450: each side now spans at least 1.42 band steps, and the crossing's swing at 0.3 V is 0.712 Vppd.
 
-Start-up loop gain under 2 at the trimmed code (open)
+Start-up loop gain under 2 at the trimmed code (mended later, below)
   At band 31 and the code that the trim chose, the small-signal loop gain of the drawn core on the coil is 2.01 at
   tt (AMP 4), 2.12 at ss_cold (AMP 7), 2.02 at ff_hot (AMP 4) and 1.79 at ss with 1.71 V, 85 C and R/C high (AMP
   13; 1.94 at AMP 15, ``signoff sim signoff/tank_core.toml startup_gain --corner ss_cold --at temp=85 --at
@@ -94,6 +94,49 @@ Start-up loop gain under 2 at the trimmed code (open)
   mean of bands 0-3 and 28-31: more tail at band 31 against the trimmed band is taken from band 0. The core went
   back to the first weighting. The row stays in signoff/pending; what remains is more gm for the current at band
   31 without its capacitance, which the pair's width does not give.
+
+The swing fell 1.7 times from 0 to 85 C at a fixed code
+  With IBIAS fixed at 20 uA the coil's series R rises 33% over the range and the pair's gm/Id falls with V_T, so
+  tt's codes (band 13, AMP 4, schematic core on the coil) swung 0.674, 0.580 and 0.397 Vppd at 0, 27 and 85 C.
+  IBIAS now rises with temperature (``benches/bias.cir``). At 0.45 %/K the hot swing stayed 3 to 5% under the cold
+  one at the trimmed codes (schematic with 440 fF a side for the extraction); at 0.5 %/K, kept, the extracted core
+  at the held codes swings 1.01, 1.01 and 0.96 times as much at 85 C as at 0 C at tt, ss_cold and ff_hot
+  (``signoff sim signoff/tank_core.toml swing_temp``).
+
+A linear tail DAC could not span the corners in steps of 7%
+  Fifteen fixed units and a binary DAC of 1, 2, 4 and 8 give steps of 6.7% down to 3.4% but only 2.0 times the
+  current from code 0 to 15, while a trim at 27 C needs about 1.55 times from ff with R low (1.89 V) to ss with R
+  high (1.71 V), and two codes in hand at the top. The MSB now multiplies instead: AMP3 switches off M5b, part of
+  the tail diode, so codes 8 to 15 repeat codes 0 to 7 at 1.53 times the unit, which gives 2.3 times in steps of
+  at most 6.7%.
+
+The step from code 7 to 8 was 0.3% at first
+  With the diode split W 7.2 and 3.84 the diode alone, at a higher current density, multiplied by 1.45, not 1.53.
+  M5b went to W 4.44, then with the unit resized to 4.75, which puts the MSB step at 4.0 to 5.4% at tt, ss_cold
+  and ff_hot from 0 to 85 C (``signoff sim signoff/tank_core.toml tail_dac --at temp=0,85``). Under mismatch
+  (10 samples at tt) the MSB step spreads from 1.3 to 8.1%, since M5 and M5b are single devices.
+
+ff trimmed below code 0
+  With a unit of 0.72 of the reference, ff with R low at 27 C swung 0.63 Vppd at code 0 (extracted core alone on
+  the coil, band 17), where the procedure stops with an error. The unit is now 0.63 of the reference (M5 W 8 with
+  M5b W 4.75): ff reads 0.54 Vppd at code 0 and trims at code 1, tt at 8 and ss_cold at 12 in the same runs.
+
+The drawn reference was 20% high
+  The PB diode M3 was drawn as one W 8 finger where the schematic has five W 1.6 units, and the narrow-width effect
+  of its mirrors' units did not cancel. It is drawn in its five units, spread among the mirror's units. The drawn
+  core's supply current at tt, band 10, AMP 6 fell from 1.444 to 1.222 mA, within 1.4% of the schematic's.
+
+A wider pair lowered band 16 by 165 MHz
+  A pair of W 640 instead of 480, for more gm/Id at ss, moved band 16 at tt from 2.60 to 2.44 GHz on the
+  schematic, and the swing at every code fell with the coil's parallel resistance. Not kept.
+
+Band 0's loop gain fell under 2 at 85 C
+  At a constant swing the loop gain still falls with temperature as the pair's gm/Id, about as 1/V_T, so at the
+  held codes band 0 read 1.71 to 1.88 at 85 C (schematic with 440 fF a side). Two reference segments are now
+  decoded from BAND[4:3]: 16 uA at bands 0 to 7, through a NAND of the band inverters, and 32 uA at bands 24 to
+  31, through a NAND of BAND3 and BAND4. No other band gives up current. The drawn core's loop gain at the held
+  codes is now 2.09 to 2.79 at bands 0 and 31 from 0 to 85 C (``signoff run signoff/tank_core.toml``), and bands 0
+  to 7 swing about 1.3 times the middle bands at one code.
 
 The reference diode broke the latch-up rule once it was W 16
   In the third attempt above the turn-around diode M3 was W 16, and drawn in one finger its diffusion reached more
