@@ -367,7 +367,7 @@ Every band at the AMP code trimmed at tt, from the model of tt. KVCO is negative
 Trim
 ----
 
-The tester sets TEST_EN and EN, holds VCTRL at 0.9 V and sets WIN to 2 (1024 REFCLK cycles, 2.44 MHz a count). It reads COUNT for every band at AMP 12, discarding the first window after each change, and takes the band whose count lies nearest 1024 (2.5 GHz); a band reading 0 is not oscillating. It then steps AMP up from 0 until DET, through the stated line DET = 0.0603 V + 0.4947 Vppd, reads 0.6 Vppd, and moves to a neighbouring band if that one lies nearer 2.5 GHz at the trimmed code, trimming AMP again.
+The tester sets TEST_EN and EN, holds VCTRL at 0.9 V and sets WIN to 2 (1024 REFCLK cycles, 2.44 MHz a count). It steps AMP up from 0 on band 16 until DET, through the stated line DET = 0.0603 V + 0.4947 Vppd, reads 0.6 Vppd, and keeps whichever of that code and the one below reads nearer 0.6 Vppd: the scan code. It reads COUNT for every band at the scan code, discarding the first window after each change, and takes the band whose count lies nearest the target, 2.5 GHz + 0.45 MHz/K x (42.5 C - test temperature), so that the band's f(0.9 V) sits in the middle of its 0 to 85 C drift; a band reading 0 is not oscillating. It then trims AMP on that band by the same rule and moves to a neighbouring band if that one lies nearer the target at the trimmed code, trimming AMP again. No band reaching the target, or DET above 0.6 Vppd at AMP 0, stops the trim with an error.
 
 .. image:: datasheet_amplitude.png
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lovat import characterise, model
+from lovat import characterise, model, tester
 from lovat.detector_transfer import transfer
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -184,11 +184,15 @@ def write(spec, doc, run_name):
     lines += table(kvco, ["band", "range, 1.5 to 0.3 V (GHz)", "KVCO (MHz/V)"])
     lines += ["Trim", "----", "",
               "The tester sets TEST_EN and EN, holds VCTRL at 0.9 V and sets WIN to 2 (1024 REFCLK cycles, 2.44 MHz a "
-              "count). It reads COUNT for every band at AMP 12, discarding the first window after each change, and "
-              "takes the band whose count lies nearest 1024 (2.5 GHz); a band reading 0 is not oscillating. It then "
-              "steps AMP up from 0 until DET, through the stated line DET = %.4f V + %.4f Vppd, reads 0.6 Vppd, and "
-              "moves to a neighbouring band if that one lies nearer 2.5 GHz at the trimmed code, trimming AMP "
-              "again." % transfer(), "",
+              "count). It steps AMP up from 0 on band 16 until DET, through the stated line DET = %.4f V + %.4f Vppd, "
+              "reads 0.6 Vppd, and keeps whichever of that code and the one below reads nearer 0.6 Vppd: the scan "
+              "code. It reads COUNT for every band at the scan code, discarding the first window after each change, "
+              "and takes the band whose count lies nearest the target, 2.5 GHz + %g MHz/K x (%g C - test "
+              "temperature), so that the band's f(0.9 V) sits in the middle of its 0 to 85 C drift; a band reading 0 "
+              "is not oscillating. It then trims AMP on that band by the same rule and moves to a neighbouring band "
+              "if that one lies nearer the target at the trimmed code, trimming AMP again. No band reaching the "
+              "target, or DET above 0.6 Vppd at AMP 0, stops the trim with an error."
+              % (*transfer(), tester.DRIFT_HZ_PER_K / 1e6, tester.MID_TEMP_C), "",
               ".. image:: datasheet_amplitude.png", "", ".. image:: datasheet_detector.png", "",
               "Layout", "------", "", ".. image:: tank_core_layout.png", ""]
     (doc / "datasheet.rst").write_text("\n".join(lines))

@@ -106,17 +106,19 @@ def overlap_min(table):
     return overlaps[worst], worst
 
 
-TRIM_FIGURES = ("scan_band_code", "band_code", "amp_code", "count_chosen", "det_v", "det_reading_vppd")
+TRIM_FIGURES = ("target_count", "scan_amp_code", "scan_band_code", "band_code", "amp_code", "count_chosen", "det_v",
+                "det_reading_vppd")
 
 
-def tester_trim(params, folder):
-    """The tester's procedure on the model and the counter RTL (cocotb with Icarus): the codes and what it read."""
+def tester_trim(params, folder, test_temp=27):
+    """The tester's procedure at test_temp (C) on the model and the counter RTL (cocotb with Icarus): the codes, its
+    target and what it read. params must come from block runs at test_temp."""
     from lovat import tester, tester_cocotb
     try:
-        result = tester_cocotb.run(params, folder)
+        result = tester_cocotb.run(params, folder, test_temp)
     except (tester_cocotb.TesterError, tester.TrimError) as problem:
         raise ModelError(f"the tester's procedure failed: {problem}") from None
-    return {name: result[name] for name in TRIM_FIGURES}
+    return {"target_ghz": result["target_hz"] / 1e9, **{name: result[name] for name in TRIM_FIGURES}}
 
 
 def environment():
@@ -126,10 +128,20 @@ def environment():
         raise ModelError(f"run by signoff only: {missing} is not set") from None
 
 
-def corner_params(env):
+def corner_params(env, temp=None, folder=None):
+    """The model's parameter file at the corner, or at temp (C) in place of the corner's temperature."""
     seed = os.environ.get("SIGNOFF_SEED", "")
-    about = f"{env['corner']}, {env['vdd']} V, {env['temp']} C" + (f", sample seed {seed}" if seed else "")
-    return characterise.params(env["header"], env["netlist"], env["vdd"], about, folder=env["dir"])
+    folder = Path(folder or env["dir"])
+    header = env["header"]
+    if temp is None:
+        temp = env["temp"]
+    elif float(temp) != float(env["temp"]):
+        # the corner's header, then a .temp line of our own, which ngspice takes over the header's
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(Path(env["header"]).read_text() + f"\n.temp {float(temp):g}\n")
+    about = f"{env['corner']}, {env['vdd']} V, {float(temp):g} C" + (f", sample seed {seed}" if seed else "")
+    return characterise.params(header, env["netlist"], env["vdd"], about, folder=folder)
 
 
 def main():

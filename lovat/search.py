@@ -1,4 +1,4 @@
-"""The tester's two searches: the band nearest the target frequency, and the first AMP code that reaches the target.
+"""The tester's two searches: the band nearest the target frequency, and the AMP code that reads nearest the target.
 
 Each takes evaluate(codes) -> {code: figure}, which may simulate several codes at once, and asks for as few codes
 as it can. Both return what stepping through every code would return, as long as the figure is monotonic in the
@@ -19,12 +19,20 @@ def nearest_band(evaluate, target, bands=32):
     found = dict(evaluate([0, bands - 1]))
     if found[0] <= found[bands - 1]:
         raise SearchError(f"band 0 reads {found[0]:.4g} and band {bands - 1} {found[bands - 1]:.4g}: the frequency must fall")
-    if found[0] <= target:
-        return 0
-    if found[bands - 1] >= target:
-        return bands - 1
-    top, bottom = found[0] ** -2, found[bands - 1] ** -2
-    guess = (target ** -2 - top) / (bottom - top) * (bands - 1)
+    if found[0] < target:
+        raise SearchError(f"no band reaches {target:.5g}: the highest-frequency band 0 reads {found[0]:.5g}")
+    if found[bands - 1] > target:
+        raise SearchError(f"no band reaches {target:.5g}: the lowest-frequency band {bands - 1} reads "
+                          f"{found[bands - 1]:.5g}")
+    for end in (0, bands - 1):
+        if found[end] == target:
+            return end
+    if found[bands - 1] > 0:
+        top, bottom = found[0] ** -2, found[bands - 1] ** -2
+        guess = (target ** -2 - top) / (bottom - top) * (bands - 1)
+    else:
+        # the last band does not oscillate
+        guess = (bands - 1) / 2
     low = min(max(int(guess), 0), bands - 2)
     for _ in range(bands):
         wanted = [band for band in (low, low + 1) if band not in found]
@@ -65,6 +73,25 @@ def first_code_reaching(evaluate, target, codes=16):
         else:
             return code
     raise SearchError("the reading does not rise with the code")
+
+
+def nearer_code(evaluate, target, codes=16):
+    """The tester's AMP rule: the first code that reaches target, or the one below where that reads nearer (a tie
+    keeps the first). Code 0 reading above target is an error: the codes cannot come down to it."""
+    found = {}
+
+    def remember(wanted):
+        missing = [code for code in wanted if code not in found]
+        if missing:
+            found.update(evaluate(missing))
+        return {code: found[code] for code in wanted}
+    code = first_code_reaching(remember, target, codes)
+    if code == 0:
+        if found[0] > target:
+            raise SearchError(f"code 0 reads {found[0]:.4g}, above the target {target:.4g}")
+        return 0
+    remember([code - 1])
+    return code - 1 if abs(found[code - 1] - target) < abs(found[code] - target) else code
 
 
 def settle_band(band, trim_code, around, target, bands=32):

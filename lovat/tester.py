@@ -10,10 +10,14 @@ DIVIDE = 16
 WIN = 2
 WINDOW_CYCLES = 2 ** (4 + 3 * WIN)
 TARGET_HZ = 2.5e9
-TARGET_COUNT = round(TARGET_HZ / DIVIDE / REFCLK_HZ * WINDOW_CYCLES)   # 1024
 TARGET_VPPD = 0.6
 TRIM_CONTROL = 0.9
-SCAN_AMP = 12                 # as the trimmed bench: at least 0.5 Vppd on every band at ss_hot
+# the scan code is band 16's trimmed AMP, so that the scan runs near the target swing
+SCAN_BAND = 16
+# the band target: f(0.9 V) in the middle of the 0 to 85 C drift, frequency falling as temperature rises
+TEST_TEMP_C = 27.0            # production test
+MID_TEMP_C = 42.5
+DRIFT_HZ_PER_K = 0.45e6
 BANDS = 32
 AMP_CODES = 16
 COUNT_BITS = 16
@@ -24,7 +28,8 @@ LIMIT_CYCLES = WINDOW_CYCLES + WINDOW_CYCLES // 4
 
 
 class TrimError(Exception):
-    """The tester cannot trim: a count garbled or missing, no band oscillating, or no AMP code reaching."""
+    """The tester cannot trim: a count garbled or missing, no band oscillating or reaching the target, or no AMP
+    code reading near the target."""
 
 
 class Reader:
@@ -57,6 +62,23 @@ def count_hz(count, win=WIN):
     return count * DIVIDE * REFCLK_HZ / 2 ** (4 + 3 * win)
 
 
+def target_hz(test_temp=TEST_TEMP_C):
+    """The band target at the test temperature: 2.5 GHz at the middle of 0 to 85 C, higher when tested colder."""
+    return TARGET_HZ + DRIFT_HZ_PER_K * (MID_TEMP_C - float(test_temp))
+
+
+def target_count(test_temp=TEST_TEMP_C):
+    """target_hz in counts of the window, unrounded."""
+    return target_hz(test_temp) / count_hz(1)
+
+
+def nearer_code(code, readings, target=TARGET_VPPD):
+    """The first code that reaches target, or the one below where that reads nearer; a tie keeps code."""
+    if code > 0 and abs(readings[code - 1] - target) < abs(readings[code] - target):
+        return code - 1
+    return code
+
+
 def parse_count(raw, where):
     if isinstance(raw, int) and not isinstance(raw, bool) and 0 <= raw < 2 ** COUNT_BITS:
         return raw
@@ -76,8 +98,13 @@ class _Wanted(Exception):
 
 
 class Trim:
-    def __init__(self, reader, limit_cycles=LIMIT_CYCLES, settle_ns=SETTLE_NS, transfer=TRANSFER):
+    def __init__(self, reader, limit_cycles=LIMIT_CYCLES, settle_ns=SETTLE_NS, transfer=TRANSFER,
+                 test_temp=TEST_TEMP_C):
         self.reader = reader
+        self.test_temp = float(test_temp)
+        if not math.isfinite(self.test_temp):
+            raise TrimError(f"the test temperature {test_temp!r} is not a number")
+        self.target = target_count(self.test_temp)
         self.limit_cycles = limit_cycles
         self.settle_ns = settle_ns
         self.transfer = transfer
@@ -123,24 +150,41 @@ class Trim:
         return reading
 
     async def trim_amp(self, band):
-        """First AMP code from 0 up whose DET reads TARGET_VPPD."""
+        """AMP from 0 up until DET reads TARGET_VPPD, then the nearer of that code and the one below."""
+        readings = {}
         for amp in range(AMP_CODES):
-            reading = await self.read_det(band, amp)
-            if reading >= TARGET_VPPD:
-                self.trimmed[band] = amp
-                return amp
-        raise TrimError(f"band {band}: DET reads {reading:.4f} Vppd at the top AMP code {AMP_CODES - 1}, "
-                        f"short of {TARGET_VPPD} Vppd")
+            readings[amp] = await self.read_det(band, amp)
+            if amp == 0 and readings[0] > TARGET_VPPD:
+                raise TrimError(f"band {band}: DET reads {readings[0]:.4f} Vppd at AMP 0, above the target "
+                                f"{TARGET_VPPD} Vppd")
+            if readings[amp] >= TARGET_VPPD:
+                chosen = nearer_code(amp, readings)
+                self.trimmed[band] = chosen
+                return chosen
+        raise TrimError(f"band {band}: DET reads {readings[AMP_CODES - 1]:.4f} Vppd at the top AMP code "
+                        f"{AMP_CODES - 1}, short of {TARGET_VPPD} Vppd")
 
     async def scan(self):
-        """Band whose count at the scan code lies nearest TARGET_COUNT; a band reading 0 does not oscillate."""
+        """The scan code (band 16's trimmed AMP), and the band whose count there lies nearest the target; a band
+        reading 0 does not oscillate. Stops when the target lies beyond every oscillating band."""
+        scan_amp = await self.trim_amp(SCAN_BAND)
         for band in range(BANDS):
-            await self.read_count(band, SCAN_AMP)
-        oscillating = [band for band in range(BANDS) if self.counts[(band, SCAN_AMP)] > 0]
+            await self.read_count(band, scan_amp)
+        counts = {band: self.counts[(band, scan_amp)] for band in range(BANDS)}
+        oscillating = [band for band in range(BANDS) if counts[band] > 0]
         if not oscillating:
-            raise TrimError(f"no band oscillates at the scan code AMP {SCAN_AMP}: every count reads 0")
+            raise TrimError(f"no band oscillates at the scan code AMP {scan_amp}: every count reads 0")
+        top = max(oscillating, key=lambda band: (counts[band], -band))
+        bottom = min(oscillating, key=lambda band: (counts[band], -band))
+        aim = f"the target {self.target:.1f} ({target_hz(self.test_temp) / 1e9:.5f} GHz at {self.test_temp:g} C)"
+        if counts[top] < self.target:
+            raise TrimError(f"no band reaches {aim}: the highest-frequency band {top} counts {counts[top]} at the "
+                            f"scan code AMP {scan_amp}")
+        if counts[bottom] > self.target:
+            raise TrimError(f"no band reaches {aim}: the lowest-frequency band {bottom} counts {counts[bottom]} at "
+                            f"the scan code AMP {scan_amp}")
         # a tie goes to the lower band, the higher frequency, as search.nearest_band
-        return min(oscillating, key=lambda band: abs(self.counts[(band, SCAN_AMP)] - TARGET_COUNT))
+        return scan_amp, min(oscillating, key=lambda band: abs(counts[band] - self.target))
 
     async def settle(self, scanned):
         """search.settle_band on the readings, replayed from the start each time it asks for one not yet taken."""
@@ -162,7 +206,7 @@ class Trim:
 
         for _ in range(4 * BANDS):
             try:
-                return search.settle_band(scanned, trim_code, around, TARGET_COUNT, BANDS)
+                return search.settle_band(scanned, trim_code, around, self.target, BANDS)
             except _Wanted as wanted:
                 if wanted.amp is None:
                     await self.trim_amp(wanted.band)
@@ -174,7 +218,7 @@ class Trim:
 
     async def run(self):
         await self.reader.enter_test_mode(TRIM_CONTROL, WIN)
-        scanned = await self.scan()
+        scan_amp, scanned = await self.scan()
         band, amp, _ = await self.settle(scanned)
         count = self.counts[(band, amp)]
         if count == 0:
@@ -184,7 +228,11 @@ class Trim:
         return {
             "band_code": band,
             "amp_code": amp,
+            "scan_amp_code": scan_amp,
             "scan_band_code": scanned,
+            "test_temp_c": self.test_temp,
+            "target_hz": target_hz(self.test_temp),
+            "target_count": self.target,
             "count_chosen": count,
             "f_chosen_hz": count_hz(count),
             "det_v": det,
@@ -194,7 +242,8 @@ class Trim:
         }
 
 
-async def trim(reader, limit_cycles=LIMIT_CYCLES, settle_ns=SETTLE_NS, transfer=TRANSFER):
-    """The whole trim on reader: a dict of band_code, amp_code, scan_band_code, count_chosen, f_chosen_hz, det_v,
+async def trim(reader, limit_cycles=LIMIT_CYCLES, settle_ns=SETTLE_NS, transfer=TRANSFER, test_temp=TEST_TEMP_C):
+    """The whole trim on reader at the tester's temperature test_temp in C: a dict of band_code, amp_code,
+    scan_amp_code, scan_band_code, test_temp_c, target_hz, target_count, count_chosen, f_chosen_hz, det_v,
     det_reading_vppd, counts ([band, amp, count] in reading order) and readings ([band, amp, DET V, Vppd])."""
-    return await Trim(reader, limit_cycles, settle_ns, transfer).run()
+    return await Trim(reader, limit_cycles, settle_ns, transfer, test_temp).run()

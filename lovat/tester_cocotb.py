@@ -1,9 +1,12 @@
 """The tester's trim (lovat.tester) on the model and the counter RTL, through cocotb and Icarus Verilog.
 
-python3 -m lovat.tester_cocotb --params FILE --out FOLDER prints the result as 'name = number'."""
+python3 -m lovat.tester_cocotb --params FILE --out FOLDER [--test-temp C] prints the result as 'name = number'.
+The parameter file must come from block runs at the test temperature; tester_top carries that temperature to the
+procedure as its parameter TEST_TEMP_C."""
 
 import argparse
 import json
+import math
 import sys
 import time
 from pathlib import Path
@@ -81,7 +84,7 @@ async def trim(dut):
     out = Path(cocotb.plusargs[OUT_PLUSARG])
     start = time.monotonic()
     try:
-        result = await tester.trim(DutReader(dut))
+        result = await tester.trim(DutReader(dut), test_temp=float(dut.TEST_TEMP_C.value))
     except tester.TrimError as problem:
         out.write_text(json.dumps({"error": str(problem)}))
         raise
@@ -95,14 +98,18 @@ async def trim(dut):
     out.write_text(json.dumps(result))
 
 
-def run(params, folder):
-    """Builds tester_top on the parameter file params and runs the trim in folder: the result of lovat.tester.trim
-    as a dict, with sim_us, procedure_wall_s and wall_s, and the model's f_model_hz and amp_model_vppd at the
-    chosen codes. Raises TesterError when the build, the simulation or the trim fails."""
+def run(params, folder, test_temp=tester.TEST_TEMP_C):
+    """Builds tester_top on the parameter file params (simulated at test_temp, in C) and runs the trim in folder: the
+    result of lovat.tester.trim as a dict, with sim_us, procedure_wall_s and wall_s, and the model's f_model_hz and
+    amp_model_vppd at the chosen codes. Raises TesterError when the build, the simulation or the trim fails, or when
+    the procedure did not trim at test_temp."""
     from cocotb_tools.check_results import get_results
     from cocotb_tools.runner import get_runner
 
     params = Path(params).resolve()
+    test_temp = float(test_temp)
+    if not math.isfinite(test_temp):
+        raise TesterError(f"the test temperature {test_temp} is not a number")
     if not params.is_file():
         raise TesterError(f"no parameter file {params}")
     folder = Path(folder).resolve()
@@ -120,7 +127,7 @@ def run(params, folder):
     try:
         try:
             runner.build(sources=SOURCES, hdl_toplevel=TOP, always=True, build_dir=folder / "build",
-                         defines={"LOVAT_PARAMS": f'"{params}"'}, parameters={"REFCLK_NS": REFCLK_PS / 1000},
+                         defines={"LOVAT_PARAMS": f'"{params}"'}, parameters={"REFCLK_NS": REFCLK_PS / 1000, "TEST_TEMP_C": test_temp},
                          log_file=folder / "build.log")
         except (RuntimeError, SystemExit) as problem:
             raise TesterError(f"the build failed ({problem}): {first_problem(folder / 'build.log')}") from None
@@ -146,6 +153,9 @@ def run(params, folder):
         raise TesterError(f"the simulation left no {results_xml}; see {folder / 'sim.log'}") from None
     if tests != 1 or failed or result is None:
         raise TesterError(f"the cocotb test did not pass ({tests} run, {failed} failed); see {folder / 'sim.log'}")
+    if result.get("test_temp_c") != test_temp:
+        raise TesterError(f"the procedure trimmed at {result.get('test_temp_c')} C, not at the test temperature "
+                          f"{test_temp:g} C; see {folder / 'sim.log'}")
     result["wall_s"] = time.monotonic() - start
     return result
 
@@ -154,13 +164,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--params", required=True, help="the model's parameter file")
     parser.add_argument("--out", required=True, help="folder for the build and the run")
+    parser.add_argument("--test-temp", type=float, default=tester.TEST_TEMP_C,
+                        help="the tester's temperature in C, at which the parameter file was simulated")
     args = parser.parse_args(argv)
     try:
-        result = run(args.params, args.out)
+        result = run(args.params, args.out, args.test_temp)
     except TesterError as problem:
         print(f"tester failed: {problem}", file=sys.stderr)
         return 1
-    for name in ("scan_band_code", "band_code", "amp_code", "count_chosen"):
+    print(f"test_temp_c = {result['test_temp_c']:g}")
+    print(f"target_ghz = {result['target_hz'] / 1e9:.6f}")
+    print(f"target_count = {result['target_count']:.2f}")
+    for name in ("scan_amp_code", "scan_band_code", "band_code", "amp_code", "count_chosen"):
         print(f"{name} = {result[name]}")
     print(f"f_chosen_ghz = {result['f_chosen_hz'] / 1e9:.5f}")
     print(f"det_v = {result['det_v']:.5f}")

@@ -1,10 +1,12 @@
 // The tester's view of lovat-tank for cocotb: the model and the counter RTL, REFCLK from the tester at 156.25 MHz.
 // cocotb drives EN, TEST_EN, BAND, AMP, WIN and the real VCTRL, and reads COUNT, COUNT_VALID and DET.
 // The parameter file comes as -DLOVAT_PARAMS='"FILE"': Icarus passes only a literal string down to lovat_vco.
+// TEST_TEMP_C is the tester's temperature, at which the parameter file was simulated; the procedure reads it.
 `timescale 1ns / 1fs
 
 module tester_top #(
-    parameter real REFCLK_NS = 6.4
+    parameter real REFCLK_NS = 6.4,
+    parameter real TEST_TEMP_C = 27.0
 );
 
     logic        EN = 1'b0, TEST_EN = 1'b0;

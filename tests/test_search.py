@@ -1,6 +1,6 @@
 import pytest
 
-from lovat.search import SearchError, first_code_reaching, nearest_band, settle_band
+from lovat.search import SearchError, first_code_reaching, nearer_code, nearest_band, settle_band
 
 LSB_FF = 28.0
 
@@ -50,10 +50,29 @@ def test_nearest_band_walks_past_a_poor_guess():
     assert nearest_band(evaluate, 2.5) == expected
 
 
+def test_nearest_band_beyond_the_ends_fails():
+    # the target above band 0 or below band 31: no band reaches it
+    table = band_table()
+    with pytest.raises(SearchError, match=r"no band reaches 5: the highest-frequency band 0 reads 2\.9058"):
+        nearest_band(counting(table)[0], 5.0)
+    with pytest.raises(SearchError, match=r"no band reaches 1: the lowest-frequency band 31 reads 2\.126"):
+        nearest_band(counting(table)[0], 1.0)
+
+
 def test_nearest_band_at_the_ends():
     table = band_table()
-    assert nearest_band(counting(table)[0], 5.0) == 0
-    assert nearest_band(counting(table)[0], 1.0) == 31
+    assert nearest_band(counting(table)[0], table[0]) == 0
+    assert nearest_band(counting(table)[0], table[31]) == 31
+    assert nearest_band(counting(table)[0], table[31] + 0.001) == 31
+
+
+def test_nearest_band_with_the_last_band_dead():
+    # band 31 does not oscillate and reads 0
+    table = band_table()
+    table[31] = 0.0
+    evaluate, _ = counting(table)
+    expected = min(range(31), key=lambda band: abs(table[band] - 2.5))
+    assert nearest_band(evaluate, 2.5) == expected
 
 
 def test_nearest_band_refuses_a_rising_table():
@@ -88,6 +107,35 @@ def test_first_code_reaching_with_a_dead_start():
 def test_first_code_reaching_never_reaching_fails():
     with pytest.raises(SearchError, match="short of the target"):
         first_code_reaching(counting(readings())[0], 0.9)
+
+
+# the tester's AMP rule: the first code reaching, or the one below where that reads nearer
+
+def straddle(below, reaching, code=9):
+    """Readings with below at code - 1 and reaching at code, 0.05 a code beyond."""
+    return {c: (below - 0.05 * (code - 1 - c) if c < code else reaching + 0.05 * (c - code)) for c in range(16)}
+
+
+@pytest.mark.parametrize("below, reaching, expected", [(0.57, 0.61, 9), (0.59, 0.63, 8), (0.58, 0.62, 9)],
+                         ids=["reaching_nearer", "below_nearer", "tie_keeps_reaching"])
+def test_nearer_code(below, reaching, expected):
+    evaluate, asked = counting(straddle(below, reaching))
+    assert nearer_code(evaluate, 0.6) == expected
+    assert len(asked) == len(set(asked)) <= 6
+
+
+def test_nearer_code_at_0():
+    assert nearer_code(counting(readings(first=0.6))[0], 0.6) == 0
+
+
+def test_nearer_code_0_above_the_target_fails():
+    with pytest.raises(SearchError, match=r"code 0 reads 0\.65, above the target 0\.6"):
+        nearer_code(counting(readings(first=0.65))[0], 0.6)
+
+
+def test_nearer_code_never_reaching_fails():
+    with pytest.raises(SearchError, match="short of the target"):
+        nearer_code(counting(readings())[0], 0.9)
 
 
 def walk(shift_per_code, start, target=2.5):

@@ -114,7 +114,7 @@ def table_case(corner, scale, rounding):
 
 
 # a case that misses stays in, as pytest.param(..., marks=pytest.mark.xfail(reason=..., strict=True)) with its
-# numbers; none misses today
+# numbers; none misses today. The table's trimmed code serves as the scan code too: it is band 16's.
 @pytest.mark.parametrize("rounding", ["floor", "ceil"])
 @pytest.mark.parametrize("scale", ["high", "low"])
 @pytest.mark.parametrize("corner", sorted(TRIMMED_AMP))
@@ -123,13 +123,13 @@ def test_band_table_reaches_the_target(corner, scale, rounding):
                                         {"floor": math.floor, "ceil": math.ceil}[rounding])
     result = trim(reader)
     band, amp = result["band_code"], result["amp_code"]
-    assert amp == trimmed
+    assert amp == trimmed and result["scan_amp_code"] == trimmed
     f03, f09, f15 = table[(amp, band)]
     assert f03 >= 2.5 >= f15, (f"band {band} at AMP {amp} spans {f15} to {f03} GHz over 1.5 to 0.3 V in the measured "
                                f"table, without 2.5 GHz")
-    assert result["det_reading_vppd"] >= tester.TARGET_VPPD
+    assert result["det_reading_vppd"] == pytest.approx(0.62)
     counts = counts_of(result)
-    assert {band for band, amp in counts if amp == tester.SCAN_AMP} == set(range(32))
+    assert {band for band, amp in counts if amp == trimmed} == set(range(32))
 
 
 # counts that cannot be trusted
@@ -140,12 +140,13 @@ def straight(band, amp):
 
 
 def level(band, amp):
+    """0.61 Vppd at AMP 7, 0.58 at AMP 6: AMP 7 on every band."""
     return 0.4 + 0.03 * amp
 
 
 def test_garbled_count_fails():
-    reader = FakeReader(straight, level, garbled={(7, 12)})
-    with pytest.raises(TrimError, match=r"COUNT at band 7, AMP 12 is garbled: '0000\w+x\w+'"):
+    reader = FakeReader(straight, level, garbled={(7, 7)})
+    with pytest.raises(TrimError, match=r"COUNT at band 7, AMP 7 is garbled: '0000\w+x\w+'"):
         trim(reader)
 
 
@@ -163,21 +164,27 @@ def test_parse_count_refuses(raw):
 
 
 def test_missing_count_fails():
-    reader = FakeReader(straight, level, missing={(3, 12)})
-    with pytest.raises(TrimError, match="COUNT_VALID did not toggle within 1280 REFCLK cycles at band 3, AMP 12"):
+    reader = FakeReader(straight, level, missing={(3, 7)})
+    with pytest.raises(TrimError, match="COUNT_VALID did not toggle within 1280 REFCLK cycles at band 3, AMP 7"):
         trim(reader)
     assert reader.cycles == 3 * 2 * tester.WINDOW_CYCLES + 1280
 
 
+def level_off_middle(band, amp):
+    """Band 16 trims to AMP 7 (0.61 against 0.58), every other band to AMP 8 (0.61 against 0.58)."""
+    return level(band, amp) - (0.0 if band == 16 else 0.03)
+
+
 def test_missing_count_in_the_band_walk_fails():
-    reader = FakeReader(straight, level, missing={(21, 7)})
-    with pytest.raises(TrimError, match="at band 21, AMP 7: the count is missing"):
+    # the scan at AMP 7 finds band 20; the walk reads its neighbours at band 20's own code, 8
+    reader = FakeReader(straight, level_off_middle, missing={(21, 8)})
+    with pytest.raises(TrimError, match="at band 21, AMP 8: the count is missing"):
         trim(reader)
 
 
 def test_garbled_det_fails():
     reader = FakeReader(straight, lambda band, amp: math.nan)
-    with pytest.raises(TrimError, match="DET at band 20, AMP 0 is garbled"):
+    with pytest.raises(TrimError, match="DET at band 16, AMP 0 is garbled"):
         trim(reader)
 
 
@@ -186,7 +193,7 @@ def test_first_window_after_a_change_is_discarded():
     result = trim(reader)
     counts = counts_of(result)
     # the fake reads the old code's count in a cut window: taking it would shift every band by one
-    assert all(counts[(band, 12)] == round(straight(band, 12) / COUNT_HZ) for band in range(32))
+    assert all(counts[(band, 7)] == round(straight(band, 7) / COUNT_HZ) for band in range(32))
     assert (result["band_code"], result["amp_code"]) == (20, 7)
     assert reader.toggles == 2 * len(counts)
 
@@ -195,38 +202,159 @@ def test_first_window_after_a_change_is_discarded():
 
 def test_amp_never_reaching_fails():
     reader = FakeReader(straight, lambda band, amp: 0.3 + 0.01 * amp)
-    with pytest.raises(TrimError, match=r"band 20: DET reads 0\.4500 Vppd at the top AMP code 15, short of 0\.6 Vppd"):
+    with pytest.raises(TrimError, match=r"band 16: DET reads 0\.4500 Vppd at the top AMP code 15, short of 0\.6 Vppd"):
         trim(reader)
 
 
-def test_amp_is_the_first_code_from_0_reaching():
+def test_amp_steps_up_from_0_to_the_first_code_reaching():
     reader = FakeReader(straight, level)
     result = trim(reader)
     assert result["amp_code"] == 7
     assert result["det_reading_vppd"] == pytest.approx(0.61)
     v0, k = transfer()
     assert result["det_v"] == pytest.approx(v0 + k * 0.61)
-    assert [a for b, a, _, _ in result["readings"]] == list(range(8))
+    # band 16 for the scan code, then band 20, each from 0 up to the first code reaching, and no further
+    assert [(b, a) for b, a, _, _ in result["readings"]] == [(16, a) for a in range(8)] + [(20, a) for a in range(8)]
 
 
-# bands that do not oscillate
+def straddling(below, reaching, code=9):
+    """DET reads below at code - 1 and reaching at code, on every band; straight steps of 0.05 Vppd beyond."""
+    def vppd(band, amp):
+        if amp < code:
+            return below - 0.05 * (code - 1 - amp)
+        return reaching + 0.05 * (amp - code)
+    return vppd
+
+
+@pytest.mark.parametrize("below, reaching, expected", [(0.57, 0.61, 9), (0.59, 0.63, 8), (0.585, 0.62, 8),
+                                                       (0.575, 0.615, 9)],
+                         ids=["reaching_nearer", "below_nearer", "below_nearer_by_less", "reaching_nearer_by_less"])
+def test_amp_keeps_the_nearer_of_the_first_code_reaching_and_the_one_below(below, reaching, expected):
+    # 0.6 Vppd lies between the two readings, unequally, in both orders
+    result = trim(FakeReader(straight, straddling(below, reaching)))
+    assert result["amp_code"] == expected and result["scan_amp_code"] == expected
+    assert result["det_reading_vppd"] == pytest.approx(reaching if expected == 9 else below)
+    # the steps stop at the first code reaching, also where the code below is kept
+    assert max(a for _, a, _, _ in result["readings"]) == 9
+
+
+def test_amp_at_0_reaching_the_target_exactly_is_kept():
+    result = trim(FakeReader(straight, lambda band, amp: 0.6 + 0.03 * amp))
+    assert result["amp_code"] == 0 and result["scan_amp_code"] == 0
+
+
+def test_amp_0_above_the_target_fails():
+    with pytest.raises(TrimError, match=r"band 16: DET reads 0\.6400 Vppd at AMP 0, above the target 0\.6 Vppd"):
+        trim(FakeReader(straight, lambda band, amp: 0.64 + 0.03 * amp))
+
+
+def test_amp_0_above_the_target_on_the_chosen_band_fails():
+    # band 16 trims; band 20, which the scan chooses, reads 0.65 Vppd at AMP 0
+    def vppd(band, amp):
+        return level(band, amp) + (0.25 if band == 20 else 0.0)
+    with pytest.raises(TrimError, match=r"band 20: DET reads 0\.6500 Vppd at AMP 0, above the target"):
+        trim(FakeReader(straight, vppd))
+
+
+# the scan code
+
+def test_scan_code_is_the_middle_band_trimmed():
+    # band 16 trims to AMP 9 (0.62 against 0.57), the other bands to AMP 5 (0.61 against 0.55)
+    def vppd(band, amp):
+        return 0.17 + 0.05 * amp if band == 16 else 0.31 + 0.06 * amp
+    result = trim(FakeReader(straight, vppd))
+    assert result["scan_amp_code"] == 9
+    # band 16's DET first, no count before it; then every band counted at AMP 9
+    assert [(b, a) for b, a, _, _ in result["readings"]][:10] == [(16, a) for a in range(10)]
+    assert [(b, a) for b, a, _ in result["counts"]][:32] == [(b, 9) for b in range(32)]
+    assert result["scan_band_code"] == 20
+    # band 20 trims to its own code, and the walk reads its neighbours there
+    assert result["band_code"] == 20 and result["amp_code"] == 5
+    assert {(19, 5), (21, 5)} <= set(counts_of(result))
+
+
+# the band target at the test temperature
+
+def test_target_at_27_and_85_c():
+    # 0.45 MHz/K from 42.5 C: 15.5 K above 2.5 GHz at 27 C, 42.5 K below at 85 C
+    assert tester.target_hz(27) == pytest.approx(2.506975e9, abs=1)
+    assert tester.target_hz(85) == pytest.approx(2.480875e9, abs=1)
+    assert tester.target_hz(42.5) == tester.TARGET_HZ
+    assert tester.target_hz() == tester.target_hz(27)
+    assert tester.target_count(42.5) == pytest.approx(1024)
+    assert tester.target_count(27) == pytest.approx(1026.857, abs=1e-3)
+
+
+def ten_mhz(band, amp):
+    """2.70 GHz down in 10 MHz steps: 2.50 GHz is band 20, 2.51 band 19, 2.48 band 22."""
+    return 2.7e9 - 10e6 * band
+
+
+@pytest.mark.parametrize("test_temp, expected, target_ghz", [(27, 19, 2.506975), (42.5, 20, 2.5), (85, 22, 2.480875)],
+                         ids=["27C", "42.5C", "85C"])
+def test_band_aims_at_the_target_of_the_test_temperature(test_temp, expected, target_ghz):
+    # tested cold, the band above 2.5 GHz (lower code); tested hot, below it
+    result = trim(FakeReader(ten_mhz, level), test_temp=test_temp)
+    assert result["band_code"] == expected and result["scan_band_code"] == expected
+    assert result["test_temp_c"] == test_temp
+    assert result["target_hz"] == pytest.approx(target_ghz * 1e9, abs=1)
+    assert result["target_count"] == pytest.approx(target_ghz * 1e9 / COUNT_HZ)
+
+
+def test_garbled_test_temperature_fails():
+    with pytest.raises(TrimError, match="test temperature"):
+        trim(FakeReader(ten_mhz, level), test_temp=math.nan)
+
+
+# bands that do not oscillate, and band sets that do not reach the target
 
 def test_band_reading_zero_is_skipped():
-    # every band lies far above the target and band 31 does not oscillate: taken as a count, its 0 would lie nearest,
-    # at the scan and again as band 30's neighbour at the trimmed code
+    # 2.5 GHz lies between bands 29 and 30, and band 31 does not oscillate: its 0 is no neighbour of band 30
+    def frequency(band, amp):
+        return 0.0 if band == 31 else 2.5e9 + 10e6 * (29.3 - band)
+    result = trim(FakeReader(frequency, level), test_temp=tester.MID_TEMP_C)
+    assert counts_of(result)[(31, 7)] == 0
+    assert result["scan_band_code"] == 29 and result["band_code"] == 29
+
+
+def test_band_reading_zero_is_not_the_lowest_frequency():
+    # every band lies far above the target and band 31 does not oscillate: the error names band 30, not band 31's 0
     def frequency(band, amp):
         return 0.0 if band == 31 else 5.4e9 - 10e6 * band
-    result = trim(FakeReader(frequency, level))
-    assert counts_of(result)[(31, 12)] == 0 and counts_of(result)[(31, 7)] == 0
-    assert result["scan_band_code"] == 30 and result["band_code"] == 30
+    with pytest.raises(TrimError, match=r"the lowest-frequency band 30 counts 2089 at the scan code AMP 7"):
+        trim(FakeReader(frequency, level))
 
 
 def test_no_band_oscillating_fails():
-    with pytest.raises(TrimError, match="no band oscillates at the scan code AMP 12"):
+    with pytest.raises(TrimError, match="no band oscillates at the scan code AMP 7"):
         trim(FakeReader(lambda band, amp: 0.0, level))
 
 
-# the nearest band, unequal distances in both orders
+def test_every_band_below_the_target_fails():
+    # band 0, the highest frequency, counts 1016 (2.48 GHz) against 1026.9 at 27 C
+    with pytest.raises(TrimError, match=r"no band reaches the target 1026\.9 \(2\.50698 GHz at 27 C\): the "
+                                        r"highest-frequency band 0 counts 1016 at the scan code AMP 7"):
+        trim(FakeReader(lambda band, amp: 2.48e9 - 10e6 * band, level))
+
+
+def test_every_band_above_the_target_fails():
+    # band 31, the lowest frequency, counts 1032 (2.52 GHz) against 1016.2 at 85 C
+    with pytest.raises(TrimError, match=r"no band reaches the target 1016\.2 \(2\.48088 GHz at 85 C\): the "
+                                        r"lowest-frequency band 31 counts 1032 at the scan code AMP 7"):
+        trim(FakeReader(lambda band, amp: 2.83e9 - 10e6 * band, level), test_temp=85)
+
+
+def test_a_band_just_short_of_the_target_fails_hot_and_trims_cold():
+    # band 0 at 2.4965 GHz: below the target tested at 27 C, above it tested at 85 C, where band 1 (1018) lies
+    # nearer 1016.2 than band 2 (1014)
+    def frequency(band, amp):
+        return 2.4965e9 - 10e6 * band
+    with pytest.raises(TrimError, match="highest-frequency band 0 counts 1023"):
+        trim(FakeReader(frequency, level), test_temp=27)
+    assert trim(FakeReader(frequency, level), test_temp=85)["band_code"] == 1
+
+
+# the nearest band, unequal distances in both orders; the target at 42.5 C is 1024 counts
 
 def stepped(upper, lower, step=10):
     """Counts falling by step a band, with band 17 at upper and band 18 at lower; the AMP code moves nothing."""
@@ -240,13 +368,13 @@ def stepped(upper, lower, step=10):
                          ids=["upper_nearer", "lower_nearer"])
 def test_scan_takes_the_nearer_of_two_unequal_bands(upper, lower, expected):
     # 1024 lies 3 counts from one band and 6 from the other
-    result = trim(FakeReader(stepped(upper, lower), level))
+    result = trim(FakeReader(stepped(upper, lower), level), test_temp=tester.MID_TEMP_C)
     assert result["scan_band_code"] == expected and result["band_code"] == expected
 
 
 def test_equal_distances_keep_the_lower_band():
     # 6 counts either side: the lower band, the higher frequency, as lovat.search.nearest_band; the walk keeps it
-    result = trim(FakeReader(stepped(1030, 1018), level))
+    result = trim(FakeReader(stepped(1030, 1018), level), test_temp=tester.MID_TEMP_C)
     assert result["scan_band_code"] == 17 and result["band_code"] == 17
 
 
@@ -254,15 +382,16 @@ def test_equal_distances_keep_the_lower_band():
                          ids=["upper_neighbour_nearer", "band_nearer_than_upper", "lower_neighbour_nearer",
                               "band_nearer_than_lower"])
 def test_walk_takes_the_nearer_of_band_and_neighbour(offset, expected):
-    # band 20 reads 1024 at the scan code; at the trimmed code the bands step 11 counts and band 20 reads
-    # 1024 + offset, so that it and one neighbour lie 4 and 7 counts from 1024, in either order
+    # band 20 reads 1024 at the scan code (band 16's AMP 7); at the other bands' trimmed code, 8, the bands step
+    # 11 counts and band 20 reads 1024 + offset, so that it and one neighbour lie 4 and 7 counts from 1024, in
+    # either order
     def frequency(band, amp):
-        if amp == tester.SCAN_AMP:
+        if amp == 7:
             return (1024 + 10 * (20 - band)) * COUNT_HZ
         return (1024 + offset + 11 * (20 - band)) * COUNT_HZ
-    result = trim(FakeReader(frequency, level))
-    assert result["scan_band_code"] == 20
-    assert result["band_code"] == expected and result["amp_code"] == 7
+    result = trim(FakeReader(frequency, level_off_middle), test_temp=tester.MID_TEMP_C)
+    assert result["scan_amp_code"] == 7 and result["scan_band_code"] == 20
+    assert result["band_code"] == expected and result["amp_code"] == 8
     assert result["count_chosen"] == 1024 + offset + 11 * (20 - expected)
 
 

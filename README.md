@@ -29,20 +29,26 @@ at typical, holds over the corners.
 ## Trim
 
 In test mode the tester sets WIN to 2 (1024 REFCLK cycles of 6.4 ns, so 1024 counts is 2.5 GHz and one count
-2.44 MHz), holds VCTRL at 0.9 V, reads the count of every band at the scan code AMP 12, discarding the first
-window after each change, and takes the band whose count lies nearest 1024; a band that reads 0 is not oscillating.
-It then steps AMP up from 0 until DET reads 0.6 Vppd through the detector's stated line, DET = 0.0603 V + 0.4947
-Vppd (`benches/detector_transfer.spice`, fitted by `lovat/fit_detector.py` on the typical schematic at 0, 27 and
-85 C). The scan code swings the tank harder than the trimmed code, and frequency moves with amplitude, so the tester
-then reads the band's neighbours at the trimmed code and moves to a nearer one, trimming AMP again, until the band
-is the nearest of the three. An AMP that never reaches 0.6 Vppd stops the trim with an error.
+2.44 MHz) and holds VCTRL at 0.9 V. It first steps AMP up from 0 on band 16 until DET reads 0.6 Vppd through the
+detector's stated line, DET = 0.0603 V + 0.4947 Vppd (`benches/detector_transfer.spice`, fitted by
+`lovat/fit_detector.py` on the typical schematic at 0, 27 and 85 C), and keeps whichever of that code and the one
+below reads nearer 0.6 Vppd; that code is the scan code, so the scan runs near the target swing. It reads the count
+of every band at the scan code, discarding the first window after each change, and takes the band whose count lies
+nearest the target; a band that reads 0 is not oscillating. The target is corrected for the tester's temperature,
+2.5 GHz + 0.45 MHz/K x (42.5 C - test temperature) (2.50698 GHz at 27 C, 2.48088 GHz at 85 C), so that the band's
+f(0.9 V) sits in the middle of its 0 to 85 C drift, frequency falling as temperature rises. It then trims AMP on
+that band by the same rule; frequency moves with amplitude, so the tester reads the band's neighbours at the trimmed
+code and moves to a nearer one, trimming AMP again, until the band is the nearest of the three. The trim stops with
+an error naming the band and its reading when no band reaches the target (the highest-frequency oscillating band
+counts below it, or the lowest above it), when DET reads above 0.6 Vppd at AMP 0, or when AMP never reaches it.
 
 The procedure is `lovat/tester.py`. It drives the model and the counter RTL in Icarus through cocotb
 (`lovat/tester_cocotb.py`, `model/tester_top.sv`), and its tests run it on band tables typed from `doc/bands.rst`
 with the model 0.2% high and low and the count rounded either way. `make trim CORNER=ff TEMP=85` makes the block
-simulations of that corner, runs the procedure on the model, and then runs the whole VCO on transistors (the drawn
-core, extracted) at the chosen codes, printing the codes, the counts, DET and the transistors' frequency and
-amplitude against the model's. It gives the other blocks as schematics without signoff's estimated wire loads, so
+simulations of that corner at the test temperature (`TEST_TEMP`, 27 C by default), runs the procedure on that model,
+and then runs the whole VCO on transistors (the drawn core, extracted) at TEMP with the chosen codes, printing the
+codes, the counts, DET and the transistors' frequency and amplitude against the model's (from a second model at
+TEMP where the two temperatures differ). It gives the other blocks as schematics without signoff's estimated wire loads, so
 its figures differ slightly from the trimmed bench's. On a fresh clone of commit 61d10c5 with an empty HOME, held
 to two cores, it took 4.3 minutes with the build and chose band 15 and AMP 4 at ff, 1.8 V, 85 C, where the model's
 frequency lay within 0.04% of the transistors' and the transistors swung 0.600 to 0.669 Vppd from 1.5 to 0.3 V.
