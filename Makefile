@@ -13,13 +13,15 @@ TEMP ?= 27
 BAND ?= 16
 AMP ?= 8
 VCTRL ?= 0.9
+# make trim: the tester's temperature, at which the procedure trims on the model
+TEST_TEMP ?= 27
 # resistor and capacitor corner (typical, high, low); empty follows CORNER: high at ss, low at ff
 RC ?=
 # tank_core as drawn and extracted (drawn) or as its schematic (schematic)
 VIEW ?= drawn
 
 # keep them out of the tools' environment, where TEMP names a folder for temporary files
-unexport CORNER VDD TEMP BAND AMP VCTRL RC VIEW TEMPS
+unexport CORNER VDD TEMP BAND AMP VCTRL RC VIEW TEMPS TEST_TEMP
 
 .PHONY: all build netlists tank rtl sim trim counter_reset counter_flow unit test bands crossings datasheet clean
 all: build
@@ -67,10 +69,10 @@ counter_reset:
 counter_flow:
 	$(PYTHON) -m lovat.counter_flow
 
-# the tester's procedure on the model of one corner (block simulations, then cocotb with Icarus), then the
-# transistors at the chosen codes
+# the tester's procedure at TEST_TEMP on the model of one corner (block simulations, then cocotb with Icarus), then
+# the transistors at TEMP with the chosen codes
 trim: build
-	$(PYTHON) -m lovat.trim --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) $(if $(RC),--rc $(RC))
+	$(PYTHON) -m lovat.trim --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --test-temp $(TEST_TEMP) $(if $(RC),--rc $(RC))
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from lovat import model, search
-from lovat.trimmed import BANDS, CONTROLS, SCAN_AMP, SCAN_NS, Bench, BenchError, environment
+from lovat.trimmed import BANDS, CONTROLS, SCAN_NS, Bench, BenchError, environment
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
 OSCILLATING_VPPD = 0.05
@@ -23,12 +23,15 @@ def bench():
     env = environment()
     bench = Bench(env)
     bench.size_noise()
-    _, band, amp, _ = bench.trim()
+    trim = bench.trim()
+    band, amp, scan_amp = trim["band_code"], trim["amp_code"], trim["scan_amp_code"]
     print(f"temperature_c = {float(env['temp']):g}")
+    print(f"test_temp_c = {trim['test_temp_c']:g}")
+    print(f"target_ghz = {trim['target_ghz']:.6f}")
     print(f"band_code = {band}")
     print(f"amp_code = {amp}")
-    print(f"scan_amp_code = {SCAN_AMP}")
-    points = [(b, a, v, SCAN_NS) for a in dict.fromkeys((SCAN_AMP, amp)) for b in range(BANDS) for v in CONTROLS]
+    print(f"scan_amp_code = {scan_amp}")
+    points = [(b, a, v, SCAN_NS) for a in dict.fromkeys((scan_amp, amp)) for b in range(BANDS) for v in CONTROLS]
     bench.many(points)
     for b, a, v, t in points:
         result = bench.run(b, a, v, t)
@@ -36,8 +39,8 @@ def bench():
         print(f"amp_{tag(a, b, v)}_vppd = {result['amp_vppd']:.4f}")
         print(f"drain_{tag(a, b, v)}_v = {result['drain_peak_v']:.4f}")
     trimmed = [bench.run(b, amp, v, SCAN_NS)["amp_vppd"] for b in range(BANDS) for v in CONTROLS]
-    scanned = [bench.run(b, SCAN_AMP, v, SCAN_NS)["amp_vppd"] for b in range(BANDS) for v in CONTROLS]
-    print(f"scan_oscillating_bands = {sum(min(bench.run(b, SCAN_AMP, v, SCAN_NS)['amp_vppd'] for v in CONTROLS) > OSCILLATING_VPPD for b in range(BANDS))}")
+    scanned = [bench.run(b, scan_amp, v, SCAN_NS)["amp_vppd"] for b in range(BANDS) for v in CONTROLS]
+    print(f"scan_oscillating_bands = {sum(min(bench.run(b, scan_amp, v, SCAN_NS)['amp_vppd'] for v in CONTROLS) > OSCILLATING_VPPD for b in range(BANDS))}")
     print(f"scan_amp_min_vppd = {min(scanned):.4f}")
     print(f"trimmed_amp_min_vppd = {min(trimmed):.4f}")
     print(f"trimmed_amp_max_vppd = {max(trimmed):.4f}")

@@ -1,13 +1,15 @@
-"""make trim: the tester's procedure on the model of one corner, then the whole VCO on transistors at the chosen codes.
+"""make trim: the tester's procedure on the model of one corner at the test temperature, then the whole VCO on
+transistors at the corner's temperature with the chosen codes held.
 
 The model's parameters come from the block simulations of that corner (lovat.characterise), with tank_core as drawn
-and extracted and the other blocks as schematics, without signoff's estimated wire loads."""
+and extracted and the other blocks as schematics, without signoff's estimated wire loads: one model at the test
+temperature for the procedure, and one at the corner's temperature beside the transistors where the two differ."""
 
 import argparse
 import sys
 from pathlib import Path
 
-from lovat import characterise, measure, model, search, trimmed
+from lovat import characterise, measure, model, search, tester, trimmed
 from lovat.detector_transfer import vppd_from_det
 from lovat.sim import DRAWN, PROCESSES, RC_OF_PROCESS, models
 
@@ -34,32 +36,37 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=PROCESSES)
     parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--temp", type=float, default=27, help="the transistors' temperature in C")
+    parser.add_argument("--test-temp", type=float, default=tester.TEST_TEMP_C,
+                        help="the tester's temperature in C, at which the procedure trims on the model")
     parser.add_argument("--rc", choices=("typical", "high", "low"),
                         help="resistor and capacitor corner; by default high at ss, low at ff, typical otherwise")
     args = parser.parse_args(argv)
     args.rc = args.rc or RC_OF_PROCESS[args.corner]
-    folder = ROOT / "build" / "trim" / f"{args.corner}_rc{args.rc}_{args.vdd:g}V_{args.temp:g}C"
+    folder = ROOT / "build" / "trim" / f"{args.corner}_rc{args.rc}_{args.vdd:g}V_{args.temp:g}C_test{args.test_temp:g}C"
     folder.mkdir(parents=True, exist_ok=True)
     try:
         header, netlist = corner_files(args, folder)
-        print(f"block simulations of {args.corner}, R/C {args.rc}, {args.vdd:g} V, {args.temp:g} C (a few minutes)",
-              flush=True)
-        params = characterise.params(header, netlist, args.vdd, f"make trim at {args.corner}, {args.vdd:g} V, "
-                                     f"{args.temp:g} C", folder=folder)
-        vco_model = model.Model(params, folder / "model")
-        print("the tester's procedure on the model and the counter RTL", flush=True)
-        result = model.tester_trim(params, folder / "tester")
+        env = {"dir": str(folder), "header": str(header), "netlist": str(netlist), "corner": args.corner,
+               "vdd": str(args.vdd), "temp": str(args.temp)}
+        print(f"block simulations of {args.corner}, R/C {args.rc}, {args.vdd:g} V, at the test temperature "
+              f"{args.test_temp:g} C (a few minutes)", flush=True)
+        params = model.corner_params(env, temp=args.test_temp, folder=folder / f"model_{args.test_temp:g}C")
+        print(f"the tester's procedure at {args.test_temp:g} C on the model and the counter RTL", flush=True)
+        result = model.tester_trim(params, folder / "tester", args.test_temp)
         band, amp = result["band_code"], result["amp_code"]
         print(f"band code         {band}")
         print(f"AMP code          {amp}")
         for name, value in result.items():
             if name not in ("band_code", "amp_code"):
                 print(f"{name:17s} {value}")
+        if args.test_temp != args.temp:
+            print(f"block simulations at the transistors' temperature {args.temp:g} C (a few minutes)", flush=True)
+            params = model.corner_params(env, temp=args.temp, folder=folder / f"model_{args.temp:g}C")
+        vco_model = model.Model(params, folder / "model")
 
-        print("the whole VCO on transistors at the chosen codes, from EN (a few minutes)", flush=True)
-        env = {"dir": str(folder), "header": str(header), "netlist": str(netlist), "corner": args.corner,
-               "vdd": str(args.vdd), "temp": str(args.temp)}
+        print(f"the whole VCO on transistors at {args.temp:g} C with the chosen codes, from EN (a few minutes)",
+              flush=True)
         bench = trimmed.Bench(env)
         bench.size_noise()
         points = [(band, amp, vctrl, trimmed.TRIM_NS) for vctrl in trimmed.CONTROLS]
