@@ -391,6 +391,19 @@ Power counted the bias current twice
   the IBIAS pin was added on top (about 0.04 mW high at tt). The bias current is now taken out of the supply's
   share.
 
+Power took out 20 uA of bias at every temperature
+  The bias source gained its 0.45 %/K, and the bench still took a fixed 20 uA out of the supply's share: 5.2 uA
+  too little at 85 C, 2.4 uA too much at 0 C. It now takes out the source's own current at the run's temperature.
+
+A part tested hot swung above the window when held cold
+  The trimmed bench with the tester at 85 C and the transistors at 0 C, on the core with IBIAS rising 0.45 %/K:
+  at tt the model trimmed band 13 at AMP 7 and the transistors swung 0.775 to 0.860 Vppd from 1.5 to 0.3 V
+  (limit 0.72); at ff, 1.89 V, R/C low, band 16 at AMP 3 swung 0.799 to 0.877 Vppd and the core's stress reached
+  2.112 V. The swing at a fixed code still falls more from 0 to 85 C than the tail's 0.45 %/K follows (design
+  review T1). Both bands still reached 2.5 GHz (39.6 and 25.9 MHz to spare), but at ff f(0.9 V) lay 31 MHz above
+  2.5 GHz at 0 C, with both neighbours above too: the band drifted 0.57 MHz/K there against the procedure's 0.45.
+  Not mended in the bench; the rows amplitude_high_hot_test_ss_cold and amplitude_high_hot_test_ff_cold judge it.
+
 Build
 -----
 
