@@ -17,7 +17,7 @@ SCAN_BAND = 16
 # the band target: f(0.9 V) in the middle of the 0 to 85 C drift, frequency falling as temperature rises
 TEST_TEMP_C = 27.0            # production test
 MID_TEMP_C = 42.5
-DRIFT_HZ_PER_K = 0.45e6
+DRIFT_HZ_PER_K = 0.4e6
 BANDS = 32
 AMP_CODES = 16
 COUNT_BITS = 16

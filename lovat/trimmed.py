@@ -55,9 +55,16 @@ class BenchError(Exception):
 environment = model.environment
 
 
-def bias_a(temp):
-    """IBIAS as benches/bias.cir gives it: 20 uA at 27 C, rising 0.45 %/K."""
-    return 20e-6 * (1 + 4.5e-3 * (float(temp) - 27))
+BIAS_SOURCE = ROOT / "benches" / "bias.cir"
+BIAS_LINE = re.compile(r"(?m)^B1 FROM TO I = ([-+0-9.eE]+) \* \(1 \+ ([-+0-9.eE]+) \* \(temper - 27\)\)$")
+
+
+def bias_a(temp, source=BIAS_SOURCE):
+    """IBIAS at temp (C) as the bias source of every deck gives it: a current at 27 C and a linear coefficient."""
+    found = BIAS_LINE.search(Path(source).read_text())
+    if not found:
+        raise BenchError(f"{source} gives IBIAS in no form that the bench reads")
+    return float(found[1]) * (1 + float(found[2]) * (float(temp) - 27))
 
 
 def check_temperature(log, temp, where):

@@ -276,13 +276,13 @@ def test_scan_code_is_the_middle_band_trimmed():
 # the band target at the test temperature
 
 def test_target_at_27_and_85_c():
-    # 0.45 MHz/K from 42.5 C: 15.5 K above 2.5 GHz at 27 C, 42.5 K below at 85 C
-    assert tester.target_hz(27) == pytest.approx(2.506975e9, abs=1)
-    assert tester.target_hz(85) == pytest.approx(2.480875e9, abs=1)
+    # 0.4 MHz/K from 42.5 C: 15.5 K above 2.5 GHz at 27 C, 42.5 K below at 85 C
+    assert tester.target_hz(27) == pytest.approx(2.5062e9, abs=1)
+    assert tester.target_hz(85) == pytest.approx(2.483e9, abs=1)
     assert tester.target_hz(42.5) == tester.TARGET_HZ
     assert tester.target_hz() == tester.target_hz(27)
     assert tester.target_count(42.5) == pytest.approx(1024)
-    assert tester.target_count(27) == pytest.approx(1026.857, abs=1e-3)
+    assert tester.target_count(27) == pytest.approx(1026.540, abs=1e-3)
 
 
 def ten_mhz(band, amp):
@@ -290,7 +290,7 @@ def ten_mhz(band, amp):
     return 2.7e9 - 10e6 * band
 
 
-@pytest.mark.parametrize("test_temp, expected, target_ghz", [(27, 19, 2.506975), (42.5, 20, 2.5), (85, 22, 2.480875)],
+@pytest.mark.parametrize("test_temp, expected, target_ghz", [(27, 19, 2.5062), (42.5, 20, 2.5), (85, 22, 2.483)],
                          ids=["27C", "42.5C", "85C"])
 def test_band_aims_at_the_target_of_the_test_temperature(test_temp, expected, target_ghz):
     # tested cold, the band above 2.5 GHz (lower code); tested hot, below it
@@ -331,15 +331,15 @@ def test_no_band_oscillating_fails():
 
 
 def test_every_band_below_the_target_fails():
-    # band 0, the highest frequency, counts 1016 (2.48 GHz) against 1026.9 at 27 C
-    with pytest.raises(TrimError, match=r"no band reaches the target 1026\.9 \(2\.50698 GHz at 27 C\): the "
+    # band 0, the highest frequency, counts 1016 (2.48 GHz) against 1026.5 at 27 C
+    with pytest.raises(TrimError, match=r"no band reaches the target 1026\.5 \(2\.50620 GHz at 27 C\): the "
                                         r"highest-frequency band 0 counts 1016 at the scan code AMP 7"):
         trim(FakeReader(lambda band, amp: 2.48e9 - 10e6 * band, level))
 
 
 def test_every_band_above_the_target_fails():
-    # band 31, the lowest frequency, counts 1032 (2.52 GHz) against 1016.2 at 85 C
-    with pytest.raises(TrimError, match=r"no band reaches the target 1016\.2 \(2\.48088 GHz at 85 C\): the "
+    # band 31, the lowest frequency, counts 1032 (2.52 GHz) against 1017.0 at 85 C
+    with pytest.raises(TrimError, match=r"no band reaches the target 1017\.0 \(2\.48300 GHz at 85 C\): the "
                                         r"lowest-frequency band 31 counts 1032 at the scan code AMP 7"):
         trim(FakeReader(lambda band, amp: 2.83e9 - 10e6 * band, level), test_temp=85)
 

@@ -50,9 +50,16 @@ def test_garbled_test_temperature_fails(monkeypatch, raw):
 def test_bias_current_follows_the_bias_source():
     text = (ROOT / "benches" / "bias.cir").read_text()
     expression = re.search(r"(?m)^B1 FROM TO I = (.*)$", text)[1]
-    for temp, known in ((0, 17.57e-6), (27, 20e-6), (85, 25.22e-6)):
+    for temp, known in ((0, 17.3e-6), (27, 20e-6), (85, 25.8e-6)):
         assert trimmed.bias_a(temp) == pytest.approx(known, rel=1e-3)
         assert trimmed.bias_a(temp) == pytest.approx(eval(expression.replace("temper", str(temp))), rel=1e-12)
+
+
+def test_a_garbled_bias_source_fails(tmp_path):
+    garbled = tmp_path / "bias.cir"
+    garbled.write_text(".subckt bias_source FROM TO\nB1 FROM TO I = 20e-6 * (1 + tc * (temper - 27))\n.ends\n")
+    with pytest.raises(BenchError, match="in no form"):
+        trimmed.bias_a(27, garbled)
 
 
 # the transistors' DET against the procedure's choice on the model
