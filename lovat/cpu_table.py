@@ -15,26 +15,21 @@ def folder_seconds(name, folder):
     return len(logs), sum(seconds)
 
 
-def bench_seconds(spec_folder, model_cache=None):
-    """{bench: (runs, CPU seconds)}, counting every ngspice log under each bench's folder, and under the model's
-    block runs, which the benches share through build/model/cache, as one more row."""
-    table = {bench.name: folder_seconds(bench.name, bench)
-             for bench in sorted(path for path in Path(spec_folder).iterdir() if path.is_dir())}
-    if model_cache is not None:
-        if not Path(model_cache).is_dir():
-            raise ValueError(f"no folder {model_cache}")
-        table["model block runs (shared)"] = folder_seconds("model block runs", model_cache)
-    return table
+def bench_seconds(spec_folder):
+    """{bench: (runs, CPU seconds)}, counting every ngspice log under each bench's folder, the block runs that
+    each bench makes for the model included."""
+    return {bench.name: folder_seconds(bench.name, bench)
+            for bench in sorted(path for path in Path(spec_folder).iterdir() if path.is_dir())}
 
 
 def main(argv=None):
-    arguments = argv or sys.argv[1:] or ["build/signoff/vco/spec", "build/model/cache"]
+    arguments = argv or sys.argv[1:] or ["build/signoff/vco/spec"]
     folder = Path(arguments[0])
     if not folder.is_dir():
         print(f"cpu_table: no run folder {folder}", file=sys.stderr)
         return 1
     try:
-        table = bench_seconds(folder, arguments[1] if len(arguments) > 1 else None)
+        table = bench_seconds(folder)
     except ValueError as problem:
         print(f"cpu_table: {problem}", file=sys.stderr)
         return 1

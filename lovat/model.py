@@ -33,13 +33,13 @@ class Model:
                                *map(str, SOURCES)], capture_output=True, text=True)
         if done.returncode != 0:
             raise ModelError(f"iverilog failed: {(done.stderr or done.stdout)[:300]}")
-        self.cache = {}
+        self.answers = {}
         self.count = 0
 
     def sweep(self, points, det=True):
         """Model figures at each point; det=False skips DET's settling, which leaves DET unread."""
         wanted = [point for point in dict.fromkeys((int(b), int(a), round(float(v), 4)) for b, a, v in points)
-                  if point not in self.cache or (det and self.cache[point]["det_v"] is None)]
+                  if point not in self.answers or (det and self.answers[point]["det_v"] is None)]
         if wanted:
             self.count += 1
             listing = self.folder / f"points_{self.count}.txt"
@@ -47,6 +47,9 @@ class Model:
             done = subprocess.run(["vvp", "-n", str(self.binary), f"+points={listing}", f"+wait_ns={400 if det else 2}"],
                                   capture_output=True, text=True)
             (self.folder / f"sweep_{self.count}.log").write_text(done.stdout + done.stderr)
+            stopped = model_stop(done.stdout + done.stderr)
+            if stopped:
+                raise ModelError(f"the model stopped: {stopped}")
             rows = parse_sweep(done.stdout)
             if done.returncode != 0 or "sweep done" not in done.stdout or len(rows) != len(wanted):
                 raise ModelError(f"the model sweep failed: {(done.stderr or done.stdout)[-300:]}")
@@ -55,11 +58,19 @@ class Model:
                     raise ModelError(f"the model answered {row} for the point {point}")
                 if not det:
                     row["det_v"] = None
-                self.cache[point] = row
-        return [self.cache[(int(b), int(a), round(float(v), 4))] for b, a, v in points]
+                self.answers[point] = row
+        return [self.answers[(int(b), int(a), round(float(v), 4))] for b, a, v in points]
 
     def at(self, band, amp, vctrl):
         return self.sweep([(band, amp, vctrl)])[0]
+
+
+def model_stop(text):
+    """The model's own $fatal message in a simulator's output, or None."""
+    for line in text.split("\n"):
+        if "lovat_vco:" in line or "sweep_tb:" in line:
+            return line[line.index("lovat_vco:" if "lovat_vco:" in line else "sweep_tb:"):].strip()
+    return None
 
 
 def parse_sweep(text):
@@ -126,10 +137,24 @@ def environment():
         raise ModelError(f"run by signoff only: {missing} is not set") from None
 
 
-def corner_params(env):
+# the folder of each corner_params call in this process, with the temperature it was made at
+_FOLDERS = {}
+
+
+def corner_params(env, temp=None, folder=None):
+    """The bench's own block runs of its corner, in folder (by default a subfolder of the bench's run folder named
+    by the temperature), and the parameter file written there. With temp, the block decks run at that
+    temperature in place of the corner's."""
+    if folder is None:
+        folder = Path(env["dir"]) / ("blocks" if temp is None else f"blocks_{float(temp):g}C")
+    folder = Path(folder).resolve()
+    if folder in _FOLDERS and _FOLDERS[folder] != temp:
+        raise ModelError(f"{folder} already holds the block runs at another temperature; give each its own folder")
+    _FOLDERS[folder] = temp
     seed = os.environ.get("SIGNOFF_SEED", "")
-    about = f"{env['corner']}, {env['vdd']} V, {env['temp']} C" + (f", sample seed {seed}" if seed else "")
-    return characterise.params(env["header"], env["netlist"], env["vdd"], about, folder=env["dir"])
+    at = env["temp"] if temp is None else f"{float(temp):g}"
+    about = f"{env['corner']}, {env['vdd']} V, {at} C" + (f", sample seed {seed}" if seed else "")
+    return characterise.params(env["header"], env["netlist"], env["vdd"], about, folder, temp=temp)
 
 
 def main():

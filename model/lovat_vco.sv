@@ -2,7 +2,8 @@
 // CK_DIV and DET. The tank's first-harmonic admittance comes from block simulations at one corner (the
 // parameter file): capacitance C and conductance G of the core, bank, detector and buffer over the swing, per
 // control voltage, per bank bit, per tail current, beside the coil's L and R. Frequency solves Im(Y) = 0 and
-// amplitude Re(Y) = 0, together, since C moves with the swing.
+// amplitude Re(Y) = 0, together, since C moves with the swing. Outside the swings, tail currents and control
+// voltages over which the file was characterised the model stops with $fatal.
 `timescale 1ns / 1fs
 
 module lovat_vco #(
@@ -44,6 +45,12 @@ module lovat_vco #(
     real det_vppd [0:MAX_DET-1];
     real det_v [0:MAX_DET-1];
 
+    // the tank at the present codes and control, at each level: C in fF, its slope in fF/GHz, G in mS
+    real c_now [0:MAX_LEVELS-1];
+    real slope_now [0:MAX_LEVELS-1];
+    real g_now [0:MAX_LEVELS-1];
+    real det_target = 0;                           // where DET settles at the present swing
+
     // reading the parameter file
 
     localparam int MAX_LIST = 256;
@@ -58,13 +65,20 @@ module lovat_vco #(
         end
     endtask
 
+    task automatic check_rising(input string name, input int count, input int which);
+        for (int index = 1; index < count; index++)
+            if (axis(which, index) <= axis(which, index - 1))
+                $fatal(1, "lovat_vco: %s: %0s must rise", PARAMS, name);
+    endtask
+
     initial begin : load
         int fd, got, rows, columns;
         logic [8*16:1] key;
         logic [8*256:1] rest;
         fd = $fopen(PARAMS, "r");
         if (fd == 0) $fatal(1, "lovat_vco: cannot open the parameter file %s", PARAMS);
-        n_levels = 0; n_controls = 0; n_pair = 0; n_det = 0; amp_ref = -1; coil_l_h = 0;
+        n_levels = 0; n_controls = 0; n_pair = 0; n_det = 0; amp_ref = -1; coil_l_h = 0; coil_r_ohm = -1;
+        f_ref_hz = 0; det_tau_ns = 0;
         while (!$feof(fd)) begin
             got = $fscanf(fd, " %s", key);
             if (got != 1) break;
@@ -88,8 +102,8 @@ module lovat_vco #(
                 "bit_c":      for (int i = 0; i < rows * columns; i++) bit_c[i / columns * MAX_LEVELS + i % columns] = list[i];
                 "couple_c":   for (int i = 0; i < rows * columns; i++) couple_c[i / columns * MAX_LEVELS + i % columns] = list[i];
                 "bit_g":      for (int i = 0; i < rows * columns; i++) bit_g[i / columns * MAX_LEVELS + i % columns] = list[i];
-                "slope_c0":   for (int i = 0; i < rows * columns; i++) slope_c0[i / columns * MAX_LEVELS + i % columns] = list[i];
-                "slope_c31":  for (int i = 0; i < rows * columns; i++) slope_c31[i / columns * MAX_LEVELS + i % columns] = list[i];
+                "slope_c0":   for (int i = 0; i < rows * columns; i++) slope_c0[i] = list[i];
+                "slope_c31":  for (int i = 0; i < rows * columns; i++) slope_c31[i] = list[i];
                 "tail_ua":    for (int i = 0; i < rows * columns; i++) tail_ua[i] = list[i];
                 "pair_ua":    begin n_pair = columns; for (int i = 0; i < rows * columns; i++) pair_ua[i] = list[i]; end
                 "pair_c":     for (int i = 0; i < rows * columns; i++) pair_c[i / columns * MAX_LEVELS + i % columns] = list[i];
@@ -100,13 +114,19 @@ module lovat_vco #(
             endcase
         end
         $fclose(fd);
-        // a mismatch sample's file holds the bank and no detector; DET then stays at 0 V
-        if (n_levels < 2 || n_controls < 2 || n_pair < 2 || n_det == 1 || amp_ref < 0 || coil_l_h <= 0)
+        if (n_levels < 2 || n_levels > MAX_LEVELS || n_controls < 2 || n_controls > MAX_CONTROLS || n_pair < 2 ||
+            n_pair > MAX_PAIR || n_det < 2 || n_det > MAX_DET || amp_ref < 0 || amp_ref > 15 || coil_l_h <= 0 ||
+            coil_r_ohm < 0 || f_ref_hz <= 0 || det_tau_ns <= 0)
             $fatal(1, "lovat_vco: %s lacks a table", PARAMS);
+        check_rising("levels", n_levels, 0);
+        check_rising("controls", n_controls, 1);
+        check_rising("pair_ua", n_pair, 2);
+        check_rising("det_vppd", n_det, 3);
         operating_point();
+        det_now();
     end
 
-    // piecewise-linear tables, straight on past either end
+    // tables: straight between their points; the level axis only within its ends (the model stops outside)
 
     function automatic real between(input real x, input real x0, input real x1, input real y0, input real y1);
         return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
@@ -130,14 +150,9 @@ module lovat_vco #(
         endcase
     endfunction
 
-    function automatic real along_levels(input int kind, input int row, input real swing);
-        // kind 0 base_c, 1 base_g, 2 bit_c, 3 bit_g, 4 slope_c0, 5 slope_c31, 6 pair_c, 7 pair_g, 8 couple_c
-        int low;
-        low = segment(swing, n_levels, 0);
-        return between(swing, levels[low], levels[low + 1], entry(kind, row, low), entry(kind, row, low + 1));
-    endfunction
-
     function automatic real entry(input int kind, input int row, input int column);
+        // kind 0 base_c, 1 base_g, 2 bit_c, 3 bit_g, 4 slope_c0, 5 slope_c31, 6 pair_c, 7 pair_g, 8 couple_c,
+        // 9 c_now, 10 slope_now, 11 g_now, 12 det_v
         int at;
         at = row * MAX_LEVELS + column;
         case (kind)
@@ -149,101 +164,135 @@ module lovat_vco #(
             5: return slope_c31[column];
             6: return pair_c[at];
             7: return pair_g[at];
-            default: return couple_c[at];
+            8: return couple_c[at];
+            9: return c_now[column];
+            10: return slope_now[column];
+            11: return g_now[column];
+            default: return det_v[column];
         endcase
     endfunction
 
-    function automatic real base(input int kind, input real control, input real swing);
+    // a table of the present codes (kind 9 to 12) at x, straight between the two nearest points of its axis
+    function automatic real along(input int kind, input int which, input int count, input real x);
         int low;
-        low = segment(control, n_controls, 1);
-        return between(control, controls[low], controls[low + 1],
-                       along_levels(kind, low, swing), along_levels(kind, low + 1, swing));
+        low = segment(x, count, which);
+        return between(x, axis(which, low), axis(which, low + 1), entry(kind, 0, low), entry(kind, 0, low + 1));
     endfunction
 
-    function automatic real pair(input int kind, input real current_ua, input real swing);
+    // a table's value at one level, straight between the control points
+    function automatic real at_control(input int kind, input real control, input int level);
+        int low;
+        low = segment(control, n_controls, 1);
+        return between(control, controls[low], controls[low + 1], entry(kind, low, level), entry(kind, low + 1, level));
+    endfunction
+
+    // the pair's value at one level, straight between its currents
+    function automatic real at_current(input int kind, input real current_ua, input int level);
         int low;
         low = segment(current_ua, n_pair, 2);
-        return between(current_ua, pair_ua[low], pair_ua[low + 1],
-                       along_levels(kind, low, swing), along_levels(kind, low + 1, swing));
+        return between(current_ua, pair_ua[low], pair_ua[low + 1], entry(kind, low, level), entry(kind, low + 1, level));
     endfunction
 
     function automatic real tail(input logic [4:0] band, input int amp);
         return tail_ua[band[4:2] * 16 + amp];
     endfunction
 
-    // the tank at one swing: C in fF at frequency f, G in mS
+    // The tank at the present codes and control, at each level: the base (band 0 at amp_ref), each bank bit on,
+    // less the coupling of each pair of bits on, and the pair's change from amp_ref on band 0 to this tail current.
+    task automatic tank_now(input logic [4:0] band, input int amp, input real control);
+        real current, reference, c, g;
+        current = tail(band, amp);
+        reference = tail(5'd0, amp_ref);
+        for (int level = 0; level < n_levels; level++) begin
+            c = at_control(0, control, level);
+            g = at_control(1, control, level);
+            for (int bit_index = 0; bit_index < 5; bit_index++)
+                if (band[bit_index]) begin
+                    c += entry(2, bit_index, level);
+                    g += entry(3, bit_index, level);
+                    for (int other = 0; other < bit_index; other++)
+                        if (band[other]) c -= entry(8, bit_index, level) * entry(8, other, level);
+                end
+            c_now[level] = c + at_current(6, current, level) - at_current(6, reference, level);
+            g_now[level] = g + at_current(7, current, level) - at_current(7, reference, level);
+            slope_now[level] = slope_c0[level] + (slope_c31[level] - slope_c0[level]) * band / 31.0;
+        end
+    endtask
 
-    function automatic real tank_c(input logic [4:0] band, input int amp, input real control, input real swing,
-                                   input real f_hz);
-        real c, slope;
-        c = base(0, control, swing);
-        for (int bit_index = 0; bit_index < 5; bit_index++)
-            if (band[bit_index]) begin
-                c += along_levels(2, bit_index, swing);
-                for (int other = 0; other < bit_index; other++)
-                    if (band[other]) c -= along_levels(8, bit_index, swing) * along_levels(8, other, swing);
-            end
-        c += pair(6, tail(band, amp), swing) - pair(6, tail(5'd0, amp_ref), swing);
-        slope = along_levels(4, 0, swing) + (along_levels(5, 0, swing) - along_levels(4, 0, swing)) * band / 31.0;
-        return c + slope * (f_hz - f_ref_hz) * 1e-9;
-    endfunction
-
-    function automatic real tank_g(input logic [4:0] band, input int amp, input real control, input real swing);
-        real g;
-        g = base(1, control, swing);
-        for (int bit_index = 0; bit_index < 5; bit_index++)
-            if (band[bit_index]) g += along_levels(3, bit_index, swing);
-        return g + pair(7, tail(band, amp), swing) - pair(7, tail(5'd0, amp_ref), swing);
-    endfunction
-
-    // Im(Y) = 0 on the coil's series L and R: w^2 = 1 / (L C) - (R / L)^2, with C taken at that frequency
-    function automatic real resonance(input logic [4:0] band, input int amp, input real control, input real swing);
-        real f, c;
+    // Im(Y) = 0 on the coil's series L and R: w^2 = 1 / (L C) - (R / L)^2, with C taken at that frequency;
+    // 0 when the coil's loss leaves no resonance
+    function automatic real resonance(input real swing);
+        real f, c, c_ref, slope, square;
+        c_ref = along(9, 0, n_levels, swing);
+        slope = along(10, 0, n_levels, swing);
         f = f_ref_hz;
         for (int iteration = 0; iteration < 6; iteration++) begin
-            c = tank_c(band, amp, control, swing, f) * 1e-15;
-            f = $sqrt(1.0 / (coil_l_h * c) - (coil_r_ohm / coil_l_h) ** 2) / (2 * PI);
+            c = (c_ref + slope * (f - f_ref_hz) * 1e-9) * 1e-15;
+            square = 1.0 / (coil_l_h * c) - (coil_r_ohm / coil_l_h) ** 2;
+            if (c <= 0 || square <= 0) return 0;
+            f = $sqrt(square) / (2 * PI);
         end
         return f;
     endfunction
 
     // Re(Y) at one swing: the coil's loss at that frequency plus the tank's own, in mS
-    function automatic real net_g(input logic [4:0] band, input int amp, input real control, input real swing);
+    function automatic real net_g(input real swing);
         real w;
-        w = 2 * PI * resonance(band, amp, control, swing);
-        return tank_g(band, amp, control, swing) + 1e3 * coil_r_ohm / (coil_r_ohm ** 2 + (w * coil_l_h) ** 2);
+        w = 2 * PI * resonance(swing);
+        return along(11, 0, n_levels, swing) + 1e3 * coil_r_ohm / (coil_r_ohm ** 2 + (w * coil_l_h) ** 2);
     endfunction
 
-    // the swing where Re(Y) = 0; none when the tank has net loss at the smallest swing
+    // the swing where Re(Y) = 0; none when the tank has net loss at the lowest level
     task automatic operating_point();
-        real low, high, middle;
+        real low, high, middle, current;
         int amp;
         amp = AMP;
-        if (EN !== 1'b1 || $isunknown(BAND) || $isunknown(AMP) || net_g(BAND, amp, VCTRL, levels[0]) >= 0) begin
+        if (EN !== 1'b1 || $isunknown(BAND) || $isunknown(AMP)) begin
+            FREQ_HZ = 0;
+            AMP_VPPD = 0;
+            return;
+        end
+        current = tail(BAND, amp);
+        if (current < pair_ua[0] || current > pair_ua[n_pair - 1])
+            $fatal(1, "lovat_vco: band %0d, AMP %0d, VCTRL %.3f V: tail current %.1f uA outside the %.1f to %.1f uA over which %s was characterised",
+                   BAND, amp, VCTRL, current, pair_ua[0], pair_ua[n_pair - 1], PARAMS);
+        if (VCTRL < controls[0] - 1e-9 || VCTRL > controls[n_controls - 1] + 1e-9)
+            $fatal(1, "lovat_vco: band %0d, AMP %0d, VCTRL %.3f V outside the %.3f to %.3f V over which %s was characterised",
+                   BAND, amp, VCTRL, controls[0], controls[n_controls - 1], PARAMS);
+        tank_now(BAND, amp, VCTRL);
+        if (resonance(levels[0]) <= 0 || net_g(levels[0]) >= 0) begin
             FREQ_HZ = 0;
             AMP_VPPD = 0;
             return;
         end
         low = levels[0];
-        high = 2 * levels[n_levels - 1];
-        if (net_g(BAND, amp, VCTRL, high) < 0) $fatal(1, "lovat_vco: no amplitude solution below %g Vppd", high);
-        for (int iteration = 0; iteration < 40; iteration++) begin
+        high = levels[n_levels - 1];
+        if (net_g(high) < 0)
+            $fatal(1, "lovat_vco: band %0d, AMP %0d, VCTRL %.3f V: the swing lies above the top level, %.3f Vppd, over which %s was characterised",
+                   BAND, amp, VCTRL, high, PARAMS);
+        for (int iteration = 0; iteration < 30; iteration++) begin
             middle = (low + high) / 2;
-            if (net_g(BAND, amp, VCTRL, middle) < 0) low = middle;
+            if (net_g(middle) < 0) low = middle;
             else high = middle;
         end
         AMP_VPPD = (low + high) / 2;
-        FREQ_HZ = resonance(BAND, amp, VCTRL, AMP_VPPD);
+        FREQ_HZ = resonance(AMP_VPPD);
     endtask
 
     function automatic real detector_output(input real swing);
-        int low;
-        low = segment(swing, n_det, 3);
-        return between(swing, det_vppd[low], det_vppd[low + 1], det_v[low], det_v[low + 1]);
+        return along(12, 3, n_det, swing);
     endfunction
 
+    // where DET settles at the present swing
+    task automatic det_now();
+        if (n_det > 1) det_target = (TEST_EN === 1'b1) ? detector_output(AMP_VPPD) : 0.0;
+    endtask
+
     always @(EN or BAND or AMP or VCTRL)
-        if (n_levels > 0) operating_point();
+        if (n_levels > 0) begin
+            operating_point();
+            det_now();
+        end
 
     // CK_DIV: the divider toggles every 8 tank cycles, and stops with the tank
     initial CK_DIV = 1'b0;
@@ -253,11 +302,8 @@ module lovat_vco #(
     end
 
     // DET: the detector's transfer at this swing, settling with its own time constant; 0 V with TEST_EN low
-    real det_target;
+    always @(TEST_EN) det_now();
     initial DET = 0;
-    always #1 if (n_det > 1) begin
-        det_target = (TEST_EN === 1'b1 && n_det > 1) ? detector_output(AMP_VPPD) : 0.0;
-        DET = det_target + (DET - det_target) * $exp(-1.0 / det_tau_ns);
-    end
+    always #1 if (n_det > 1) DET = det_target + (DET - det_target) * $exp(-1.0 / det_tau_ns);
 
 endmodule

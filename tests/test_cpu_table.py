@@ -20,11 +20,8 @@ def test_log_without_timing_fails(tmp_path):
         cpu_table.bench_seconds(tmp_path)
 
 
-def test_model_block_runs_add_a_row(tmp_path):
-    for folder, seconds in (("spec/chain/tt", 3.0), ("cache/abc/runs/base", 2.0), ("cache/def/runs/bit0", 4.5)):
+def test_block_runs_count_in_their_bench(tmp_path):
+    for folder, seconds in (("chain/tt", 3.0), ("model/tt/blocks/runs/core_0", 2.0), ("model/tt/blocks/runs/tail", 4.5)):
         (tmp_path / folder).mkdir(parents=True)
         (tmp_path / folder / "run.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
-    table = cpu_table.bench_seconds(tmp_path / "spec", tmp_path / "cache")
-    assert table == {"chain": (1, 3.0), "model block runs (shared)": (2, 6.5)}
-    with pytest.raises(ValueError):
-        cpu_table.bench_seconds(tmp_path / "spec", tmp_path / "missing")
+    assert cpu_table.bench_seconds(tmp_path) == {"chain": (1, 3.0), "model": (2, 6.5)}

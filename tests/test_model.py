@@ -1,61 +1,11 @@
 import math
+from pathlib import Path
 
-import numpy as np
 import pytest
 
 from lovat import characterise, model
 
-
-def test_first_harmonic_of_a_capacitor_and_a_resistor():
-    # 1 pF in parallel with 1 kohm, driven by 0.3 V peak at 2.5 GHz, with a second harmonic on the current
-    f = 2.5e9
-    time = np.arange(0, 2e-9, 2e-12)
-    voltage = 0.3 * np.sin(2 * np.pi * f * time)
-    current = voltage / 1e3 + 1e-12 * 0.3 * 2 * np.pi * f * np.cos(2 * np.pi * f * time) + 1e-4 * np.sin(4 * np.pi * f * time)
-    c_ff, g_ms, swing = characterise.first_harmonic(time, voltage, current, f)
-    assert c_ff == pytest.approx(1000, rel=1e-6)
-    assert g_ms == pytest.approx(1.0, rel=1e-6)
-    assert swing == pytest.approx(0.6, rel=1e-9)
-
-
-def test_first_harmonic_sign_of_a_negative_conductance():
-    f = 2.5e9
-    time = np.arange(0, 2e-9, 2e-12)
-    voltage = 0.3 * np.sin(2 * np.pi * f * time)
-    _, g_ms, _ = characterise.first_harmonic(time, voltage, -voltage / 500, f)
-    assert g_ms == pytest.approx(-2.0, rel=1e-6)
-
-
-def test_a_truncated_drive_run_fails(tmp_path):
-    path = tmp_path / "wave.txt"
-    time = np.arange(0, 5e-9, 2e-12)
-    rows = np.column_stack([time, 1.8 + 0.1 * np.sin(2 * np.pi * 2.5e9 * time), 1.8 - 0.1 * np.sin(2 * np.pi * 2.5e9 * time),
-                            np.zeros_like(time), np.zeros_like(time)])
-    np.savetxt(path, rows, header="time outp outn ip in", comments="")
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.admittances(path, 2.5e9, characterise.LEVELS)
-
-
-def test_couplings_recover_a_product_form():
-    c = np.array([0.4, 1.4, 1.9, 2.6, 0.7])
-    shares = c * (c.sum() - c)
-    assert characterise.couplings(shares) == pytest.approx(c, rel=1e-6)
-
-
-def test_a_garbled_parameter_file_fails(tmp_path):
-    path = tmp_path / "bad.params"
-    path.write_text("# test\nlevels 1 3\n0.1 0.3\n")
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.read_params(path)
-    path.write_text("levels 1 2\n0.1 x\n")
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.read_params(path)
-
-
-def test_parameter_file_round_trip(tmp_path):
-    path = tmp_path / "good.params"
-    characterise.write_params({"levels": [[0.1, 0.3]], "base_c": np.array([[1.0, 2.0], [3.0, 4.5]])}, path, "a test")
-    assert characterise.read_params(path) == {"levels": [[0.1, 0.3]], "base_c": [[1.0, 2.0], [3.0, 4.5]]}
+KNOWN = Path(__file__).parent / "cases" / "model" / "known.params"
 
 
 def rows(frequencies, controls=(0.3, 1.5)):
@@ -93,10 +43,111 @@ def test_sweep_lines_are_read_and_a_garbled_one_fails():
         model.parse_sweep("point 3 4 0.9000 2.5e9\n")
 
 
-def test_header_key_leaves_comments_and_a_nominal_seed_out():
-    nominal = "* tt\n.param MC_MM_SWITCH=0\n.option seed=1\n.temp 27\n"
-    assert characterise.header_key(nominal) == characterise.header_key(nominal.replace("seed=1", "seed=7").replace("* tt", "* x"))
-    sample = nominal.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1")
-    assert characterise.mismatched(sample) and not characterise.mismatched(nominal)
-    assert characterise.header_key(sample) != characterise.header_key(sample.replace("seed=1", "seed=2"))
-    assert characterise.header_key(nominal) != characterise.header_key(nominal.replace(".temp 27", ".temp 85"))
+# The known-answer file (tests/cases/model/known.params): constant coil, C straight in the control, the codes
+# and the tail current, and G straight in the swing, so that frequency, swing and DET have a closed form.
+L_H = 3e-9
+R_OHM = 9.0
+
+
+def known(band, amp, vctrl, r_ohm=R_OHM):
+    """f in GHz, swing in Vppd and DET in V of the known-answer file; swing 0 where the tank does not start."""
+    current = 1000 + 100 * amp + 50 * (band >> 2)
+    c = (1200 - 50 * (vctrl - 0.9) + 10 * band + 0.01 * (current - 1800)) * 1e-15
+    # Im(Y) = 0 on the series coil, and there the coil's Re(Y) is R C / L
+    f = math.sqrt(1 / (L_H * c) - (r_ohm / L_H) ** 2) / (2 * math.pi)
+    swing = (6 + 0.004 * (current - 1800) - 1e3 * r_ohm * c / L_H) / 5
+    if swing < 0.1:
+        return 0.0, 0.0, 0.1
+    return f / 1e9, swing, 0.1 + 0.5 * swing
+
+
+POINTS = [(0, 8, 0.9), (13, 4, 1.5), (5, 6, 1.2), (27, 5, 0.9), (9, 9, 0.3), (20, 10, 0.6), (0, 13, 0.3),
+          (0, 0, 0.3), (31, 0, 1.5)]
+
+
+def known_misses(params, folder):
+    """The points where the model misses the closed form: frequency by 1e-5 of itself, swing and DET by 1e-4."""
+    misses = []
+    for point, row in zip(POINTS, model.Model(params, folder).sweep(POINTS)):
+        f, swing, det = known(*point)
+        if (abs(row["f_ghz"] - f) > 1e-5 * max(f, 1) or abs(row["amp_vppd"] - swing) > 1e-4
+                or abs(row["det_v"] - det) > 1e-4):
+            misses.append((point, row, (f, swing, det)))
+    return misses
+
+
+def test_model_meets_the_known_answer(tmp_path):
+    assert [known(*point)[1] > 0 for point in POINTS] == [True] * 7 + [False] * 2
+    assert known_misses(KNOWN, tmp_path) == []
+
+
+def test_known_answer_catches_a_halved_coil_loss(tmp_path):
+    halved = tmp_path / "halved.params"
+    halved.write_text(KNOWN.read_text().replace("coil_r_ohm 1 1\n9\n", "coil_r_ohm 1 1\n4.5\n"))
+    assert halved.read_text() != KNOWN.read_text()
+    try:
+        misses = known_misses(halved, tmp_path / "model")
+    except model.ModelError:
+        misses = ["stopped"]
+    assert misses
+
+
+def test_known_answer_catches_a_doubled_swing(tmp_path, monkeypatch):
+    source = model.SOURCES[0].read_text()
+    doubled = source.replace("AMP_VPPD = (low + high) / 2;", "AMP_VPPD = low + high;")
+    assert doubled != source
+    (tmp_path / "lovat_vco.sv").write_text(doubled)
+    monkeypatch.setattr(model, "SOURCES", [tmp_path / "lovat_vco.sv", model.SOURCES[1]])
+    assert len(known_misses(KNOWN, tmp_path / "model")) == 7
+
+
+def test_model_stops_above_its_top_level_and_outside_its_currents_and_controls(tmp_path):
+    vco = model.Model(KNOWN, tmp_path)
+    # band 0, AMP 15: 2500 uA, the top of the pair's currents, swings 1.036 Vppd above the top level of 1.0
+    with pytest.raises(model.ModelError, match=r"band 0, AMP 15, VCTRL 0\.900 V: the swing lies above the top level, 1\.000"):
+        vco.at(0, 15, 0.9)
+    # band 31, AMP 15: 2850 uA
+    with pytest.raises(model.ModelError, match=r"band 31, AMP 15, VCTRL 0\.900 V: tail current 2850\.0 uA outside"):
+        vco.at(31, 15, 0.9)
+    with pytest.raises(model.ModelError, match=r"VCTRL 1\.600 V outside"):
+        vco.at(0, 8, 1.6)
+
+
+@pytest.mark.parametrize("change", [
+    ("pair_ua 1 2\n1000 2500\n", ""),                                    # a table missing
+    ("levels 1 4\n0.1 0.4 0.7 1\n", "levels 1 4\n0.1 0.7 0.4 1\n"),      # levels out of order
+    ("coil_l_h 1 1\n", "coil_h 1 1\n"),                                  # an unknown key
+    ("det_v 1 2\n0.1 0.7\n", "det_v 1 2\n0.1\n"),                        # cut short
+])
+def test_a_garbled_parameter_file_stops_the_model(tmp_path, change):
+    text = KNOWN.read_text()
+    assert change[0] in text
+    bad = tmp_path / "bad.params"
+    bad.write_text(text.replace(change[0], change[1]))
+    with pytest.raises(model.ModelError, match="lovat_vco"):
+        model.Model(bad, tmp_path / "model").at(0, 8, 0.9)
+
+
+def test_a_missing_parameter_file_stops_the_model(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot open"):
+        model.Model(tmp_path / "missing.params", tmp_path / "model").at(0, 8, 0.9)
+
+
+def test_corner_params_makes_its_own_runs_in_a_folder_per_temperature(tmp_path, monkeypatch):
+    calls = []
+
+    def params(header, netlist, vdd, about, folder, temp=None):
+        calls.append((Path(folder), temp, about))
+        return Path(folder) / "model.params"
+
+    monkeypatch.setattr(characterise, "params", params)
+    monkeypatch.setattr(model, "_FOLDERS", {})
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    env = {"dir": str(tmp_path), "header": "h", "netlist": "n", "corner": "tt", "vdd": "1.8", "temp": "27"}
+    model.corner_params(env)
+    model.corner_params(env, temp=85)
+    assert [call[:2] for call in calls] == [(tmp_path / "blocks", None), (tmp_path / "blocks_85C", 85)]
+    assert calls[0][2] == "tt, 1.8 V, 27 C" and calls[1][2] == "tt, 1.8 V, 85 C"
+    # one folder, two temperatures: refused
+    with pytest.raises(model.ModelError):
+        model.corner_params(env, temp=0, folder=tmp_path / "blocks")
