@@ -1,6 +1,6 @@
 // Self-checking bench of the counter around the VCO model: every COUNT against the model's frequency over
 // its window, through each WIN, a stopped CK_DIV, a WIN change, TEST_EN dropped and raised, and COUNT_VALID's
-// toggle period. It prints "failures = N".
+// toggle period. Wherever CK_DIV runs, a count of 0 fails. It prints "failures = N".
 `timescale 1ns / 1fs
 
 module counter_bench;
@@ -36,7 +36,7 @@ module counter_bench;
 
     task automatic fail(input string what);
         failures++;
-        $display("FAIL at %0t ns: %s", $time / 1000000, what);
+        $display("FAIL at %.1f ns: %s", $realtime, what);
     endtask
 
     // the next COUNT_VALID toggle, within two of the longest windows
@@ -61,7 +61,11 @@ module counter_bench;
             if (!seen) begin fail({label, ": COUNT_VALID stops toggling"}); return; end
             checked++;
             expected = freq_hz / 16.0 * window_cycles(win) * REFCLK_NS * 1e-9;
-            if ($isunknown(count) || count < $floor(expected) || count > $ceil(expected))
+            // CK_DIV runs in every window checked here: a tank that does not oscillate fails, not a count of 0
+            if (freq_hz <= 0 || $isunknown(count) || count == 0)
+                fail($sformatf("%s: COUNT %0d at band %0d, AMP %0d, where CK_DIV must run (model frequency %.6e Hz)",
+                               label, count, band, amp, freq_hz));
+            else if (count < $floor(expected) || count > $ceil(expected))
                 fail($sformatf("%s: COUNT %0d where f = %.6e Hz over %0d cycles gives %.3f", label, count, freq_hz,
                                window_cycles(win), expected));
             if ((($realtime - last) / 1ns - window_cycles(win) * REFCLK_NS) > 0.01 ||
@@ -100,7 +104,9 @@ module counter_bench;
         if (!seen) fail("no COUNT after WIN changed mid-window");
         else begin
             checked++;
-            if (count > $ceil(freq_hz / 16.0 * 16 * REFCLK_NS * 1e-9))
+            if (count == 0)
+                fail("the first COUNT after WIN changed mid-window is 0 where CK_DIV runs");
+            else if (count > $ceil(freq_hz / 16.0 * 16 * REFCLK_NS * 1e-9))
                 fail($sformatf("the first COUNT after WIN changed mid-window is %0d, more than a 16-cycle window holds",
                                count));
         end
