@@ -295,6 +295,39 @@ The bank's codes built from bits alone read bands 15 and 31 0.5 to 0.7% low
   out among the pairs. The model's largest frequency error at bands 0, 15, 16 and 31 fell to 0.19% at tt, and
   band 3 and band 12, measured whole, agree within 2.7 fF.
 
+A cubic along the swing put the model's swing 2.5% under the transistors at tt's chosen codes
+  With the levels 0.2 Vppd apart, straight lines between them read the swing up to 2.3% higher than block runs
+  0.05 Vppd apart, and a cubic through the four nearest levels came within 0.3% of them. The model's swing is the
+  first harmonic, while the benches read peak to peak, and the straight lines' error had offset most of that: with
+  the cubic the model read 2.5% under the transistors at tt's chosen codes (4.9% at band 0, 0.3 V), DET read AMP 4
+  under the target where the transistors read 0.605 Vppd, and the trim took AMP 5 with 0.7211 Vppd, over the
+  0.72 row. The straight lines were kept: at tt the trim takes band 13 at AMP 4 again, the model's amplitude error
+  at the chosen codes is 0.72% (1.10% with the temperature at 85 C, 1.91% at 1.71 V), and its frequency lies
+  within 0.12% of the transistors at bands 0, 15, 16 and 31.
+
+The tail current is not quite a product of its group and AMP weights
+  Taken from eight operating points as a group weight times an AMP weight, each straight in its bits, the tail
+  at the top code (group 7, AMP 15) came 0.42% off at 27 C and 0.66% high at 85 C, where the DAC loses headroom, past
+  the 0.5% check. tank_core alone takes all 128 operating points in about a second of analysis (the whole VCO took
+  60 s with every block on the tank, the divider needing gmin stepping), so every code is simulated.
+
+A mismatch sample's loads read 3 fF off when tank_core came after them in the deck
+  The loads come in as the run with every block less tank_core alone. A sample draws its devices in netlist order,
+  so with the detector, buffer and divider before tank_core, tank_core drew differently in the two decks and the
+  loads moved 3.2 fF; with tank_core first in every deck they agree with the nominal loads within 0.01 fF.
+
+Block runs of tank_core alone lose the loads' own slope with frequency
+  The detector, buffer and divider superpose on tank_core within 0.015 fF at every control and at band 31, but
+  their capacitance moves 0.35 fF from 2.5 to 2.2 GHz, which the slope runs of tank_core alone do not see: up to
+  0.02% of frequency at the band ends, left as it is. The 10 ps step reads C high by the trapezoidal rule's
+  (w h)^2 / 12, 0.2% at 2.5 GHz; the fit divides it out, after which 2 and 5 ps runs agree within 0.01 fF
+  and the 10 ps run lies 0.2 fF from them.
+
+The tester's scan at AMP 12 stops the model at tt
+  With the model stopping above its top level (1.1 Vppd), the band scan at AMP 12 drives band 0 past it at tt,
+  and the model bench stops there. The scan has to run at a code that brings a middle band near the target, inside
+  the model's range and below the stress limit.
+
 Trimmed bench
 -------------
 

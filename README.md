@@ -50,16 +50,26 @@ frequency lay within 0.04% of the transistors' and the transistors swung 0.600 t
 ## The model
 
 `model/lovat_vco.sv` is a real-number model of the tank. Its parameter file comes from block simulations at one
-corner (`lovat/characterise.py`): the drawn core with the detector, the buffer and the divider on it, driven by a
-differential sine whose amplitude steps from 0.1 to 0.9 Vppd, gives the first-harmonic capacitance C and
-conductance G at every step, at seven control voltages, for each bank bit alone and taken off band 31, and at three
-tail currents. A second drive frequency gives C's slope with frequency, an operating point at every code gives the
-tail current, the detector alone gives DET at six swings, and an AC run gives the coil's L and R. The model then
-sums C and G over the bits that are on, less a coupling c_i c_j for each pair of bits on (the bits give a few fF
-less together than alone), solves Im(Y) = 0 on the coil for frequency and Re(Y) = 0 for the swing, together,
+corner (`lovat/characterise.py`), which each bench that uses the model (model, trimmed, counter_bench and
+phase_noise) makes in its own run folder: nothing is shared between benches or kept between runs, and a mismatch
+sample makes all of its runs with mismatch on. A differential sine whose amplitude steps from 0.1 to 1.1 Vppd
+drives the tank's nodes and gives the first-harmonic capacitance C and conductance G at every step. One run has
+the drawn core with the detector, the buffer and the divider on it; the others have the core alone, and the loads
+come in as the difference at the same codes, since the drive holds the nodes whatever hangs on them. The core alone
+gives seven control voltages, each bank bit alone and taken off band 31, the pair at AMP 0 and 15 on bands 0 and
+31 (tail groups 0 and 7, so the pair is characterised from the least to the largest tail current), and C's slope
+with frequency from a second drive frequency. Operating points of the core alone give the tail current at every
+code, the detector alone gives DET at seven swings, and an AC run gives the coil's L and R. Every deck takes IBIAS
+from `benches/bias.cir`; with a test temperature (the tester's) every deck sets it right after the corner's header,
+and the parameter file's first line names the temperature used. The model then sums C and G over the bits that are
+on, less a coupling c_i c_j for each pair of bits on (the bits give a few fF less together than alone), adds the
+pair's change with tail current, solves Im(Y) = 0 on the coil for frequency and Re(Y) = 0 for the swing, together,
 and gives CK_DIV at f/16 and DET through the detector's own transfer with its time constant. Below the start-up
-code it gives no oscillation, so CK_DIV stops and DET sits at its floor. The parameter files are written into
-`build/model/cache/`, one for each corner's header and netlist, and the benches at one corner share them.
+code it gives no oscillation, so CK_DIV stops and DET sits at its floor. Above the top level of swing, or at a
+tail current or control voltage outside those characterised, it stops with `$fatal` naming the band, AMP code,
+control and the swing or current, which `lovat.model` raises as ModelError. A nominal set of block runs is eight
+ngspice runs (the core's 25 drive cases in two of them) and costs about 0.6 CPU-minutes; a mismatch sample makes
+the same set.
 
 ## Results
 
