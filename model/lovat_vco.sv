@@ -7,7 +7,7 @@
 `timescale 1ns / 1fs
 
 module lovat_vco #(
-    parameter string PARAMS = "build/model/tt.params"
+    parameter string PARAMS = ""                   // the parameter file of one corner; each bench gives its own
 ) (
     input  logic       EN,
     input  logic       TEST_EN,
