@@ -32,7 +32,7 @@ def main():
     try:
         env = model.environment()
         params = model.corner_params(env)
-        trim = model.tester_trim(params, Path(env["dir"]) / "tester")
+        trim = model.tester_trim(params, Path(env["dir"]) / "tester", float(env["temp"]))
         band, amp = trim["band_code"], trim["amp_code"]
         point = model.Model(params, Path(env["dir"]) / "model").at(band, amp, trimmed.TRIM_CONTROL)
         tables = characterise.read_params(params)
