@@ -123,7 +123,7 @@ crossings: build
 
 # the datasheet and its plots from the whole signoff run that make test left in build/signoff
 datasheet:
-	$(PYTHON) -m lovat.datasheet build/signoff/vco/spec "$(RUN)"
+	$(PYTHON) -m lovat.datasheet build/signoff/vco/spec "$(RUN)" build/signoff/tank_core/spec
 
 clean:
 	rm -rf build

@@ -16,11 +16,16 @@ from lovat.detector_transfer import transfer
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CORNER_TEXT = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.71 V, 0 C, R/C high", "ff_hot": "ff, 1.89 V, 85 C, R/C low",
-               "ss_cold temp=85": "ss, 1.71 V, 85 C, R/C high", "ff_hot vdd=1.71": "ff, 1.71 V, 85 C, R/C low"}
+               "ss_cold temp=85": "ss, 1.71 V, 85 C, R/C high", "ff_hot vdd=1.71": "ff, 1.71 V, 85 C, R/C low",
+               "ss_cold temp=85 test_temp=27": "ss, 1.71 V, 85 C, R/C high, tested at 27 C",
+               "ff_hot test_temp=27 vdd=1.71": "ff, 1.71 V, 85 C, R/C low, tested at 27 C",
+               "ss_cold test_temp=85": "ss, 1.71 V, 0 C, R/C high, tested at 85 C",
+               "ff_hot temp=0 test_temp=85": "ff, 1.89 V, 0 C, R/C low, tested at 85 C"}
 
 PINS = [("VDD", "supply", "1.71 to 1.89 V; the coil's centre tap"),
         ("VSS", "ground", ""),
-        ("IBIAS", "input", "20 uA bias current into the core's reference diode"),
+        ("IBIAS", "input", "bias current into the core's reference diode: 20 uA at 27 C, rising 0.5 %/K (17.3 uA "
+                           "at 0 C, 25.8 uA at 85 C), so that the tail follows the coil's loss"),
         ("EN", "input", "oscillator enable, active high"),
         ("VCTRL", "analog input", "control voltage from the PLL's loop filter, 0.3 to 1.5 V"),
         ("BAND[4:0]", "input", "bank code; frequency falls as the code rises"),
@@ -47,6 +52,22 @@ def printed(path):
         if match:
             found[match[1]] = float(match[2])
     return found
+
+
+def worst_of(limit, group):
+    """The worst figure of a group against its limit ("at least A", "at most B" or both joined by "and"): the least,
+    the greatest, or in a window the one furthest from its middle."""
+    if not group:
+        raise DatasheetError("no figure to judge")
+    bounds = [bound.split() for bound in limit.split(" and ")]
+    if len(bounds) == 2:
+        middle = (float(bounds[0][-1]) + float(bounds[1][-1])) / 2
+        return max(group, key=lambda value: abs(value - middle))
+    if bounds[0][:2] == ["at", "most"]:
+        return max(group)
+    if bounds[0][:2] == ["at", "least"]:
+        return min(group)
+    raise DatasheetError(f"a limit that the datasheet does not read: {limit!r}")
 
 
 def table(rows, header):
@@ -122,12 +143,20 @@ def plots(spec, doc):
     plt.close(figure)
 
 
-def write(spec, doc, run_name):
+def write(spec, doc, run_name, core_spec=None):
     values = list(csv.DictReader(open(spec / "values.csv")))
     if not values:
         raise DatasheetError(f"{spec / 'values.csv'} holds no figure")
+    configurations = [ROOT / "signoff" / "vco.limits.toml", ROOT / "benches" / "benches.toml", ROOT / "signoff" / "vco.toml"]
+    if core_spec is not None:
+        # tank_core's own rows: start-up gain, the swing over temperature and the tail DAC's steps
+        core_values = list(csv.DictReader(open(core_spec / "values.csv")))
+        if not core_values:
+            raise DatasheetError(f"{core_spec / 'values.csv'} holds no figure")
+        values += core_values
+        configurations.append(ROOT / "signoff" / "tank_core.toml")
     limits = {}
-    for path in (ROOT / "signoff" / "vco.limits.toml", ROOT / "benches" / "benches.toml", ROOT / "signoff" / "vco.toml"):
+    for path in configurations:
         text = path.read_text()
         for block in text.split("[[spec]]")[1:]:
             name = re.search(r'(?m)^name = "(\w+)"', block)[1]
@@ -135,8 +164,9 @@ def write(spec, doc, run_name):
             about = re.search(r'(?m)^about = "([^"]*)"', block)
             low = re.search(r"(?m)^min = ([-0-9.]+)", block)
             high = re.search(r"(?m)^max = ([-0-9.]+)", block)
+            bounds = ([f"at least {low[1]}"] if low else []) + ([f"at most {high[1]}"] if high else [])
             limits[name] = {"unit": unit[1] if unit else "", "about": about[1] if about else name,
-                            "limit": (f"at least {low[1]}" if low else "") + (f"at most {high[1]}" if high else ""),
+                            "limit": " and ".join(bounds),
                             "stretch": "stretch = true" in block}
 
     rows = []
@@ -144,11 +174,11 @@ def write(spec, doc, run_name):
         found = [row for row in values if row["row"] == name]
         if not found:
             continue
-        worst = max if spec_row["limit"].startswith("at most") else min
+        worst = lambda group, limit=spec_row["limit"]: worst_of(limit, group)
         groups = {}
         for row in found:
             words = row["where"].split()
-            key = " ".join([words[0]] + [word for word in words[1:] if word.startswith(("temp=", "vdd="))])
+            key = " ".join([words[0]] + [word for word in words[1:] if word.startswith(("temp=", "vdd=", "test_temp="))])
             key += " (samples)" if "sample" in row["where"] else ""  # mismatch samples: their worst, counted
             groups.setdefault(key, []).append(float(row["value"]))
         figures = "; ".join(f"{worst(group):.4g} ({CORNER_TEXT.get(key.replace(' (samples)', ''), key)}"
@@ -200,13 +230,14 @@ def write(spec, doc, run_name):
 
 def main(argv=None):
     argv = argv if argv is not None else sys.argv[1:]
-    if len(argv) != 2:
-        print("usage: python3 -m lovat.datasheet SIGNOFF_SPEC_FOLDER RUN_NAME", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m lovat.datasheet SIGNOFF_SPEC_FOLDER RUN_NAME [TANK_CORE_SPEC_FOLDER]", file=sys.stderr)
         return 2
     spec, run_name = Path(argv[0]), argv[1]
+    core_spec = Path(argv[2]) if len(argv) == 3 else None
     try:
         plots(spec, ROOT / "doc")
-        write(spec, ROOT / "doc", run_name)
+        write(spec, ROOT / "doc", run_name, core_spec)
     except (DatasheetError, model.ModelError, characterise.CharacteriseError, OSError, KeyError) as problem:
         print(f"make datasheet failed: {problem}", file=sys.stderr)
         return 1
