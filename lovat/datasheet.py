@@ -59,15 +59,16 @@ def worst_of(limit, group):
     the greatest, or in a window the one furthest from its middle."""
     if not group:
         raise DatasheetError("no figure to judge")
-    bounds = [bound.split() for bound in limit.split(" and ")]
+    bounds = {}
+    for bound in limit.split(" and "):
+        match = re.fullmatch(r"at (least|most) ([-+0-9.eE]+)", bound.strip())
+        if not match or match[1] in bounds:
+            raise DatasheetError(f"a limit that the datasheet does not read: {limit!r}")
+        bounds[match[1]] = float(match[2])
     if len(bounds) == 2:
-        middle = (float(bounds[0][-1]) + float(bounds[1][-1])) / 2
+        middle = (bounds["least"] + bounds["most"]) / 2
         return max(group, key=lambda value: abs(value - middle))
-    if bounds[0][:2] == ["at", "most"]:
-        return max(group)
-    if bounds[0][:2] == ["at", "least"]:
-        return min(group)
-    raise DatasheetError(f"a limit that the datasheet does not read: {limit!r}")
+    return max(group) if "most" in bounds else min(group)
 
 
 def table(rows, header):
