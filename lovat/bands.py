@@ -1,7 +1,8 @@
 """make bands: every band at the scan AMP and at the trimmed AMP, and the table in doc/bands.rst.
 
 `python3 -m lovat.bands` is a command bench under signoff (configuration crossings/vco.toml): it trims as the
-trimmed bench does, then runs all 32 bands at both codes and at 0.3, 0.9 and 1.5 V. `python3 -m lovat.bands table
+trimmed bench does, on the model at the test temperature, then holds the codes and runs all 32 bands at both
+codes and at 0.3, 0.9 and 1.5 V at the corner's own temperature. `python3 -m lovat.bands table
 FOLDER OUT [RUN]` writes the table from the command logs that `signoff sim` left in FOLDER."""
 
 import re
@@ -9,7 +10,7 @@ import sys
 from pathlib import Path
 
 from lovat import model, search
-from lovat.trimmed import BANDS, CONTROLS, SCAN_NS, Bench, BenchError, environment
+from lovat.trimmed import BANDS, CONTROLS, SCAN_NS, Bench, BenchError, environment, test_temperature
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
 OSCILLATING_VPPD = 0.05
@@ -23,10 +24,14 @@ def bench():
     env = environment()
     bench = Bench(env)
     bench.size_noise()
-    trim = bench.trim()
+    # the codes that the tester holds: its procedure on the model at the test temperature, as the trimmed bench
+    test_temp, _ = test_temperature()
+    folder = Path(env["dir"])
+    params = model.corner_params(env, temp=test_temp, folder=folder / f"model_{test_temp:g}C")
+    trim = model.tester_trim(params, folder / "tester", test_temp)
     band, amp, scan_amp = trim["band_code"], trim["amp_code"], trim["scan_amp_code"]
     print(f"temperature_c = {float(env['temp']):g}")
-    print(f"test_temp_c = {trim['test_temp_c']:g}")
+    print(f"test_temp_c = {test_temp:g}")
     print(f"target_ghz = {trim['target_ghz']:.6f}")
     print(f"band_code = {band}")
     print(f"amp_code = {amp}")

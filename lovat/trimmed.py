@@ -283,7 +283,8 @@ def main():
             print(f"{'trim_' if name.startswith('det_') else ''}{name} = {value}")
 
         # the chosen codes held at the corner's own temperature, DET at 0.9 V, and the neighbours at 0.9 V
-        chosen_points = [(band, amp, v, TRIM_NS) for v in CONTROLS]
+        # DET is read at 0.9 V only, so the control ends need no settled DET
+        chosen_points = [(band, amp, v, TRIM_NS if v == TRIM_CONTROL else SCAN_NS) for v in CONTROLS]
         neighbours = [(b, amp, TRIM_CONTROL, SCAN_NS) for b in (band - 1, band + 1) if 0 <= b < BANDS]
         edges, scans, other = [], [], []
         if not held_only:
