@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, by reading the specification, 
 Each finding below is a failing case that the review worked through, with what the design does about it and the test
 or run that shows it closed. Where that test does not run yet, the row says so and why. Rows S1 to S5 come from a
 second review, of the first circuit, made by reading the netlists and a whole CI run's figures, with held-out runs
-of the trimmed bench at two crossings.
+of the trimmed bench at two crossings. Rows T1 to T14 come from a third review, of the drawn core, the model and the
+trim as a product; this table holds those closed so far.
 
 .. list-table::
    :header-rows: 1
@@ -165,3 +166,67 @@ of the trimmed bench at two crossings.
      - Every run of the trimmed bench is the whole VCO: the drawn core, the buffer loaded by the divider, the
        detector into 5 pF and the counter's loads.
      - The trimmed bench (``lovat/trimmed.py``) at every corner; its amplitude figures are the whole circuit's.
+   * - T1
+     - A part trimmed at one temperature leaves the amplitude window at the other end: at a fixed code the swing
+       fell 1.7 times from 0 to 85 C, more than the window's 1.5.
+     - high
+     - IBIAS rises 0.5 %/K from 20 uA at 27 C (``benches/bias.cir``, stated in the pin table), so the tail follows
+       the coil's series resistance. The trimmed bench plays the tester at 27 C (or the row's test_temp) on the
+       model and holds those codes at the corner's own temperature.
+     - Rows swing_ratio_tt, swing_ratio_ss_cold and swing_ratio_ff_hot of signoff/tank_core.toml (0.85 to 1.15,
+       extracted core at the held codes, ``benches/swing_temp.sp``); every amplitude row of signoff/vco.toml now
+       judges held codes, with the hot test held at 0 C at ss_cold and ff_hot.
+   * - T2
+     - A band chosen hot cannot reach 2.5 GHz cold.
+     - high
+     - The procedure aims at 2.5 GHz + 0.4 MHz/K x (42.5 C - test temperature), so the chosen band's f(0.9 V) sits
+       in the middle of its 0 to 85 C drift (29 to 35 MHz on the drawn core at the held codes). The control room
+       on each side of 0.9 V is 1.8 to 2.4 local band steps.
+     - Rows trim_reach and trim_control_share at every corner and trim_reach of the hot test held at 0 C
+       (trim_reach_hot_test_ss_cold, trim_reach_hot_test_ff_cold); ``tests/test_tester.py`` checks the target at
+       27 and 85 C.
+   * - T3
+     - The amplitude window is narrower than one DAC step.
+     - high
+     - The procedure keeps the nearer of the first code that reaches 0.6 Vppd and the one below. The tail is 15
+       fixed units and a DAC whose MSB multiplies (M5b, part of the tail diode, switched off by AMP3): steps of 4.0
+       to 6.7% at every code, over 2.3 times the current.
+     - Rows tail_dac_step (at most 7% at every corner) and tail_dac_step_mismatch (every step still rising in 10
+       mismatch samples) of signoff/tank_core.toml; the amplitude rows; ``tests/test_tester.py`` with the nearer code
+       below and above the target.
+   * - T8
+     - The band scan ran the model outside its characterised range and the drains above 2.1 V.
+     - high
+     - The scan code is trimmed on band 16 as the trimmed code is, so the scan runs near 0.6 Vppd. The model is
+       characterised from 0.1 to 1.1 Vppd and over the tail currents of every group and code, and stops with an
+       error outside them.
+     - The trimmed bench prints scan_stress_v and includes the scan-code points in model_error_pct (row
+       model_agreement); ``tests/test_model.py`` checks the stop outside the swing, current and control axes.
+   * - T9
+     - Benches shared the model's block runs through a cache whose key missed options and included files.
+     - high
+     - No cache: each bench that needs the model makes its own block runs in its own run folder; the runs whose
+       figure is a difference simulate tank_core alone.
+     - ``lovat/characterise.py`` writes only under the calling bench's folder; the planted bank fault
+       (``tests/faults/bank_bit_units.patch``) still fails overlap_every_pair.
+   * - T10
+     - The procedure returned a band and code with no band reaching 2.5 GHz, or with DET above the target at AMP 0.
+     - medium
+     - Both stop the trim with an error naming the band, the count or the reading.
+     - ``tests/test_tester.py``, one case each way.
+   * - T11
+     - Three checks could not fail: the counter's bench with a dead model, the model's swing and coil loss, the
+       Gray bus's crossing.
+     - medium
+     - The counter's bench requires a count above 0 wherever CK_DIV runs; a known-answer test of the model on a
+       typed parameter file (``tests/cases/model/known.params``, written by ``write_known.py`` beside it). The
+       Gray bus's set_max_delay is not written yet, so the flow's slack rows still do not cover its skew.
+     - ``tests/test_model.py``: the known frequency, swing and DET, and the counter's bench failing with the coil
+       at 100 ohm.
+   * - T14
+     - More start-up gain at band 31 was taken from band 0.
+     - high
+     - Two reference segments decoded from BAND[4:3] with two NAND gates: 16 uA at bands 0 to 7 and 32 uA at
+       bands 24 to 31; no band gives up current.
+     - Rows startup_gain_tt, startup_gain_ss_cold, startup_gain_ff_hot and startup_gain_ss_hot of
+       signoff/tank_core.toml at bands 0 and 31 at the held codes.
