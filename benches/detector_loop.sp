@@ -1,11 +1,12 @@
 * detector_loop: loop gain of the DET amplifier into the 5 pF tester load
 
-* The loop is opened at the gate of the feedback-side input (node FB). A 1 F capacitor from the
-* test source holds that gate at the test voltage without moving the closed-loop operating point,
-* which gives the forward gain A into the real load. A second copy in closed loop, driven by a
-* test current at DET, gives the feedback network's transfer H with the real gate on its end.
-* The loop gain is A*H. Two operating points: DET near the bottom and the top of its range,
-* set by a DC differential step on the tank nodes.
+* The loop is opened at both inputs of the amplifier (nodes FB and REF), since DET reaches REF too,
+* through the balance resistors and the follower on VSF. A 1 F capacitor from the test source holds
+* FB at the test voltage and a 1 F capacitor to ground holds REF, without moving the closed-loop
+* operating point, which gives the forward gain A into the real load. A second copy in closed loop,
+* driven by a test current at DET, gives the network's transfer H = (FB - REF)/DET with the real
+* gates on its ends. The loop gain is A*H. Two operating points: DET near the bottom and the top
+* of its range, set by a DC differential step on the tank nodes.
 * Each copy has its own bias reference, tank sources and enable: the forward copy's DET swings
 * by A volts for the 1 V test, and a shared bias line would carry that into the closed copy's H.
 
@@ -33,6 +34,7 @@ Cpin det 0 5p
 * low operating point
 Xforward_low outp_fl outn_fl det_forward_low vdd vref en loop_copy step={step_low}
 Cbreak_low xforward_low.xdut.fb test_low 1
+Chold_low xforward_low.xdut.ref 0 1
 Vtest_low test_low 0 dc 0 ac 1
 Xclosed_low outp_cl outn_cl det_closed_low vdd vref en loop_copy step={step_low}
 Iinject_low 0 det_closed_low dc 0 ac 1u
@@ -40,6 +42,7 @@ Iinject_low 0 det_closed_low dc 0 ac 1u
 * high operating point
 Xforward_high outp_fh outn_fh det_forward_high vdd vref en loop_copy step={step_high}
 Cbreak_high xforward_high.xdut.fb test_high 1
+Chold_high xforward_high.xdut.ref 0 1
 Vtest_high test_high 0 dc 0 ac 1
 Xclosed_high outp_ch outn_ch det_closed_high vdd vref en loop_copy step={step_high}
 Iinject_high 0 det_closed_high dc 0 ac 1u
@@ -51,8 +54,8 @@ let det_low = v(det_forward_low)
 let det_high = v(det_forward_high)
 print det_low det_high
 ac dec 50 10k 1g
-let loop_low = -v(det_forward_low)/v(test_low)*v(xclosed_low.xdut.fb)/v(det_closed_low)
-let loop_high = -v(det_forward_high)/v(test_high)*v(xclosed_high.xdut.fb)/v(det_closed_high)
+let loop_low = -v(det_forward_low)/v(test_low)*(v(xclosed_low.xdut.fb)-v(xclosed_low.xdut.ref))/v(det_closed_low)
+let loop_high = -v(det_forward_high)/v(test_high)*(v(xclosed_high.xdut.fb)-v(xclosed_high.xdut.ref))/v(det_closed_high)
 let mag_low = db(loop_low)
 let mag_high = db(loop_high)
 let phase_low = 180/pi*cph(loop_low)
