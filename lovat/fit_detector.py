@@ -2,7 +2,8 @@
 
 The line goes through the detector bench at tt at 0, 27 and 85 C, the temperature range of the specification, so
 that the detector's drift with temperature splits about evenly between cold and hot (at 27 C alone, the hot slow
-corner read 4 to 6% low)."""
+corner read 4 to 6% low). It is fitted over 0.5 to 0.7 Vppd, where the trim reads DET against its 0.6 Vppd target:
+the rectifier's transfer bends (its n V_T ln term), and a line over 0.4 to 0.9 Vppd reads about 1% low at 0.6."""
 
 import re
 import subprocess
@@ -14,6 +15,7 @@ from lovat.detector_transfer import TRANSFER
 
 LINE = re.compile(r"^detector tt amplitude_vppd=([0-9.]+) temp=([0-9.]+): .*\bdet_v=([-0-9.eE+]+)")
 TEMPS = ("0", "27", "85")
+AMPLITUDES = ("0.5", "0.55", "0.6", "0.65", "0.7")
 
 
 def fit(points):
@@ -30,11 +32,17 @@ def main():
     if not TRANSFER.exists():
         TRANSFER.write_text("* neutral line for a first fit\n.param det_v0=0\n.param det_k=1\n")
     done = subprocess.run(["signoff", "sim", "-j", "2", "signoff/vco.toml", "detector", "--corner", "tt", "--samples", "0",
-                           "--at", "temp=" + ",".join(TEMPS), "--out", "build/fit_detector"],
+                           "--at", "amplitude_vppd=" + ",".join(AMPLITUDES), "--at", "temp=" + ",".join(TEMPS),
+                           "--out", "build/fit_detector"],
                           capture_output=True, text=True)
     found = [m for m in map(LINE.match, done.stdout.split("\n")) if m]
     points = [(float(m[1]), float(m[3])) for m in found]
     temps = sorted({float(m[2]) for m in found})
+    amplitudes = sorted({float(m[1]) for m in found})
+    if amplitudes != [float(a) for a in AMPLITUDES]:
+        print(f"fit_detector: the bench gave amplitudes {amplitudes}, not {AMPLITUDES}\n{done.stdout[-2000:]}{done.stderr[-2000:]}",
+              file=sys.stderr)
+        return 1
     if temps != [float(t) for t in TEMPS]:
         print(f"fit_detector: the bench gave temperatures {temps}, not {TEMPS}\n{done.stdout[-2000:]}{done.stderr[-2000:]}",
               file=sys.stderr)

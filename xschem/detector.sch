@@ -57,7 +57,6 @@ N 1500 -240 1530 -240 {}
 N 1500 -140 1530 -140 {}
 N 1500 -40 1530 -40 {}
 N 1500 60 1530 60 {}
-N 1500 160 1530 160 {}
 N 1480 -210 1480 -190 {}
 N 1480 -190 1480 -170 {}
 N 1480 -110 1480 -70 {}
@@ -67,7 +66,6 @@ N 2270 -240 2300 -240 {}
 N 2270 -140 2300 -140 {}
 N 2270 -40 2300 -40 {}
 N 2270 60 2300 60 {}
-N 2270 160 2300 160 {}
 N 2320 -210 2320 -190 {}
 N 2320 -190 2320 -170 {}
 N 2320 -110 2320 -70 {}
@@ -109,7 +107,6 @@ N 3220 230 3440 230 {}
 N 3440 230 3660 230 {}
 N 3660 230 3880 230 {}
 N 3880 230 4100 230 {}
-N 4100 230 4320 230 {}
 N 3220 230 3220 270 {}
 N 3440 230 3440 270 {}
 N 3660 230 3660 270 {}
@@ -177,12 +174,12 @@ N 5200 -130 5200 -90 {}
 N 4960 -420 4960 -130 {}
 N 4700 300 4720 300 {}
 N 4700 300 4700 330 {}
-N 4700 330 4720 330 {}
-N 4720 330 4720 600 {}
+N 4720 330 4720 370 {}
+N 4720 430 4720 600 {}
 N 5200 300 5220 300 {}
 N 5220 300 5220 330 {}
-N 5200 330 5220 330 {}
-N 5200 330 5200 600 {}
+N 5200 330 5200 370 {}
+N 5200 430 5200 600 {}
 N 4760 300 4800 300 {}
 N 4800 300 5160 300 {}
 N 4720 -30 4720 230 {}
@@ -316,13 +313,6 @@ N 4100 300 4120 300 {}
 N 4120 300 4120 330 {}
 N 4100 330 4120 330 {}
 N 4100 330 4100 600 {}
-N 4320 230 4320 270 {}
-N 4260 300 4280 300 {}
-N 4260 300 4260 400 {}
-N 4320 300 4340 300 {}
-N 4340 300 4340 330 {}
-N 4320 330 4340 330 {}
-N 4320 330 4320 600 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 320 0 0 {name=M1 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -200 160 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 240 300 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -347,7 +337,7 @@ C {sky130_fd_pr/res_high_po.sym} 1480 -240 0 1 {name=R3 W=1 L=41 model=res_high_
 C {sky130_fd_pr/res_high_po.sym} 1480 -140 0 1 {name=R4 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2320 -240 0 0 {name=R5 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2320 -140 0 0 {name=R6 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 -160 0 0 {name=C4 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 -160 0 0 {name=C4 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4540 300 0 0 {name=M16 L=1 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4580 -450 0 1 {name=M17 L=1 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4360 -450 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -355,10 +345,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 4940 -450 0 0 {name=M19 L=1 W=12 nf=1 mult=1 ad="
 C {sky130_fd_pr/pfet_01v8.sym} 4700 -60 0 0 {name=M20 L=2 W=80 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 5220 -60 0 1 {name=M21 L=2 W=80 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 5660 -450 0 0 {name=M25 L=1 W=48 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4740 300 0 1 {name=M22 L=4 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 5180 300 0 0 {name=M23 L=4 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4740 300 0 1 {name=M22 L=1 W=20 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5180 300 0 0 {name=M23 L=1 W=20 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5660 300 0 0 {name=M24 L=0.25 W=40 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 5290 60 3 0 {name=R7 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5290 60 3 0 {name=R7 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5480 60 3 0 {name=C5 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5420 300 0 0 {name=M26 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6180 100 0 0 {name=M27 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -366,15 +356,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 3640 -450 0 0 {name=M28 L=0.5 W=10 nf=2 mult=1 ad
 C {sky130_fd_pr/nfet_01v8.sym} 3860 -450 0 0 {name=M29 L=0.5 W=10 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3640 300 0 0 {name=M30 L=5 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3860 300 0 0 {name=M31 L=5 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4080 300 0 0 {name=M33 L=5 W=4 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4300 300 0 0 {name=M34 L=5 W=4 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 300 0 0 {name=M33 L=5 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 -560 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1480 -40 0 1 {name=R8 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1480 60 0 1 {name=R9 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1480 160 0 1 {name=R10 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+N 1480 130 1480 190 {}
 C {sky130_fd_pr/res_high_po.sym} 2320 -40 0 0 {name=R11 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2320 60 0 0 {name=R12 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2320 160 0 0 {name=R13 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+N 2320 130 2320 190 {}
 C {capa.sym} 20 -420 0 0 {name=C6 m=1 value=5f footprint=1206 device="wire estimate"}
 C {capa.sym} 20 -250 0 0 {name=C7 m=1 value=5f footprint=1206 device="wire estimate"}
 C {capa.sym} 440 500 0 0 {name=C8 m=1 value=10f footprint=1206 device="wire estimate"}
@@ -393,26 +382,22 @@ C {lab_wire.sym} 760 120 1 0 {name=l8 lab=VS}
 C {lab_pin.sym} 860 90 3 0 {name=l9 lab=VSS}
 C {lab_wire.sym} 1800 -460 0 0 {name=l10 lab=VDDF}
 C {lab_pin.sym} 1860 -560 0 0 {name=l11 lab=ENB}
-C {lab_pin.sym} 1780 -380 0 1 {name=l12 lab=VSS}
-C {lab_pin.sym} 2020 -380 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 1780 -380 0 1 {name=l12 lab=VSF}
+C {lab_pin.sym} 2020 -380 0 0 {name=l13 lab=VRF}
 C {lab_wire.sym} 1620 230 1 0 {name=l14 lab=VSF}
 C {lab_wire.sym} 2180 230 1 0 {name=l15 lab=VRF}
 C {lab_pin.sym} 1530 -240 0 1 {name=l16 lab=VSS}
 C {lab_pin.sym} 1530 -140 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 1530 -40 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 1530 60 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 1530 160 0 1 {name=l20 lab=VSS}
 C {lab_wire.sym} 1480 -80 1 0 {name=l21 lab=RA1}
 C {lab_wire.sym} 1480 20 1 0 {name=l22 lab=RA2}
-C {lab_wire.sym} 1480 120 1 0 {name=l23 lab=RA3}
 C {lab_pin.sym} 2270 -240 0 0 {name=l24 lab=VSS}
 C {lab_pin.sym} 2270 -140 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 2270 -40 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 2270 60 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 2270 160 0 0 {name=l28 lab=VSS}
 C {lab_wire.sym} 2320 -80 1 0 {name=l29 lab=RB1}
 C {lab_wire.sym} 2320 20 1 0 {name=l30 lab=RB2}
-C {lab_wire.sym} 2320 120 1 0 {name=l31 lab=RB3}
 C {lab_pin.sym} 1480 190 3 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 2320 190 3 0 {name=l33 lab=DET}
 C {lab_wire.sym} 1530 -190 0 0 {name=l34 lab=REF}
@@ -440,7 +425,7 @@ C {lab_pin.sym} 4680 -60 0 0 {name=l55 lab=FB}
 C {lab_pin.sym} 5240 -60 0 1 {name=l56 lab=REF}
 C {lab_wire.sym} 4720 120 1 0 {name=l57 lab=X}
 C {lab_wire.sym} 5200 120 1 0 {name=l58 lab=Y}
-C {lab_pin.sym} 5640 -450 0 0 {name=l59 lab=PB}
+C {lab_pin.sym} 5640 -450 0 0 {name=l59 lab=PG}
 C {lab_wire.sym} 5390 60 0 0 {name=l60 lab=Z}
 C {lab_pin.sym} 5290 100 3 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 5400 300 0 0 {name=l62 lab=ENB}
@@ -461,35 +446,32 @@ T {rectifier: matches M5} 990 -455 0 0 0.2 0.2 {}
 T {hold: 0.2 pF; droop 6 mV per 5 GHz peak, hold tau about 2 ns, far below 100 ns} 350 50 0 0 0.2 0.2 {}
 T {rectifier sink: about 6 uA, long L for matching} 860 290 0 0 0.2 0.2 {}
 T {follower supply: off when disabled, so the dividers draw nothing} 2040 -575 0 0 0.2 0.2 {}
-T {follower: keeps R3 off the hold node; standard vt for matching (0.35 mV), VSF 0.27 V at ss_cold} 1635 -290 0 0 0.2 0.2 {}
+T {follower: keeps R3 off the hold node; body on source in its own p-well (deep n-well on VDD), gain 1 at every corner; 160 um2 for matching} 1635 -290 0 0 0.2 0.2 {}
 T {follower: matches M12} 1635 -265 0 0 0.2 0.2 {}
 T {follower sink: 17 uA, stiff against the divider current; long for matching} 1635 200 0 0 0.2 0.2 {}
 T {follower sink: matches M14} 1635 225 0 0 0.2 0.2 {}
-T {input: 12.5k unit, W=1 for matching; 10k at REF against the pair gate} 1025 -245 0 0 0.2 0.2 {}
-T {gain 4 to VSS: first of four units in series with R8 to R10} 1075 -145 0 0 0.2 0.2 {}
-T {gain 4 to VSS: second unit} 1240 -45 0 0 0.2 0.2 {}
-T {gain 4 to VSS: third unit} 1245 55 0 0 0.2 0.2 {}
-T {gain 4 to VSS: fourth unit} 1240 155 0 0 0.2 0.2 {}
+T {input: 12.5k unit, W=1 for matching; 9.4k at REF against the pair gate} 1025 -245 0 0 0.2 0.2 {}
+T {gain 3 to VSS: first of three units in series with R8, R9} 1075 -145 0 0 0.2 0.2 {}
+T {gain 3 to VSS: second unit} 1240 -45 0 0 0.2 0.2 {}
+T {gain 3 to VSS: third unit} 1245 55 0 0 0.2 0.2 {}
 T {input: matches R3} 2405 -245 0 0 0.2 0.2 {}
-T {feedback: first of four units in series with R11 to R13} 2405 -145 0 0 0.2 0.2 {}
+T {feedback: first of three units in series with R11, R12} 2405 -145 0 0 0.2 0.2 {}
 T {feedback: second unit} 2405 -45 0 0 0.2 0.2 {}
 T {feedback: third unit} 2405 55 0 0 0.2 0.2 {}
-T {feedback: fourth unit} 2405 155 0 0 0.2 0.2 {}
 T {wire estimate: input node} 1240 -195 0 0 0.2 0.2 {}
 T {wire estimate: input node} 2720 -80 0 0 0.2 0.2 {}
-T {lead: 0.17 pF, cancels the pair's gate pole at FB and adds 15 degrees at crossover} 2740 -250 0 0 0.2 0.2 {}
-T {replica: rectifier size, 4x its density (four copies on eight sinks): nVt ln 4 cancels the slope's fall with temperature at 0.6 Vppd} 3080 -360 0 0 0.2 0.2 {}
+T {lead: 0.13 pF against the pair's gate pole at FB; larger slows the settling at R and C high} 2740 -250 0 0 0.2 0.2 {}
+T {replica: rectifier size, 2.5x its density (four copies on five sinks): nVt ln 2.5 holds VS - VR flat from 0 to 85 C at 0.6 Vppd} 3080 -360 0 0 0.2 0.2 {}
 T {replica: second of four copies; four halve the offset of two} 3300 -335 0 0 0.2 0.2 {}
 T {replica: third copy} 3520 -310 0 0 0.2 0.2 {}
 T {replica: fourth copy} 3740 -285 0 0 0.2 0.2 {}
 T {takes the 2f ripple off the replica gate: 25k x 130f} 4090 -550 0 0 0.2 0.2 {}
 T {replica hold: matches C2} 4060 95 0 0 0.2 0.2 {}
 T {replica sink: matches M9} 3230 415 0 0 0.2 0.2 {}
-T {replica sink: second copy for 4x density} 3450 440 0 0 0.2 0.2 {}
-T {replica sink: third copy for 4x density} 3670 415 0 0 0.2 0.2 {}
-T {replica sink: fourth copy for 4x density} 3890 440 0 0 0.2 0.2 {}
-T {replica sink: fifth and sixth copies for 4x density} 4110 415 0 0 0.2 0.2 {}
-T {replica sink: seventh and eighth copies for 4x density} 4330 440 0 0 0.2 0.2 {}
+T {replica sink: second copy for 2.5x density} 3450 440 0 0 0.2 0.2 {}
+T {replica sink: third copy for 2.5x density} 3670 415 0 0 0.2 0.2 {}
+T {replica sink: fourth copy for 2.5x density} 3890 440 0 0 0.2 0.2 {}
+T {replica sink: fifth copy for 2.5x density} 4110 415 0 0 0.2 0.2 {}
 T {bias pass: gate line only, no DC current} 270 340 0 0 0.2 0.2 {}
 T {mirrors off when disabled} 170 545 0 0 0.2 0.2 {}
 T {wire estimate: bias line} 490 525 0 0 0.2 0.2 {}
@@ -501,13 +483,60 @@ T {pmos sources off when disabled} 4130 -420 0 0 0.2 0.2 {}
 T {pmos reference: 10 uA} 4570 345 0 0 0.2 0.2 {}
 T {pair: pmos for the 0.2 to 0.5 V input level; 160 um2 for offset; own well on TAIL} 4730 150 0 0 0.2 0.2 {}
 T {pair: matches M20} 4730 175 0 0 0.2 0.2 {}
-T {mirror load: W/L 0.5 so its offset counts a fifth at the input; pole near 50 MHz} 4750 345 0 0 0.2 0.2 {}
-T {mirror load: matches M22} 4750 370 0 0 0.2 0.2 {}
+T {mirror load: M24's current density, so the pair's offset holds from 0 to 85 C; pole near 100 MHz} 4750 465 0 0 0.2 0.2 {}
+T {mirror load: matches M22} 4750 490 0 0 0.2 0.2 {}
 T {output source: 12x M17, about 100 uA, slews 5 pF at 20 V/us} 5790 -455 0 0 0.2 0.2 {}
 T {output: gm about 2 mS, 5 pF pole near 60 MHz, for 60 degrees at ss, 0 C, R/C low; short L keeps Y light} 5790 295 0 0 0.2 0.2 {}
-T {nulling: 15k, zero in the left half plane: 60.6 degrees at ss, 0 C, R/C low, DET settled in 98 ns at ss, 85 C; 14k left 59.5 degrees} 5210 140 0 0 0.2 0.2 {}
+T {nulling: 19k, zero in the left half plane: 63 degrees at ss, 0 C, R/C low; 15k left 61 degrees, 21k settled in 99 ns} 5210 140 0 0 0.2 0.2 {}
 T {Miller: 0.4 pF, loop crossover near 15 MHz} 5400 158 0 0 0.2 0.2 {}
 T {output stage off when disabled} 5450 345 0 0 0.2 0.2 {}
 T {DET held low when disabled} 6310 95 0 0 0.2 0.2 {}
 T {wire estimate: first-stage output} 5210 175 0 0 0.2 0.2 {}
 T {wire estimate: route to the test pad} 6020 -60 0 0 0.2 0.2 {}
+C {capa.sym} 1720 60 0 0 {name=C13 m=1 value=140f footprint=1206 device="p-well junction estimate"}
+C {lab_pin.sym} 1720 30 1 0 {name=l67 lab=VDD}
+C {lab_pin.sym} 1720 90 3 0 {name=l68 lab=VSF}
+C {capa.sym} 2080 60 0 0 {name=C14 m=1 value=140f footprint=1206 device="p-well junction estimate"}
+C {lab_pin.sym} 2080 30 1 0 {name=l69 lab=VDD}
+C {lab_pin.sym} 2080 90 3 0 {name=l70 lab=VRF}
+T {p-well to deep n-well: 43 x 10 um at 0.26 fF/um2 and 106 um of edge, reverse biased} 1650 120 0 0 0.2 0.2 {}
+T {p-well to deep n-well: matches C13} 2010 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2650 100 0 0 {name=R14 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2650 200 0 0 {name=R15 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+N 2650 130 2650 170 {}
+C {lab_pin.sym} 2650 70 1 0 {name=l71 lab=VSF}
+C {lab_pin.sym} 2650 230 3 0 {name=l72 lab=DET}
+C {lab_pin.sym} 2630 100 0 0 {name=l73 lab=VSS}
+C {lab_pin.sym} 2630 200 0 0 {name=l74 lab=VSS}
+C {lab_wire.sym} 2650 150 1 0 {name=l75 lab=RX1}
+C {sky130_fd_pr/res_high_po.sym} 2900 100 0 0 {name=R16 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2900 200 0 0 {name=R17 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+N 2900 130 2900 170 {}
+C {lab_pin.sym} 2900 70 1 0 {name=l76 lab=VRF}
+C {lab_pin.sym} 2900 230 3 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 2880 100 0 0 {name=l78 lab=VSS}
+C {lab_pin.sym} 2880 200 0 0 {name=l79 lab=VSS}
+C {lab_wire.sym} 2900 150 1 0 {name=l80 lab=RY1}
+T {balance: 2 units VSF to DET, so M12's current moves with DET as M13's does and their Vgs cancel} 2470 -20 0 0 0.2 0.2 {}
+T {balance: second unit} 2680 195 0 0 0.2 0.2 {}
+T {balance: 2 units VRF to VSS, so both followers carry equal currents at any VRF} 2760 250 0 0 0.2 0.2 {}
+T {balance: second unit} 2930 195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5900 -300 0 0 {name=R18 W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5900 -330 1 0 {name=l81 lab=PB}
+C {lab_pin.sym} 5900 -270 3 0 {name=l82 lab=PG}
+C {lab_pin.sym} 5880 -300 0 0 {name=l83 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6100 -300 0 0 {name=C15 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6100 -330 1 0 {name=l84 lab=PG}
+C {lab_pin.sym} 6100 -270 3 0 {name=l85 lab=Y}
+T {gate feed: 50k from PB, M25 biased as before at DC} 5760 -380 0 0 0.2 0.2 {}
+T {kick: 0.24 pF from Y, so M25 pushes while M24 lets go; DET overshoots less after slewing} 6020 -225 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4700 330 0 0 {name=l86 lab=VSS}
+C {lab_pin.sym} 5220 330 0 1 {name=l87 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4720 400 0 0 {name=R19 W=1 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4700 400 0 0 {name=l88 lab=VSS}
+C {lab_wire.sym} 4720 350 1 0 {name=l89 lab=S22}
+C {sky130_fd_pr/res_high_po.sym} 5200 400 0 0 {name=R20 W=1 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5180 400 0 0 {name=l90 lab=VSS}
+C {lab_wire.sym} 5200 350 1 0 {name=l91 lab=S23}
+T {degeneration: 3.3k, gm R near 1, halves the mirror's offset at the input} 4750 415 0 0 0.2 0.2 {}
+T {degeneration: matches R19} 5230 415 0 0 0.2 0.2 {}

@@ -21,21 +21,24 @@ band and amplitude codes.
 ```
 
 The detector is what sets the design apart. Its two weak-inversion rectifiers are referred to a replica run at
-four times their current density, with the replica's gate on the drains' DC. The rectified voltage then follows
-the amplitude less a term in n V_T, and the replica's n V_T ln 4 cancels that term's drift with temperature at the
-0.6 Vppd target (twice the density, as first planned, left half of it), so one straight transfer line, fitted once
-at typical, holds over the corners.
+2.5 times their current density, with the replica's gate on the drains' DC. The rectified voltage then follows
+the amplitude less a term in n V_T, and the replica's n V_T ln 2.5 cancels that term's drift with temperature at
+the 0.6 Vppd target, with IBIAS rising 0.45 %/K. Two followers in p-wells of their own, body on source, carry the
+hold nodes to a gain-3 difference amplifier, and two balance resistors give both followers the same current at
+every swing, so that their Vgs cancel at every corner; one straight transfer line, fitted once at typical, holds
+over the corners.
 
 ## Trim
 
 In test mode the tester sets WIN to 2 (1024 REFCLK cycles of 6.4 ns, so 1024 counts is 2.5 GHz and one count
 2.44 MHz), holds VCTRL at 0.9 V, reads the count of every band at the scan code AMP 12, discarding the first
 window after each change, and takes the band whose count lies nearest 1024; a band that reads 0 is not oscillating.
-It then steps AMP up from 0 until DET reads 0.6 Vppd through the detector's stated line, DET = 0.0603 V + 0.4947
+It then steps AMP up from 0 until DET reads 0.6 Vppd through the detector's stated line, DET = 0.0061 V + 0.5219
 Vppd (`benches/detector_transfer.spice`, fitted by `lovat/fit_detector.py` on the typical schematic at 0, 27 and
-85 C). The scan code swings the tank harder than the trimmed code, and frequency moves with amplitude, so the tester
-then reads the band's neighbours at the trimmed code and moves to a nearer one, trimming AMP again, until the band
-is the nearest of the three. An AMP that never reaches 0.6 Vppd stops the trim with an error.
+85 C, over 0.5 to 0.7 Vppd). The scan code swings the tank harder than the trimmed code, and frequency moves with
+amplitude, so the tester then reads the band's neighbours at the trimmed code and moves to a nearer one, trimming
+AMP again, until the band is the nearest of the three. An AMP that never reaches 0.6 Vppd stops the trim with an
+error.
 
 The procedure is `lovat/tester.py`. It drives the model and the counter RTL in Icarus through cocotb
 (`lovat/tester_cocotb.py`, `model/tester_top.sv`), and its tests run it on band tables typed from `doc/bands.rst`
