@@ -209,6 +209,73 @@ The loop bench read false poles
   copy through gate-drain capacitance (a phase margin of -265 degrees with the new sizes, and 78.5 where the
   true figure was 74.8 degrees on the old circuit). Each copy now has its own bias, tank sources and enable.
 
+DET read 8.6% low with R and C low and 9.9% high with R and C high once IBIAS rose with temperature
+  ``signoff sim signoff/vco.toml detector --corner tt,ss_cold,ff_hot --samples 0 --at temp=0,27,85`` (and
+  ``--at vdd=1.71``, and the crossings) read 0.6 Vppd -1.9, -0.8 and +0.7% off at tt at 0, 27 and 85 C, -3.2% at
+  ss_cold, -6.0% at ff, 1.71 V, 0 C, -8.2% at ss, 1.71 V, 0 C, R/C low and +4.8% at ff, 1.89 V, 85 C, R/C high
+  (+9.9% at 0.4 Vppd). Scratch runs of the bench's deck, printing the inner nodes, put VS - VR within about 1% over
+  process and supply, and the loss in the followers: each moved by its string's current over its 1/gm (about a
+  sixth of the gain, scaled by the R corner and by n V_T / I), the signal follower's body effect gave it a gain of
+  0.82 to 0.84 that moved with process and supply, and the amplifier's W/L 0.5 mirror sat 0.25 to 0.42 V above Y,
+  so its offset rose 1.2 mV from 0 to 85 C (6 mV at DET). With IBIAS at +0.45 %/K the replica at four times the
+  density overcompensated: VS - VR rose 4.1 mV from 0 to 85 C at 0.6 Vppd (1.4 mV at three times, -2.0 mV at
+  twice). Fixed with the replica at 2.5 times (four copies on five sinks: 106.8, 106.7 and 106.7 mV at 0, 27 and
+  85 C), followers with their body on their source in p-wells of their own (gain 1), strings at gain 3 with two
+  balance units from VSF to DET and two from VRF to VSS, so both followers carry the same current at every swing
+  and corner and their Vgs cancel, and the mirror at M24's current density (W 20 L 1). 0.6 Vppd now reads within
+  -1.0 to +0.4% at every corner and crossing at 0 and 85 C, 0.5 to 0.7 Vppd within 1.1%, 0.4 to 0.9 Vppd within
+  4.5%. At tt DET moves -1.1 mV from 0 to 85 C with IBIAS's coefficient and +0.2 mV with IBIAS flat, where the
+  old circuit moved +7.7 and -1.1 mV. The detector draws 183 to 301 uA (186 to 281 before). At ff, 1.71 V, 85 C
+  (the row amplitude_high_ff_low_supply) DET now reads 0.6 Vppd 0.6% low, where it read 3.3% low.
+
+The stated line read 0.6 Vppd about 1% low at every corner
+  The rectifiers' transfer bends (its n V_T ln term), so a line over 0.4 to 0.9 Vppd passes under the middle:
+  0.5 to 0.7 Vppd read up to -1.6% at ss, 1.71 V, 85 C, R/C low. lovat/fit_detector.py now fits over 0.5 to 0.7
+  Vppd, where the trim reads DET against its target: DET = 0.0061 V + 0.5219 Vppd; 0.4 Vppd reads up to 4.5% high.
+
+A super source follower rang at 35 to 50 MHz
+  Tried first against the followers' 1/gm: a pmos shunt from VDDF into each follower's source, driven from its
+  drain. Its DC output impedance fell to tens of ohm, but its local loop crossed at 15 to 50 MHz: the output
+  impedance peaked at 14 kohm (body on source) or 7 kohm (body on VSS) near 35 to 50 MHz with 0.2 pF at the drain,
+  4.9 kohm with 2 pF, and DET settled in 100 to 160 ns. A standard-threshold shunt had left the follower in
+  triode at ss, 0 C (abs(Vtp) 1.05 V there). Not kept.
+
+Balanced followers with their body on VSS latched DET at 1.6 V
+  At ss, 1.71 V, 0 C, R/C low with 6 uA follower sinks: the balance unit from DET lifts VSF, which feeds REF, and
+  the body effect left too little of the follower to hold VSF. They also read by process (-1.8 to -2.1% at ss,
+  +0.7 to +1.0% at ff, at 0.6 Vppd). With the body on the source, DET forced to 1.4 V for 30 ns comes back (6 and
+  17 uA sinks; ss, 0 C with R/C high and low, ff, 85 C at 1.71 and 1.89 V): with both followers off REF equals FB
+  to first order, and the replica follower stays on longer, so FB wins.
+
+The loop bench read 10 to 15 dB of loop gain
+  With the balance units DET reaches REF through VSF, and the bench, opened at FB alone, measured a loop that
+  included that inner path. It now opens both inputs (FB driven, REF held by 1 F) and takes H = (FB - REF)/DET.
+  The old circuit reads 72.4 degrees at tt and 57.3 at ss, 0 C, R/C low in it (73.5 and 58.1 before).
+
+DET overshot 15 to 20% and settled in 98 to 104 ns after the balance
+  At ss, 1.71 V, 0 C, R/C low and ff, 1.71 V, 0 C, 0.9 Vppd: DET slews at 20 V/us on M25's 100 uA and the
+  amplifier comes out of slewing late; VS follows VSF through the follower's gate. Fixed with 0.24 pF from Y to
+  M25's gate, fed from PB through 50k, so that M25 pushes as M24 lets go (98 to 88 ns), the lead capacitor from
+  9 to 8 um (0.13 pF) and the nulling resistor from 15k to 19k: at most 85 ns at every corner and crossing at 0
+  and 85 C, 82.5 ns at ff, 1.89 V, 85 C, R/C high (101 ns before, 106.6 in ``make crossings``), with 63.2 degrees
+  at ss, 0 C, R/C low. Attempts: a Miller capacitor of 15 or 16 um (73 degrees, 102 to 118 ns at R/C high), a
+  lead capacitor of 11 to 13 um (130 to 172 ns at R/C high), 0.5 pF hold capacitors or 0.3 pF at REF (no gain),
+  the nulling resistor at 21k (99 ns).
+
+The worst mismatch sample read 8.2% with the W 20 L 1 mirror
+  ``signoff sim signoff/vco.toml detector --corner tt --samples 10``: DET sigma 8.2 mV at 0.4 Vppd. A 1 mV step on
+  each gate moved DET 5.6 mV for the mirror (sigma 0.75 mV a device), 4.4 for the pair, 3.0 for the followers,
+  1.3 for a rectifier and 0.7 for a replica copy. A W 40 L 2 mirror gave 5.9 mV (5.2%) but settled in 114 ns,
+  W 8 L 4 5.4 mV (6.5%) and 94 ns, W 10 L 2 6.8 mV (7.7%). Kept: W 20 L 1 over 3.3k of degeneration, 2.8 mV a mV,
+  sigma 5.6 mV, worst 4.9% through the new line (old circuit: 5.1 mV, 5.8%).
+
+Entering test mode from TEST_EN low takes 380 to 500 ns
+  Scratch runs at 0.9 Vppd with TEST_EN rising at 100 ns: the hold nodes float to 1.3 to 1.6 V with the sinks off
+  and reach 2.6 V at the edge, as in T4, and VS then runs down on its 6 uA sink while the balance unit holds VSF up:
+  DET settles in 378 to 504 ns at tt, ff_hot and ss_cold, where the old circuit took 262 to 306 ns. A 0.5/0.15
+  clamp on VS and VR while disabled could not hold them against the rectifiers (0.83 to 0.97 V) and left 261 to
+  465 ns. Left for the fix of T4.
+
 Buffer and divider
 ------------------
 
