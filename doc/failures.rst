@@ -226,7 +226,10 @@ DET read 8.6% low with R and C low and 9.9% high with R and C high once IBIAS ro
   -1.0 to +0.4% at every corner and crossing at 0 and 85 C, 0.5 to 0.7 Vppd within 1.1%, 0.4 to 0.9 Vppd within
   4.5%. At tt DET moves -1.1 mV from 0 to 85 C with IBIAS's coefficient and +0.2 mV with IBIAS flat, where the
   old circuit moved +7.7 and -1.1 mV. The detector draws 183 to 301 uA (186 to 281 before). At ff, 1.71 V, 85 C
-  (the row amplitude_high_ff_low_supply) DET now reads 0.6 Vppd 0.6% low, where it read 3.3% low.
+  (the row amplitude_high_ff_low_supply) DET now reads 0.6 Vppd 0.6% low, where it read 3.3% low. In the trimmed
+  bench (``signoff sim -j 1 signoff/vco.toml trimmed --corner ff_hot --at vdd=1.71``, ``--corner ss_cold --at
+  temp=85`` and the crossing ss_cold_cap_low) DET reads the tank 1.2, 2.0 and 1.5% low at the trimmed codes, where
+  it read 5.8, 3.3 and 6.6% low.
 
 The stated line read 0.6 Vppd about 1% low at every corner
   The rectifiers' transfer bends (its n V_T ln term), so a line over 0.4 to 0.9 Vppd passes under the middle:
