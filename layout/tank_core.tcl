@@ -41,6 +41,8 @@ set spine_pitch 1.0
 set trunk {8 16}                        ;# |x| of the OUTP and OUTN trunks (metal5)
 set wide {OUTP 1.0 OUTN 1.0 TAIL 0.8 VDD 0.6 VSS 0.6}
 set trunk_nets {OUTP OUTN}
+# EN's track keeps the tank's spacing too: beside AMP3's, its 100 ps edge lifted that input to 2.12 V at ff, 85 C
+set quiet_nets {EN}
 set ports {OUTP OUTN IBIAS NBIAS EN VCTRL BAND0 BAND1 BAND2 BAND3 BAND4 AMP0 AMP1 AMP2 AMP3 VDD VSS}
 
 # devices: name kind {w l nf} {drain gate source} (kind n, p, r; a resistor lists its two ends)
@@ -409,13 +411,14 @@ proc track_width {net} {
 
 # channel of tracks for a list of nets, starting at y and going down; returns {y_after {net y ...}}
 proc channel {nets y} {
-    global track_pitch trunk_nets tank_space
+    global track_pitch trunk_nets quiet_nets tank_space
     set out {}
     set previous 0.34
     set last {}
     foreach net $nets {
         set w [track_width $net]
-        set space [expr {$net in $trunk_nets || $last in $trunk_nets ? $tank_space : $track_pitch - 0.34}]
+        set wide_apart [expr {$net in $trunk_nets || $last in $trunk_nets || $net in $quiet_nets || $last in $quiet_nets}]
+        set space [expr {$wide_apart ? $tank_space : $track_pitch - 0.34}]
         set y [expr {$y - ($previous + $w) / 2.0 - $space}]
         lappend out $net $y
         set previous $w
