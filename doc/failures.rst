@@ -138,6 +138,22 @@ Band 0's loop gain fell under 2 at 85 C
   codes is now 2.09 to 2.79 at bands 0 and 31 from 0 to 85 C (``signoff run signoff/tank_core.toml``), and bands 0
   to 7 swing about 1.3 times the middle bands at one code.
 
+EN's edge lifted AMP3 to 2.12 V
+  Found by ``make crossings`` at ff, 1.89 V, 85 C, R/C high: every trimmed run there read 2.1245 V of stress, on the
+  AMP3 input 0.13 ns after EN's 100 ps edge. With the AE3 driver gone, AMP3's track became the neighbour of EN's in
+  the enable rows' channel, and the pin comes in through the bench's 1 kohm. EN's track now keeps the tank nets'
+  spacing of 1.5 um from its neighbours, and the crossing's stress fell to 2.052 V (``signoff sim crossings/vco.toml
+  trimmed --corner ff_hot_cap_high``). The band scan there still reaches 2.121 V (scan_stress_v, printed, no row):
+  at one code bands 0 to 7 and 24 to 31 swing about 1.3 times the middle bands, which their start-up gain at 85 C
+  needs, and the scan code trimmed on band 16 drives band 0 to 1.07 Vppd at 0.3 V.
+
+The chosen band's neighbours lay below 2.5 GHz at 85 C
+  Also at ff, 1.89 V, 85 C, R/C high: the band chosen at 27 C (band 11) had drifted 33 MHz by 85 C, more than a band
+  step (24 MHz), so bands 10, 11 and 12 read 2.498, 2.473 and 2.449 GHz at 0.9 V and trim_bracket missed by 2.24 MHz,
+  while the held band still reached 2.5 GHz with 34.8 MHz to spare (trim_reach). The target's correction puts f(0.9 V)
+  in the middle of the 0 to 85 C drift, so at either end of the range the neighbours need not bracket 2.5 GHz; the
+  drift there was 0.57 MHz/K against the 0.4 MHz/K of the target. Not mended; listed in signoff/pending.
+
 The reference diode broke the latch-up rule once it was W 16
   In the third attempt above the turn-around diode M3 was W 16, and drawn in one finger its diffusion reached more
   than 15 um from the row's tap along the bottom (Magic, LU.3, two errors at the axis). It was drawn in two
