@@ -149,15 +149,21 @@ def first_harmonic(time, voltage, current, f_hz, step_s=0.0):
     return admittance.imag / w * 1e15 * warp, admittance.real * 1e3, 2 * abs(phasor_v)
 
 
-def admittances(path, f_hz, levels, step_s=STEP_PS * 1e-12):
-    """(C fF, G mS) at each level from a drive run's waveform: differential voltage against half the difference
-    of the two currents that the drive delivers."""
+def waveform(path, columns, what, expected):
+    """A wrdata table of at least 100 rows and the given number of columns; anything else is an error."""
     try:
         table = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as problem:
-        raise CharacteriseError(f"{path}: unreadable waveform ({problem})") from None
-    if table.ndim != 2 or table.shape[1] != 5 or table.shape[0] < 100:
-        raise CharacteriseError(f"{path}: expected time and four columns")
+        raise CharacteriseError(f"{path}: unreadable {what} ({problem})") from None
+    if table.ndim != 2 or table.shape[1] != columns or table.shape[0] < 100:
+        raise CharacteriseError(f"{path}: expected {expected}")
+    return table
+
+
+def admittances(path, f_hz, levels, step_s=STEP_PS * 1e-12):
+    """(C fF, G mS) at each level from a drive run's waveform: differential voltage against half the difference
+    of the two currents that the drive delivers."""
+    table = waveform(path, 5, "waveform", "time and four columns")
     time = table[:, 0]
     voltage = table[:, 1] - table[:, 2]
     # the sources' branch currents flow from the drive into the tank
@@ -206,12 +212,7 @@ def detector_deck(head, sources, levels):
 
 def detector_levels(path, levels):
     """DET at the end of each level, and the time constant of the first step (to 63% of its move)."""
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as problem:
-        raise CharacteriseError(f"{path}: unreadable DET waveform ({problem})") from None
-    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 100:
-        raise CharacteriseError(f"{path}: expected time and DET")
+    table = waveform(path, 2, "DET waveform", "time and DET")
     time, det = table[:, 0] * 1e9, table[:, 1]
     ends = [DET_FIRST_NS + DET_LEVEL_NS * index for index in range(len(levels))]
     if time[-1] < ends[-1] * 0.999:
