@@ -152,7 +152,10 @@ The chosen band's neighbours lay below 2.5 GHz at 85 C
   step (24 MHz), so bands 10, 11 and 12 read 2.498, 2.473 and 2.449 GHz at 0.9 V and trim_bracket missed by 2.24 MHz,
   while the held band still reached 2.5 GHz with 34.8 MHz to spare (trim_reach). The target's correction puts f(0.9 V)
   in the middle of the 0 to 85 C drift, so at either end of the range the neighbours need not bracket 2.5 GHz; the
-  drift there was 0.57 MHz/K against the 0.4 MHz/K of the target. Not mended; listed in signoff/pending.
+  drift there was 0.57 MHz/K against the 0.4 MHz/K of the target. The next ``make crossings`` (on 8dd2268, with
+  EN's track moved) read -1.15 MHz there and -9.46 MHz at ff, 1.71 V, 85 C, R/C low, where the trim took band 16 at
+  a count of 1020 against 1026.5 (band 15 read 1032), and both held bands reached 2.5 GHz with 36.0 and 31.5 MHz to
+  spare. Not mended; listed in signoff/pending.
 
 The reference diode broke the latch-up rule once it was W 16
   In the third attempt above the turn-around diode M3 was W 16, and drawn in one finger its diffusion reached more
