@@ -23,10 +23,25 @@ band and amplitude codes.
 The detector is what sets the design apart. Its two weak-inversion rectifiers are referred to a replica run at
 2.5 times their current density, with the replica's gate on the drains' DC. The rectified voltage then follows
 the amplitude less a term in n V_T, and the replica's n V_T ln 2.5 cancels that term's drift with temperature at
-the 0.6 Vppd target, with IBIAS rising 0.45 %/K. Two followers in p-wells of their own, body on source, carry the
+the 0.6 Vppd target, with IBIAS rising 0.5 %/K. Two followers in p-wells of their own, body on source, carry the
 hold nodes to a gain-3 difference amplifier, and two balance resistors give both followers the same current at
 every swing, so that their Vgs cancel at every corner; one straight transfer line, fitted once at typical, holds
 over the corners.
+
+## The core and its bias
+
+The tail is mirrored from IBIAS, which the PLL's bias block delivers at 20 uA at 27 C, rising 0.5 %/K (17.3 uA at
+0 C, 25.8 uA at 85 C; `benches/bias.cir`, which every bench includes). The coil's series resistance rises 33% from 0
+to 85 C and the pair's gm/Id falls with V_T, so with a fixed IBIAS a fixed code swung 1.7 times less at 85 C than at
+0 C; with the coefficient the drawn core at the held codes swings 1.00 to 1.02 times as much at 85 C as at 0 C at tt
+and ss_cold and 0.97 times at ff_hot (rows swing_ratio_* of `signoff/tank_core.toml`). A reference of 8 uA segments
+sets the tail diode's current: 56 uA, 8 uA more for each step of BAND[4:2] so that the tail follows the coil's loss
+across the bands, and two segments decoded from BAND[4:3] with a NAND each, 16 uA at bands 0 to 7 and 32 uA at bands
+24 to 31, which keep the start-up loop gain at bands 0 and 31 at 2.1 or more at the held codes from 0 to 85 C
+without taking current from any other band. The tail is 15 fixed units and a DAC of 1, 2 and 4 units on AMP[2:0];
+AMP3 switches off M5b, part of the tail diode, so that codes 8 to 15 repeat codes 0 to 7 at 1.53 times the unit.
+Every step is 4.0 to 6.7% of the current at every corner from 0 to 85 C, and the 16 codes span 2.3 times the
+current (`benches/tail_dac.sp`).
 
 ## Trim
 
@@ -51,9 +66,7 @@ simulations of that corner at the test temperature (`TEST_TEMP`, 27 C by default
 and then runs the whole VCO on transistors (the drawn core, extracted) at TEMP with the chosen codes, printing the
 codes, the counts, DET and the transistors' frequency and amplitude against the model's (from a second model at
 TEMP where the two temperatures differ). It gives the other blocks as schematics without signoff's estimated wire loads, so
-its figures differ slightly from the trimmed bench's. On a fresh clone of commit 61d10c5 with an empty HOME, held
-to two cores, it took 4.3 minutes with the build and chose band 15 and AMP 4 at ff, 1.8 V, 85 C, where the model's
-frequency lay within 0.04% of the transistors' and the transistors swung 0.600 to 0.669 Vppd from 1.5 to 0.3 V.
+its figures differ slightly from the trimmed bench's.
 
 ## The model
 
@@ -81,89 +94,86 @@ the same set.
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/vco.toml` of `.ci/run` on a fresh clone of commit 61d10c5,
-run on two cores on 2026-12-25 (`build/signoff/vco/spec/table.md`), and are the worst case over tt, ss_cold and ff_hot.
-"Extracted" means that the run simulated tank_core as Magic extracted it from its layout, with the buffer, divider
-and detector as schematics with junction areas and estimated wire loads. "Schematic" means a bench of a schematic
-block alone, and "model" the real-number model with its parameters from the block runs of the same corner.
+The figures below come from the whole `signoff run` of `.ci/run` on a fresh clone of commit RUNCOMMIT with an empty
+HOME, on 8 cores on 2026-12-26 (`build/signoff/vco/spec/table.md` and `build/signoff/tank_core/spec/table.md`),
+and are the worst case over tt, ss_cold and ff_hot unless a row names its crossing. Both configurations end SIGNOFF
+PASS. "Extracted" means that the run simulated tank_core as Magic extracted it from its layout, with the buffer,
+divider and detector as schematics with junction areas and estimated wire loads. "Schematic" means a bench of a
+schematic block alone, and "model" the real-number model with its parameters from the bench's own block runs at
+the same corner. The trimmed bench plays the tester at 27 C on the model and holds the chosen codes at the corner's
+own temperature; rows that name a test temperature of 85 C trim there and hold the codes at 0 C.
 `doc/datasheet.rst`, written by `make datasheet` from the same run, gives every row at each corner.
 
 | row | limit | worst figure | at | from |
 |---|---|---|---|---|
-| start-up to 90% after EN, bands 0 and 31 | at most 100 ns | 11.7 ns | ff_hot | extracted |
-| top of band 0 over 0.3 to 1.5 V | at least 2.70 GHz | 2.943 GHz | ss_cold | extracted |
-| bottom of band 31 over 0.3 to 1.5 V | at most 2.30 GHz | 2.208 GHz | ff_hot | extracted |
-| overlap of bands 15 and 16 | at least 30% | 71.6% | ss_cold | extracted |
-| overlap of every adjacent pair | at least 30% | 68.8% | ss_cold | model |
-| overlap of every adjacent pair, bank with mismatch, 10 samples | at least 30% | 71.1% | tt, sample 3 | model |
-| least amplitude at the trimmed codes | at least 0.48 Vppd | 0.582 Vppd | tt | extracted |
-| greatest amplitude at the trimmed codes | at most 0.72 Vppd | 0.693 Vppd | ff_hot | extracted |
-| stress across any two terminals of a core device | at most 2.1 V | 2.069 V | ff_hot | extracted |
-| power, all blocks and the bias input | at most 12 mW | 4.46 mW | tt | extracted core, other blocks schematic |
-| model frequency against the transistors, bands 0, 15, 16 and 31 at 0.3 and 1.5 V | at most 0.5% | 0.126% | tt | model against extracted |
-| detector error, 0.4 to 0.9 Vppd | at most 10% | 3.23% | ff_hot, 0.4 Vppd | schematic |
-| detector error with mismatch, 10 samples | at most 10% | 5.81% | tt, 0.4 Vppd, sample 10 | schematic |
-| detector amplifier phase margin into 5 pF | at least 60 deg | 65.1 deg | ff_hot | schematic |
-| DET settles within 1 mV into 5 pF (project row) | at most 100 ns | 87.9 ns | ss_cold, 0.9 Vppd | schematic |
+| start-up to 90% after EN, bands 0 and 31 | at most 100 ns | 9.59 ns | ss_cold | extracted |
+| top of band 0 over 0.3 to 1.5 V | at least 2.70 GHz | 2.959 GHz | ss_cold | extracted |
+| bottom of band 31 over 0.3 to 1.5 V | at most 2.30 GHz | 2.213 GHz | ff_hot | extracted |
+| overlap of bands 15 and 16 | at least 30% | 71.2% | ss_cold | extracted |
+| overlap of every adjacent pair | at least 30% | 59.4% | ss_cold | model |
+| overlap of every adjacent pair, bank with mismatch, 10 samples | at least 30% | 61.8% | tt, sample 9 | model |
+| least amplitude at the held codes | at least 0.48 Vppd | 0.544 Vppd | ff_hot | extracted |
+| greatest amplitude at the held codes | at most 0.72 Vppd | 0.640 Vppd | tt | extracted |
+| stress across any two terminals of a core device | at most 2.1 V | 2.042 V | ff_hot | extracted |
+| power, all blocks and the bias input | at most 12 mW | 4.40 mW | tt | extracted core, other blocks schematic |
+| model frequency against the transistors, bands 0, 15, 16 and 31 at 0.3 and 1.5 V and the scan code | at most 0.5% | 0.196% | ff_hot | model against extracted |
+| detector error, 0.4 to 0.9 Vppd | at most 10% | 4.49% | ff_hot, 0.4 Vppd | schematic |
+| detector error with mismatch, 10 samples | at most 10% | 4.86% | tt, 0.4 Vppd, sample 6 | schematic |
+| detector amplifier phase margin into 5 pF | at least 60 deg | 69.2 deg | ff_hot | schematic |
+| DET settles within 1 mV into 5 pF (project row) | at most 100 ns | 75.6 ns | ss_cold, 0.9 Vppd | schematic |
 | buffer start-up after the supply ramp | at most 100 ns | 0.68 ns | ss_cold | schematic |
-| counter reading against f/16, 16-cycle window | at most 1 count | 0.35 count | tt | extracted core, other blocks schematic, counter RTL |
-| counter's self-checking bench around the model, 62 windows | no failure | 0 | | counter RTL and model |
+| counter reading against f/16, 16-cycle window | at most 1 count | 0.47 count | tt | extracted core, other blocks schematic, counter RTL |
+| counter's self-checking bench around the model | no failure | 0 | | counter RTL and model |
 | counter outputs unknown after reset with CK_DIV stopped | none | 0 | | counter RTL in Icarus |
 | counter's setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.430 and 0.098 ns | | routed counter (ORFS) |
 | counter's detailed-route violations | none | 0 | | routed counter (ORFS) |
-| phase noise at 1 MHz (stretch, an estimate) | at most -102 dBc/Hz | -117.6 dBc/Hz | tt | .noise and model |
-| KVCO spread over the bands centred within 2.30 to 2.70 GHz (stretch) | at most 2 | 1.55 | tt | model |
-| trim point: least control swing either side of 0.9 V, in band steps (project row) | at least 1.2 | 1.902 | ss_cold | extracted |
-| the chosen band's neighbours bracket 2.5 GHz (project row) | at least 0 MHz | 11.9 MHz | ff_hot | extracted |
-| the chosen band reaches 2.5 GHz (project row) | at least 0 MHz | 29.7 MHz | ff_hot | extracted |
-| AMP code that the trim chooses (project row) | at most 13 | 7 | ss_cold | model |
-| crossing ss, 1.71 V, 85 C, R/C high: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.627 and 0.713 Vppd | | extracted |
-| the same crossing: AMP code, and control swing in band steps | at most 13, at least 1.2 | 13 and 1.425 | | model, extracted |
-| crossing ff, 1.71 V, 85 C, R/C low: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.651 and **0.723** Vppd, missed | | extracted |
-| DET settling at ss, 1.71 V, 85 C (project row) | at most 100 ns | 97.8 ns | 0.9 Vppd | schematic |
-| tank_core alone: start-up loop gain at band 31 and the trimmed AMP | at least 2 | 2.01, 2.12, 2.02; **1.79** missed | tt, ss_cold, ff_hot; ss at 85 C | extracted |
+| phase noise at 1 MHz (stretch, an estimate of the tank's own term) | at most -102 dBc/Hz | -117.2 dBc/Hz | tt | .noise and model |
+| KVCO spread over the bands centred within 2.30 to 2.70 GHz (stretch) | at most 2 | 1.56 | tt | model |
+| control room either side of 0.9 V, in band steps (project row) | at least 1.2 | 1.83 | ff_hot | extracted |
+| the chosen band's neighbours bracket 2.5 GHz (project row) | at least 0 MHz | 2.75 MHz | ff_hot | extracted |
+| the chosen band reaches 2.5 GHz (project row) | at least 0 MHz | 31.6 MHz | ss_cold | extracted |
+| AMP code that the trim chooses (project row) | at most 13 | 12 | ss_cold | model |
+| ss, 1.71 V, 85 C, R/C high, tested at 27 C: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.570 and 0.652 Vppd | | extracted |
+| the same: AMP code, and control room in band steps | at most 13, at least 1.2 | 12 and 1.45 | | model, extracted |
+| ff, 1.71 V, 85 C, R/C low, tested at 27 C: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.554 and 0.620 Vppd | | extracted |
+| ss, 1.71 V, 0 C, R/C high, tested at 85 C: amplitude, reach, AMP code | 0.48 to 0.72 Vppd, at least 0 MHz, at most 13 | 0.570 and 0.643 Vppd, 58.6 MHz, 13 | | extracted, model |
+| ff, 1.89 V, 0 C, R/C low, tested at 85 C: amplitude and reach | 0.48 to 0.72 Vppd, at least 0 MHz | 0.593 and 0.654 Vppd, 39.6 MHz | | extracted |
+| DET settling at ss, 1.71 V, 85 C (project row) | at most 100 ns | 83.8 ns | 0.9 Vppd | schematic |
+| tank_core alone: start-up loop gain at bands 0 and 31 at the held codes | at least 2 | 2.42, 2.45, 2.13; 2.10 | tt, ss_cold, ff_hot; ss at 85 C | extracted |
+| tank_core alone: swing at 85 C over swing at 0 C at the held codes | 0.85 to 1.15 | 1.004, 1.017, 0.967 | tt, ss_cold, ff_hot | extracted |
+| tank_core alone: largest step of the tail DAC | at most 7% | 6.64% | ff_hot | extracted |
+| the same with mismatch, least step, 10 samples | at least 0.5% | 1.27% | tt, sample 7 | extracted |
 
-The tester's procedure on the model chose band 13 and AMP 4 at tt, band 10 and AMP 7 at ss_cold, band 15 and AMP 4
-at ff_hot, band 9 and AMP 13 at ss with 85 C, and band 15 and AMP 5 at ff with 1.71 V. The missed rows (in bold)
-stay in signoff/pending with their figures and their recorded attempts (`doc/failures.rst`). The greatest amplitude
-at ff_hot, missed at 0.743 Vppd when the model's count first took band 16, is met again: with the detector's
-replica at four times the density DET reads the tank 2.0% low at ff_hot where it read 3.6%, and the count takes
-band 15, as the search on transistors did. It holds by where DET's 0.6 Vppd point falls within a DAC step of 9 to
-12%, not by margin (`doc/failures.rst`, the amplitude window). A steeper band weighting of the tail met every row
-of the CI corners and tank_core's start-up row at ss with 85 C, but took the tail from bands 0 to 3 (band 0 at 0.41
-Vppd at tt) and was not kept. The model's frequency lies within 0.082 to 0.126% of the transistors at the three
-corners and within 0.201 and 0.075% at the crossings ss, 85 C and ff, 1.71 V; its amplitude at the chosen codes
-within 0.80 to 2.40%.
+The tester's procedure on the model at 27 C chose band 12 and AMP 7 at tt, band 9 and AMP 12 at ss_cold and band
+16 and AMP 1 at ff_hot (scan codes 7, 12 and 1); tested at 85 C it chose band 10 and AMP 13 for ss, 1.71 V, R/C
+high and band 16 and AMP 2 for ff, 1.89 V, R/C low. Every amplitude row keeps 0.03 Vppd to spare at both ends of
+the window. DET, through its stated line, read the transistors' tank within 0.2 to 2.3% at every trimmed point of
+the run. The model's frequency lies within 0.180 to 0.196% of the transistors and its amplitude within 0.80 to
+1.42% at the three corners. The band scan drives the core's devices to 2.094 V at ff_hot (scan_stress_v), under
+the 2.1 V that the specification holds at the trimmed codes.
 
 ### Crossings and bands
 
-`make crossings` on commit 61d10c5 ran every block's bench at the five crossings of the plan (`doc/crossings.rst`).
-Every row holds there except three, which are listed in signoff/pending with their figures: the trimmed amplitude
-reaches 0.7789 Vppd at ss, 1.71 V, 0 C, R/C low, where the transistors' DET at the code below read 0.5998 Vppd, 0.0002
-under the target, and 0.7229 Vppd at ff, 1.71 V, 85 C, against 0.72; and DET settles in 106.6 ns at ff, 1.89 V, 85
-C, R/C high, against the project's 100 ns. The crossing at ff, 1.71 V, 85 C and DET's settling at ss, 85 C (now
-met) are rows of signoff/vco.toml, next to the first crossing row (ss, 1.71 V, 85 C, R/C high). At ff, 1.89 V, 0 C,
-where the coil's Q is highest, the trim uses AMP 0, so the DAC has no code in hand downwards there. Why the upper
-amplitude row holds or misses by where the target falls within a DAC step is in `doc/failures.rst` (the amplitude
-window).
+`make crossings` on commit 8dd2268 ran every block's bench at the five crossings of the plan, with the trim at 27 C
+and the codes held at the crossing's temperature (`doc/crossings.rst`). Every row holds there but one: trim_bracket
+reads -9.46 MHz at ff, 1.71 V, 85 C, R/C low and -1.15 MHz at ff, 1.89 V, 85 C, R/C high, since the band chosen at
+27 C has drifted about a band step by 85 C and both its neighbours read below 2.5 GHz at 0.9 V; the held band still
+reaches 2.5 GHz with 31.5 and 36.0 MHz to spare. That miss is listed in signoff/pending. The held amplitude lies
+within 0.550 to 0.669 Vppd at every crossing, DET reads the tank within 0.4 to 2.4% through its stated line, and
+the trim uses AMP 1 to 13. The band scan drives the core's devices to 2.129 V at ff, 1.89 V, 0 C and 2.121 V at ff,
+1.89 V, 85 C, R/C high for the time of the scan (printed, no row): at one code bands 0 to 7 and 24 to 31 swing about
+1.3 times the middle bands, which their start-up gain at 85 C needs.
 
-`make bands` ran all 32 bands at the scan code (AMP 12) and at the trimmed code at ff_hot, ss_cold and ss with
-1.71 V, 85 C and R/C high (`doc/bands.rst`). Every band oscillates at the scan code, with at least 0.540 Vppd. At
-the trimmed code the greatest over least swing across the bands at one control voltage is at most 1.262, and 1.379
-taken over the control range too, since each band's own swing falls by up to 18% from 0.3 to 1.5 V. At ff_hot the
-scan code drives the drains to 2.25 V for the time of the band scan, which is above the 2.1 V that the
-specification holds at the trimmed codes. The ss_cold and ss_hot runs predate the detector's nulling resistor
-change and the trim's band walk, and all three predate the detector's replica at four times the density and its
-larger output stage; none of these touches the core, and the trimmed bench of the CI run still chose the codes of
-those runs (band 15 and AMP 4 at ff_hot, band 10 and AMP 7 at ss_cold, band 9 and AMP 13 at ss with 85 C).
+BANDS_TEXT
 
 ## The drawn core
 
 ![tank_core as drawn](doc/tank_core_layout.png)
 
 tank_core (the pair, the tail mirror and DAC, the bank and the varactors) is drawn by `layout/tank_core.tcl` with
-the kit's own device generators in Magic, and measures 276.8 by 480.5 um (133,016 um2). The pair and the tail
-mirror are common-centroid with dummies, and the bank's units are mirrored about the differential axis, so that
+the kit's own device generators in Magic, and measures 281.8 by 488.2 um. The pair and the tail mirror are
+common-centroid with dummies, the PMOS reference's diode is drawn in the schematic's five units among its mirror's
+units (as one W 8 finger it had put the drawn tail 20% above the schematic's), and the bank's units are mirrored about the differential axis, so that
 OUTP and OUTN see the same wiring. Met2 stays out from under the MIMs. PLUS, MINUS and TAP reach the top edge,
 where the coil sits outside the cell. signoff's own DRC, LVS (Magic and Netgen) and extraction pass on it
 (`signoff run signoff/tank_core.toml`).
@@ -171,9 +181,10 @@ where the coil sits outside the cell. signoff's own DRC, LVS (Magic and Netgen) 
 The benches simulate the core from `layout/extract.tcl`, Magic's capacitance extraction, finger by finger. The
 script `lovat/reduce_extracted.py` then joins the parallel devices with their areas shared out, and moves couplings
 under 1 fF to ground, which halves the run time with the loop gain within 0.3% and the frequency within 0.1 MHz.
-Extraction lowers band 0 at tt from 3.390 to 2.964 GHz and band 31 from 2.318 to 2.176 GHz against the schematic
-(`signoff sim signoff/tank_core.toml startup_gain --corner tt --at band=0,31`, with and without `--schematic`; the
-schematic of core and bank carries no wire loads since the core is drawn).
+Extraction lowers band 0 at tt from 3.147 to 2.798 GHz and band 31 from 2.227 to 2.101 GHz against the schematic
+(small-signal resonance with EN high at AMP 7, `signoff sim signoff/tank_core.toml startup_gain --corner tt --at
+band=0,31 --at amp=7`, with and without `--schematic`; the schematic of core and bank carries no wire loads since the
+core is drawn).
 
 ## Getting started
 
@@ -198,11 +209,10 @@ typical at tt, sf and fs; `RC=typical`, `RC=high` or `RC=low` overrides it. `VIE
 tank_core as extracted from its layout, `VIEW=schematic` as its schematic. `make tank TEMPS="0 27 85"` writes the
 coil after checking the top level's connections to it.
 
-Two commands run outside CI and write their table into `doc/`: `make bands` (31 minutes on 6 cores) runs the
-tester's search on the transistors (`Bench.trim` in `lovat/trimmed.py`), then all 32 bands at the band-scan AMP code
-and at the trimmed one, at ff_hot, ss_cold and ss with 1.71 V, 85 C and R/C high
-(`doc/bands.rst`); `make crossings` (13 minutes on 6 cores) runs each block's bench once at the five crossings of
-the plan that the locked corners leave out (`doc/crossings.rst`). Both use `crossings/vco.toml`, a configuration
+Two commands run outside CI and write their table into `doc/`: `make bands` runs the tester's procedure on the
+model at 27 C, as the trimmed bench does, then holds the codes and runs all 32 bands at the band-scan AMP code and at
+the trimmed one, at ff_hot, ss_cold and ss with 1.71 V, 85 C and R/C high (`doc/bands.rst`); `make crossings` runs
+each block's bench once at the five crossings of the plan that the locked corners leave out (`doc/crossings.rst`). Both use `crossings/vco.toml`, a configuration
 that `make test` does not run, take `JOBS=` for the benches run at once, and name their run in the table from
 `RUN=` (the commit and the date by default). `make layout_png` redraws `doc/tank_core_layout.png` with KLayout.
 
@@ -247,42 +257,6 @@ Two development benches, `tank_osc` (the tank core alone from EN, with a small k
 divider alone at 3 GHz), are declared in the configuration for `signoff sim`; no row uses them, so the whole run
 skips them.
 
-## CPU time per bench
+## CPU time
 
-The whole `.ci/run` on a fresh clone with an empty HOME, held to two cores (`taskset -c 0,1`), on commit 61d10c5
-exited 0 after 58.0 minutes of wall time and 109.1 minutes of CPU time, but `make crossings` and `make trim` ran beside
-it for its first half on this machine, whose eight logical cores share fewer physical ones, and its ngspice runs took
-up to twice as long as alone (the trimmed bench's band 0 run at ff_hot and 0.3 V: 57.5 s of analysis against 26.4 s in
-an earlier run of the same circuit), so it is no measure of the budget. The benches run the same ngspice runs as on
-commit 6b72b23 below (the circuits differ since in the detector's replica sinks and output stage only). A second
-run, on commit 5d28e37 (the records of 61d10c5 added) with nothing else running, exited 0 with the same figures after
-53.6 minutes and 101.3 CPU-minutes for every process it started; its single ngspice runs still took about twice as
-long as the same runs made with six jobs earlier that day, which was not explained. Its ngspice share alone was not
-measured, so this circuit is not shown to stay within the budget of 100 ngspice CPU-minutes, and the table below is
-still that of commit 6b72b23.
-
-The whole `.ci/run` on a fresh clone with an empty HOME, held to two cores (`taskset -c 2,3`), on commit 6b72b23, took 40.3
-minutes of wall time and 75.7 minutes of CPU time (user and system, from `/usr/bin/time -v`, for every process that it started:
-ngspice, Icarus, cocotb, Magic, Netgen, Yosys, OpenROAD and Python). The ngspice share is therefore at most 75.7
-minutes, against the budget of 100. An earlier run with the same figures (commit 62031b3) took 41.4 and 78.4, and the run on commit 01fbe7b, which changed only documents, the pending list and a log file's name, took 50.3 minutes and 93.1 CPU-minutes with the same figures, so the bound over these runs is 93.1, close to the budget; the block runs for the model and the trimmed bench's transistor runs are where CPU would come from next. The table below sums, per bench, the analysis time that ngspice prints at the end
-of each run (`rusage time`), with `python3 -m lovat.cpu_table build/signoff/vco/spec build/model/cache`, from that
-run. That figure is wall-clock time, so on two cores, where several ngspice runs share them at once, it reads higher
-than the CPU time; it shows the benches' shares, not the total. The model's block runs are made once for each corner and
-mismatch sample and shared by the trimmed, model, counter_bench and phase_noise benches, so they have a row of their
-own. The planted faults run in copies of the tree and are not in the table.
-
-| bench | ngspice runs | ngspice analysis minutes |
-|---|---|---|
-| model block runs (five corners and 10 mismatch samples) | 205 | 37.6 |
-| trimmed (five runs of the command: tt, ss_cold, ff_hot and the two crossings) | 75 | 43.7 |
-| chain | 3 | 3.1 |
-| detector (nominal, settling and 10 mismatch samples) | 40 | 1.9 |
-| buffer_startup | 3 | 0.1 |
-| phase_noise | 1 | 0.0 |
-| detector_loop | 3 | 0.0 |
-| all | 330 | 86.5 |
-
-tank_core's own configuration adds four AC runs of its start-up bench (under a second) and signoff's DRC, LVS
-and extraction. The counter's flow took about 2 minutes of CPU in its runs outside CI, and the tester's procedure about 10 s a run. The
-trimmed bench now runs the whole VCO 15 times a corner, at the chosen codes and the rows' points only, where the
-search on transistors needed about 28; its `minutes` (60) and the chain's (40) leave room for a 2-core machine.
+The whole `.ci/run` on a fresh clone of commit RUNCOMMIT with an empty HOME took WALLMIN minutes of wall time on 8 cores and CPUMIN CPU-minutes (user plus system for every process it started, from `/usr/bin/time -v`).
