@@ -3,14 +3,14 @@ Bands
 
 Every band of the whole VCO at the tester's scan code and at the code that the trim chose, each run from EN for 70 ns. The table is written by ``python3 -m lovat.bands table`` from the run of ``make bands`` (``signoff sim crossings/vco.toml bands``) and is not edited by hand. ss_hot is ss, 1.71 V, 85 C with R/C high. Amplitudes are differential peak-to-peak, averaged over the last 30 ns.
 
-Run: make bands on the tree of commit c06f2ac for ss_cold and ss_hot (three corners at once on 6 cores, 31 minutes of wall time), and ff_hot again on the tree of commit 9948c8d (signoff sim crossings/vco.toml bands --corner ff_hot, 2 ngspice jobs, 33 minutes), after the trim's band walk moved ff_hot's trimmed codes; 2026-12-25.
+Run: make bands on ead7ebd, 2026-12-26 (the same circuit and benches as the README's run).
 
 ff_hot
 ------
 
-ff_hot (band 15, AMP 4 trimmed, AMP 12 scan, 85 C)
+ff_hot (band 16, AMP 1 trimmed, AMP 1 scan, 85 C)
 
-At the scan code 32 of 32 bands oscillate, the least swing is 1.068 Vppd. At the trimmed code the swing runs from 0.551 to 0.754 Vppd, a ratio of 1.368 over every band and control voltage, and the drains peak at 2.246 V. Across the bands at one control voltage the greatest over least swing at the trimmed code is 1.181 at 0.3 V (band 28 over band 3), 1.224 at 0.9 V (band 28 over band 3), 1.259 at 1.5 V (band 28 over band 3).
+At the scan code 32 of 32 bands oscillate, the least swing is 0.475 Vppd. At the trimmed code the swing runs from 0.475 to 0.853 Vppd, a ratio of 1.794 over every band and control voltage, and the drains peak at 2.107 V. Across the bands at one control voltage the greatest over least swing at the trimmed code is 1.571 at 0.3 V (band 24 over band 11), 1.615 at 0.9 V (band 24 over band 11), 1.648 at 1.5 V (band 24 over band 11).
 
 .. list-table::
    :header-rows: 1
@@ -23,525 +23,269 @@ At the scan code 32 of 32 bands oscillate, the least swing is 1.068 Vppd. At the
      - least Vppd
      - greatest Vppd
      - peak drain (V)
-   * - 12
+   * - 1
      - 0
-     - 3.0168
-     - 2.9271
-     - 2.8604
-     - 1.165
-     - 1.316
-     - 2.241
-   * - 12
+     - 2.9911
+     - 2.8972
+     - 2.8323
+     - 0.700
+     - 0.808
+     - 2.092
+   * - 1
      - 1
-     - 2.9848
-     - 2.8975
-     - 2.8327
-     - 1.133
-     - 1.278
-     - 2.231
-   * - 12
-     - 2
-     - 2.9431
-     - 2.8586
-     - 2.7965
-     - 1.091
-     - 1.228
-     - 2.218
-   * - 12
-     - 3
-     - 2.9180
-     - 2.8353
-     - 2.7747
-     - 1.068
-     - 1.201
-     - 2.210
-   * - 12
-     - 4
-     - 2.8817
-     - 2.8038
-     - 2.7454
-     - 1.185
-     - 1.322
-     - 2.241
-   * - 12
-     - 5
-     - 2.8543
-     - 2.7781
-     - 2.7213
-     - 1.157
-     - 1.289
-     - 2.232
-   * - 12
-     - 6
-     - 2.8241
-     - 2.7499
-     - 2.6947
-     - 1.127
-     - 1.254
-     - 2.223
-   * - 12
-     - 7
-     - 2.8021
-     - 2.7293
-     - 2.6753
-     - 1.105
-     - 1.229
-     - 2.217
-   * - 12
-     - 8
-     - 2.7651
-     - 2.6963
-     - 2.6443
-     - 1.198
-     - 1.323
-     - 2.242
-   * - 12
-     - 9
-     - 2.7407
-     - 2.6733
-     - 2.6227
-     - 1.172
-     - 1.293
-     - 2.234
-   * - 12
-     - 10
-     - 2.7088
-     - 2.6433
-     - 2.5943
-     - 1.138
-     - 1.254
-     - 2.224
-   * - 12
-     - 11
-     - 2.6894
-     - 2.6250
-     - 2.5770
-     - 1.118
-     - 1.231
-     - 2.218
-   * - 12
-     - 12
-     - 2.6674
-     - 2.6056
-     - 2.5587
-     - 1.216
-     - 1.333
-     - 2.246
-   * - 12
-     - 13
-     - 2.6457
-     - 2.5851
-     - 2.5393
-     - 1.192
-     - 1.306
-     - 2.238
-   * - 12
-     - 14
-     - 2.6218
-     - 2.5624
-     - 2.5177
-     - 1.166
-     - 1.277
-     - 2.231
-   * - 12
-     - 15
-     - 2.6042
-     - 2.5458
-     - 2.5019
-     - 1.148
-     - 1.256
-     - 2.225
-   * - 12
-     - 16
-     - 2.5761
-     - 2.5202
-     - 2.4777
-     - 1.217
-     - 1.326
-     - 2.244
-   * - 12
-     - 17
-     - 2.5558
-     - 2.5009
-     - 2.4592
-     - 1.194
-     - 1.300
-     - 2.238
-   * - 12
-     - 18
-     - 2.5303
-     - 2.4766
-     - 2.4361
-     - 1.165
-     - 1.267
-     - 2.229
-   * - 12
-     - 19
-     - 2.5139
-     - 2.4611
-     - 2.4213
-     - 1.147
-     - 1.247
-     - 2.224
-   * - 12
-     - 20
-     - 2.4910
-     - 2.4401
-     - 2.4013
-     - 1.219
-     - 1.321
-     - 2.244
-   * - 12
-     - 21
-     - 2.4727
-     - 2.4226
-     - 2.3846
-     - 1.198
-     - 1.297
-     - 2.238
-   * - 12
-     - 22
-     - 2.4535
-     - 2.4043
-     - 2.3670
-     - 1.175
-     - 1.273
-     - 2.232
-   * - 12
-     - 23
-     - 2.4385
-     - 2.3900
-     - 2.3534
-     - 1.159
-     - 1.254
-     - 2.227
-   * - 12
-     - 24
-     - 2.4199
-     - 2.3729
-     - 2.3370
-     - 1.225
-     - 1.322
-     - 2.246
-   * - 12
-     - 25
-     - 2.4029
-     - 2.3567
-     - 2.3214
-     - 1.205
-     - 1.299
-     - 2.240
-   * - 12
-     - 26
-     - 2.3816
-     - 2.3362
-     - 2.3018
-     - 1.179
-     - 1.271
-     - 2.232
-   * - 12
-     - 27
-     - 2.3678
-     - 2.3231
-     - 2.2892
-     - 1.164
-     - 1.254
-     - 2.228
-   * - 12
-     - 28
-     - 2.3524
-     - 2.3089
-     - 2.2756
-     - 1.229
-     - 1.321
-     - 2.246
-   * - 12
-     - 29
-     - 2.3368
-     - 2.2939
-     - 2.2612
-     - 1.211
-     - 1.300
-     - 2.241
-   * - 12
-     - 30
-     - 2.3203
-     - 2.2782
-     - 2.2461
-     - 1.191
-     - 1.278
-     - 2.235
-   * - 12
-     - 31
-     - 2.3076
-     - 2.2659
-     - 2.2343
-     - 1.176
-     - 1.262
-     - 2.230
-   * - 4
-     - 0
-     - 2.9838
-     - 2.8897
-     - 2.8252
-     - 0.613
-     - 0.713
-     - 2.075
-   * - 4
-     - 1
-     - 2.9516
-     - 2.8603
-     - 2.7977
-     - 0.593
-     - 0.689
-     - 2.068
-   * - 4
-     - 2
-     - 2.9095
-     - 2.8218
-     - 2.7617
-     - 0.566
-     - 0.657
-     - 2.059
-   * - 4
-     - 3
-     - 2.8844
-     - 2.7987
-     - 2.7401
-     - 0.551
-     - 0.639
-     - 2.054
-   * - 4
-     - 4
-     - 2.8499
-     - 2.7680
-     - 2.7113
-     - 0.633
-     - 0.723
-     - 2.077
-   * - 4
-     - 5
-     - 2.8222
-     - 2.7424
-     - 2.6873
-     - 0.615
-     - 0.702
-     - 2.071
-   * - 4
-     - 6
-     - 2.7918
-     - 2.7144
-     - 2.6609
-     - 0.596
-     - 0.679
-     - 2.065
-   * - 4
-     - 7
-     - 2.7697
-     - 2.6939
-     - 2.6416
-     - 0.582
-     - 0.663
-     - 2.061
-   * - 4
-     - 8
-     - 2.7341
-     - 2.6617
-     - 2.6113
-     - 0.647
-     - 0.730
-     - 2.079
-   * - 4
-     - 9
-     - 2.7095
-     - 2.6388
-     - 2.5897
-     - 0.631
-     - 0.710
-     - 2.074
-   * - 4
-     - 10
-     - 2.6774
-     - 2.6089
-     - 2.5614
-     - 0.609
-     - 0.685
-     - 2.067
-   * - 4
-     - 11
-     - 2.6579
-     - 2.5908
-     - 2.5442
-     - 0.597
-     - 0.671
-     - 2.063
-   * - 4
-     - 12
-     - 2.6374
-     - 2.5723
-     - 2.5268
-     - 0.665
-     - 0.742
-     - 2.082
-   * - 4
-     - 13
-     - 2.6155
-     - 2.5519
-     - 2.5074
-     - 0.650
-     - 0.725
-     - 2.078
-   * - 4
-     - 14
-     - 2.5914
-     - 2.5293
-     - 2.4859
-     - 0.633
-     - 0.706
-     - 2.072
-   * - 4
-     - 15
-     - 2.5738
-     - 2.5128
-     - 2.4702
-     - 0.622
-     - 0.693
-     - 2.069
-   * - 4
-     - 16
-     - 2.5468
-     - 2.4880
-     - 2.4467
-     - 0.671
-     - 0.743
-     - 2.083
-   * - 4
-     - 17
-     - 2.5264
-     - 2.4688
-     - 2.4284
-     - 0.657
-     - 0.726
-     - 2.078
-   * - 4
-     - 18
-     - 2.5006
-     - 2.4446
-     - 2.4054
-     - 0.638
-     - 0.705
-     - 2.073
-   * - 4
-     - 19
-     - 2.4843
-     - 2.4292
-     - 2.3906
-     - 0.627
-     - 0.692
-     - 2.069
-   * - 4
-     - 20
-     - 2.4627
-     - 2.4093
-     - 2.3717
+     - 2.9583
+     - 2.8673
+     - 2.8043
      - 0.678
-     - 0.745
-     - 2.084
-   * - 4
-     - 21
-     - 2.4443
-     - 2.3920
-     - 2.3551
-     - 0.664
-     - 0.730
-     - 2.080
-   * - 4
-     - 22
-     - 2.4250
-     - 2.3738
-     - 2.3377
-     - 0.651
-     - 0.714
-     - 2.075
-   * - 4
-     - 23
-     - 2.4101
-     - 2.3597
-     - 2.3242
-     - 0.640
-     - 0.702
+     - 0.781
+     - 2.085
+   * - 1
+     - 2
+     - 2.9182
+     - 2.8305
+     - 2.7699
+     - 0.650
+     - 0.747
+     - 2.077
+   * - 1
+     - 3
+     - 2.8925
+     - 2.8069
+     - 2.7478
+     - 0.634
+     - 0.728
      - 2.072
-   * - 4
-     - 24
-     - 2.3928
-     - 2.3437
-     - 2.3089
-     - 0.687
-     - 0.751
-     - 2.086
-   * - 4
-     - 25
-     - 2.3758
-     - 2.3276
-     - 2.2935
-     - 0.674
-     - 0.736
-     - 2.082
-   * - 4
-     - 26
-     - 2.3544
-     - 2.3073
-     - 2.2740
-     - 0.658
-     - 0.718
-     - 2.077
-   * - 4
-     - 27
-     - 2.3407
-     - 2.2943
-     - 2.2616
-     - 0.648
-     - 0.707
-     - 2.074
-   * - 4
-     - 28
-     - 2.3267
-     - 2.2813
-     - 2.2491
+   * - 1
+     - 4
+     - 2.8554
+     - 2.7736
+     - 2.7166
      - 0.694
-     - 0.754
+     - 0.789
      - 2.087
-   * - 4
-     - 29
-     - 2.3111
-     - 2.2665
-     - 2.2349
-     - 0.682
+   * - 1
+     - 5
+     - 2.8272
+     - 2.7476
+     - 2.6922
+     - 0.675
+     - 0.766
+     - 2.082
+   * - 1
+     - 6
+     - 2.7984
+     - 2.7210
+     - 2.6671
+     - 0.655
+     - 0.743
+     - 2.076
+   * - 1
+     - 7
+     - 2.7758
+     - 2.7000
+     - 2.6474
+     - 0.640
+     - 0.726
+     - 2.071
+   * - 1
+     - 8
+     - 2.7247
+     - 2.6519
+     - 2.6019
+     - 0.521
+     - 0.595
+     - 2.038
+   * - 1
+     - 9
+     - 2.6997
+     - 2.6288
+     - 2.5800
+     - 0.506
+     - 0.578
+     - 2.034
+   * - 1
+     - 10
+     - 2.6692
+     - 2.6004
+     - 2.5531
+     - 0.486
+     - 0.555
+     - 2.028
+   * - 1
+     - 11
+     - 2.6494
+     - 2.5820
+     - 2.5356
+     - 0.475
+     - 0.543
+     - 2.025
+   * - 1
+     - 12
+     - 2.6282
+     - 2.5628
+     - 2.5176
+     - 0.538
+     - 0.607
+     - 2.042
+   * - 1
+     - 13
+     - 2.6061
+     - 2.5421
+     - 2.4980
+     - 0.524
+     - 0.591
+     - 2.038
+   * - 1
+     - 14
+     - 2.5833
+     - 2.5208
+     - 2.4777
+     - 0.510
+     - 0.575
+     - 2.033
+   * - 1
+     - 15
+     - 2.5653
+     - 2.5040
+     - 2.4618
+     - 0.499
+     - 0.563
+     - 2.030
+   * - 1
+     - 16
+     - 2.5376
+     - 2.4785
+     - 2.4375
+     - 0.544
+     - 0.608
+     - 2.042
+   * - 1
+     - 17
+     - 2.5169
+     - 2.4591
+     - 2.4190
+     - 0.531
+     - 0.594
+     - 2.038
+   * - 1
+     - 18
+     - 2.4925
+     - 2.4362
+     - 2.3971
+     - 0.515
+     - 0.575
+     - 2.034
+   * - 1
+     - 19
+     - 2.4758
+     - 2.4205
+     - 2.3822
+     - 0.505
+     - 0.564
+     - 2.031
+   * - 1
+     - 20
+     - 2.4538
+     - 2.4002
+     - 2.3628
+     - 0.552
+     - 0.611
+     - 2.043
+   * - 1
+     - 21
+     - 2.4352
+     - 2.3826
+     - 2.3460
+     - 0.540
+     - 0.598
+     - 2.040
+   * - 1
+     - 22
+     - 2.4170
+     - 2.3655
+     - 2.3296
+     - 0.528
+     - 0.585
+     - 2.036
+   * - 1
+     - 23
+     - 2.4018
+     - 2.3511
+     - 2.3159
+     - 0.518
+     - 0.574
+     - 2.034
+   * - 1
+     - 24
+     - 2.3999
+     - 2.3509
+     - 2.3159
+     - 0.783
+     - 0.853
+     - 2.107
+   * - 1
+     - 25
+     - 2.3826
+     - 2.3345
+     - 2.3001
+     - 0.769
+     - 0.837
+     - 2.103
+   * - 1
+     - 26
+     - 2.3622
+     - 2.3152
+     - 2.2816
+     - 0.752
+     - 0.817
+     - 2.098
+   * - 1
+     - 27
+     - 2.3482
+     - 2.3019
+     - 2.2689
      - 0.741
-     - 2.083
-   * - 4
+     - 0.805
+     - 2.094
+   * - 1
+     - 28
+     - 2.3326
+     - 2.2873
+     - 2.2549
+     - 0.774
+     - 0.839
+     - 2.104
+   * - 1
+     - 29
+     - 2.3168
+     - 2.2723
+     - 2.2405
+     - 0.761
+     - 0.825
+     - 2.100
+   * - 1
      - 30
-     - 2.2947
-     - 2.2509
-     - 2.2200
-     - 0.669
-     - 0.727
-     - 2.080
-   * - 4
+     - 2.3013
+     - 2.2575
+     - 2.2263
+     - 0.748
+     - 0.810
+     - 2.096
+   * - 1
      - 31
-     - 2.2820
-     - 2.2388
-     - 2.2083
-     - 0.660
-     - 0.717
-     - 2.077
+     - 2.2882
+     - 2.2451
+     - 2.2144
+     - 0.738
+     - 0.798
+     - 2.093
 
 ss_cold
 -------
 
-ss_cold (band 10, AMP 7 trimmed, AMP 12 scan, 0 C)
+ss_cold (band 10, AMP 13 trimmed, AMP 12 scan, 0 C)
 
-At the scan code 32 of 32 bands oscillate, the least swing is 0.809 Vppd. At the trimmed code the swing runs from 0.578 to 0.773 Vppd, a ratio of 1.338 over every band and control voltage, and the drains peak at 2.006 V. Across the bands at one control voltage the greatest over least swing at the trimmed code is 1.230 at 0.3 V (band 0 over band 31), 1.184 at 0.9 V (band 0 over band 27), 1.141 at 1.5 V (band 0 over band 27).
+At the scan code 32 of 32 bands oscillate, the least swing is 0.518 Vppd. At the trimmed code the swing runs from 0.555 to 1.001 Vppd, a ratio of 1.802 over every band and control voltage, and the drains peak at 1.959 V. Across the bands at one control voltage the greatest over least swing at the trimmed code is 1.638 at 0.3 V (band 0 over band 23), 1.596 at 0.9 V (band 0 over band 23), 1.547 at 1.5 V (band 0 over band 11).
 
 .. list-table::
    :header-rows: 1
@@ -554,525 +298,525 @@ At the scan code 32 of 32 bands oscillate, the least swing is 0.809 Vppd. At the
      - least Vppd
      - greatest Vppd
      - peak drain (V)
-   * - 12
+   * - 13
      - 0
-     - 2.9718
-     - 2.8772
-     - 2.7922
-     - 0.947
-     - 1.100
-     - 2.006
-   * - 12
+     - 2.9650
+     - 2.8699
+     - 2.7856
+     - 0.860
+     - 1.001
+     - 1.959
+   * - 13
      - 1
-     - 2.9282
-     - 2.8373
-     - 2.7560
-     - 0.910
-     - 1.052
-     - 1.992
-   * - 12
-     - 2
-     - 2.8741
-     - 2.7877
-     - 2.7107
-     - 0.866
-     - 0.996
-     - 1.976
-   * - 12
-     - 3
-     - 2.8398
-     - 2.7561
-     - 2.6818
-     - 0.839
-     - 0.962
-     - 1.965
-   * - 12
-     - 4
-     - 2.7988
-     - 2.7199
-     - 2.6487
-     - 0.930
-     - 1.059
-     - 1.990
-   * - 12
-     - 5
-     - 2.7631
-     - 2.6869
-     - 2.6182
-     - 0.899
-     - 1.020
-     - 1.978
-   * - 12
-     - 6
-     - 2.7243
-     - 2.6509
-     - 2.5850
-     - 0.867
-     - 0.982
-     - 1.967
-   * - 12
-     - 7
-     - 2.6954
-     - 2.6240
-     - 2.5602
-     - 0.844
-     - 0.953
-     - 1.959
-   * - 12
-     - 8
-     - 2.6552
-     - 2.5877
-     - 2.5266
-     - 0.914
-     - 1.026
-     - 1.979
-   * - 12
-     - 9
-     - 2.6247
-     - 2.5592
-     - 2.5001
-     - 0.887
-     - 0.994
-     - 1.970
-   * - 12
-     - 10
-     - 2.5865
-     - 2.5235
-     - 2.4667
-     - 0.853
-     - 0.954
-     - 1.959
-   * - 12
-     - 11
-     - 2.5619
-     - 2.5004
-     - 2.4452
-     - 0.833
-     - 0.929
-     - 1.952
-   * - 12
-     - 12
-     - 2.5381
-     - 2.4790
-     - 2.4252
-     - 0.907
-     - 1.009
-     - 1.973
-   * - 12
-     - 13
-     - 2.5117
-     - 2.4542
-     - 2.4019
-     - 0.883
-     - 0.980
-     - 1.965
-   * - 12
-     - 14
-     - 2.4828
-     - 2.4269
-     - 2.3763
-     - 0.858
-     - 0.950
-     - 1.957
-   * - 12
-     - 15
-     - 2.4610
-     - 2.4064
-     - 2.3571
-     - 0.839
-     - 0.928
-     - 1.951
-   * - 12
-     - 16
-     - 2.4314
-     - 2.3790
-     - 2.3313
-     - 0.888
-     - 0.979
-     - 1.966
-   * - 12
-     - 17
-     - 2.4075
-     - 2.3564
-     - 2.3100
-     - 0.866
-     - 0.953
-     - 1.958
-   * - 12
-     - 18
-     - 2.3783
-     - 2.3287
-     - 2.2838
-     - 0.839
-     - 0.922
-     - 1.950
-   * - 12
-     - 19
-     - 2.3586
-     - 2.3100
-     - 2.2662
-     - 0.822
-     - 0.902
-     - 1.945
-   * - 12
-     - 20
-     - 2.3356
-     - 2.2887
-     - 2.2459
-     - 0.874
-     - 0.958
-     - 1.960
-   * - 12
-     - 21
-     - 2.3144
-     - 2.2685
-     - 2.2268
-     - 0.854
-     - 0.934
-     - 1.954
-   * - 12
-     - 22
-     - 2.2919
-     - 2.2471
-     - 2.2065
-     - 0.834
-     - 0.911
-     - 1.947
-   * - 12
-     - 23
-     - 2.2742
-     - 2.2302
-     - 2.1904
-     - 0.818
-     - 0.893
-     - 1.942
-   * - 12
-     - 24
-     - 2.2552
-     - 2.2125
-     - 2.1735
-     - 0.865
-     - 0.943
-     - 1.956
-   * - 12
-     - 25
-     - 2.2358
-     - 2.1939
-     - 2.1559
-     - 0.847
-     - 0.921
-     - 1.950
-   * - 12
-     - 26
-     - 2.2121
-     - 2.1713
-     - 2.1343
+     - 2.9207
+     - 2.8294
+     - 2.7488
      - 0.825
-     - 0.896
-     - 1.943
-   * - 12
-     - 27
-     - 2.1961
-     - 2.1559
-     - 2.1197
-     - 0.810
-     - 0.879
-     - 1.939
-   * - 12
-     - 28
-     - 2.1806
-     - 2.1414
-     - 2.1058
-     - 0.857
-     - 0.928
-     - 1.952
-   * - 12
-     - 29
-     - 2.1630
-     - 2.1246
-     - 2.0897
-     - 0.840
-     - 0.909
-     - 1.947
-   * - 12
-     - 30
-     - 2.1444
-     - 2.1067
-     - 2.0726
-     - 0.822
-     - 0.889
-     - 1.942
-   * - 12
-     - 31
-     - 2.1296
-     - 2.0925
-     - 2.0591
-     - 0.809
-     - 0.874
-     - 1.937
-   * - 7
-     - 0
-     - 2.9431
-     - 2.8474
-     - 2.7653
-     - 0.659
-     - 0.773
-     - 1.902
-   * - 7
-     - 1
-     - 2.9000
-     - 2.8083
-     - 2.7297
-     - 0.632
-     - 0.738
-     - 1.893
-   * - 7
+     - 0.957
+     - 1.948
+   * - 13
      - 2
-     - 2.8466
-     - 2.7595
-     - 2.6851
-     - 0.599
-     - 0.696
-     - 1.883
-   * - 7
+     - 2.8696
+     - 2.7826
+     - 2.7062
+     - 0.785
+     - 0.906
+     - 1.935
+   * - 13
      - 3
-     - 2.8128
-     - 2.7286
-     - 2.6567
-     - 0.579
-     - 0.671
-     - 1.876
-   * - 7
+     - 2.8346
+     - 2.7505
+     - 2.6767
+     - 0.760
+     - 0.875
+     - 1.928
+   * - 13
      - 4
-     - 2.7723
-     - 2.6925
-     - 2.6234
-     - 0.650
-     - 0.746
-     - 1.895
-   * - 7
+     - 2.7904
+     - 2.7109
+     - 2.6404
+     - 0.818
+     - 0.933
+     - 1.943
+   * - 13
      - 5
-     - 2.7370
-     - 2.6599
-     - 2.5933
-     - 0.627
-     - 0.718
-     - 1.888
-   * - 7
+     - 2.7541
+     - 2.6773
+     - 2.6094
+     - 0.789
+     - 0.899
+     - 1.934
+   * - 13
      - 6
-     - 2.6986
-     - 2.6245
-     - 2.5605
-     - 0.604
-     - 0.689
-     - 1.881
-   * - 7
+     - 2.7177
+     - 2.6437
+     - 2.5783
+     - 0.762
+     - 0.865
+     - 1.926
+   * - 13
      - 7
-     - 2.6701
-     - 2.5980
-     - 2.5360
-     - 0.586
-     - 0.668
-     - 1.876
-   * - 7
+     - 2.6882
+     - 2.6163
+     - 2.5530
+     - 0.741
+     - 0.839
+     - 1.919
+   * - 13
      - 8
-     - 2.6302
-     - 2.5618
-     - 2.5024
-     - 0.642
-     - 0.726
-     - 1.890
-   * - 7
-     - 9
-     - 2.6000
-     - 2.5337
-     - 2.4762
-     - 0.622
-     - 0.702
-     - 1.884
-   * - 7
-     - 10
-     - 2.5621
-     - 2.4984
-     - 2.4432
-     - 0.597
-     - 0.672
-     - 1.877
-   * - 7
-     - 11
-     - 2.5377
-     - 2.4756
-     - 2.4218
-     - 0.582
-     - 0.654
-     - 1.873
-   * - 7
-     - 12
-     - 2.5142
-     - 2.4543
-     - 2.4019
-     - 0.641
-     - 0.717
-     - 1.889
-   * - 7
-     - 13
-     - 2.4880
-     - 2.4297
-     - 2.3789
-     - 0.623
-     - 0.695
-     - 1.883
-   * - 7
-     - 14
-     - 2.4593
-     - 2.4028
-     - 2.3535
-     - 0.604
-     - 0.673
-     - 1.878
-   * - 7
-     - 15
-     - 2.4377
-     - 2.3825
-     - 2.3345
-     - 0.590
-     - 0.657
-     - 1.874
-   * - 7
-     - 16
-     - 2.4084
-     - 2.3554
-     - 2.3089
-     - 0.629
-     - 0.698
-     - 1.885
-   * - 7
-     - 17
-     - 2.3846
-     - 2.3329
-     - 2.2877
+     - 2.6280
+     - 2.5596
+     - 2.5002
      - 0.613
-     - 0.679
-     - 1.880
-   * - 7
-     - 18
-     - 2.3556
-     - 2.3056
-     - 2.2619
-     - 0.593
-     - 0.655
-     - 1.874
-   * - 7
-     - 19
-     - 2.3362
-     - 2.2872
-     - 2.2444
-     - 0.580
-     - 0.641
+     - 0.694
+     - 1.883
+   * - 13
+     - 9
+     - 2.5973
+     - 2.5309
+     - 2.4735
+     - 0.594
+     - 0.671
+     - 1.877
+   * - 13
+     - 10
+     - 2.5615
+     - 2.4976
+     - 2.4423
+     - 0.571
+     - 0.643
      - 1.870
-   * - 7
-     - 20
-     - 2.3135
-     - 2.2661
-     - 2.2245
-     - 0.623
-     - 0.685
-     - 1.882
-   * - 7
-     - 21
-     - 2.2924
-     - 2.2462
-     - 2.2056
-     - 0.608
-     - 0.668
-     - 1.878
-   * - 7
-     - 22
-     - 2.2702
-     - 2.2251
-     - 2.1855
-     - 0.592
+   * - 13
+     - 11
+     - 2.5365
+     - 2.4743
+     - 2.4205
+     - 0.555
+     - 0.625
+     - 1.865
+   * - 13
+     - 12
+     - 2.5123
+     - 2.4523
+     - 2.4000
+     - 0.612
+     - 0.686
+     - 1.881
+   * - 13
+     - 13
+     - 2.4856
+     - 2.4272
+     - 2.3765
+     - 0.595
+     - 0.665
+     - 1.876
+   * - 13
+     - 14
+     - 2.4586
+     - 2.4019
+     - 2.3526
+     - 0.577
+     - 0.645
+     - 1.871
+   * - 13
+     - 15
+     - 2.4365
+     - 2.3812
+     - 2.3331
+     - 0.563
+     - 0.629
+     - 1.867
+   * - 13
+     - 16
+     - 2.4064
+     - 2.3533
+     - 2.3068
+     - 0.603
+     - 0.669
+     - 1.877
+   * - 13
+     - 17
+     - 2.3822
+     - 2.3304
+     - 2.2853
+     - 0.587
      - 0.650
      - 1.873
-   * - 7
+   * - 13
+     - 18
+     - 2.3548
+     - 2.3046
+     - 2.2609
+     - 0.568
+     - 0.629
+     - 1.867
+   * - 13
+     - 19
+     - 2.3349
+     - 2.2858
+     - 2.2430
+     - 0.555
+     - 0.614
+     - 1.864
+   * - 13
+     - 20
+     - 2.3116
+     - 2.2641
+     - 2.2226
+     - 0.597
+     - 0.657
+     - 1.875
+   * - 13
+     - 21
+     - 2.2902
+     - 2.2438
+     - 2.2033
+     - 0.582
+     - 0.640
+     - 1.871
+   * - 13
+     - 22
+     - 2.2693
+     - 2.2240
+     - 2.1845
+     - 0.568
+     - 0.624
+     - 1.867
+   * - 13
      - 23
-     - 2.2527
+     - 2.2514
+     - 2.2070
+     - 2.1683
+     - 0.556
+     - 0.611
+     - 1.863
+   * - 13
+     - 24
+     - 2.2515
      - 2.2085
      - 2.1697
-     - 0.581
-     - 0.637
-     - 1.870
-   * - 7
-     - 24
-     - 2.2341
-     - 2.1910
-     - 2.1532
-     - 0.619
-     - 0.677
-     - 1.881
-   * - 7
+     - 0.807
+     - 0.879
+     - 1.935
+   * - 13
      - 25
-     - 2.2149
-     - 2.1728
-     - 2.1358
-     - 0.605
-     - 0.661
-     - 1.877
-   * - 7
+     - 2.2317
+     - 2.1896
+     - 2.1517
+     - 0.789
+     - 0.859
+     - 1.929
+   * - 13
      - 26
-     - 2.1915
-     - 2.1505
-     - 2.1146
-     - 0.588
-     - 0.642
-     - 1.872
-   * - 7
+     - 2.2094
+     - 2.1683
+     - 2.1314
+     - 0.769
+     - 0.836
+     - 1.924
+   * - 13
      - 27
-     - 2.1757
-     - 2.1354
-     - 2.1002
-     - 0.578
-     - 0.630
-     - 1.869
-   * - 7
+     - 2.1929
+     - 2.1526
+     - 2.1164
+     - 0.755
+     - 0.820
+     - 1.920
+   * - 13
      - 28
-     - 2.1607
-     - 2.1214
-     - 2.0868
-     - 0.615
-     - 0.669
-     - 1.879
-   * - 7
+     - 2.1759
+     - 2.1366
+     - 2.1011
+     - 0.785
+     - 0.851
+     - 1.928
+   * - 13
      - 29
-     - 2.1433
-     - 2.1048
-     - 2.0709
-     - 0.602
-     - 0.654
-     - 1.876
-   * - 7
+     - 2.1580
+     - 2.1194
+     - 2.0848
+     - 0.769
+     - 0.833
+     - 1.923
+   * - 13
      - 30
-     - 2.1249
-     - 2.0872
-     - 2.0541
-     - 0.589
-     - 0.640
-     - 1.872
-   * - 7
+     - 2.1405
+     - 2.1027
+     - 2.0688
+     - 0.754
+     - 0.816
+     - 1.919
+   * - 13
      - 31
-     - 2.1104
-     - 2.0733
-     - 2.0408
-     - 0.579
+     - 2.1254
+     - 2.0882
+     - 2.0550
+     - 0.741
+     - 0.801
+     - 1.915
+   * - 12
+     - 0
+     - 2.9599
+     - 2.8645
+     - 2.7808
+     - 0.807
+     - 0.941
+     - 1.944
+   * - 12
+     - 1
+     - 2.9156
+     - 2.8241
+     - 2.7441
+     - 0.774
+     - 0.899
+     - 1.933
+   * - 12
+     - 2
+     - 2.8647
+     - 2.7775
+     - 2.7015
+     - 0.737
+     - 0.851
+     - 1.922
+   * - 12
+     - 3
+     - 2.8298
+     - 2.7455
+     - 2.6721
+     - 0.713
+     - 0.821
+     - 1.914
+   * - 12
+     - 4
+     - 2.7857
+     - 2.7060
+     - 2.6358
+     - 0.768
+     - 0.878
+     - 1.929
+   * - 12
+     - 5
+     - 2.7494
+     - 2.6725
+     - 2.6050
+     - 0.741
+     - 0.845
+     - 1.920
+   * - 12
+     - 6
+     - 2.7131
+     - 2.6389
+     - 2.5739
+     - 0.715
+     - 0.813
+     - 1.912
+   * - 12
+     - 7
+     - 2.6837
+     - 2.6116
+     - 2.5486
+     - 0.695
+     - 0.788
+     - 1.906
+   * - 12
+     - 8
+     - 2.6237
+     - 2.5551
+     - 2.4961
+     - 0.573
+     - 0.650
+     - 1.871
+   * - 12
+     - 9
+     - 2.5930
+     - 2.5266
+     - 2.4694
+     - 0.554
      - 0.628
-     - 1.869
+     - 1.866
+   * - 12
+     - 10
+     - 2.5572
+     - 2.4933
+     - 2.4383
+     - 0.532
+     - 0.602
+     - 1.859
+   * - 12
+     - 11
+     - 2.5323
+     - 2.4701
+     - 2.4165
+     - 0.518
+     - 0.585
+     - 1.855
+   * - 12
+     - 12
+     - 2.5081
+     - 2.4480
+     - 2.3959
+     - 0.573
+     - 0.643
+     - 1.870
+   * - 12
+     - 13
+     - 2.4814
+     - 2.4230
+     - 2.3725
+     - 0.556
+     - 0.623
+     - 1.865
+   * - 12
+     - 14
+     - 2.4545
+     - 2.3977
+     - 2.3487
+     - 0.539
+     - 0.604
+     - 1.860
+   * - 12
+     - 15
+     - 2.4324
+     - 2.3771
+     - 2.3292
+     - 0.526
+     - 0.588
+     - 1.856
+   * - 12
+     - 16
+     - 2.4023
+     - 2.3491
+     - 2.3029
+     - 0.565
+     - 0.628
+     - 1.867
+   * - 12
+     - 17
+     - 2.3781
+     - 2.3264
+     - 2.2814
+     - 0.549
+     - 0.610
+     - 1.862
+   * - 12
+     - 18
+     - 2.3508
+     - 2.3006
+     - 2.2570
+     - 0.531
+     - 0.589
+     - 1.857
+   * - 12
+     - 19
+     - 2.3309
+     - 2.2818
+     - 2.2392
+     - 0.519
+     - 0.575
+     - 1.854
+   * - 12
+     - 20
+     - 2.3077
+     - 2.2602
+     - 2.2188
+     - 0.559
+     - 0.617
+     - 1.865
+   * - 12
+     - 21
+     - 2.2863
+     - 2.2399
+     - 2.1995
+     - 0.545
+     - 0.601
+     - 1.861
+   * - 12
+     - 22
+     - 2.2655
+     - 2.2202
+     - 2.1808
+     - 0.532
+     - 0.586
+     - 1.857
+   * - 12
+     - 23
+     - 2.2476
+     - 2.2032
+     - 2.1647
+     - 0.521
+     - 0.573
+     - 1.853
+   * - 12
+     - 24
+     - 2.2477
+     - 2.2047
+     - 2.1661
+     - 0.761
+     - 0.830
+     - 1.922
+   * - 12
+     - 25
+     - 2.2280
+     - 2.1859
+     - 2.1482
+     - 0.745
+     - 0.811
+     - 1.917
+   * - 12
+     - 26
+     - 2.2057
+     - 2.1646
+     - 2.1280
+     - 0.726
+     - 0.789
+     - 1.911
+   * - 12
+     - 27
+     - 2.1893
+     - 2.1490
+     - 2.1130
+     - 0.713
+     - 0.774
+     - 1.907
+   * - 12
+     - 28
+     - 2.1724
+     - 2.1330
+     - 2.0978
+     - 0.741
+     - 0.803
+     - 1.915
+   * - 12
+     - 29
+     - 2.1545
+     - 2.1159
+     - 2.0815
+     - 0.726
+     - 0.786
+     - 1.911
+   * - 12
+     - 30
+     - 2.1371
+     - 2.0993
+     - 2.0656
+     - 0.711
+     - 0.770
+     - 1.907
+   * - 12
+     - 31
+     - 2.1220
+     - 2.0848
+     - 2.0518
+     - 0.699
+     - 0.756
+     - 1.903
 
 ss_hot
 ------
 
-ss_hot (band 9, AMP 13 trimmed, AMP 12 scan, 85 C)
+ss_hot (band 10, AMP 13 trimmed, AMP 12 scan, 85 C)
 
-At the scan code 32 of 32 bands oscillate, the least swing is 0.540 Vppd. At the trimmed code the swing runs from 0.577 to 0.795 Vppd, a ratio of 1.379 over every band and control voltage, and the drains peak at 1.907 V. Across the bands at one control voltage the greatest over least swing at the trimmed code is 1.262 at 0.3 V (band 0 over band 31), 1.205 at 0.9 V (band 0 over band 27), 1.167 at 1.5 V (band 0 over band 27).
+At the scan code 32 of 32 bands oscillate, the least swing is 0.526 Vppd. At the trimmed code the swing runs from 0.567 to 1.073 Vppd, a ratio of 1.890 over every band and control voltage, and the drains peak at 1.975 V. Across the bands at one control voltage the greatest over least swing at the trimmed code is 1.712 at 0.3 V (band 0 over band 23), 1.662 at 0.9 V (band 0 over band 23), 1.620 at 1.5 V (band 0 over band 19).
 
 .. list-table::
    :header-rows: 1
@@ -1087,513 +831,513 @@ At the scan code 32 of 32 bands oscillate, the least swing is 0.540 Vppd. At the
      - peak drain (V)
    * - 13
      - 0
-     - 2.9163
-     - 2.8108
-     - 2.7472
-     - 0.673
-     - 0.795
-     - 1.907
+     - 2.9420
+     - 2.8379
+     - 2.7724
+     - 0.919
+     - 1.073
+     - 1.975
    * - 13
      - 1
-     - 2.8739
-     - 2.7724
-     - 2.7114
-     - 0.642
-     - 0.756
-     - 1.897
+     - 2.8985
+     - 2.7982
+     - 2.7355
+     - 0.880
+     - 1.022
+     - 1.962
    * - 13
      - 2
-     - 2.8211
-     - 2.7244
-     - 2.6664
-     - 0.604
-     - 0.710
-     - 1.885
+     - 2.8483
+     - 2.7523
+     - 2.6927
+     - 0.835
+     - 0.966
+     - 1.948
    * - 13
      - 3
-     - 2.7876
-     - 2.6939
-     - 2.6377
-     - 0.581
-     - 0.682
-     - 1.877
+     - 2.8137
+     - 2.7206
+     - 2.6630
+     - 0.805
+     - 0.929
+     - 1.940
    * - 13
      - 4
-     - 2.7489
-     - 2.6599
-     - 2.6059
-     - 0.661
-     - 0.764
-     - 1.898
+     - 2.7712
+     - 2.6831
+     - 2.6278
+     - 0.868
+     - 0.993
+     - 1.956
    * - 13
      - 5
-     - 2.7136
-     - 2.6275
-     - 2.5754
-     - 0.634
-     - 0.732
-     - 1.890
+     - 2.7351
+     - 2.6497
+     - 2.5964
+     - 0.835
+     - 0.954
+     - 1.946
    * - 13
      - 6
-     - 2.6753
-     - 2.5923
-     - 2.5421
-     - 0.607
+     - 2.6989
+     - 2.6163
+     - 2.5649
+     - 0.804
+     - 0.916
+     - 1.937
+   * - 13
+     - 7
+     - 2.6694
+     - 2.5890
+     - 2.5391
+     - 0.779
+     - 0.886
+     - 1.929
+   * - 13
+     - 8
+     - 2.6077
+     - 2.5307
+     - 2.4839
+     - 0.638
+     - 0.727
+     - 1.889
+   * - 13
+     - 9
+     - 2.5767
+     - 2.5020
+     - 2.4567
+     - 0.615
      - 0.700
      - 1.882
    * - 13
-     - 7
-     - 2.6467
-     - 2.5659
-     - 2.5171
-     - 0.587
-     - 0.676
-     - 1.876
-   * - 13
-     - 8
-     - 2.6083
-     - 2.5314
-     - 2.4846
-     - 0.650
-     - 0.740
-     - 1.893
-   * - 13
-     - 9
-     - 2.5779
-     - 2.5033
-     - 2.4579
-     - 0.627
-     - 0.713
-     - 1.886
-   * - 13
      - 10
-     - 2.5397
-     - 2.4677
-     - 2.4242
-     - 0.599
-     - 0.680
-     - 1.877
+     - 2.5406
+     - 2.4684
+     - 2.4248
+     - 0.588
+     - 0.669
+     - 1.875
    * - 13
      - 11
-     - 2.5150
-     - 2.4448
-     - 2.4024
-     - 0.581
-     - 0.660
-     - 1.872
-   * - 13
-     - 12
-     - 2.4927
-     - 2.4248
-     - 2.3834
-     - 0.646
-     - 0.727
-     - 1.890
-   * - 13
-     - 13
-     - 2.4661
-     - 2.4000
-     - 2.3598
-     - 0.626
-     - 0.704
-     - 1.884
-   * - 13
-     - 14
-     - 2.4370
-     - 2.3728
-     - 2.3338
-     - 0.605
-     - 0.679
-     - 1.878
-   * - 13
-     - 15
-     - 2.4151
-     - 2.3523
-     - 2.3142
-     - 0.589
-     - 0.661
-     - 1.873
-   * - 13
-     - 16
-     - 2.3864
-     - 2.3260
-     - 2.2891
-     - 0.634
-     - 0.707
-     - 1.885
-   * - 13
-     - 17
-     - 2.3622
-     - 2.3032
-     - 2.2673
-     - 0.616
-     - 0.685
-     - 1.880
-   * - 13
-     - 18
-     - 2.3326
-     - 2.2755
-     - 2.2407
-     - 0.593
-     - 0.660
-     - 1.873
-   * - 13
-     - 19
-     - 2.3127
-     - 2.2568
-     - 2.2228
-     - 0.579
-     - 0.643
+     - 2.5154
+     - 2.4450
+     - 2.4025
+     - 0.571
+     - 0.648
      - 1.869
    * - 13
-     - 20
-     - 2.2904
-     - 2.2362
-     - 2.2031
-     - 0.626
+     - 12
+     - 2.4923
+     - 2.4242
+     - 2.3828
+     - 0.634
+     - 0.715
+     - 1.886
+   * - 13
+     - 13
+     - 2.4651
+     - 2.3990
+     - 2.3587
+     - 0.614
      - 0.691
      - 1.881
    * - 13
-     - 21
-     - 2.2689
-     - 2.2160
-     - 2.1837
-     - 0.609
-     - 0.673
-     - 1.877
-   * - 13
-     - 22
-     - 2.2462
-     - 2.1945
-     - 2.1631
-     - 0.593
-     - 0.653
-     - 1.872
-   * - 13
-     - 23
-     - 2.2282
-     - 2.1776
-     - 2.1468
-     - 0.579
-     - 0.638
-     - 1.868
-   * - 13
-     - 24
-     - 2.2098
-     - 2.1606
-     - 2.1305
-     - 0.622
-     - 0.682
-     - 1.879
-   * - 13
-     - 25
-     - 2.1902
-     - 2.1420
-     - 2.1126
-     - 0.607
-     - 0.665
+     - 14
+     - 2.4378
+     - 2.3734
+     - 2.3343
+     - 0.594
+     - 0.668
      - 1.875
    * - 13
-     - 26
-     - 2.1662
-     - 2.1193
-     - 2.0908
-     - 0.589
-     - 0.645
+     - 15
+     - 2.4153
+     - 2.3524
+     - 2.3142
+     - 0.578
+     - 0.649
      - 1.870
    * - 13
-     - 27
-     - 2.1500
-     - 2.1040
-     - 2.0760
-     - 0.577
+     - 16
+     - 2.3856
+     - 2.3251
+     - 2.2882
+     - 0.622
+     - 0.693
+     - 1.881
+   * - 13
+     - 17
+     - 2.3609
+     - 2.3019
+     - 2.2660
+     - 0.603
+     - 0.672
+     - 1.876
+   * - 13
+     - 18
+     - 2.3330
+     - 2.2757
+     - 2.2409
+     - 0.582
+     - 0.648
+     - 1.870
+   * - 13
+     - 19
+     - 2.3126
+     - 2.2565
+     - 2.2226
+     - 0.567
      - 0.631
      - 1.866
    * - 13
+     - 20
+     - 2.2897
+     - 2.2354
+     - 2.2023
+     - 0.613
+     - 0.678
+     - 1.878
+   * - 13
+     - 21
+     - 2.2677
+     - 2.2147
+     - 2.1825
+     - 0.597
+     - 0.659
+     - 1.873
+   * - 13
+     - 22
+     - 2.2464
+     - 2.1947
+     - 2.1632
+     - 0.581
+     - 0.641
+     - 1.868
+   * - 13
+     - 23
+     - 2.2280
+     - 2.1773
+     - 2.1465
+     - 0.568
+     - 0.626
+     - 1.865
+   * - 13
+     - 24
+     - 2.2300
+     - 2.1807
+     - 2.1496
+     - 0.838
+     - 0.912
+     - 1.939
+   * - 13
+     - 25
+     - 2.2096
+     - 2.1614
+     - 2.1311
+     - 0.819
+     - 0.890
+     - 1.934
+   * - 13
+     - 26
+     - 2.1867
+     - 2.1396
+     - 2.1102
+     - 0.797
+     - 0.866
+     - 1.927
+   * - 13
+     - 27
+     - 2.1698
+     - 2.1235
+     - 2.0947
+     - 0.783
+     - 0.849
+     - 1.923
+   * - 13
      - 28
-     - 2.1351
-     - 2.0901
-     - 2.0627
-     - 0.619
-     - 0.674
-     - 1.877
+     - 2.1524
+     - 2.1073
+     - 2.0791
+     - 0.814
+     - 0.880
+     - 1.931
    * - 13
      - 29
-     - 2.1174
-     - 2.0733
-     - 2.0464
-     - 0.605
-     - 0.658
-     - 1.873
+     - 2.1340
+     - 2.0898
+     - 2.0622
+     - 0.797
+     - 0.861
+     - 1.926
    * - 13
      - 30
-     - 2.0985
-     - 2.0554
-     - 2.0292
-     - 0.591
-     - 0.643
-     - 1.869
+     - 2.1161
+     - 2.0728
+     - 2.0458
+     - 0.781
+     - 0.843
+     - 1.921
    * - 13
      - 31
-     - 2.0836
-     - 2.0413
-     - 2.0156
-     - 0.579
-     - 0.630
-     - 1.866
+     - 2.1006
+     - 2.0581
+     - 2.0316
+     - 0.767
+     - 0.828
+     - 1.917
    * - 12
      - 0
-     - 2.9114
-     - 2.8058
-     - 2.7424
-     - 0.628
-     - 0.746
-     - 1.903
+     - 2.9365
+     - 2.8319
+     - 2.7668
+     - 0.861
+     - 1.006
+     - 1.958
    * - 12
      - 1
-     - 2.8691
-     - 2.7675
-     - 2.7067
-     - 0.598
-     - 0.708
-     - 1.893
+     - 2.8930
+     - 2.7923
+     - 2.7300
+     - 0.823
+     - 0.958
+     - 1.946
    * - 12
      - 2
-     - 2.8163
-     - 2.7195
-     - 2.6618
-     - 0.562
-     - 0.664
-     - 1.880
+     - 2.8428
+     - 2.7466
+     - 2.6873
+     - 0.780
+     - 0.905
+     - 1.933
    * - 12
      - 3
-     - 2.7829
-     - 2.6891
-     - 2.6332
-     - 0.540
-     - 0.637
-     - 1.872
+     - 2.8083
+     - 2.7149
+     - 2.6576
+     - 0.752
+     - 0.871
+     - 1.925
    * - 12
      - 4
-     - 2.7441
-     - 2.6549
-     - 2.6012
-     - 0.617
-     - 0.716
-     - 1.893
+     - 2.7658
+     - 2.6774
+     - 2.6224
+     - 0.812
+     - 0.932
+     - 1.940
    * - 12
      - 5
-     - 2.7089
-     - 2.6227
-     - 2.5708
-     - 0.592
-     - 0.686
-     - 1.885
+     - 2.7298
+     - 2.6441
+     - 2.5912
+     - 0.782
+     - 0.894
+     - 1.931
    * - 12
      - 6
-     - 2.6707
-     - 2.5875
-     - 2.5375
-     - 0.566
-     - 0.655
-     - 1.876
+     - 2.6936
+     - 2.6108
+     - 2.5597
+     - 0.752
+     - 0.859
+     - 1.922
    * - 12
      - 7
-     - 2.6421
-     - 2.5612
-     - 2.5126
-     - 0.546
-     - 0.632
-     - 1.870
+     - 2.6641
+     - 2.5835
+     - 2.5339
+     - 0.729
+     - 0.830
+     - 1.915
    * - 12
      - 8
-     - 2.6036
-     - 2.5266
-     - 2.4800
-     - 0.608
-     - 0.694
-     - 1.887
-   * - 12
-     - 9
-     - 2.5732
-     - 2.4985
-     - 2.4534
-     - 0.586
-     - 0.668
-     - 1.880
-   * - 12
-     - 10
-     - 2.5351
-     - 2.4631
-     - 2.4197
-     - 0.558
-     - 0.637
-     - 1.871
-   * - 12
-     - 11
-     - 2.5105
-     - 2.4402
-     - 2.3979
-     - 0.541
-     - 0.617
-     - 1.866
-   * - 12
-     - 12
-     - 2.4881
-     - 2.4202
-     - 2.3789
-     - 0.605
-     - 0.683
-     - 1.883
-   * - 12
-     - 13
-     - 2.4616
-     - 2.3954
-     - 2.3554
-     - 0.585
-     - 0.660
+     - 2.6026
+     - 2.5255
+     - 2.4790
+     - 0.593
+     - 0.678
      - 1.877
    * - 12
+     - 9
+     - 2.5717
+     - 2.4968
+     - 2.4517
+     - 0.571
+     - 0.652
+     - 1.870
+   * - 12
+     - 10
+     - 2.5356
+     - 2.4634
+     - 2.4199
+     - 0.545
+     - 0.622
+     - 1.863
+   * - 12
+     - 11
+     - 2.5104
+     - 2.4400
+     - 2.3977
+     - 0.528
+     - 0.603
+     - 1.858
+   * - 12
+     - 12
+     - 2.4872
+     - 2.4192
+     - 2.3780
+     - 0.590
+     - 0.667
+     - 1.874
+   * - 12
+     - 13
+     - 2.4602
+     - 2.3940
+     - 2.3539
+     - 0.571
+     - 0.644
+     - 1.869
+   * - 12
      - 14
-     - 2.4325
-     - 2.3683
-     - 2.3294
-     - 0.565
-     - 0.636
-     - 1.871
+     - 2.4329
+     - 2.3685
+     - 2.3295
+     - 0.551
+     - 0.622
+     - 1.863
    * - 12
      - 15
-     - 2.4106
-     - 2.3478
-     - 2.3099
-     - 0.549
-     - 0.619
-     - 1.866
+     - 2.4105
+     - 2.3475
+     - 2.3095
+     - 0.536
+     - 0.604
+     - 1.859
    * - 12
      - 16
-     - 2.3819
-     - 2.3215
-     - 2.2848
-     - 0.594
-     - 0.664
-     - 1.878
+     - 2.3808
+     - 2.3203
+     - 2.2835
+     - 0.578
+     - 0.647
+     - 1.870
    * - 12
      - 17
-     - 2.3578
-     - 2.2988
-     - 2.2631
-     - 0.576
-     - 0.643
-     - 1.873
+     - 2.3561
+     - 2.2971
+     - 2.2614
+     - 0.560
+     - 0.627
+     - 1.864
    * - 12
      - 18
      - 2.3283
-     - 2.2711
-     - 2.2365
-     - 0.554
-     - 0.619
-     - 1.866
+     - 2.2710
+     - 2.2364
+     - 0.540
+     - 0.604
+     - 1.859
    * - 12
      - 19
-     - 2.3084
-     - 2.2525
-     - 2.2187
-     - 0.540
-     - 0.603
-     - 1.862
+     - 2.3079
+     - 2.2519
+     - 2.2181
+     - 0.526
+     - 0.588
+     - 1.855
    * - 12
      - 20
-     - 2.2862
-     - 2.2320
-     - 2.1991
-     - 0.587
-     - 0.650
-     - 1.874
+     - 2.2851
+     - 2.2309
+     - 2.1979
+     - 0.571
+     - 0.633
+     - 1.866
    * - 12
      - 21
-     - 2.2647
-     - 2.2118
-     - 2.1797
-     - 0.571
-     - 0.632
-     - 1.869
+     - 2.2632
+     - 2.2102
+     - 2.1782
+     - 0.555
+     - 0.615
+     - 1.862
    * - 12
      - 22
      - 2.2420
-     - 2.1904
-     - 2.1592
-     - 0.554
-     - 0.613
-     - 1.864
+     - 2.1902
+     - 2.1589
+     - 0.540
+     - 0.598
+     - 1.857
    * - 12
      - 23
-     - 2.2241
-     - 2.1736
-     - 2.1429
-     - 0.542
-     - 0.599
-     - 1.861
+     - 2.2237
+     - 2.1730
+     - 2.1423
+     - 0.527
+     - 0.584
+     - 1.854
    * - 12
      - 24
-     - 2.2058
-     - 2.1566
-     - 2.1266
-     - 0.584
-     - 0.642
-     - 1.872
+     - 2.2259
+     - 2.1765
+     - 2.1457
+     - 0.789
+     - 0.859
+     - 1.925
    * - 12
      - 25
-     - 2.1863
-     - 2.1381
-     - 2.1088
-     - 0.569
-     - 0.625
-     - 1.867
+     - 2.2056
+     - 2.1573
+     - 2.1273
+     - 0.771
+     - 0.839
+     - 1.920
    * - 12
      - 26
-     - 2.1623
-     - 2.1155
-     - 2.0871
-     - 0.551
-     - 0.606
-     - 1.862
+     - 2.1827
+     - 2.1356
+     - 2.1064
+     - 0.750
+     - 0.816
+     - 1.914
    * - 12
      - 27
-     - 2.1461
-     - 2.1002
-     - 2.0723
-     - 0.540
-     - 0.592
-     - 1.859
+     - 2.1659
+     - 2.1197
+     - 2.0910
+     - 0.736
+     - 0.799
+     - 1.910
    * - 12
      - 28
-     - 2.1314
-     - 2.0864
-     - 2.0591
-     - 0.581
-     - 0.634
-     - 1.869
+     - 2.1487
+     - 2.1035
+     - 2.0755
+     - 0.766
+     - 0.830
+     - 1.918
    * - 12
      - 29
-     - 2.1137
-     - 2.0697
-     - 2.0429
-     - 0.567
-     - 0.619
-     - 1.865
+     - 2.1303
+     - 2.0861
+     - 2.0587
+     - 0.750
+     - 0.812
+     - 1.913
    * - 12
      - 30
-     - 2.0949
-     - 2.0518
-     - 2.0257
-     - 0.553
-     - 0.604
-     - 1.861
+     - 2.1124
+     - 2.0692
+     - 2.0424
+     - 0.735
+     - 0.794
+     - 1.909
    * - 12
      - 31
-     - 2.0801
-     - 2.0378
-     - 2.0122
-     - 0.543
-     - 0.592
-     - 1.858
+     - 2.0970
+     - 2.0545
+     - 2.0282
+     - 0.722
+     - 0.780
+     - 1.905

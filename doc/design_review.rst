@@ -35,16 +35,15 @@ trim as a product; this table holds those closed so far.
    * - R3
      - With a fixed tail, band 0 swings near twice band 31.
      - high
-     - BAND[4:2] steps the tail's reference mirror in the core (56 + 8 g uA for g = BAND[4:2]). A steeper
-       weighting (48 + 20 BAND2 + 24 BAND3 + 44 BAND4 uA) lifted band 31's start-up loop gain at ss with 85 C
-       from 1.79 to 2.05 but took the tail from bands 0-3 (band 0 at 0.41 Vppd at tt) and was not kept
-       (``doc/failures.rst``).
-     - ``make bands`` runs all 32 bands at the band-scan and the trimmed AMP code at ff_hot, ss_cold and ss with
-       1.71 V, 85 C and R/C high (``doc/bands.rst``). Across the bands at one control voltage, greatest over least
-       amplitude at the trimmed code is at most 1.262 (ss with 85 C, 0.3 V), against the plan's 1.3. Taken over the
-       whole control range as well, the ratio is up to 1.379, because each band's own swing also falls by up to 18%
-       from 0.3 to 1.5 V. Only the chosen band's swing is a row of the specification; it is met at the three
-       corners and missed at two crossings (listed in signoff/pending).
+     - BAND[4:2] steps the tail's reference mirror in the core (56 + 8 g uA for g = BAND[4:2]), and two segments
+       decoded from BAND[4:3] add 16 uA at bands 0 to 7 and 32 uA at bands 24 to 31 for their start-up loop gain at
+       85 C (T14). That gain needs more current than an equal swing: at the held codes bands 0 to 7 and 24 to 31
+       swing more than the middle bands.
+     - Partly open. ``make bands`` (on ead7ebd) runs all 32 bands at the band-scan and the trimmed AMP code at
+       ff_hot, ss_cold and ss with 1.71 V, 85 C and R/C high (``doc/bands.rst``). Across the bands at one control
+       voltage, greatest over least amplitude at the held code is 1.57 to 1.71 (band 24 over band 11 at ff_hot, band
+       0 over band 23 at ss), against the plan's 1.3; before the decoded segments it was at most 1.262. Only the
+       chosen band's swing is a row of the specification; it is met at the three corners and at every crossing.
        The trimmed bench prints bands 0, 15, 16 and 31 at every corner of each CI run.
    * - R4
      - The varactor's knee sits near the 0.9 V trim point, so the nearest band may not reach 2.5 GHz.

@@ -164,7 +164,12 @@ the trim uses AMP 1 to 13. The band scan drives the core's devices to 2.129 V at
 1.89 V, 85 C, R/C high for the time of the scan (printed, no row): at one code bands 0 to 7 and 24 to 31 swing about
 1.3 times the middle bands, which their start-up gain at 85 C needs.
 
-BANDS_TEXT
+`make bands` on commit ead7ebd held the codes trimmed at 27 C and ran all 32 bands at the scan code and the held
+code at ff_hot, ss_cold and ss with 1.71 V, 85 C and R/C high (`doc/bands.rst`). Every band oscillates at the scan
+code, with at least 0.475 Vppd. Across the bands at one control voltage the greatest over least swing at the held
+code is 1.57 to 1.71, against the plan's 1.3: the segments that keep the start-up loop gain of bands 0 to 7 and 24
+to 31 at 2 or more at 85 C make those bands swing more than the middle ones, up to 1.07 Vppd at band 0 at ss with
+85 C. The drains peak at 2.107 V at ff_hot, at band 24.
 
 ## The drawn core
 
