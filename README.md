@@ -170,7 +170,7 @@ code, with at least 0.475 Vppd. Across the bands at one control voltage the grea
 code is 1.57 to 1.71, against the plan's 1.3: the segments that keep the start-up loop gain of bands 0 to 7 and 24
 to 31 at 2 or more at 85 C make those bands swing more than the middle ones, up to 1.07 Vppd at band 0 at ss with
 85 C. The drains peak at 2.107 V at ff_hot, at band 24 and 0.3 V, above the 2.1 V that the specification holds at the
-trimmed codes (the held band peaks at 2.042 V there).
+trimmed codes (the stress row reads 2.042 V at the held codes there).
 
 ## The drawn core
 
