@@ -1,7 +1,7 @@
 lovat-tank datasheet
 ====================
 
-Written by ``make datasheet`` (``lovat/datasheet.py``) from the whole signoff run of .ci/run on a fresh clone of commit 61d10c5, two cores, 2026-12-25; do not edit by hand.
+Written by ``make datasheet`` (``lovat/datasheet.py``) from the whole CI run on commit 3ba4fe7 (2026-12-26); do not edit by hand.
 
 lovat-tank is a 2.5 GHz LC VCO for the clock multiplier of a 2.5 Gb/s optical transceiver, on SKY130 at 1.71 to 1.89 V and 0 to 85 C. A 3 nH centre-tapped coil resonates with a 5-bit switched MIM bank and an inversion-mode PMOS varactor. An NMOS cross-coupled pair with a trimmed tail keeps it oscillating. A self-biased buffer and a TSPC divide-by-16 give CK_OUT and CK_DIV. In test mode a counter reads CK_DIV against the tester's reference and a peak detector drives the DET pin, so that the tester can choose the band and amplitude codes.
 
@@ -22,7 +22,7 @@ Pins
      - 
    * - IBIAS
      - input
-     - 20 uA bias current into the core's reference diode
+     - bias current into the core's reference diode: 20 uA at 27 C, rising 0.5 %/K (17.3 uA at 0 C, 25.8 uA at 85 C), so that the tail follows the coil's loss
    * - EN
      - input
      - oscillator enable, active high
@@ -75,82 +75,82 @@ Each figure is the worst case that the named run measured at each corner (over t
      - from
    * - amplitude reaches 90% of its final value after enable, bands 0 and 31, control at 0.3 and 1.5 V
      - at most 100
-     - 11.18 (tt, 1.8 V, 27 C); 11.18 (ss, 1.71 V, 0 C, R/C high); 11.66 (ff, 1.89 V, 85 C, R/C low)
+     - 7.9 (tt, 1.8 V, 27 C); 9.08 (ss, 1.71 V, 0 C, R/C high); 9.93 (ff, 1.89 V, 85 C, R/C low)
      - ns
      - extracted
    * - highest frequency of bands 0 and 31 over the control range 0.3 to 1.5 V
      - at least 2.70
-     - 2.96 (tt, 1.8 V, 27 C); 2.943 (ss, 1.71 V, 0 C, R/C high); 2.984 (ff, 1.89 V, 85 C, R/C low)
+     - 2.979 (tt, 1.8 V, 27 C); 2.965 (ss, 1.71 V, 0 C, R/C high); 2.991 (ff, 1.89 V, 85 C, R/C low)
      - GHz
      - extracted
    * - lowest frequency of bands 0 and 31 over the control range 0.3 to 1.5 V
      - at most 2.30
-     - 2.122 (tt, 1.8 V, 27 C); 2.041 (ss, 1.71 V, 0 C, R/C high); 2.208 (ff, 1.89 V, 85 C, R/C low)
+     - 2.136 (tt, 1.8 V, 27 C); 2.055 (ss, 1.71 V, 0 C, R/C high); 2.214 (ff, 1.89 V, 85 C, R/C low)
      - GHz
      - extracted
    * - overlap of bands 15 and 16 as a share of the larger of their two control ranges
      - at least 30
-     - 73.15 (tt, 1.8 V, 27 C); 71.58 (ss, 1.71 V, 0 C, R/C high); 73.97 (ff, 1.89 V, 85 C, R/C low)
+     - 72.36 (tt, 1.8 V, 27 C); 70.88 (ss, 1.71 V, 0 C, R/C high); 73.2 (ff, 1.89 V, 85 C, R/C low)
      - %
      - extracted
    * - least overlap of any two adjacent bands, as a share of the larger of their two control ranges
      - at least 30
-     - 71.18 (tt, 1.8 V, 27 C); 68.75 (ss, 1.71 V, 0 C, R/C high); 72.82 (ff, 1.89 V, 85 C, R/C low)
+     - 61.82 (tt, 1.8 V, 27 C); 59.14 (ss, 1.71 V, 0 C, R/C high); 63.67 (ff, 1.89 V, 85 C, R/C low)
      - %
      - model
    * - least overlap of any two adjacent bands
      - at least 30
-     - 71.12 (tt, 1.8 V, 27 C, worst of 10)
+     - 61.62 (tt, 1.8 V, 27 C, worst of 10)
      - %
      - model, bank block simulated with mismatch
    * - least differential peak-to-peak amplitude at the trimmed codes, control 0.3 to 1.5 V
      - at least 0.48
-     - 0.5819 (tt, 1.8 V, 27 C); 0.5967 (ss, 1.71 V, 0 C, R/C high); 0.6227 (ff, 1.89 V, 85 C, R/C low)
+     - 0.5701 (tt, 1.8 V, 27 C); 0.5705 (ss, 1.71 V, 0 C, R/C high); 0.5443 (ff, 1.89 V, 85 C, R/C low)
      - Vppd
      - extracted
    * - largest differential peak-to-peak amplitude at the trimmed codes, control 0.3 to 1.5 V
      - at most 0.72
-     - 0.6517 (tt, 1.8 V, 27 C); 0.6717 (ss, 1.71 V, 0 C, R/C high); 0.6934 (ff, 1.89 V, 85 C, R/C low)
+     - 0.6404 (tt, 1.8 V, 27 C); 0.6432 (ss, 1.71 V, 0 C, R/C high); 0.6084 (ff, 1.89 V, 85 C, R/C low)
      - Vppd
      - extracted
    * - largest voltage across any two terminals of any core device, start-up included
      - at most 2.1
-     - 2.068 (ff, 1.89 V, 85 C, R/C low)
+     - 2.042 (ff, 1.89 V, 85 C, R/C low)
      - V
      - extracted
    * - all five blocks and the bias input, at the trimmed codes
      - at most 12
-     - 4.463 (tt, 1.8 V, 27 C)
+     - 4.396 (tt, 1.8 V, 27 C)
      - mW
      - transistors
    * - largest frequency error at bands 0, 15, 16 and 31, control at 0.3 and 1.5 V
      - at most 0.5
-     - 0.126 (tt, 1.8 V, 27 C); 0.082 (ss, 1.71 V, 0 C, R/C high); 0.115 (ff, 1.89 V, 85 C, R/C low)
+     - 0.192 (tt, 1.8 V, 27 C); 0.197 (ss, 1.71 V, 0 C, R/C high); 0.197 (ff, 1.89 V, 85 C, R/C low)
      - %
      - model against extracted transistors
    * - test-pin reading converted by the detector's stated transfer, against the true differential amplitude, 5 pF tester load
      - at most 10
-     - 1.208 (tt, 1.8 V, 27 C, worst of 6); 2.745 (ss, 1.71 V, 0 C, R/C high, worst of 6); 3.233 (ff, 1.89 V, 85 C, R/C low, worst of 6)
+     - 1.916 (tt, 1.8 V, 27 C, worst of 6); 1.699 (ss, 1.71 V, 0 C, R/C high, worst of 6); 4.492 (ff, 1.89 V, 85 C, R/C low, worst of 6)
      - %
      - schematic
    * - detector error at both ends of its range
      - at most 10
-     - 5.807 (tt, 1.8 V, 27 C, worst of 20)
+     - 4.862 (tt, 1.8 V, 27 C, worst of 20)
      - %
      - schematic with mismatch
    * - counter reading over the shortest window against the tank frequency divided by 16
      - at most 1
-     - 0.3513 (tt, 1.8 V, 27 C)
+     - 0.4677 (tt, 1.8 V, 27 C)
      - counts
      - transistors
    * - counter reading over the shortest window against the tank frequency divided by 16
      - at most 1
-     - 0.3513 (tt, 1.8 V, 27 C); 0.1217 (ss, 1.71 V, 0 C, R/C high); 0.06757 (ff, 1.89 V, 85 C, R/C low)
+     - 0.4677 (tt, 1.8 V, 27 C); 0.05238 (ss, 1.71 V, 0 C, R/C high); 0.04882 (ff, 1.89 V, 85 C, R/C low)
      - counts
      - transistors
    * - phase margin of the detector's output amplifier into the 5 pF tester load
      - at least 60
-     - 74.02 (tt, 1.8 V, 27 C); 81.39 (ss, 1.71 V, 0 C, R/C high); 65.08 (ff, 1.89 V, 85 C, R/C low)
+     - 75.06 (tt, 1.8 V, 27 C); 80.84 (ss, 1.71 V, 0 C, R/C high); 69.18 (ff, 1.89 V, 85 C, R/C low)
      - deg
      - schematic
    * - the self-biased buffer reaches its bias and switches rail to rail after the supply ramps
@@ -185,74 +185,154 @@ Each figure is the worst case that the named run measured at each corner (over t
      - detailed-route violations of the counter
    * - estimate from .noise and the model at 1 MHz offset; ngspice has no periodic noise analysis
      - at most -102 (stretch)
-     - -117.5 (tt, 1.8 V, 27 C)
+     - -117.2 (tt, 1.8 V, 27 C)
      - dBc/Hz
      - estimate from .noise and the model at 1 MHz offset; ngspice has no periodic noise analysis
    * - largest over smallest KVCO of the bands centred within 2.30 to 2.70 GHz
      - at most 2.0 (stretch)
-     - 1.545 (tt, 1.8 V, 27 C)
+     - 1.557 (tt, 1.8 V, 27 C)
      - 
      - model
    * - last time DET is more than 1 mV from its final value, swing applied at 0 ns, 5 pF load
      - at most 100
-     - 59.11 (tt, 1.8 V, 27 C, worst of 2); 87.93 (ss, 1.71 V, 0 C, R/C high, worst of 2); 60.55 (ff, 1.89 V, 85 C, R/C low, worst of 2)
+     - 64.28 (tt, 1.8 V, 27 C, worst of 2); 75.55 (ss, 1.71 V, 0 C, R/C high, worst of 2); 58.07 (ff, 1.89 V, 85 C, R/C low, worst of 2)
      - ns
      - schematic
    * - least of f(0.3 V) - f(0.9 V) and f(0.9 V) - f(1.5 V) of the chosen band, as a share of the local band step
      - at least 1.2
-     - 2.123 (tt, 1.8 V, 27 C); 1.902 (ss, 1.71 V, 0 C, R/C high); 2.058 (ff, 1.89 V, 85 C, R/C low)
+     - 2.365 (tt, 1.8 V, 27 C); 1.948 (ss, 1.71 V, 0 C, R/C high); 1.824 (ff, 1.89 V, 85 C, R/C low)
      - 
      - transistors
    * - the chosen band's neighbours at 0.9 V bracket 2.5 GHz
      - at least 0
-     - 12.39 (tt, 1.8 V, 27 C); 24.35 (ss, 1.71 V, 0 C, R/C high); 11.89 (ff, 1.89 V, 85 C, R/C low)
+     - 12.44 (tt, 1.8 V, 27 C); 25.7 (ss, 1.71 V, 0 C, R/C high); 4.05 (ff, 1.89 V, 85 C, R/C low)
      - MHz
      - transistors
    * - the chosen band reaches 2.5 GHz within 0.3 to 1.5 V
      - at least 0
-     - 49.68 (tt, 1.8 V, 27 C); 56.86 (ss, 1.71 V, 0 C, R/C high); 29.71 (ff, 1.89 V, 85 C, R/C low)
+     - 41.04 (tt, 1.8 V, 27 C); 57.65 (ss, 1.71 V, 0 C, R/C high); 37.58 (ff, 1.89 V, 85 C, R/C low)
      - MHz
      - transistors
    * - the AMP code that the trim chooses
      - at most 13
-     - 4 (tt, 1.8 V, 27 C); 7 (ss, 1.71 V, 0 C, R/C high); 4 (ff, 1.89 V, 85 C, R/C low)
+     - 7 (tt, 1.8 V, 27 C); 13 (ss, 1.71 V, 0 C, R/C high); 1 (ff, 1.89 V, 85 C, R/C low)
      - 
      - transistors
-   * - least differential amplitude at the trimmed codes, control 0.3 to 1.5 V, ss, 1.71 V, 85 C, R/C high
+   * - least differential amplitude at the codes trimmed on the model at 27 C, control 0.3 to 1.5 V, held at ss, 1.71 V, 85 C, R/C high
      - at least 0.48
-     - 0.6266 (ss, 1.71 V, 85 C, R/C high)
+     - 0.5883 (ss, 1.71 V, 85 C, R/C high, tested at 27 C)
      - Vppd
      - extracted
-   * - largest differential amplitude at the trimmed codes, control 0.3 to 1.5 V, ss, 1.71 V, 85 C, R/C high
+   * - largest differential amplitude at the codes trimmed on the model at 27 C, control 0.3 to 1.5 V, held at ss, 1.71 V, 85 C, R/C high
      - at most 0.72
-     - 0.7125 (ss, 1.71 V, 85 C, R/C high)
+     - 0.6689 (ss, 1.71 V, 85 C, R/C high, tested at 27 C)
      - Vppd
      - extracted
-   * - the AMP code that the trim chooses at ss, 1.71 V, 85 C, R/C high
+   * - the AMP code that the trim chooses at 27 C for ss, 1.71 V, R/C high, whose transistors the rows above hold at 85 C
      - at most 13
-     - 13 (ss, 1.71 V, 85 C, R/C high)
+     - 13 (ss, 1.71 V, 85 C, R/C high, tested at 27 C)
      - 
-     - transistors
-   * - room on each side of f(0.9 V) of the chosen band in local band steps, at ss, 1.71 V, 85 C, R/C high
+     - model
+   * - room on each side of f(0.9 V) of the band trimmed on the model at 27 C, in local band steps, held at ss, 1.71 V, 85 C, R/C high
      - at least 1.2
-     - 1.425 (ss, 1.71 V, 85 C, R/C high)
+     - 1.531 (ss, 1.71 V, 85 C, R/C high, tested at 27 C)
      - 
-     - transistors
-   * - least differential amplitude at the trimmed codes, control 0.3 to 1.5 V, ff, 1.71 V, 85 C, R/C low
+     - extracted
+   * - least differential amplitude at the codes trimmed on the model at 27 C, control 0.3 to 1.5 V, held at ff, 1.71 V, 85 C, R/C low
      - at least 0.48
-     - 0.6511 (ff, 1.71 V, 85 C, R/C low)
+     - 0.5534 (ff, 1.71 V, 85 C, R/C low, tested at 27 C)
      - Vppd
      - extracted
-   * - largest differential amplitude at the trimmed codes, control 0.3 to 1.5 V, ff, 1.71 V, 85 C, R/C low
+   * - largest differential amplitude at the codes trimmed on the model at 27 C, control 0.3 to 1.5 V, held at ff, 1.71 V, 85 C, R/C low
      - at most 0.72
-     - 0.7229 (ff, 1.71 V, 85 C, R/C low)
+     - 0.6172 (ff, 1.71 V, 85 C, R/C low, tested at 27 C)
      - Vppd
+     - extracted
+   * - least differential amplitude at the held codes, control 0.3 to 1.5 V, trimmed on the model at 85 C and held at ss, 1.71 V, 0 C, R/C high
+     - at least 0.48
+     - 0.5705 (ss, 1.71 V, 0 C, R/C high, tested at 85 C)
+     - Vppd
+     - extracted
+   * - largest differential amplitude at the held codes, control 0.3 to 1.5 V, trimmed on the model at 85 C and held at ss, 1.71 V, 0 C, R/C high
+     - at most 0.72
+     - 0.6432 (ss, 1.71 V, 0 C, R/C high, tested at 85 C)
+     - Vppd
+     - extracted
+   * - the held band reaches 2.5 GHz within 0.3 to 1.5 V, trimmed on the model at 85 C and held at ss, 1.71 V, 0 C, R/C high
+     - at least 0
+     - 57.65 (ss, 1.71 V, 0 C, R/C high, tested at 85 C)
+     - MHz
+     - extracted
+   * - the AMP code that the trim chooses at ss, 1.71 V, 85 C, R/C high (the run of the rows above)
+     - at most 13
+     - 13 (ss, 1.71 V, 0 C, R/C high, tested at 85 C)
+     - 
+     - model
+   * - least differential amplitude at the held codes, control 0.3 to 1.5 V, trimmed on the model at 85 C and held at ff, 1.89 V, 0 C, R/C low
+     - at least 0.48
+     - 0.5933 (ff, 1.89 V, 0 C, R/C low, tested at 85 C)
+     - Vppd
+     - extracted
+   * - largest differential amplitude at the held codes, control 0.3 to 1.5 V, trimmed on the model at 85 C and held at ff, 1.89 V, 0 C, R/C low
+     - at most 0.72
+     - 0.6549 (ff, 1.89 V, 0 C, R/C low, tested at 85 C)
+     - Vppd
+     - extracted
+   * - the held band reaches 2.5 GHz within 0.3 to 1.5 V, trimmed on the model at 85 C and held at ff, 1.89 V, 0 C, R/C low
+     - at least 0
+     - 38.75 (ff, 1.89 V, 0 C, R/C low, tested at 85 C)
+     - MHz
      - extracted
    * - last time DET is more than 1 mV from its final value, 5 pF load, ss, 1.71 V, 85 C, R/C high
      - at most 100
-     - 97.78 (ss, 1.71 V, 85 C, R/C high, worst of 2)
+     - 83.83 (ss, 1.71 V, 85 C, R/C high, worst of 2)
      - ns
      - schematic
+   * - 1 - G_on / G_off of the tank at bands 0 and 31 at the held AMP code (7 at tt)
+     - at least 2
+     - 2.425 (tt, 1.8 V, 27 C, worst of 2)
+     - 
+     - extracted
+   * - as startup_gain_tt, at ss_cold's held code 13
+     - at least 2
+     - 2.561 (ss, 1.71 V, 0 C, R/C high, worst of 2)
+     - 
+     - extracted
+   * - as startup_gain_tt, at ff_hot's held code 1
+     - at least 2
+     - 2.128 (ff, 1.89 V, 85 C, R/C low, worst of 2)
+     - 
+     - extracted
+   * - as startup_gain_tt, at ss with 1.71 V, 85 C and R/C high, which holds ss_cold's code 13 trimmed at 27 C
+     - at least 2
+     - 2.194 (ss, 1.71 V, 85 C, R/C high, worst of 2)
+     - 
+     - extracted
+   * - swing at 85 C over swing at 0 C of the core on the coil at tt's held codes (band 12, AMP 7)
+     - at least 0.85 and at most 1.15
+     - 1.005 (tt, 1.8 V, 27 C)
+     - 
+     - extracted
+   * - as swing_ratio_tt with ss_cold's process, supply and R/C, at its held codes (band 10, AMP 13)
+     - at least 0.85 and at most 1.15
+     - 1.019 (ss, 1.71 V, 0 C, R/C high)
+     - 
+     - extracted
+   * - as swing_ratio_tt with ff_hot's process, supply and R/C, at its held codes (band 16, AMP 1)
+     - at least 0.85 and at most 1.15
+     - 0.967 (ff, 1.89 V, 85 C, R/C low)
+     - 
+     - extracted
+   * - largest step of the tail current from one AMP code to the next, drains at the supply
+     - at most 7
+     - 6.64 (tt, 1.8 V, 27 C, worst of 3); 6.636 (ss, 1.71 V, 0 C, R/C high, worst of 3); 6.644 (ff, 1.89 V, 85 C, R/C low, worst of 3)
+     - %
+     - extracted
+   * - least step of the tail current from one AMP code to the next
+     - at least 0.5
+     - 1.273 (tt, 1.8 V, 27 C, worst of 10)
+     - %
+     - extracted with mismatch
 
 Bands and KVCO
 --------------
@@ -268,34 +348,34 @@ Every band at the AMP code trimmed at tt, from the model of tt. KVCO is negative
      - range, 1.5 to 0.3 V (GHz)
      - KVCO (MHz/V)
    * - 0
-     - 2.957 to 2.790
-     - -139
+     - 2.978 to 2.809
+     - -141
    * - 1
-     - 2.921 to 2.759
-     - -135
+     - 2.940 to 2.777
+     - -136
    * - 2
-     - 2.874 to 2.720
-     - -129
+     - 2.896 to 2.739
+     - -130
    * - 3
-     - 2.842 to 2.692
-     - -125
+     - 2.862 to 2.710
+     - -126
    * - 4
-     - 2.810 to 2.665
-     - -120
+     - 2.826 to 2.681
+     - -122
    * - 5
-     - 2.779 to 2.639
-     - -117
+     - 2.795 to 2.654
+     - -118
    * - 6
-     - 2.742 to 2.606
-     - -113
+     - 2.759 to 2.622
+     - -114
    * - 7
-     - 2.714 to 2.583
-     - -110
+     - 2.731 to 2.598
+     - -111
    * - 8
-     - 2.682 to 2.555
+     - 2.680 to 2.553
      - -106
    * - 9
-     - 2.656 to 2.532
+     - 2.654 to 2.530
      - -103
    * - 10
      - 2.624 to 2.504
@@ -307,67 +387,67 @@ Every band at the AMP code trimmed at tt, from the model of tt. KVCO is negative
      - 2.575 to 2.462
      - -94
    * - 13
-     - 2.552 to 2.442
+     - 2.553 to 2.442
      - -92
    * - 14
-     - 2.526 to 2.418
+     - 2.528 to 2.420
      - -90
    * - 15
-     - 2.505 to 2.400
+     - 2.507 to 2.402
      - -88
    * - 16
-     - 2.476 to 2.375
+     - 2.475 to 2.374
      - -85
    * - 17
-     - 2.455 to 2.356
+     - 2.454 to 2.355
      - -83
    * - 18
-     - 2.428 to 2.331
+     - 2.428 to 2.332
      - -80
    * - 19
      - 2.408 to 2.314
      - -79
    * - 20
-     - 2.388 to 2.296
+     - 2.387 to 2.296
      - -76
    * - 21
      - 2.369 to 2.279
      - -75
    * - 22
-     - 2.346 to 2.258
+     - 2.347 to 2.259
      - -73
    * - 23
      - 2.329 to 2.243
      - -72
    * - 24
-     - 2.307 to 2.224
+     - 2.324 to 2.240
      - -70
    * - 25
-     - 2.290 to 2.209
+     - 2.307 to 2.225
      - -68
    * - 26
-     - 2.270 to 2.190
+     - 2.289 to 2.208
      - -67
    * - 27
-     - 2.254 to 2.176
+     - 2.273 to 2.194
      - -65
    * - 28
-     - 2.238 to 2.161
+     - 2.254 to 2.178
      - -64
    * - 29
-     - 2.223 to 2.148
+     - 2.240 to 2.164
      - -63
    * - 30
-     - 2.205 to 2.132
-     - -62
+     - 2.224 to 2.150
+     - -61
    * - 31
-     - 2.192 to 2.119
+     - 2.210 to 2.138
      - -60
 
 Trim
 ----
 
-The tester sets TEST_EN and EN, holds VCTRL at 0.9 V and sets WIN to 2 (1024 REFCLK cycles, 2.44 MHz a count). It steps AMP up from 0 on band 16 until DET, through the stated line DET = 0.0603 V + 0.4947 Vppd, reads 0.6 Vppd, and keeps whichever of that code and the one below reads nearer 0.6 Vppd: the scan code. It reads COUNT for every band at the scan code, discarding the first window after each change, and takes the band whose count lies nearest the target, 2.5 GHz + 0.45 MHz/K x (42.5 C - test temperature), so that the band's f(0.9 V) sits in the middle of its 0 to 85 C drift; a band reading 0 is not oscillating. It then trims AMP on that band by the same rule and moves to a neighbouring band if that one lies nearer the target at the trimmed code, trimming AMP again. No band reaching the target, or DET above 0.6 Vppd at AMP 0, stops the trim with an error.
+The tester sets TEST_EN and EN, holds VCTRL at 0.9 V and sets WIN to 2 (1024 REFCLK cycles, 2.44 MHz a count). It steps AMP up from 0 on band 16 until DET, through the stated line DET = 0.0061 V + 0.5219 Vppd, reads 0.6 Vppd, and keeps whichever of that code and the one below reads nearer 0.6 Vppd: the scan code. It reads COUNT for every band at the scan code, discarding the first window after each change, and takes the band whose count lies nearest the target, 2.5 GHz + 0.4 MHz/K x (42.5 C - test temperature), so that the band's f(0.9 V) sits in the middle of its 0 to 85 C drift; a band reading 0 is not oscillating. It then trims AMP on that band by the same rule and moves to a neighbouring band if that one lies nearer the target at the trimmed code, trimming AMP again. No band reaching the target, or DET above 0.6 Vppd at AMP 0, stops the trim with an error.
 
 .. image:: datasheet_amplitude.png
 

@@ -94,7 +94,7 @@ the same set.
 
 ## Results
 
-The figures below come from the whole `signoff run` of `.ci/run` on a fresh clone of commit RUNCOMMIT with an empty
+The figures below come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 3ba4fe7 with an empty
 HOME, on 8 cores on 2026-12-26 (`build/signoff/vco/spec/table.md` and `build/signoff/tank_core/spec/table.md`),
 and are the worst case over tt, ss_cold and ff_hot unless a row names its crossing. Both configurations end SIGNOFF
 PASS. "Extracted" means that the run simulated tank_core as Magic extracted it from its layout, with the buffer,
@@ -106,17 +106,17 @@ own temperature; rows that name a test temperature of 85 C trim there and hold t
 
 | row | limit | worst figure | at | from |
 |---|---|---|---|---|
-| start-up to 90% after EN, bands 0 and 31 | at most 100 ns | 9.59 ns | ss_cold | extracted |
-| top of band 0 over 0.3 to 1.5 V | at least 2.70 GHz | 2.959 GHz | ss_cold | extracted |
-| bottom of band 31 over 0.3 to 1.5 V | at most 2.30 GHz | 2.213 GHz | ff_hot | extracted |
-| overlap of bands 15 and 16 | at least 30% | 71.2% | ss_cold | extracted |
-| overlap of every adjacent pair | at least 30% | 59.4% | ss_cold | model |
-| overlap of every adjacent pair, bank with mismatch, 10 samples | at least 30% | 61.8% | tt, sample 9 | model |
+| start-up to 90% after EN, bands 0 and 31 | at most 100 ns | 9.93 ns | ff_hot | extracted |
+| top of band 0 over 0.3 to 1.5 V | at least 2.70 GHz | 2.965 GHz | ss_cold | extracted |
+| bottom of band 31 over 0.3 to 1.5 V | at most 2.30 GHz | 2.214 GHz | ff_hot | extracted |
+| overlap of bands 15 and 16 | at least 30% | 70.9% | ss_cold | extracted |
+| overlap of every adjacent pair | at least 30% | 59.1% | ss_cold | model |
+| overlap of every adjacent pair, bank with mismatch, 10 samples | at least 30% | 61.6% | tt, sample 9 | model |
 | least amplitude at the held codes | at least 0.48 Vppd | 0.544 Vppd | ff_hot | extracted |
-| greatest amplitude at the held codes | at most 0.72 Vppd | 0.640 Vppd | tt | extracted |
+| greatest amplitude at the held codes | at most 0.72 Vppd | 0.643 Vppd | ss_cold | extracted |
 | stress across any two terminals of a core device | at most 2.1 V | 2.042 V | ff_hot | extracted |
 | power, all blocks and the bias input | at most 12 mW | 4.40 mW | tt | extracted core, other blocks schematic |
-| model frequency against the transistors, bands 0, 15, 16 and 31 at 0.3 and 1.5 V and the scan code | at most 0.5% | 0.196% | ff_hot | model against extracted |
+| model frequency against the transistors, bands 0, 15, 16 and 31 at 0.3 and 1.5 V and the scan code | at most 0.5% | 0.197% | ss_cold | model against extracted |
 | detector error, 0.4 to 0.9 Vppd | at most 10% | 4.49% | ff_hot, 0.4 Vppd | schematic |
 | detector error with mismatch, 10 samples | at most 10% | 4.86% | tt, 0.4 Vppd, sample 6 | schematic |
 | detector amplifier phase margin into 5 pF | at least 60 deg | 69.2 deg | ff_hot | schematic |
@@ -129,28 +129,29 @@ own temperature; rows that name a test temperature of 85 C trim there and hold t
 | counter's detailed-route violations | none | 0 | | routed counter (ORFS) |
 | phase noise at 1 MHz (stretch, an estimate of the tank's own term) | at most -102 dBc/Hz | -117.2 dBc/Hz | tt | .noise and model |
 | KVCO spread over the bands centred within 2.30 to 2.70 GHz (stretch) | at most 2 | 1.56 | tt | model |
-| control room either side of 0.9 V, in band steps (project row) | at least 1.2 | 1.83 | ff_hot | extracted |
-| the chosen band's neighbours bracket 2.5 GHz (project row) | at least 0 MHz | 2.75 MHz | ff_hot | extracted |
-| the chosen band reaches 2.5 GHz (project row) | at least 0 MHz | 31.6 MHz | ss_cold | extracted |
-| AMP code that the trim chooses (project row) | at most 13 | 12 | ss_cold | model |
-| ss, 1.71 V, 85 C, R/C high, tested at 27 C: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.570 and 0.652 Vppd | | extracted |
-| the same: AMP code, and control room in band steps | at most 13, at least 1.2 | 12 and 1.45 | | model, extracted |
-| ff, 1.71 V, 85 C, R/C low, tested at 27 C: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.554 and 0.620 Vppd | | extracted |
-| ss, 1.71 V, 0 C, R/C high, tested at 85 C: amplitude, reach, AMP code | 0.48 to 0.72 Vppd, at least 0 MHz, at most 13 | 0.570 and 0.643 Vppd, 58.6 MHz, 13 | | extracted, model |
-| ff, 1.89 V, 0 C, R/C low, tested at 85 C: amplitude and reach | 0.48 to 0.72 Vppd, at least 0 MHz | 0.593 and 0.654 Vppd, 39.6 MHz | | extracted |
+| control room either side of 0.9 V, in band steps (project row) | at least 1.2 | 1.82 | ff_hot | extracted |
+| the chosen band's neighbours bracket 2.5 GHz (project row) | at least 0 MHz | 4.05 MHz | ff_hot | extracted |
+| the chosen band reaches 2.5 GHz (project row) | at least 0 MHz | 37.6 MHz | ff_hot | extracted |
+| AMP code that the trim chooses (project row) | at most 13 | 13 | ss_cold | model |
+| ss, 1.71 V, 85 C, R/C high, tested at 27 C: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.588 and 0.669 Vppd | | extracted |
+| the same: AMP code, and control room in band steps | at most 13, at least 1.2 | 13 and 1.53 | | model, extracted |
+| ff, 1.71 V, 85 C, R/C low, tested at 27 C: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.553 and 0.617 Vppd | | extracted |
+| ss, 1.71 V, 0 C, R/C high, tested at 85 C: amplitude, reach, AMP code | 0.48 to 0.72 Vppd, at least 0 MHz, at most 13 | 0.571 and 0.643 Vppd, 57.7 MHz, 13 | | extracted, model |
+| ff, 1.89 V, 0 C, R/C low, tested at 85 C: amplitude and reach | 0.48 to 0.72 Vppd, at least 0 MHz | 0.593 and 0.655 Vppd, 38.8 MHz | | extracted |
 | DET settling at ss, 1.71 V, 85 C (project row) | at most 100 ns | 83.8 ns | 0.9 Vppd | schematic |
-| tank_core alone: start-up loop gain at bands 0 and 31 at the held codes | at least 2 | 2.42, 2.45, 2.13; 2.10 | tt, ss_cold, ff_hot; ss at 85 C | extracted |
-| tank_core alone: swing at 85 C over swing at 0 C at the held codes | 0.85 to 1.15 | 1.004, 1.017, 0.967 | tt, ss_cold, ff_hot | extracted |
+| tank_core alone: start-up loop gain at bands 0 and 31 at the held codes | at least 2 | 2.42, 2.56, 2.13; 2.19 | tt, ss_cold, ff_hot; ss at 85 C | extracted |
+| tank_core alone: swing at 85 C over swing at 0 C at the held codes | 0.85 to 1.15 | 1.005, 1.019, 0.967 | tt, ss_cold, ff_hot | extracted |
 | tank_core alone: largest step of the tail DAC | at most 7% | 6.64% | ff_hot | extracted |
 | the same with mismatch, least step, 10 samples | at least 0.5% | 1.27% | tt, sample 7 | extracted |
 
-The tester's procedure on the model at 27 C chose band 12 and AMP 7 at tt, band 9 and AMP 12 at ss_cold and band
+The tester's procedure on the model at 27 C chose band 12 and AMP 7 at tt, band 10 and AMP 13 at ss_cold and band
 16 and AMP 1 at ff_hot (scan codes 7, 12 and 1); tested at 85 C it chose band 10 and AMP 13 for ss, 1.71 V, R/C
-high and band 16 and AMP 2 for ff, 1.89 V, R/C low. Every amplitude row keeps 0.03 Vppd to spare at both ends of
-the window. DET, through its stated line, read the transistors' tank within 0.2 to 2.3% at every trimmed point of
-the run. The model's frequency lies within 0.180 to 0.196% of the transistors and its amplitude within 0.80 to
-1.42% at the three corners. The band scan drives the core's devices to 2.094 V at ff_hot (scan_stress_v), under
-the 2.1 V that the specification holds at the trimmed codes.
+high and band 16 and AMP 2 for ff, 1.89 V, R/C low. At ss_cold the trim thus uses the highest code that the row
+amp_code_in_hand allows, with two codes above it. Every amplitude row keeps 0.03 Vppd to spare at both ends of the
+window. DET, through its stated line, read the transistors' tank within 0.2 to 2.4% at every trimmed point of the
+run. The model's frequency lies within 0.192 to 0.197% of the transistors and its amplitude within 0.81 to 1.04% at
+the three corners. The band scan drives the core's devices to 2.093 V at ff_hot (scan_stress_v), under the 2.1 V
+that the specification holds at the trimmed codes.
 
 ### Crossings and bands
 
@@ -265,4 +266,4 @@ skips them.
 
 ## CPU time
 
-The whole `.ci/run` on a fresh clone of commit RUNCOMMIT with an empty HOME took WALLMIN minutes of wall time on 8 cores and CPUMIN CPU-minutes (user plus system for every process it started, from `/usr/bin/time -v`).
+The whole `.ci/run` on a fresh clone of commit 3ba4fe7 with an empty HOME took 11.5 minutes of wall time on 8 cores and 74.5 CPU-minutes (user plus system for every process it started, from `/usr/bin/time -v`).
