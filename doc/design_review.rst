@@ -60,9 +60,11 @@ trim as a product; this table holds those closed so far.
    * - R6
      - One 27 C line for the detector drifts with n V_T, and the tank's 2f ripple moves the rectifiers only.
      - high
-     - Replica at four times the rectifiers' current density (four copies on eight sinks), its gate on the drains'
+     - Replica at 2.5 times the rectifiers' current density (four copies on five sinks), its gate on the drains'
        DC through a res_high_po midpoint. At twice the density, as planned, DET still read 3 to 4% lower at 85 C than
-       at 0 C at 0.6 Vppd; at four times the two readings lie within 0.6% (``doc/failures.rst``).
+       at 0 C at 0.6 Vppd; four times suited a fixed IBIAS, and with IBIAS rising 0.5 %/K 2.5 times holds the
+       rectified difference within 0.1 mV from 0 to 85 C. Followers with body on source and balance resistors keep
+       the reading within 1.1% of 0.6 Vppd at every corner and crossing (``doc/failures.rst``).
      - Detector bench at every corner, with the 2f common-mode ripple through the tank's source impedance, and
        its mismatch row.
    * - R7
@@ -119,8 +121,10 @@ trim as a product; this table holds those closed so far.
      - The amplitude trim runs out of range where the coil's Q is lowest (ss, 1.71 V, 85 C, R/C high: AMP 15
        gave 0.425 Vppd).
      - high
-     - The tail is eight fixed units plus a 4-bit DAC, with a band-weighted reference (56 + 8 g uA for
-       g = BAND[4:2]); the band scan runs at AMP 12.
+     - The tail is 15 fixed units plus a DAC whose MSB multiplies the unit (T3), with a band-weighted reference
+       (56 + 8 g uA for g = BAND[4:2], and the decoded segments of T14); the tester trims at 27 C, and IBIAS
+       rises with temperature (T1), so the crossing holds the code trimmed at 27 C. The band scan runs at the code
+       trimmed on band 16 (T8).
      - Rows amplitude_low_ss_hot, amplitude_high_ss_hot, amp_code_in_hand_ss_hot and trim_control_share_ss_hot of
        signoff/vco.toml (the trimmed bench at ss_cold with 85 C) and amp_code_in_hand at every corner, on the drawn
        core; ``make bands`` at the crossing for the scan code's least swing.
@@ -154,11 +158,10 @@ trim as a product; this table holds those closed so far.
      - DET settles within 100 ns into 5 pF; the extracted core's parallel devices are joined and its small
        couplings grounded (``lovat/reduce_extracted.py``), which halves its run time; the tester's search runs on
        the model, whose bank is built from per-bit runs.
-     - Row detector_settle at every corner; the README's CPU table from the whole CI run on two cores. The
-       trimmed bench's search now runs on the model, the transistors only at the chosen codes and the rows'
-       points, and the model's block runs are made once for each corner and shared by the benches through
-       ``build/model/cache``. The mismatch samples of the model bench run only the bank's bits and the
-       varactor at 0.3, 0.9 and 1.5 V, and take the rest from the nominal run of the corner.
+     - Row detector_settle at every corner; the README's CPU line from the whole CI run. The trimmed bench's search
+       runs on the model, the transistors only at the chosen codes and the rows' points. Each bench that needs the
+       model makes its own block runs (T9), most of them on tank_core alone, about 0.6 CPU-minutes a set; a mismatch
+       sample makes a whole set of its own.
    * - S5
      - The tank runs put a 10 fF capacitor where the buffer should be.
      - medium
