@@ -62,8 +62,8 @@ trim as a product; this table holds those closed so far.
      - high
      - Replica at 2.5 times the rectifiers' current density (four copies on five sinks), its gate on the drains'
        DC through a res_high_po midpoint. At twice the density, as planned, DET still read 3 to 4% lower at 85 C than
-       at 0 C at 0.6 Vppd; four times suited a fixed IBIAS, and with IBIAS rising 0.5 %/K 2.5 times holds the
-       rectified difference within 0.1 mV from 0 to 85 C. Followers with body on source and balance resistors keep
+       at 0 C at 0.6 Vppd; four times suited a fixed IBIAS, and with IBIAS rising 0.45 %/K 2.5 times held the
+       rectified difference within 0.1 mV from 0 to 85 C (scratch runs of the detector's deck). Followers with body on source and balance resistors keep
        the reading within 1.1% of 0.6 Vppd at every corner and crossing (``doc/failures.rst``).
      - Detector bench at every corner, with the 2f common-mode ripple through the tank's source impedance, and
        its mismatch row.
