@@ -116,6 +116,13 @@ The step from code 7 to 8 was 0.3% at first
   and ff_hot from 0 to 85 C (``signoff sim signoff/tank_core.toml tail_dac --at temp=0,85``). Under mismatch
   (10 samples at tt) the MSB step spreads from 1.3 to 8.1%, since M5 and M5b are single devices.
 
+The MSB step went negative under mismatch at band 0, cold
+  The mismatch row first ran at tt and band 16 only, where the least step was 1.27%. Run at every corner and at
+  bands 0 and 16, sample 7 stepped back by 0.29% from code 7 to 8 at ss_cold, band 0, since the nominal MSB step is
+  least there (4.0%). M5b went from W 4.75 to 4.9, which centres the nominal MSB step at 5.2 to 6.5% over the
+  corners and bands 0, 16 and 28 (the largest step stays the 6.64% of code 0 to 1), and the least step over the 90
+  samples is 1.21% (``signoff sim signoff/tank_core.toml tail_dac --at band=0,16,28 --samples 10``).
+
 ff trimmed below code 0
   With a unit of 0.72 of the reference, ff with R low at 27 C swung 0.63 Vppd at code 0 (extracted core alone on
   the coil, band 17), where the procedure stops with an error. The unit is now 0.63 of the reference (M5 W 8 with

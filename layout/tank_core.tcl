@@ -20,7 +20,7 @@ set pair_units 6                        ;# units per device, half of them in eac
 set tail_l 0.5
 set tail_unit_w 8
 set tail_diode {M5 NT 8}
-set tail_switched {M5b ND5 4.75}         ;# the diode's part that AMP3 switches off
+set tail_switched {M5b ND5 4.9}         ;# the diode's part that AMP3 switches off
 set tail_units {M10 TF 15 M11 TD0 1 M12 TD1 2 M13 TD2 4}   ;# fixed F, then the DAC's three lower bits
 set ref_unit {w 1.6 l 1}
 set ref_units {M4 NT 7 M60 SG2 1 M61 SG3 2 M62 SG4 4 M69 SG5 4 M75 SG6 2}   ;# mirrors of the PB diode M3

@@ -525,7 +525,7 @@ T {BAND4 reference segment, 32 uA: the tail follows the coil's loss, which goes 
 T {segment switch, on when BAND2 is high} 1030 -362 0 0 0.2 0.2 {}
 T {segment switch} 1270 -362 0 0 0.2 0.2 {}
 T {segment switch} 1510 -362 0 0 0.2 0.2 {}
-T {tail diode with M5b: a unit carries 0.69 of NT, 1.11 with AMP3 set} 560 530 0 0 0.2 0.2 {}
+T {tail diode with M5b: by W a unit carries 0.62 of NT, and all of it with AMP3 set} 560 530 0 0 0.2 0.2 {}
 T {fixed tail, 15 units: steps of at most 6.7% from code 0, and 2.3 times the current at code 15} 1040 560 0 0 0.2 0.2 {}
 T {DAC LSB: one unit, 6.7% of the current at code 0} 1300 530 0 0 0.2 0.2 {}
 T {DAC bit 1: 2 units} 1540 530 0 0 0.2 0.2 {}
@@ -616,8 +616,8 @@ C {lab_pin.sym} 2970 950 0 1 {name=l105 lab=NS43}
 C {lab_pin.sym} 2970 1010 0 1 {name=l106 lab=VSS}
 C {lab_pin.sym} 2930 980 0 0 {name=l107 lab=B4N}
 C {lab_pin.sym} 2970 980 0 1 {name=l108 lab=VSS}
-T {M5b: with M5 the unit is 15/23 of M5 alone, so AMP3 multiplies the lower codes' current} 2040 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2060 400 0 0 {name=M5b L=0.5 W=4.75 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M5b: with M5 the unit is 1/1.55 of M5 alone (measured), so AMP3 multiplies the lower codes' current} 2040 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 400 0 0 {name=M5b L=0.5 W=4.9 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2080 370 0 1 {name=l109 lab=ND5}
 C {lab_pin.sym} 2080 430 0 1 {name=l110 lab=VSS}
 C {lab_pin.sym} 2040 400 0 0 {name=l111 lab=NT}

@@ -39,7 +39,7 @@ sets the tail diode's current: 56 uA, 8 uA more for each step of BAND[4:2] so th
 across the bands, and two segments decoded from BAND[4:3] with a NAND each, 16 uA at bands 0 to 7 and 32 uA at bands
 24 to 31, which keep the start-up loop gain at bands 0 and 31 at 2.1 or more at the held codes from 0 to 85 C
 without taking current from any other band. The tail is 15 fixed units and a DAC of 1, 2 and 4 units on AMP[2:0];
-AMP3 switches off M5b, part of the tail diode, so that codes 8 to 15 repeat codes 0 to 7 at 1.53 times the unit.
+AMP3 switches off M5b, part of the tail diode, so that codes 8 to 15 repeat codes 0 to 7 at 1.54 to 1.56 times the unit.
 Every step is 4.0 to 6.7% of the current at every corner from 0 to 85 C, and the 16 codes span 2.3 times the
 current (`benches/tail_dac.sp`).
 
