@@ -117,7 +117,7 @@ bands: build
 	$(PYTHON) -m lovat.bands table build/bands doc/bands.rst "$(RUN)"
 
 crossings: build
-	signoff sim -j $(JOBS) crossings/vco.toml trimmed chain detector detector_loop buffer_startup divider_speed \
+	signoff sim -j $(JOBS) crossings/vco.toml trimmed chain detector detector_loop detector_entry buffer_startup divider_speed \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
 	$(PYTHON) -m lovat.crossings build/crossings doc/crossings.rst "$(RUN)"
 

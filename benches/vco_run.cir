@@ -1,9 +1,9 @@
 * the whole VCO from EN, every block as transistors
-* The trimmed bench sets band, amp, vctrl and t_en, includes this body and adds the tank's noise source.
+* The including bench sets band, amp, vctrl and t_en, includes this body, drives TEST_EN at test_en_src and adds
+* the tank's noise source.
 
 * supply, bias, enable, control voltage and codes
 .include controls.cir
-Vtest test_en_src 0 {vdd}
 Rtest test_en_src test_en 1k
 
 * the whole circuit, with the tester's loads

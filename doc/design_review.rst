@@ -182,8 +182,9 @@ trim as a product; this table holds those closed so far.
      - A band chosen hot cannot reach 2.5 GHz cold.
      - high
      - The procedure aims at 2.5 GHz + 0.4 MHz/K x (42.5 C - test temperature), so the chosen band's f(0.9 V) sits
-       in the middle of its 0 to 85 C drift (29 to 35 MHz on the drawn core at the held codes). The control room
-       on each side of 0.9 V is 1.8 to 2.4 local band steps.
+       in the middle of its 0 to 85 C drift (29 to 35 MHz in scratch runs of the drawn core alone on the coil at
+       the held codes; 33 MHz at ff, 1.89 V, R/C high in ``make crossings``). The control room on each side of 0.9 V
+       is CONTROLROOM local band steps in the CI run named in the README.
      - Rows trim_reach and trim_control_share at every corner and trim_reach of the hot test held at 0 C
        (trim_reach_hot_test_ss_cold, trim_reach_hot_test_ff_cold); ``tests/test_tester.py`` checks the target at
        27 and 85 C.
@@ -191,11 +192,16 @@ trim as a product; this table holds those closed so far.
      - The amplitude window is narrower than one DAC step.
      - high
      - The procedure keeps the nearer of the first code that reaches 0.6 Vppd and the one below. The tail is 15
-       fixed units and a DAC whose MSB multiplies (M5b, part of the tail diode, switched off by AMP3): steps of 4.0
-       to 6.7% at every code, over 2.3 times the current.
-     - Rows tail_dac_step (at most 7% at every corner) and tail_dac_step_mismatch (every step still rising in 10
-       mismatch samples) of signoff/tank_core.toml; the amplitude rows; ``tests/test_tester.py`` with the nearer code
+       fixed units and a DAC whose MSB multiplies (M5b, part of the tail diode, switched off by AMP3): nominal
+       steps of 4.7 to 6.6% at every code at the three corners and bands 0, 16 and 28, over 2.3 times the current.
+     - Rows tail_dac_step (at most 7% at every corner, bands 0, 16 and 28) and tail_dac_step_mismatch (every step
+       at least 0.5% in 10 mismatch samples at every corner, bands 0 and 16) of signoff/tank_core.toml; the amplitude rows; ``tests/test_tester.py`` with the nearer code
        below and above the target.
+   * - T4
+     - Entering test mode dragged NBIAS down and lifted the hold nodes above the supply.
+     - high
+     - An own bias leg from NBIAS; test mode switches the detector's supply, sinks and clamps.
+     - Rows detector_entry_settle, detector_entry_bias, detector_entry_headroom, entry_settle and entry_trim_completes.
    * - T8
      - The band scan ran the model outside its characterised range and the drains above 2.1 V.
      - high

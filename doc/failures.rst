@@ -341,12 +341,46 @@ The worst mismatch sample read 8.2% with the W 20 L 1 mirror
   W 8 L 4 5.4 mV (6.5%) and 94 ns, W 10 L 2 6.8 mV (7.7%). Kept: W 20 L 1 over 3.3k of degeneration, 2.8 mV a mV,
   sigma 5.6 mV, worst 4.9% through the new line (old circuit: 5.1 mV, 5.8%).
 
-Entering test mode from TEST_EN low takes 380 to 500 ns
-  Scratch runs at 0.9 Vppd with TEST_EN rising at 100 ns: the hold nodes float to 1.3 to 1.6 V with the sinks off
-  and reach 2.6 V at the edge, as in T4, and VS then runs down on its 6 uA sink while the balance unit holds VSF up:
-  DET settles in 378 to 504 ns at tt, ff_hot and ss_cold, where the old circuit took 262 to 306 ns. A 0.5/0.15
-  clamp on VS and VR while disabled could not hold them against the rectifiers (0.83 to 0.97 V) and left 261 to
-  465 ns. Left for the fix of T4.
+Entering test mode lifted the hold nodes above the supply and dragged NBIAS down
+  The detector_entry bench on the old circuit (TEST_EN raised 60 ns into a steady swing, ``signoff sim
+  signoff/vco.toml detector_entry``): DET came within 1 mV of its final value 371 to 509 ns after the edge, NBIAS
+  fell 694 to 716 mV and VS and VR reached 2.61 to 3.11 V. The entry bench at tt (the whole VCO on the drawn core
+  through the procedure's entry) read DET 1.383 V, 2.64 Vppd, 300 ns after TEST_EN, and the procedure stopped at
+  AMP 0. Cause: M3 joined the discharged sink gates (186 um2) to NBIAS, and with the sinks off the rectifiers had
+  left VS and VR near 1.45 V, so when VDDF came on the followers' channel charge lifted them. Fix: the detector's own
+  bias leg (M35, always on, mirrored from NBIAS, feeding the NB diode M38 through M37 in test mode), the sinks and
+  the amplifier's reference on NB, VS, VR and the replica's gate VCMR held low while disabled, and the rectifiers'
+  and replica's drains on VDDF with the followers'. DET now settles in 71 to 121 ns at the three corners and 75 to
+  112 ns at the five crossings, NBIAS moves at most 1.2 mV and the hold nodes stay 574 mV under the supply. With
+  TEST_EN low the detector now draws the leg's 7.8 to 12.8 uA, where it drew 0.12 uA.
+
+The sinks' gates on NBIAS at all times kicked it 94 mV up
+  First attempt at the entry: no switch on NBIAS, the sinks always biased, the rectifiers' and replica's drains on
+  VDDF. NBIAS no longer fell, but the sinks' drains, stepping from 0 to about 1 V while in triode, pushed it up
+  94 mV for about 10 ns (detector_entry at tt), and on the whole VCO (entry bench, tt) the tank's swing went from
+  0.315 to 0.62 Vppd for about 10 ns. The replica's gates, inverted while VDDF rose, lifted VCM to 2.39 V. Hence the
+  own leg, and the switch M43 that keeps VCMR low until VDDF is up.
+
+DET took 230 to 440 ns to settle after TEST_EN with the hold nodes held low
+  The amplifier came up last: PB fell from VDD on M16's 10 uA, and M25's gate PG came down behind R18's 50k with
+  C15 on it, so DET slewed on a weak M25, overshot and settled 233 to 442 ns after the edge. A 40 uA reference
+  brought PB down in a few ns (190 to 343 ns); M25's gate on PB itself, without the 50k and the 0.24 pF kick from
+  Y, brought DET within 100 ns of the edge at every corner. On the leg below, keeping the kick (R18 50k) left 211 to
+  406 ns, and R18 at 25k 140 to 280 ns with DET's settling after a swing step at 114 ns at ss_cold. Without the
+  kick, detector_settle at ss_cold_cap_low first read 109 ns (70 ns before); most of that lay in the leg below, and
+  with it mended the row reads 85.5 ns there (limit 100).
+
+The leg first set NB 24 to 29 mV under NBIAS at ss, 0 C, R/C low
+  The sinks ran about 20% low and DET's settling there slowed to 101 to 120 ns. The W 2 feed switch M39 could not pass
+  40 uA from a gate at 1.71 V with NB under it, so M37 sat in triode, and the single W 16 M37 and W 8 M38 did not
+  follow the W 4 M36 and W 2 M35 at that corner. M39 is now W 16, and M37 and M38 are four fingers of M36's and
+  M35's width (NB 17 mV under NBIAS there, settling 85.5 ns).
+
+The amplifier on the leg's PMOS line read 11.7% in a mismatch sample
+  M19 and M25 mirrored from M36 in place of PB, switched at their drains, brought DET within 47 to 96 ns of
+  TEST_EN, but sample 8 of the detector_mismatch row read 11.65% at 0.4 Vppd (limit 10). Over 100 samples it read
+  sigma 2.16% and the kept circuit 2.19%, so that sample's draw weighs more than the circuit; the row holds the
+  specification's 10 samples, and the kept circuit reads 7.85% there. Not kept.
 
 Buffer and divider
 ------------------

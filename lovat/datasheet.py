@@ -30,7 +30,8 @@ PINS = [("VDD", "supply", "1.71 to 1.89 V; the coil's centre tap"),
         ("VCTRL", "analog input", "control voltage from the PLL's loop filter, 0.3 to 1.5 V"),
         ("BAND[4:0]", "input", "bank code; frequency falls as the code rises"),
         ("AMP[3:0]", "input", "tail current code; amplitude rises with the code"),
-        ("TEST_EN", "input", "test mode: enables the detector and the counter"),
+        ("TEST_EN", "input", "test mode: enables the detector and the counter; with it low the detector draws only "
+                             "its bias leg, about half of IBIAS"),
         ("CK_OUT", "output", "CMOS clock at the tank frequency"),
         ("CK_DIV", "output", "CK_OUT divided by 16, to the PLL and the counter"),
         ("DET", "analog output", "detector output on the test pin, into the tester's 5 pF"),
@@ -214,8 +215,9 @@ def write(spec, doc, run_name, core_spec=None):
               ".. image:: datasheet_bands.png", ""]
     lines += table(kvco, ["band", "range, 1.5 to 0.3 V (GHz)", "KVCO (MHz/V)"])
     lines += ["Trim", "----", "",
-              "The tester sets TEST_EN and EN, holds VCTRL at 0.9 V and sets WIN to 2 (1024 REFCLK cycles, 2.44 MHz a "
-              "count). It steps AMP up from 0 on band 16 until DET, through the stated line DET = %.4f V + %.4f Vppd, "
+              "The tester raises EN, then TEST_EN four REFCLK cycles later, holds VCTRL at 0.9 V and sets WIN to 2 "
+              "(1024 REFCLK cycles, 2.44 MHz a count). It reads DET 300 ns after each change of code. It steps AMP up "
+              "from 0 on band 16 until DET, through the stated line DET = %.4f V + %.4f Vppd, "
               "reads 0.6 Vppd, and keeps whichever of that code and the one below reads nearer 0.6 Vppd: the scan "
               "code. It reads COUNT for every band at the scan code, discarding the first window after each change, "
               "and takes the band whose count lies nearest the target, 2.5 GHz + %g MHz/K x (%g C - test "

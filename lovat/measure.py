@@ -153,3 +153,28 @@ def stress(terminals):
         stack = np.vstack(waves)
         worst = max(worst, float(np.max(stack.max(axis=0) - stack.min(axis=0))))
     return worst
+
+
+# a test-pin reading after an edge
+
+def value_at(time, value, at):
+    """value at the instant at, interpolated linearly between samples; an instant outside the run is an error."""
+    time, value = _checked(time, value)
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:.4e} s lies outside the run, {time[0]:.4e} to {time[-1]:.4e} s")
+    return float(np.interp(at, time, value))
+
+
+def settle_time(time, value, start, final, tolerance):
+    """Time from start to the last sample at or after start that lies more than tolerance from final: 0 when none
+    does, and the rest of the run when the last sample still lies outside."""
+    time, value = _checked(time, value)
+    if not tolerance > 0:
+        raise MeasureError("the tolerance must be positive")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"the start {start:.4e} s lies outside the run, {time[0]:.4e} to {time[-1]:.4e} s")
+    after = time >= start
+    outside = after & (np.abs(value - final) > tolerance)
+    if not outside.any():
+        return 0.0
+    return float(time[np.nonzero(outside)[0][-1]] - start)

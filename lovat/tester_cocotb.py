@@ -1,8 +1,10 @@
 """The tester's trim (lovat.tester) on the model and the counter RTL, through cocotb and Icarus Verilog.
 
-python3 -m lovat.tester_cocotb --params FILE --out FOLDER [--test-temp C] prints the result as 'name = number'.
-The parameter file must come from block runs at the test temperature; tester_top carries that temperature to the
-procedure as its parameter TEST_TEMP_C."""
+python3 -m lovat.tester_cocotb --params FILE --out FOLDER [--test-temp C] [--first-det V] prints the result as
+'name = number'. The parameter file must come from block runs at the test temperature; tester_top carries that
+temperature to the procedure as its parameter TEST_TEMP_C. With a first DET reading (taken on the transistors by the
+entry bench), the procedure's first reading, at the scan band and AMP 0 after entering test mode, is that value;
+every later reading is the model's."""
 
 import argparse
 import json
@@ -23,11 +25,16 @@ TOP = "tester_top"
 REFCLK_PS = round(1e12 / tester.REFCLK_HZ)        # 6400
 RESET_CYCLES = 4
 OUT_PLUSARG = "lovat_tester_out"
+FIRST_DET_PLUSARG = "lovat_first_det"
 RESULT_JSON = "result.json"
 
 
 class TesterError(Exception):
     pass
+
+
+class TrimStopped(TesterError):
+    """The procedure itself stopped with a TrimError: the simulation ran, and the part was not trimmed."""
 
 
 def first_problem(log):
@@ -79,12 +86,36 @@ class DutReader(tester.Reader):
         return float(self.dut.DET.value)
 
 
+class FirstReadingReader(DutReader):
+    """DutReader whose first DET reading is a value given from elsewhere; that reading must fall at the scan band
+    and AMP 0, the procedure's first after entering test mode. Every later reading is the model's."""
+
+    def __init__(self, dut, first):
+        super().__init__(dut)
+        self.first = first
+        self.codes = None
+
+    async def set_codes(self, band, amp):
+        self.codes = (band, amp)
+        await super().set_codes(band, amp)
+
+    async def det(self):
+        if self.first is None:
+            return await super().det()
+        if self.codes != (tester.SCAN_BAND, 0):
+            raise TesterError(f"the first DET reading came at {self.codes}, not at band {tester.SCAN_BAND}, AMP 0")
+        first, self.first = self.first, None
+        return first
+
+
 @cocotb.test()
 async def trim(dut):
     out = Path(cocotb.plusargs[OUT_PLUSARG])
     start = time.monotonic()
+    first = cocotb.plusargs.get(FIRST_DET_PLUSARG)
+    reader = DutReader(dut) if first is None else FirstReadingReader(dut, float(first))
     try:
-        result = await tester.trim(DutReader(dut), test_temp=float(dut.TEST_TEMP_C.value))
+        result = await tester.trim(reader, test_temp=float(dut.TEST_TEMP_C.value))
     except tester.TrimError as problem:
         out.write_text(json.dumps({"error": str(problem)}))
         raise
@@ -98,11 +129,12 @@ async def trim(dut):
     out.write_text(json.dumps(result))
 
 
-def run(params, folder, test_temp=tester.TEST_TEMP_C):
+def run(params, folder, test_temp=tester.TEST_TEMP_C, first_det=None):
     """Builds tester_top on the parameter file params (simulated at test_temp, in C) and runs the trim in folder: the
     result of lovat.tester.trim as a dict, with sim_us, procedure_wall_s and wall_s, and the model's f_model_hz and
-    amp_model_vppd at the chosen codes. Raises TesterError when the build, the simulation or the trim fails, or when
-    the procedure did not trim at test_temp."""
+    amp_model_vppd at the chosen codes. first_det (V), when given, is the procedure's first DET reading in place of
+    the model's. Raises TrimStopped when the procedure stops with an error, and TesterError when the build or the
+    simulation fails or the procedure did not trim at test_temp."""
     from cocotb_tools.check_results import get_results
     from cocotb_tools.runner import get_runner
 
@@ -112,9 +144,16 @@ def run(params, folder, test_temp=tester.TEST_TEMP_C):
         raise TesterError(f"the test temperature {test_temp} is not a number")
     if not params.is_file():
         raise TesterError(f"no parameter file {params}")
+    if first_det is not None:
+        first_det = float(first_det)
+        if not math.isfinite(first_det):
+            raise TesterError(f"the first DET reading {first_det} is not a number")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / RESULT_JSON
+    plusargs = [f"+{OUT_PLUSARG}={out}"]
+    if first_det is not None:
+        plusargs.append(f"+{FIRST_DET_PLUSARG}={first_det!r}")
     results_xml = folder / "results.xml"
     for stale in (out, results_xml):
         stale.unlink(missing_ok=True)
@@ -133,7 +172,7 @@ def run(params, folder, test_temp=tester.TEST_TEMP_C):
             raise TesterError(f"the build failed ({problem}): {first_problem(folder / 'build.log')}") from None
         try:
             runner.test(test_module="lovat.tester_cocotb", hdl_toplevel=TOP, build_dir=folder / "build",
-                        test_dir=folder, plusargs=[f"+{OUT_PLUSARG}={out}"], results_xml=str(results_xml),
+                        test_dir=folder, plusargs=plusargs, results_xml=str(results_xml),
                         log_file=folder / "sim.log")
         except (RuntimeError, SystemExit) as problem:
             failure = problem
@@ -144,7 +183,7 @@ def run(params, folder, test_temp=tester.TEST_TEMP_C):
             sys.path.remove(str(ROOT))
     result = json.loads(out.read_text()) if out.is_file() else None
     if result is not None and "error" in result:
-        raise TesterError(f"the trim failed: {result['error']}; see {folder / 'sim.log'}")
+        raise TrimStopped(f"the trim failed: {result['error']}; see {folder / 'sim.log'}")
     if failure is not None:
         raise TesterError(f"the simulation failed ({failure}): {first_problem(folder / 'sim.log')}")
     try:
@@ -166,9 +205,10 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="folder for the build and the run")
     parser.add_argument("--test-temp", type=float, default=tester.TEST_TEMP_C,
                         help="the tester's temperature in C, at which the parameter file was simulated")
+    parser.add_argument("--first-det", type=float, help="the procedure's first DET reading in V, in place of the model's")
     args = parser.parse_args(argv)
     try:
-        result = run(args.params, args.out, args.test_temp)
+        result = run(args.params, args.out, args.test_temp, args.first_det)
     except TesterError as problem:
         print(f"tester failed: {problem}", file=sys.stderr)
         return 1

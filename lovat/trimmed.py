@@ -41,6 +41,8 @@ TRIM_NS = 120.0
 SETTLED_NS = 30.0
 DET_AVERAGE_NS = 10.0
 STEP = "4p"
+# TEST_EN high from time 0, as in every run whose DET the rows judge at the held codes
+TEST_EN_HIGH = "Vtest test_en_src 0 {vdd}"
 
 # the bench's nodes for the ports of vco
 VCO_NODES = ["vdd", "0", "ibias", "en", "vctrl", "b0", "b1", "b2", "b3", "b4", "a0", "a1", "a2", "a3",
@@ -125,12 +127,13 @@ class Bench:
 
     # one ngspice run
 
-    def deck(self, name, params, extra, analysis):
+    def deck(self, name, params, extra, analysis, test_en=TEST_EN_HIGH):
         lines = [f"* trimmed bench run {name} at {self.env['corner']}",
                  f'.include "{self.env["header"]}"',
                  *(f'.include "{source}"' for source in self.sources),
                  *(f".param {key}={value}" for key, value in params.items()),
                  f'.include "{ROOT / "benches" / "vco_run.cir"}"',
+                 test_en,
                  *extra,
                  ".control", "set num_threads=1", *analysis, "rusage time", "quit", ".endc", ".end", ""]
         return "\n".join(lines)
@@ -155,9 +158,9 @@ class Bench:
 
     # the tank's noise
 
-    def size_noise(self, band=16, amp=8):
+    def size_noise(self, band=16, amp=8, stop_ns=TRIM_NS):
         """The tank's noise current density at the operating point, in A/rtHz; it also sets the noise source of
-        the runs from EN."""
+        the runs from EN, for runs of up to stop_ns."""
         params = {"band": band, "amp": amp, "vctrl": TRIM_CONTROL, "t_en": "10p"}
         analysis = ["op", "noise v(xvco.outp,xvco.outn) Itest lin 1 2.5e9 2.5e9",
                     "setplot noise1", "let density = inoise_spectrum",
@@ -172,7 +175,7 @@ class Bench:
         if not 1e-13 < density < 1e-9:
             raise BenchError(f"tank noise density {density:.3e} A/rtHz lies outside 0.1 pA to 1 nA")
         rng = np.random.default_rng(NOISE_SEED + int(os.environ.get("SIGNOFF_SEED") or 0))
-        time = np.arange(0, (TRIM_NS + 10) * 1e-9, NOISE_STEP)
+        time = np.arange(0, (stop_ns + 10) * 1e-9, NOISE_STEP)
         sigma = density / math.sqrt(2 * NOISE_STEP)
         current = rng.normal(0, sigma, time.size)
         self.noise_file = "".join(f"{t:.6e} {i:.6e}\n" for t, i in zip(time, current))

@@ -22,9 +22,7 @@ N 200 -450 600 -450 {}
 N -400 -280 980 -280 {}
 N 980 -450 980 -280 {}
 N 920 -450 980 -450 {}
-N 640 -680 640 -480 {}
 N 640 -450 680 -450 {}
-N 880 -680 880 -480 {}
 N 840 -450 880 -450 {}
 N 640 -420 640 -380 {}
 N 640 -380 760 -380 {}
@@ -76,23 +74,18 @@ N 2320 -190 2820 -190 {}
 N 3160 -540 3380 -540 {}
 N 3380 -540 3600 -540 {}
 N 3600 -540 3820 -540 {}
-N 3820 -540 4020 -540 {}
-N 3220 -680 3220 -480 {}
 N 3160 -450 3180 -450 {}
 N 3160 -540 3160 -450 {}
 N 3220 -420 3220 -380 {}
 N 3220 -450 3260 -450 {}
-N 3440 -680 3440 -480 {}
 N 3380 -450 3400 -450 {}
 N 3380 -540 3380 -450 {}
 N 3440 -420 3440 -380 {}
 N 3440 -450 3480 -450 {}
-N 3660 -680 3660 -480 {}
 N 3600 -450 3620 -450 {}
 N 3600 -540 3600 -450 {}
 N 3660 -420 3660 -380 {}
 N 3660 -450 3700 -450 {}
-N 3880 -680 3880 -480 {}
 N 3820 -450 3840 -450 {}
 N 3820 -540 3820 -450 {}
 N 3880 -420 3880 -380 {}
@@ -115,12 +108,6 @@ N 3880 30 3980 30 {}
 N 260 230 260 270 {}
 N 120 230 260 230 {}
 N 260 330 260 400 {}
-N 360 400 360 470 {}
-N 360 530 360 600 {}
-N 360 500 380 500 {}
-N 380 500 380 530 {}
-N 360 530 380 530 {}
-N 260 300 300 300 {}
 N 440 400 440 470 {}
 N 440 530 440 600 {}
 N -180 160 -160 160 {}
@@ -156,7 +143,6 @@ N 4380 -390 4560 -390 {}
 N 4560 -390 4640 -390 {}
 N 4640 -450 4640 -390 {}
 N 4560 -420 4560 -390 {}
-N 4560 -390 4560 270 {}
 N 4560 300 4580 300 {}
 N 4580 300 4580 330 {}
 N 4560 330 4580 330 {}
@@ -315,8 +301,6 @@ N 4100 330 4120 330 {}
 N 4100 330 4100 600 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 320 0 0 {name=M1 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -200 160 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 240 300 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 340 500 0 0 {name=M4 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 200 -390 0 1 {name=R1 W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 -310 2 0 {name=R2 W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4020 -510 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
@@ -338,8 +322,8 @@ C {sky130_fd_pr/res_high_po.sym} 1480 -140 0 1 {name=R4 W=1 L=41 model=res_high_
 C {sky130_fd_pr/res_high_po.sym} 2320 -240 0 0 {name=R5 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2320 -140 0 0 {name=R6 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 -160 0 0 {name=C4 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4540 300 0 0 {name=M16 L=1 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4580 -450 0 1 {name=M17 L=1 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4540 300 0 0 {name=M16 L=1 W=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4580 -450 0 1 {name=M17 L=1 W=16 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4360 -450 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4940 -450 0 0 {name=M19 L=1 W=12 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 -60 0 0 {name=M20 L=2 W=80 nf=2 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -405,7 +389,7 @@ C {lab_pin.sym} 1560 -130 3 0 {name=l35 lab=VSS}
 C {lab_wire.sym} 2470 -190 0 0 {name=l36 lab=FB}
 C {lab_pin.sym} 2700 -130 3 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 2820 -130 3 0 {name=l38 lab=DET}
-C {lab_pin.sym} 3160 -540 0 0 {name=l39 lab=VCM}
+C {lab_pin.sym} 3160 -540 0 0 {name=l39 lab=VCMR}
 C {lab_pin.sym} 3260 -450 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} 3480 -450 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 3700 -450 0 1 {name=l42 lab=VSS}
@@ -413,9 +397,6 @@ C {lab_pin.sym} 3920 -450 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 4020 -480 3 0 {name=l44 lab=VSS}
 C {lab_wire.sym} 3880 0 1 0 {name=l45 lab=VR}
 C {lab_pin.sym} 3980 90 3 0 {name=l46 lab=VSS}
-C {lab_pin.sym} 220 300 0 0 {name=l47 lab=TEST_EN}
-C {lab_pin.sym} 300 300 0 1 {name=l48 lab=VSS}
-C {lab_pin.sym} 320 500 0 0 {name=l49 lab=ENB}
 C {lab_pin.sym} -180 110 1 0 {name=l50 lab=VDD}
 C {lab_pin.sym} -120 240 0 1 {name=l51 lab=ENB}
 C {lab_wire.sym} 4560 -200 1 0 {name=l52 lab=PB}
@@ -425,7 +406,7 @@ C {lab_pin.sym} 4680 -60 0 0 {name=l55 lab=FB}
 C {lab_pin.sym} 5240 -60 0 1 {name=l56 lab=REF}
 C {lab_wire.sym} 4720 120 1 0 {name=l57 lab=X}
 C {lab_wire.sym} 5200 120 1 0 {name=l58 lab=Y}
-C {lab_pin.sym} 5640 -450 0 0 {name=l59 lab=PG}
+C {lab_pin.sym} 5640 -450 0 0 {name=l59 lab=PB}
 C {lab_wire.sym} 5390 60 0 0 {name=l60 lab=Z}
 C {lab_pin.sym} 5290 100 3 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 5400 300 0 0 {name=l62 lab=ENB}
@@ -445,7 +426,7 @@ T {rectifier: weak inversion at 3 uA, L for matching vs tank load} 300 -530 0 0 
 T {rectifier: matches M5} 990 -455 0 0 0.2 0.2 {}
 T {hold: 0.2 pF; droop 6 mV per 5 GHz peak, hold tau about 2 ns, far below 100 ns} 350 50 0 0 0.2 0.2 {}
 T {rectifier sink: about 6 uA, long L for matching} 860 290 0 0 0.2 0.2 {}
-T {follower supply: off when disabled, so the dividers draw nothing} 2040 -575 0 0 0.2 0.2 {}
+T {test-mode supply: rectifiers, replica and followers; off when disabled, with VS and VR clamped low and the sinks off, so that no follower holds charge for TEST_EN to dump on a hold node} 1200 -640 0 0 0.2 0.2 {}
 T {follower: keeps R3 off the hold node; body on source in its own p-well (deep n-well on VDD), gain 1 at every corner; 160 um2 for matching} 1635 -290 0 0 0.2 0.2 {}
 T {follower: matches M12} 1635 -265 0 0 0.2 0.2 {}
 T {follower sink: 17 uA, stiff against the divider current; long for matching} 1635 200 0 0 0.2 0.2 {}
@@ -472,20 +453,18 @@ T {replica sink: second copy for 2.5x density} 3450 440 0 0 0.2 0.2 {}
 T {replica sink: third copy for 2.5x density} 3670 415 0 0 0.2 0.2 {}
 T {replica sink: fourth copy for 2.5x density} 3890 440 0 0 0.2 0.2 {}
 T {replica sink: fifth copy for 2.5x density} 4110 415 0 0 0.2 0.2 {}
-T {bias pass: gate line only, no DC current} 270 340 0 0 0.2 0.2 {}
-T {mirrors off when disabled} 170 545 0 0 0.2 0.2 {}
 T {wire estimate: bias line} 490 525 0 0 0.2 0.2 {}
 T {enable inverter: 2x for equal drive} -150 100 0 0 0.2 0.2 {}
 T {enable inverter: minimum size, static} -150 375 0 0 0.2 0.2 {}
-T {tail: 3x M17, about 24 uA for the pair gm (loop crossover 15 MHz)} 5090 -455 0 0 0.2 0.2 {}
-T {pmos diode: unit of M19, M25} 4660 -430 0 0 0.2 0.2 {}
+T {tail: 0.75x M17, about 30 uA for the pair gm (loop crossover 15 MHz)} 5090 -455 0 0 0.2 0.2 {}
+T {pmos diode: 40 uA, so that PB comes down from VDD within a few ns of NB; M19 and M25 mirror it} 4660 -430 0 0 0.2 0.2 {}
 T {pmos sources off when disabled} 4130 -420 0 0 0.2 0.2 {}
-T {pmos reference: 10 uA} 4570 345 0 0 0.2 0.2 {}
+T {pmos reference: 40 uA from NB, as M38} 4570 345 0 0 0.2 0.2 {}
 T {pair: pmos for the 0.2 to 0.5 V input level; 160 um2 for offset; own well on TAIL} 4730 150 0 0 0.2 0.2 {}
 T {pair: matches M20} 4730 175 0 0 0.2 0.2 {}
 T {mirror load: M24's current density, so the pair's offset holds from 0 to 85 C; pole near 100 MHz} 4750 465 0 0 0.2 0.2 {}
 T {mirror load: matches M22} 4750 490 0 0 0.2 0.2 {}
-T {output source: 12x M17, about 100 uA, slews 5 pF at 20 V/us} 5790 -455 0 0 0.2 0.2 {}
+T {output source: 3x M17, about 120 uA, slews 5 pF at 24 V/us; gate on PB itself: fed through 50k it took some 100 ns to come down from VDD after TEST_EN} 5790 -455 0 0 0.2 0.2 {}
 T {output: gm about 2 mS, 5 pF pole near 60 MHz, for 60 degrees at ss, 0 C, R/C low; short L keeps Y light} 5790 295 0 0 0.2 0.2 {}
 T {nulling: 19k, zero in the left half plane: 63 degrees at ss, 0 C, R/C low; 15k left 61 degrees, 21k settled in 99 ns} 5210 140 0 0 0.2 0.2 {}
 T {Miller: 0.4 pF, loop crossover near 15 MHz} 5400 158 0 0 0.2 0.2 {}
@@ -521,15 +500,6 @@ T {balance: 2 units VSF to DET, so M12's current moves with DET as M13's does an
 T {balance: second unit} 2680 195 0 0 0.2 0.2 {}
 T {balance: 2 units VRF to VSS, so both followers carry equal currents at any VRF} 2760 250 0 0 0.2 0.2 {}
 T {balance: second unit} 2930 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 5900 -300 0 0 {name=R18 W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5900 -330 1 0 {name=l81 lab=PB}
-C {lab_pin.sym} 5900 -270 3 0 {name=l82 lab=PG}
-C {lab_pin.sym} 5880 -300 0 0 {name=l83 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6100 -300 0 0 {name=C15 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {lab_pin.sym} 6100 -330 1 0 {name=l84 lab=PG}
-C {lab_pin.sym} 6100 -270 3 0 {name=l85 lab=Y}
-T {gate feed: 50k from PB, M25 biased as before at DC} 5760 -380 0 0 0.2 0.2 {}
-T {kick: 0.24 pF from Y, so M25 pushes while M24 lets go; DET overshoots less after slewing} 6020 -225 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4700 330 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 5220 330 0 1 {name=l87 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 4720 400 0 0 {name=R19 W=1 L=10 model=res_high_po spiceprefix=X mult=1}
@@ -540,3 +510,122 @@ C {lab_pin.sym} 5180 400 0 0 {name=l90 lab=VSS}
 C {lab_wire.sym} 5200 350 1 0 {name=l91 lab=S23}
 T {degeneration: 3.3k, gm R near 1, halves the mirror's offset at the input} 4750 415 0 0 0.2 0.2 {}
 T {degeneration: matches R19} 5230 415 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 -480 1 0 {name=l100 lab=VDDF}
+C {lab_pin.sym} 880 -480 1 0 {name=l101 lab=VDDF}
+C {lab_pin.sym} 3220 -480 1 0 {name=l102 lab=VDDF}
+C {lab_pin.sym} 3440 -480 1 0 {name=l103 lab=VDDF}
+C {lab_pin.sym} 3660 -480 1 0 {name=l104 lab=VDDF}
+C {lab_pin.sym} 3880 -480 1 0 {name=l105 lab=VDDF}
+N 4560 -390 4560 150 {}
+N 4560 210 4560 270 {}
+N 4560 180 4600 180 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4540 180 0 0 {name=M34 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4520 180 0 0 {name=l106 lab=TEST_EN}
+C {lab_pin.sym} 4600 180 0 1 {name=l107 lab=VSS}
+T {reference switch: on in test mode, so M16 draws nothing when disabled; 20 mV at 40 uA} 4620 140 0 0 0.2 0.2 {}
+T {bias line NB: the detector's own, fed by M37 from its leg; the core's NBIAS drives only M35} 270 340 0 0 0.2 0.2 {}
+T {drains on VDDF: no supply when disabled} 560 -620 0 0 0.2 0.2 {}
+T {drains on VDDF, as the rectifiers} 3180 -620 0 0 0.2 0.2 {}
+C {lab_wire.sym} 4560 240 1 0 {name=l108 lab=PBS}
+T {own bias leg: NB from NBIAS through M35, so that nothing switched hangs on the core's NBIAS} -300 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 860 0 0 {name=M35 L=1 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -180 830 -180 810 {}
+C {lab_pin.sym} -180 810 3 0 {name=l201 lab=PL}
+N -180 890 -180 910 {}
+C {lab_pin.sym} -180 910 1 0 {name=l202 lab=VSS}
+N -220 860 -240 860 {}
+C {lab_pin.sym} -240 860 0 0 {name=l203 lab=NBIAS}
+N -180 860 -150 860 {}
+C {lab_pin.sym} -150 860 0 1 {name=l204 lab=VSS}
+T {leg: 10 uA, half the core's W=4 diode; always on, so that TEST_EN switches nothing on NBIAS} -160 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 860 0 0 {name=M36 L=1 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 120 890 120 910 {}
+C {lab_pin.sym} 120 910 1 0 {name=l205 lab=PL}
+N 120 830 120 810 {}
+C {lab_pin.sym} 120 810 3 0 {name=l206 lab=VDD}
+N 80 860 60 860 {}
+C {lab_pin.sym} 60 860 0 0 {name=l207 lab=PL}
+N 120 860 150 860 {}
+C {lab_pin.sym} 150 860 0 1 {name=l208 lab=VDD}
+T {leg's pmos diode} 140 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 860 0 0 {name=M37 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 420 890 420 910 {}
+C {lab_pin.sym} 420 910 1 0 {name=l209 lab=NBS}
+N 420 830 420 810 {}
+C {lab_pin.sym} 420 810 3 0 {name=l210 lab=VDD}
+N 380 860 360 860 {}
+C {lab_pin.sym} 360 860 0 0 {name=l211 lab=PL}
+N 420 860 450 860 {}
+C {lab_pin.sym} 450 860 0 1 {name=l212 lab=VDD}
+T {NB feed: 40 uA in test mode, four fingers of M36's width so that the ratio holds at every corner} 440 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 860 0 0 {name=M39 L=0.15 W=16 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 720 830 720 810 {}
+C {lab_pin.sym} 720 810 3 0 {name=l213 lab=NBS}
+N 720 890 720 910 {}
+C {lab_pin.sym} 720 910 1 0 {name=l214 lab=NB}
+N 680 860 660 860 {}
+C {lab_pin.sym} 660 860 0 0 {name=l215 lab=TEST_EN}
+N 720 860 750 860 {}
+C {lab_pin.sym} 750 860 0 1 {name=l216 lab=VSS}
+T {feed switch: on in test mode; W 16, so that M37 stays in saturation at ss, 0 C, 1.71 V} 740 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 860 0 0 {name=M38 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1020 830 1020 810 {}
+C {lab_pin.sym} 1020 810 3 0 {name=l217 lab=NB}
+N 1020 890 1020 910 {}
+C {lab_pin.sym} 1020 910 1 0 {name=l218 lab=VSS}
+N 980 860 960 860 {}
+C {lab_pin.sym} 960 860 0 0 {name=l219 lab=NB}
+N 1020 860 1050 860 {}
+C {lab_pin.sym} 1050 860 0 1 {name=l220 lab=VSS}
+T {NB diode: four fingers of M35's width at four times its current, so that NB sits near NBIAS} 1040 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 860 0 0 {name=M40 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1320 830 1320 810 {}
+C {lab_pin.sym} 1320 810 3 0 {name=l221 lab=NB}
+N 1320 890 1320 910 {}
+C {lab_pin.sym} 1320 910 1 0 {name=l222 lab=VSS}
+N 1280 860 1260 860 {}
+C {lab_pin.sym} 1260 860 0 0 {name=l223 lab=ENB}
+N 1320 860 1350 860 {}
+C {lab_pin.sym} 1350 860 0 1 {name=l224 lab=VSS}
+T {NB held low when disabled: the sinks off} 1340 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 860 0 0 {name=M43 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1620 890 1620 910 {}
+C {lab_pin.sym} 1620 910 1 0 {name=l225 lab=VCMR}
+N 1620 830 1620 810 {}
+C {lab_pin.sym} 1620 810 3 0 {name=l226 lab=VCM}
+N 1580 860 1560 860 {}
+C {lab_pin.sym} 1560 860 0 0 {name=l227 lab=ENB}
+N 1620 860 1650 860 {}
+C {lab_pin.sym} 1650 860 0 1 {name=l228 lab=VDD}
+T {replica gate switch: VCMR low while VDDF rises, so the replica's drains kick no charge into VCM} 1640 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 860 0 0 {name=M44 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1920 830 1920 810 {}
+C {lab_pin.sym} 1920 810 3 0 {name=l229 lab=VCMR}
+N 1920 890 1920 910 {}
+C {lab_pin.sym} 1920 910 1 0 {name=l230 lab=VSS}
+N 1880 860 1860 860 {}
+C {lab_pin.sym} 1860 860 0 0 {name=l231 lab=ENB}
+N 1920 860 1950 860 {}
+C {lab_pin.sym} 1950 860 0 1 {name=l232 lab=VSS}
+T {replica gate held low when disabled} 1940 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 860 0 0 {name=M41 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2220 830 2220 810 {}
+C {lab_pin.sym} 2220 810 3 0 {name=l233 lab=VS}
+N 2220 890 2220 910 {}
+C {lab_pin.sym} 2220 910 1 0 {name=l234 lab=VSS}
+N 2180 860 2160 860 {}
+C {lab_pin.sym} 2160 860 0 0 {name=l235 lab=ENB}
+N 2220 860 2250 860 {}
+C {lab_pin.sym} 2250 860 0 1 {name=l236 lab=VSS}
+T {hold clamp: VS low when disabled, no current with VDDF off} 2240 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 860 0 0 {name=M42 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2520 830 2520 810 {}
+C {lab_pin.sym} 2520 810 3 0 {name=l237 lab=VR}
+N 2520 890 2520 910 {}
+C {lab_pin.sym} 2520 910 1 0 {name=l238 lab=VSS}
+N 2480 860 2460 860 {}
+C {lab_pin.sym} 2460 860 0 0 {name=l239 lab=ENB}
+N 2520 860 2550 860 {}
+C {lab_pin.sym} 2550 860 0 1 {name=l240 lab=VSS}
+T {hold clamp: VR low when disabled} 2540 960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4020 -540 1 0 {name=l241 lab=VCM}

@@ -28,26 +28,35 @@ hold nodes to a gain-3 difference amplifier, and two balance resistors give both
 every swing, so that their Vgs cancel at every corner; one straight transfer line, fitted once at typical, holds
 over the corners.
 
+The detector takes its own bias leg from the core's NBIAS: one small mirror, always on, feeds the detector's bias
+line NB in test mode, so nothing that TEST_EN switches hangs on the core's tail reference. With TEST_EN low the
+detector's supply VDDF is off, NB and the hold nodes VS and VR are held low, and the replica's gate is held low
+apart from the tank's midpoint; it then draws only the leg, about half of IBIAS (7.8 to 12.8 uA at the three
+corners). When TEST_EN rises every node comes up from below, so that DET settles in about 70 to 120 ns, NBIAS
+moves about 1 mV and no node rises above the supply (rows detector_entry_* and entry_*).
+
 ## The core and its bias
 
 The tail is mirrored from IBIAS, which the PLL's bias block delivers at 20 uA at 27 C, rising 0.5 %/K (17.3 uA at
 0 C, 25.8 uA at 85 C; `benches/bias.cir`, which every bench includes). The coil's series resistance rises 33% from 0
 to 85 C and the pair's gm/Id falls with V_T, so with a fixed IBIAS a fixed code swung 1.7 times less at 85 C than at
-0 C; with the coefficient the drawn core at the held codes swings 1.00 to 1.02 times as much at 85 C as at 0 C at tt
-and ss_cold and 0.97 times at ff_hot (rows swing_ratio_* of `signoff/tank_core.toml`). A reference of 8 uA segments
+0 C; with the coefficient the drawn core at the held codes swings SWINGRATIO times as much at 85 C as at 0 C at
+tt, ss_cold and ff_hot (rows swing_ratio_* of `signoff/tank_core.toml`, in the CI run named under Results). A reference of 8 uA segments
 sets the tail diode's current: 56 uA, 8 uA more for each step of BAND[4:2] so that the tail follows the coil's loss
 across the bands, and two segments decoded from BAND[4:3] with a NAND each, 16 uA at bands 0 to 7 and 32 uA at bands
-24 to 31, which keep the start-up loop gain at bands 0 and 31 at 2.1 or more at the held codes from 0 to 85 C
-without taking current from any other band. The tail is 15 fixed units and a DAC of 1, 2 and 4 units on AMP[2:0];
+24 to 31, which keep the start-up loop gain at bands 0 and 31 at 2 or more at the held codes at each corner and at
+ss with 85 C (rows startup_gain_*) without taking current from any other band. The tail is 15 fixed units and a DAC of 1, 2 and 4 units on AMP[2:0];
 AMP3 switches off M5b, part of the tail diode, so that codes 8 to 15 repeat codes 0 to 7 at 1.54 to 1.56 times the unit.
-Every step is 4.0 to 6.7% of the current at every corner from 0 to 85 C, and the 16 codes span 2.3 times the
-current (`benches/tail_dac.sp`).
+Every step is 4.7 to 6.6% of the current at the three corners at bands 0, 16 and 28, at least 1.2% in each of
+10 mismatch samples, and the 16 codes span 2.3 times the current (`benches/tail_dac.sp`; `signoff sim
+signoff/tank_core.toml tail_dac --at band=0,16,28 --samples 10` on the drawn core with M5b at W 4.9).
 
 ## Trim
 
-In test mode the tester sets WIN to 2 (1024 REFCLK cycles of 6.4 ns, so 1024 counts is 2.5 GHz and one count
-2.44 MHz) and holds VCTRL at 0.9 V. It first steps AMP up from 0 on band 16 until DET reads 0.6 Vppd through the
-detector's stated line, DET = 0.0061 V + 0.5219 Vppd (`benches/detector_transfer.spice`, fitted by
+The tester raises EN, then TEST_EN four REFCLK cycles later, sets WIN to 2 (1024 REFCLK cycles of 6.4 ns, so 1024
+counts is 2.5 GHz and one count 2.44 MHz), holds VCTRL at 0.9 V, and reads DET 300 ns after each change of code. It
+first steps AMP up from 0 on band 16 until DET reads 0.6 Vppd through the
+detector's stated line, DET = 0.0059 V + 0.5214 Vppd (`benches/detector_transfer.spice`, fitted by
 `lovat/fit_detector.py` on the typical schematic at 0, 27 and 85 C over 0.5 to 0.7 Vppd), and keeps whichever of that code and the one
 below reads nearer 0.6 Vppd; that code is the scan code, so the scan runs near the target swing. It reads the count
 of every band at the scan code, discarding the first window after each change, and takes the band whose count lies
@@ -89,8 +98,9 @@ and gives CK_DIV at f/16 and DET through the detector's own transfer with its ti
 code it gives no oscillation, so CK_DIV stops and DET sits at its floor. Above the top level of swing, or at a
 tail current or control voltage outside those characterised, it stops with `$fatal` naming the band, AMP code,
 control and the swing or current, which `lovat.model` raises as ModelError. A nominal set of block runs is eight
-ngspice runs (the core's 25 drive cases in two of them) and costs about 0.6 CPU-minutes; a mismatch sample makes
-the same set.
+ngspice runs (the core's 25 drive cases in two of them); a mismatch sample makes the same set. A set alone took
+0.47 CPU-minutes at tt (`/usr/bin/time -v`, with other simulations running beside it), and the model bench at tt with its 10 samples
+took 8.9 CPU-minutes in all on a loaded one (`signoff sim signoff/vco.toml model --corner tt`).
 
 ## Results
 
@@ -163,7 +173,12 @@ reaches 2.5 GHz with 31.5 and 36.0 MHz to spare. That miss is listed in signoff/
 within 0.550 to 0.669 Vppd at every crossing, DET reads the tank within 0.4 to 2.4% through its stated line, and
 the trim uses AMP 1 to 13. The band scan drives the core's devices to 2.129 V at ff, 1.89 V, 0 C and 2.121 V at ff,
 1.89 V, 85 C, R/C high for the time of the scan (printed, no row): at one code bands 0 to 7 and 24 to 31 swing about
-1.3 times the middle bands, which their start-up gain at 85 C needs.
+1.3 times the middle bands, which their start-up gain at 85 C needs. That run predates the detector's own bias leg
+and switched test-mode supply. The detector's benches alone ran again at the five crossings on the present circuit
+(`signoff sim crossings/vco.toml detector detector_loop detector_entry --corner ss_hot,ff_hot_low_supply,ff_cold,ss_cold_cap_low,ff_hot_cap_high
+--samples 0`), and every one of their rows holds there: DET reads within 4.3% over 0.4 to 0.9 Vppd, settles after a
+swing step within 85.5 ns (ss, 0 C, R/C low) and within 112 ns of TEST_EN, the phase margin is at least 64.7 degrees, NBIAS moves at most 1.2 mV and the
+hold nodes stay 574 mV under the supply; the trimmed and chain benches were not rerun there.
 
 `make bands` on commit ead7ebd held the codes trimmed at 27 C and ran all 32 bands at the scan code and the held
 code at ff_hot, ss_cold and ss with 1.71 V, 85 C and R/C high (`doc/bands.rst`). Every band oscillates at the scan
@@ -180,7 +195,8 @@ trimmed codes (the stress row reads 2.042 V at the held codes there).
 tank_core (the pair, the tail mirror and DAC, the bank and the varactors) is drawn by `layout/tank_core.tcl` with
 the kit's own device generators in Magic, and measures 281.8 by 488.2 um. The pair and the tail mirror are
 common-centroid with dummies, the PMOS reference's diode is drawn in the schematic's five units among its mirror's
-units (as one W 8 finger it had put the drawn tail 20% above the schematic's), and the bank's units are mirrored about the differential axis, so that
+units (as one W 8 finger it had put the drawn core's current at tt 18% above the schematic's, in a scratch run of
+the core alone on the coil), and the bank's units are mirrored about the differential axis, so that
 OUTP and OUTN see the same wiring. Met2 stays out from under the MIMs. PLUS, MINUS and TAP reach the top edge,
 where the coil sits outside the cell. signoff's own DRC, LVS (Magic and Netgen) and extraction pass on it
 (`signoff run signoff/tank_core.toml`).
@@ -254,7 +270,7 @@ installs the Python packages and runs `make test`.
 | `model/` | the real-number model of the VCO, its sweep bench and the tester's top level for cocotb |
 | `flow/` | the counter's ORFS configuration, constraints and report hook |
 | `benches/` | ngspice decks, the benches and project rows that both configurations share (`benches.toml`), and the detector's fitted transfer (generated by `lovat/fit_detector.py`) |
-| `lovat/` | measurements, the model's block simulations and bench, the tester's procedure, the trimmed bench, `make trim`, `make bands` and `make crossings`, the extraction reduction, the chain bench's reading, the counter's bench and flow, the phase noise estimate, `make sim`, `make datasheet` |
+| `lovat/` | measurements, the model's block simulations and bench, the tester's procedure, the trimmed bench, the entry bench, `make trim`, `make bands` and `make crossings`, the extraction reduction, the chain bench's reading, the counter's bench and flow, the phase noise estimate, `make sim`, `make datasheet` |
 | `signoff/` | the configurations (the VCO, and tank_core as drawn), the VCO's locked limits and the pending list |
 | `crossings/` | the configuration with the five crossings, for `make crossings` and `make bands` |
 | `tests/` | short tests; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
