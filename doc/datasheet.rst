@@ -1,7 +1,7 @@
 lovat-tank datasheet
 ====================
 
-Written by ``make datasheet`` (``lovat/datasheet.py``) from the whole CI run on commit 3ba4fe7 (2026-12-26); do not edit by hand.
+Written by ``make datasheet`` (``lovat/datasheet.py``) from the whole CI run on commit d9f4aff (2026-12-26); do not edit by hand.
 
 lovat-tank is a 2.5 GHz LC VCO for the clock multiplier of a 2.5 Gb/s optical transceiver, on SKY130 at 1.71 to 1.89 V and 0 to 85 C. A 3 nH centre-tapped coil resonates with a 5-bit switched MIM bank and an inversion-mode PMOS varactor. An NMOS cross-coupled pair with a trimmed tail keeps it oscillating. A self-biased buffer and a TSPC divide-by-16 give CK_OUT and CK_DIV. In test mode a counter reads CK_DIV against the tester's reference and a peak detector drives the DET pin, so that the tester can choose the band and amplitude codes.
 
@@ -37,7 +37,7 @@ Pins
      - tail current code; amplitude rises with the code
    * - TEST_EN
      - input
-     - test mode: enables the detector and the counter
+     - test mode: enables the detector and the counter; with it low the detector draws only its bias leg, about half of IBIAS
    * - CK_OUT
      - output
      - CMOS clock at the tank frequency
@@ -75,82 +75,82 @@ Each figure is the worst case that the named run measured at each corner (over t
      - from
    * - amplitude reaches 90% of its final value after enable, bands 0 and 31, control at 0.3 and 1.5 V
      - at most 100
-     - 7.9 (tt, 1.8 V, 27 C); 9.08 (ss, 1.71 V, 0 C, R/C high); 9.93 (ff, 1.89 V, 85 C, R/C low)
+     - 7.65 (tt, 1.8 V, 27 C); 9.07 (ss, 1.71 V, 0 C, R/C high); 9.93 (ff, 1.89 V, 85 C, R/C low)
      - ns
      - extracted
    * - highest frequency of bands 0 and 31 over the control range 0.3 to 1.5 V
      - at least 2.70
-     - 2.979 (tt, 1.8 V, 27 C); 2.965 (ss, 1.71 V, 0 C, R/C high); 2.991 (ff, 1.89 V, 85 C, R/C low)
+     - 2.978 (tt, 1.8 V, 27 C); 2.965 (ss, 1.71 V, 0 C, R/C high); 2.99 (ff, 1.89 V, 85 C, R/C low)
      - GHz
      - extracted
    * - lowest frequency of bands 0 and 31 over the control range 0.3 to 1.5 V
      - at most 2.30
-     - 2.136 (tt, 1.8 V, 27 C); 2.055 (ss, 1.71 V, 0 C, R/C high); 2.214 (ff, 1.89 V, 85 C, R/C low)
+     - 2.135 (tt, 1.8 V, 27 C); 2.055 (ss, 1.71 V, 0 C, R/C high); 2.214 (ff, 1.89 V, 85 C, R/C low)
      - GHz
      - extracted
    * - overlap of bands 15 and 16 as a share of the larger of their two control ranges
      - at least 30
-     - 72.36 (tt, 1.8 V, 27 C); 70.88 (ss, 1.71 V, 0 C, R/C high); 73.2 (ff, 1.89 V, 85 C, R/C low)
+     - 72.35 (tt, 1.8 V, 27 C); 70.87 (ss, 1.71 V, 0 C, R/C high); 73.19 (ff, 1.89 V, 85 C, R/C low)
      - %
      - extracted
    * - least overlap of any two adjacent bands, as a share of the larger of their two control ranges
      - at least 30
-     - 61.82 (tt, 1.8 V, 27 C); 59.14 (ss, 1.71 V, 0 C, R/C high); 63.67 (ff, 1.89 V, 85 C, R/C low)
+     - 61.83 (tt, 1.8 V, 27 C); 59.14 (ss, 1.71 V, 0 C, R/C high); 63.69 (ff, 1.89 V, 85 C, R/C low)
      - %
      - model
    * - least overlap of any two adjacent bands
      - at least 30
-     - 61.62 (tt, 1.8 V, 27 C, worst of 10)
+     - 61.23 (tt, 1.8 V, 27 C, worst of 10)
      - %
      - model, bank block simulated with mismatch
    * - least differential peak-to-peak amplitude at the trimmed codes, control 0.3 to 1.5 V
      - at least 0.48
-     - 0.5701 (tt, 1.8 V, 27 C); 0.5705 (ss, 1.71 V, 0 C, R/C high); 0.5443 (ff, 1.89 V, 85 C, R/C low)
+     - 0.5614 (tt, 1.8 V, 27 C); 0.5698 (ss, 1.71 V, 0 C, R/C high); 0.5356 (ff, 1.89 V, 85 C, R/C low)
      - Vppd
      - extracted
    * - largest differential peak-to-peak amplitude at the trimmed codes, control 0.3 to 1.5 V
      - at most 0.72
-     - 0.6404 (tt, 1.8 V, 27 C); 0.6432 (ss, 1.71 V, 0 C, R/C high); 0.6084 (ff, 1.89 V, 85 C, R/C low)
+     - 0.631 (tt, 1.8 V, 27 C); 0.6425 (ss, 1.71 V, 0 C, R/C high); 0.5992 (ff, 1.89 V, 85 C, R/C low)
      - Vppd
      - extracted
    * - largest voltage across any two terminals of any core device, start-up included
      - at most 2.1
-     - 2.042 (ff, 1.89 V, 85 C, R/C low)
+     - 2.039 (ff, 1.89 V, 85 C, R/C low)
      - V
      - extracted
    * - all five blocks and the bias input, at the trimmed codes
      - at most 12
-     - 4.396 (tt, 1.8 V, 27 C)
+     - 4.565 (tt, 1.8 V, 27 C)
      - mW
      - transistors
    * - largest frequency error at bands 0, 15, 16 and 31, control at 0.3 and 1.5 V
      - at most 0.5
-     - 0.192 (tt, 1.8 V, 27 C); 0.197 (ss, 1.71 V, 0 C, R/C high); 0.197 (ff, 1.89 V, 85 C, R/C low)
+     - 0.193 (tt, 1.8 V, 27 C); 0.199 (ss, 1.71 V, 0 C, R/C high); 0.2 (ff, 1.89 V, 85 C, R/C low)
      - %
      - model against extracted transistors
    * - test-pin reading converted by the detector's stated transfer, against the true differential amplitude, 5 pF tester load
      - at most 10
-     - 1.916 (tt, 1.8 V, 27 C, worst of 6); 1.699 (ss, 1.71 V, 0 C, R/C high, worst of 6); 4.492 (ff, 1.89 V, 85 C, R/C low, worst of 6)
+     - 1.917 (tt, 1.8 V, 27 C, worst of 6); 1.741 (ss, 1.71 V, 0 C, R/C high, worst of 6); 4.496 (ff, 1.89 V, 85 C, R/C low, worst of 6)
      - %
      - schematic
    * - detector error at both ends of its range
      - at most 10
-     - 4.862 (tt, 1.8 V, 27 C, worst of 20)
+     - 7.94 (tt, 1.8 V, 27 C, worst of 20)
      - %
      - schematic with mismatch
    * - counter reading over the shortest window against the tank frequency divided by 16
      - at most 1
-     - 0.4677 (tt, 1.8 V, 27 C)
+     - 0.4978 (tt, 1.8 V, 27 C)
      - counts
      - transistors
    * - counter reading over the shortest window against the tank frequency divided by 16
      - at most 1
-     - 0.4677 (tt, 1.8 V, 27 C); 0.05238 (ss, 1.71 V, 0 C, R/C high); 0.04882 (ff, 1.89 V, 85 C, R/C low)
+     - 0.4978 (tt, 1.8 V, 27 C); 0.08269 (ss, 1.71 V, 0 C, R/C high); 0.02223 (ff, 1.89 V, 85 C, R/C low)
      - counts
      - transistors
    * - phase margin of the detector's output amplifier into the 5 pF tester load
      - at least 60
-     - 75.06 (tt, 1.8 V, 27 C); 80.84 (ss, 1.71 V, 0 C, R/C high); 69.18 (ff, 1.89 V, 85 C, R/C low)
+     - 77.81 (tt, 1.8 V, 27 C); 83.66 (ss, 1.71 V, 0 C, R/C high); 72.11 (ff, 1.89 V, 85 C, R/C low)
      - deg
      - schematic
    * - the self-biased buffer reaches its bias and switches rail to rail after the supply ramps
@@ -185,7 +185,7 @@ Each figure is the worst case that the named run measured at each corner (over t
      - detailed-route violations of the counter
    * - estimate from .noise and the model at 1 MHz offset; ngspice has no periodic noise analysis
      - at most -102 (stretch)
-     - -117.2 (tt, 1.8 V, 27 C)
+     - -117.1 (tt, 1.8 V, 27 C)
      - dBc/Hz
      - estimate from .noise and the model at 1 MHz offset; ngspice has no periodic noise analysis
    * - largest over smallest KVCO of the bands centred within 2.30 to 2.70 GHz
@@ -195,22 +195,37 @@ Each figure is the worst case that the named run measured at each corner (over t
      - model
    * - last time DET is more than 1 mV from its final value, swing applied at 0 ns, 5 pF load
      - at most 100
-     - 64.28 (tt, 1.8 V, 27 C, worst of 2); 75.55 (ss, 1.71 V, 0 C, R/C high, worst of 2); 58.07 (ff, 1.89 V, 85 C, R/C low, worst of 2)
+     - 52.2 (tt, 1.8 V, 27 C, worst of 2); 65.68 (ss, 1.71 V, 0 C, R/C high, worst of 2); 50.81 (ff, 1.89 V, 85 C, R/C low, worst of 2)
      - ns
+     - schematic
+   * - TEST_EN raised into a steady swing; last time DET is more than 1 mV from its value 700 ns after the edge, from the edge, 5 pF load
+     - at most 300
+     - 98.34 (tt, 1.8 V, 27 C, worst of 4); 121.3 (ss, 1.71 V, 0 C, R/C high, worst of 4); 82.75 (ff, 1.89 V, 85 C, R/C low, worst of 4)
+     - ns
+     - schematic
+   * - largest excursion of NBIAS, the core's tail reference, after TEST_EN rises; 2 mV is about 3% of the tail current
+     - at most 2
+     - 0.9177 (tt, 1.8 V, 27 C, worst of 2); 0.8907 (ss, 1.71 V, 0 C, R/C high, worst of 2); 1.057 (ff, 1.89 V, 85 C, R/C low, worst of 2)
+     - mV
+     - schematic
+   * - the supply less the highest of the hold nodes VS and VR after TEST_EN rises
+     - at least 0
+     - 627.2 (tt, 1.8 V, 27 C, worst of 2); 642.1 (ss, 1.71 V, 0 C, R/C high, worst of 2); 599.1 (ff, 1.89 V, 85 C, R/C low, worst of 2)
+     - mV
      - schematic
    * - least of f(0.3 V) - f(0.9 V) and f(0.9 V) - f(1.5 V) of the chosen band, as a share of the local band step
      - at least 1.2
-     - 2.365 (tt, 1.8 V, 27 C); 1.948 (ss, 1.71 V, 0 C, R/C high); 1.824 (ff, 1.89 V, 85 C, R/C low)
+     - 2.363 (tt, 1.8 V, 27 C); 1.95 (ss, 1.71 V, 0 C, R/C high); 1.823 (ff, 1.89 V, 85 C, R/C low)
      - 
      - transistors
    * - the chosen band's neighbours at 0.9 V bracket 2.5 GHz
      - at least 0
-     - 12.44 (tt, 1.8 V, 27 C); 25.7 (ss, 1.71 V, 0 C, R/C high); 4.05 (ff, 1.89 V, 85 C, R/C low)
+     - 13.27 (tt, 1.8 V, 27 C); 25.72 (ss, 1.71 V, 0 C, R/C high); 3.32 (ff, 1.89 V, 85 C, R/C low)
      - MHz
      - transistors
    * - the chosen band reaches 2.5 GHz within 0.3 to 1.5 V
      - at least 0
-     - 41.04 (tt, 1.8 V, 27 C); 57.65 (ss, 1.71 V, 0 C, R/C high); 37.58 (ff, 1.89 V, 85 C, R/C low)
+     - 41.84 (tt, 1.8 V, 27 C); 57.67 (ss, 1.71 V, 0 C, R/C high); 36.86 (ff, 1.89 V, 85 C, R/C low)
      - MHz
      - transistors
    * - the AMP code that the trim chooses
@@ -218,14 +233,24 @@ Each figure is the worst case that the named run measured at each corner (over t
      - 7 (tt, 1.8 V, 27 C); 13 (ss, 1.71 V, 0 C, R/C high); 1 (ff, 1.89 V, 85 C, R/C low)
      - 
      - transistors
+   * - whole VCO, EN then TEST_EN four REFCLK cycles later, band 16, AMP 0; last time DET is more than 1 mV from its value 600 ns after TEST_EN, from TEST_EN
+     - at most 300
+     - 87.11 (tt, 1.8 V, 27 C); 120.6 (ss, 1.71 V, 0 C, R/C high); 68.55 (ff, 1.89 V, 85 C, R/C low)
+     - ns
+     - extracted
+   * - the tester's procedure trims the part (1) rather than stopping (0), at the corner's temperature
+     - at least 1
+     - 1 (tt, 1.8 V, 27 C); 1 (ss, 1.71 V, 0 C, R/C high); 1 (ff, 1.89 V, 85 C, R/C low)
+     - 
+     - model, first reading from the extracted run above
    * - least differential amplitude at the codes trimmed on the model at 27 C, control 0.3 to 1.5 V, held at ss, 1.71 V, 85 C, R/C high
      - at least 0.48
-     - 0.5883 (ss, 1.71 V, 85 C, R/C high, tested at 27 C)
+     - 0.5879 (ss, 1.71 V, 85 C, R/C high, tested at 27 C)
      - Vppd
      - extracted
    * - largest differential amplitude at the codes trimmed on the model at 27 C, control 0.3 to 1.5 V, held at ss, 1.71 V, 85 C, R/C high
      - at most 0.72
-     - 0.6689 (ss, 1.71 V, 85 C, R/C high, tested at 27 C)
+     - 0.6684 (ss, 1.71 V, 85 C, R/C high, tested at 27 C)
      - Vppd
      - extracted
    * - the AMP code that the trim chooses at 27 C for ss, 1.71 V, R/C high, whose transistors the rows above hold at 85 C
@@ -235,32 +260,32 @@ Each figure is the worst case that the named run measured at each corner (over t
      - model
    * - room on each side of f(0.9 V) of the band trimmed on the model at 27 C, in local band steps, held at ss, 1.71 V, 85 C, R/C high
      - at least 1.2
-     - 1.531 (ss, 1.71 V, 85 C, R/C high, tested at 27 C)
+     - 1.533 (ss, 1.71 V, 85 C, R/C high, tested at 27 C)
      - 
      - extracted
    * - least differential amplitude at the codes trimmed on the model at 27 C, control 0.3 to 1.5 V, held at ff, 1.71 V, 85 C, R/C low
      - at least 0.48
-     - 0.5534 (ff, 1.71 V, 85 C, R/C low, tested at 27 C)
+     - 0.5454 (ff, 1.71 V, 85 C, R/C low, tested at 27 C)
      - Vppd
      - extracted
    * - largest differential amplitude at the codes trimmed on the model at 27 C, control 0.3 to 1.5 V, held at ff, 1.71 V, 85 C, R/C low
      - at most 0.72
-     - 0.6172 (ff, 1.71 V, 85 C, R/C low, tested at 27 C)
+     - 0.6109 (ff, 1.71 V, 85 C, R/C low, tested at 27 C)
      - Vppd
      - extracted
    * - least differential amplitude at the held codes, control 0.3 to 1.5 V, trimmed on the model at 85 C and held at ss, 1.71 V, 0 C, R/C high
      - at least 0.48
-     - 0.5705 (ss, 1.71 V, 0 C, R/C high, tested at 85 C)
+     - 0.5698 (ss, 1.71 V, 0 C, R/C high, tested at 85 C)
      - Vppd
      - extracted
    * - largest differential amplitude at the held codes, control 0.3 to 1.5 V, trimmed on the model at 85 C and held at ss, 1.71 V, 0 C, R/C high
      - at most 0.72
-     - 0.6432 (ss, 1.71 V, 0 C, R/C high, tested at 85 C)
+     - 0.6425 (ss, 1.71 V, 0 C, R/C high, tested at 85 C)
      - Vppd
      - extracted
    * - the held band reaches 2.5 GHz within 0.3 to 1.5 V, trimmed on the model at 85 C and held at ss, 1.71 V, 0 C, R/C high
      - at least 0
-     - 57.65 (ss, 1.71 V, 0 C, R/C high, tested at 85 C)
+     - 57.67 (ss, 1.71 V, 0 C, R/C high, tested at 85 C)
      - MHz
      - extracted
    * - the AMP code that the trim chooses at ss, 1.71 V, 85 C, R/C high (the run of the rows above)
@@ -270,27 +295,27 @@ Each figure is the worst case that the named run measured at each corner (over t
      - model
    * - least differential amplitude at the held codes, control 0.3 to 1.5 V, trimmed on the model at 85 C and held at ff, 1.89 V, 0 C, R/C low
      - at least 0.48
-     - 0.5933 (ff, 1.89 V, 0 C, R/C low, tested at 85 C)
+     - 0.5855 (ff, 1.89 V, 0 C, R/C low, tested at 85 C)
      - Vppd
      - extracted
    * - largest differential amplitude at the held codes, control 0.3 to 1.5 V, trimmed on the model at 85 C and held at ff, 1.89 V, 0 C, R/C low
      - at most 0.72
-     - 0.6549 (ff, 1.89 V, 0 C, R/C low, tested at 85 C)
+     - 0.6465 (ff, 1.89 V, 0 C, R/C low, tested at 85 C)
      - Vppd
      - extracted
    * - the held band reaches 2.5 GHz within 0.3 to 1.5 V, trimmed on the model at 85 C and held at ff, 1.89 V, 0 C, R/C low
      - at least 0
-     - 38.75 (ff, 1.89 V, 0 C, R/C low, tested at 85 C)
+     - 39.35 (ff, 1.89 V, 0 C, R/C low, tested at 85 C)
      - MHz
      - extracted
    * - last time DET is more than 1 mV from its final value, 5 pF load, ss, 1.71 V, 85 C, R/C high
      - at most 100
-     - 83.83 (ss, 1.71 V, 85 C, R/C high, worst of 2)
+     - 77.34 (ss, 1.71 V, 85 C, R/C high, worst of 2)
      - ns
      - schematic
    * - 1 - G_on / G_off of the tank at bands 0 and 31 at the held AMP code (7 at tt)
      - at least 2
-     - 2.425 (tt, 1.8 V, 27 C, worst of 2)
+     - 2.402 (tt, 1.8 V, 27 C, worst of 2)
      - 
      - extracted
    * - as startup_gain_tt, at ss_cold's held code 13
@@ -300,7 +325,7 @@ Each figure is the worst case that the named run measured at each corner (over t
      - extracted
    * - as startup_gain_tt, at ff_hot's held code 1
      - at least 2
-     - 2.128 (ff, 1.89 V, 85 C, R/C low, worst of 2)
+     - 2.106 (ff, 1.89 V, 85 C, R/C low, worst of 2)
      - 
      - extracted
    * - as startup_gain_tt, at ss with 1.71 V, 85 C and R/C high, which holds ss_cold's code 13 trimmed at 27 C
@@ -310,17 +335,17 @@ Each figure is the worst case that the named run measured at each corner (over t
      - extracted
    * - swing at 85 C over swing at 0 C of the core on the coil at tt's held codes (band 12, AMP 7)
      - at least 0.85 and at most 1.15
-     - 1.005 (tt, 1.8 V, 27 C)
+     - 1.003 (tt, 1.8 V, 27 C)
      - 
      - extracted
    * - as swing_ratio_tt with ss_cold's process, supply and R/C, at its held codes (band 10, AMP 13)
      - at least 0.85 and at most 1.15
-     - 1.019 (ss, 1.71 V, 0 C, R/C high)
+     - 1.015 (ss, 1.71 V, 0 C, R/C high)
      - 
      - extracted
    * - as swing_ratio_tt with ff_hot's process, supply and R/C, at its held codes (band 16, AMP 1)
      - at least 0.85 and at most 1.15
-     - 0.967 (ff, 1.89 V, 85 C, R/C low)
+     - 0.9647 (ff, 1.89 V, 85 C, R/C low)
      - 
      - extracted
    * - largest step of the tail current from one AMP code to the next, drains at the supply
@@ -328,9 +353,9 @@ Each figure is the worst case that the named run measured at each corner (over t
      - 6.64 (tt, 1.8 V, 27 C, worst of 3); 6.636 (ss, 1.71 V, 0 C, R/C high, worst of 3); 6.644 (ff, 1.89 V, 85 C, R/C low, worst of 3)
      - %
      - extracted
-   * - least step of the tail current from one AMP code to the next
+   * - least step of the tail current from one AMP code to the next, bands 0 and 16
      - at least 0.5
-     - 1.273 (tt, 1.8 V, 27 C, worst of 10)
+     - 2.131 (tt, 1.8 V, 27 C, worst of 20); 1.208 (ss, 1.71 V, 0 C, R/C high, worst of 20); 3.429 (ff, 1.89 V, 85 C, R/C low, worst of 20)
      - %
      - extracted with mismatch
 
@@ -348,73 +373,73 @@ Every band at the AMP code trimmed at tt, from the model of tt. KVCO is negative
      - range, 1.5 to 0.3 V (GHz)
      - KVCO (MHz/V)
    * - 0
-     - 2.978 to 2.809
+     - 2.977 to 2.808
      - -141
    * - 1
-     - 2.940 to 2.777
+     - 2.939 to 2.776
      - -136
    * - 2
-     - 2.896 to 2.739
+     - 2.895 to 2.738
      - -130
    * - 3
-     - 2.862 to 2.710
+     - 2.861 to 2.709
      - -126
    * - 4
-     - 2.826 to 2.681
+     - 2.825 to 2.680
      - -122
    * - 5
-     - 2.795 to 2.654
+     - 2.794 to 2.653
      - -118
    * - 6
-     - 2.759 to 2.622
+     - 2.758 to 2.622
      - -114
    * - 7
-     - 2.731 to 2.598
+     - 2.730 to 2.597
      - -111
    * - 8
-     - 2.680 to 2.553
+     - 2.679 to 2.552
      - -106
    * - 9
-     - 2.654 to 2.530
+     - 2.653 to 2.529
      - -103
    * - 10
-     - 2.624 to 2.504
+     - 2.623 to 2.504
      - -100
    * - 11
-     - 2.600 to 2.483
+     - 2.599 to 2.483
      - -97
    * - 12
-     - 2.575 to 2.462
+     - 2.574 to 2.461
      - -94
    * - 13
-     - 2.553 to 2.442
+     - 2.552 to 2.441
      - -92
    * - 14
-     - 2.528 to 2.420
+     - 2.527 to 2.420
      - -90
    * - 15
-     - 2.507 to 2.402
+     - 2.507 to 2.401
      - -88
    * - 16
-     - 2.475 to 2.374
+     - 2.475 to 2.373
      - -85
    * - 17
-     - 2.454 to 2.355
+     - 2.453 to 2.354
      - -83
    * - 18
-     - 2.428 to 2.332
+     - 2.427 to 2.331
      - -80
    * - 19
-     - 2.408 to 2.314
+     - 2.407 to 2.313
      - -79
    * - 20
-     - 2.387 to 2.296
+     - 2.387 to 2.295
      - -76
    * - 21
-     - 2.369 to 2.279
+     - 2.368 to 2.278
      - -75
    * - 22
-     - 2.347 to 2.259
+     - 2.346 to 2.258
      - -73
    * - 23
      - 2.329 to 2.243
@@ -426,28 +451,28 @@ Every band at the AMP code trimmed at tt, from the model of tt. KVCO is negative
      - 2.307 to 2.225
      - -68
    * - 26
-     - 2.289 to 2.208
+     - 2.288 to 2.208
      - -67
    * - 27
-     - 2.273 to 2.194
+     - 2.272 to 2.194
      - -65
    * - 28
-     - 2.254 to 2.178
+     - 2.254 to 2.177
      - -64
    * - 29
-     - 2.240 to 2.164
+     - 2.239 to 2.164
      - -63
    * - 30
-     - 2.224 to 2.150
+     - 2.223 to 2.150
      - -61
    * - 31
-     - 2.210 to 2.138
+     - 2.209 to 2.137
      - -60
 
 Trim
 ----
 
-The tester sets TEST_EN and EN, holds VCTRL at 0.9 V and sets WIN to 2 (1024 REFCLK cycles, 2.44 MHz a count). It steps AMP up from 0 on band 16 until DET, through the stated line DET = 0.0061 V + 0.5219 Vppd, reads 0.6 Vppd, and keeps whichever of that code and the one below reads nearer 0.6 Vppd: the scan code. It reads COUNT for every band at the scan code, discarding the first window after each change, and takes the band whose count lies nearest the target, 2.5 GHz + 0.4 MHz/K x (42.5 C - test temperature), so that the band's f(0.9 V) sits in the middle of its 0 to 85 C drift; a band reading 0 is not oscillating. It then trims AMP on that band by the same rule and moves to a neighbouring band if that one lies nearer the target at the trimmed code, trimming AMP again. No band reaching the target, or DET above 0.6 Vppd at AMP 0, stops the trim with an error.
+The tester raises EN, then TEST_EN four REFCLK cycles later, holds VCTRL at 0.9 V and sets WIN to 2 (1024 REFCLK cycles, 2.44 MHz a count). It reads DET 300 ns after each change of code. It steps AMP up from 0 on band 16 until DET, through the stated line DET = 0.0059 V + 0.5214 Vppd, reads 0.6 Vppd, and keeps whichever of that code and the one below reads nearer 0.6 Vppd: the scan code. It reads COUNT for every band at the scan code, discarding the first window after each change, and takes the band whose count lies nearest the target, 2.5 GHz + 0.4 MHz/K x (42.5 C - test temperature), so that the band's f(0.9 V) sits in the middle of its 0 to 85 C drift; a band reading 0 is not oscillating. It then trims AMP on that band by the same rule and moves to a neighbouring band if that one lies nearer the target at the trimmed code, trimming AMP again. No band reaching the target, or DET above 0.6 Vppd at AMP 0, stops the trim with an error.
 
 .. image:: datasheet_amplitude.png
 

@@ -184,7 +184,8 @@ trim as a product; this table holds those closed so far.
      - The procedure aims at 2.5 GHz + 0.4 MHz/K x (42.5 C - test temperature), so the chosen band's f(0.9 V) sits
        in the middle of its 0 to 85 C drift (29 to 35 MHz in scratch runs of the drawn core alone on the coil at
        the held codes; 33 MHz at ff, 1.89 V, R/C high in ``make crossings``). The control room on each side of 0.9 V
-       is CONTROLROOM local band steps in the CI run named in the README.
+       is 1.82 to 2.36 local band steps at the three corners and 1.53 at ss with 85 C in the CI run named in the
+       README.
      - Rows trim_reach and trim_control_share at every corner and trim_reach of the hot test held at 0 C
        (trim_reach_hot_test_ss_cold, trim_reach_hot_test_ff_cold); ``tests/test_tester.py`` checks the target at
        27 and 85 C.

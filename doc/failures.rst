@@ -380,7 +380,7 @@ The amplifier on the leg's PMOS line read 11.7% in a mismatch sample
   M19 and M25 mirrored from M36 in place of PB, switched at their drains, brought DET within 47 to 96 ns of
   TEST_EN, but sample 8 of the detector_mismatch row read 11.65% at 0.4 Vppd (limit 10). Over 100 samples it read
   sigma 2.16% and the kept circuit 2.19%, so that sample's draw weighs more than the circuit; the row holds the
-  specification's 10 samples, and the kept circuit reads 7.85% there. Not kept.
+  specification's 10 samples, and the kept circuit reads 7.94% there in the CI run named in the README. Not kept.
 
 Buffer and divider
 ------------------

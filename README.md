@@ -30,18 +30,20 @@ over the corners.
 
 The detector takes its own bias leg from the core's NBIAS: one small mirror, always on, feeds the detector's bias
 line NB in test mode, so nothing that TEST_EN switches hangs on the core's tail reference. With TEST_EN low the
-detector's supply VDDF is off, NB and the hold nodes VS and VR are held low, and the replica's gate is held low
-apart from the tank's midpoint; it then draws only the leg, about half of IBIAS (7.8 to 12.8 uA at the three
-corners). When TEST_EN rises every node comes up from below, so that DET settles in about 70 to 120 ns, NBIAS
-moves about 1 mV and no node rises above the supply (rows detector_entry_* and entry_*).
+detector's supply VDDF is off, and NB, the hold nodes VS and VR and the replica's gate are held low, the last
+switched apart from the tank's midpoint; the detector then draws only the leg, about half of IBIAS (7.8 to 12.8 uA
+at the three corners). When TEST_EN rises every node comes up from below, so that DET settles in about 70 to
+120 ns, NBIAS moves about 1 mV and no node rises above the supply (rows detector_entry_* and entry_*). In test mode
+the detector draws 268 to 443 uA at 0.6 Vppd at the three corners. These figures come from the CI run named under
+Results.
 
 ## The core and its bias
 
 The tail is mirrored from IBIAS, which the PLL's bias block delivers at 20 uA at 27 C, rising 0.5 %/K (17.3 uA at
 0 C, 25.8 uA at 85 C; `benches/bias.cir`, which every bench includes). The coil's series resistance rises 33% from 0
 to 85 C and the pair's gm/Id falls with V_T, so with a fixed IBIAS a fixed code swung 1.7 times less at 85 C than at
-0 C; with the coefficient the drawn core at the held codes swings SWINGRATIO times as much at 85 C as at 0 C at
-tt, ss_cold and ff_hot (rows swing_ratio_* of `signoff/tank_core.toml`, in the CI run named under Results). A reference of 8 uA segments
+0 C; with the coefficient the drawn core at the held codes swings 1.003, 1.015 and 0.965 times as much at 85 C as at 0
+C at tt, ss_cold and ff_hot (rows swing_ratio_* of `signoff/tank_core.toml`, in the CI run named under Results). A reference of 8 uA segments
 sets the tail diode's current: 56 uA, 8 uA more for each step of BAND[4:2] so that the tail follows the coil's loss
 across the bands, and two segments decoded from BAND[4:3] with a NAND each, 16 uA at bands 0 to 7 and 32 uA at bands
 24 to 31, which keep the start-up loop gain at bands 0 and 31 at 2 or more at the held codes at each corner and at
@@ -80,8 +82,8 @@ its figures differ slightly from the trimmed bench's.
 ## The model
 
 `model/lovat_vco.sv` is a real-number model of the tank. Its parameter file comes from block simulations at one
-corner (`lovat/characterise.py`), which each bench that uses the model (model, trimmed, counter_bench and
-phase_noise) makes in its own run folder: nothing is shared between benches or kept between runs, and a mismatch
+corner (`lovat/characterise.py`), which each bench that uses the model (model, trimmed, counter_bench,
+phase_noise and entry) makes in its own run folder: nothing is shared between benches or kept between runs, and a mismatch
 sample makes all of its runs with mismatch on. A differential sine whose amplitude steps from 0.1 to 1.1 Vppd
 drives the tank's nodes and gives the first-harmonic capacitance C and conductance G at every step. One run has
 the drawn core with the detector, the buffer and the divider on it; the others have the core alone, and the loads
@@ -104,7 +106,7 @@ took 8.9 CPU-minutes in all on a loaded one (`signoff sim signoff/vco.toml model
 
 ## Results
 
-The figures below come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 3ba4fe7 with an empty
+The figures below come from the whole `signoff run` of `.ci/run` on a fresh clone of commit d9f4aff with an empty
 HOME, on 8 cores on 2026-12-26 (`build/signoff/vco/spec/table.md` and `build/signoff/tank_core/spec/table.md`),
 and are the worst case over tt, ss_cold and ff_hot unless a row names its crossing. Both configurations end SIGNOFF
 PASS. "Extracted" means that the run simulated tank_core as Magic extracted it from its layout, with the buffer,
@@ -121,46 +123,54 @@ own temperature; rows that name a test temperature of 85 C trim there and hold t
 | bottom of band 31 over 0.3 to 1.5 V | at most 2.30 GHz | 2.214 GHz | ff_hot | extracted |
 | overlap of bands 15 and 16 | at least 30% | 70.9% | ss_cold | extracted |
 | overlap of every adjacent pair | at least 30% | 59.1% | ss_cold | model |
-| overlap of every adjacent pair, bank with mismatch, 10 samples | at least 30% | 61.6% | tt, sample 9 | model |
-| least amplitude at the held codes | at least 0.48 Vppd | 0.544 Vppd | ff_hot | extracted |
+| overlap of every adjacent pair, bank with mismatch, 10 samples | at least 30% | 61.2% | tt, sample 7 | model |
+| least amplitude at the held codes | at least 0.48 Vppd | 0.536 Vppd | ff_hot | extracted |
 | greatest amplitude at the held codes | at most 0.72 Vppd | 0.643 Vppd | ss_cold | extracted |
-| stress across any two terminals of a core device | at most 2.1 V | 2.042 V | ff_hot | extracted |
-| power, all blocks and the bias input | at most 12 mW | 4.40 mW | tt | extracted core, other blocks schematic |
-| model frequency against the transistors, bands 0, 15, 16 and 31 at 0.3 and 1.5 V and the scan code | at most 0.5% | 0.197% | ss_cold | model against extracted |
-| detector error, 0.4 to 0.9 Vppd | at most 10% | 4.49% | ff_hot, 0.4 Vppd | schematic |
-| detector error with mismatch, 10 samples | at most 10% | 4.86% | tt, 0.4 Vppd, sample 6 | schematic |
-| detector amplifier phase margin into 5 pF | at least 60 deg | 69.2 deg | ff_hot | schematic |
-| DET settles within 1 mV into 5 pF (project row) | at most 100 ns | 75.6 ns | ss_cold, 0.9 Vppd | schematic |
+| stress across any two terminals of a core device | at most 2.1 V | 2.039 V | ff_hot | extracted |
+| power, all blocks and the bias input | at most 12 mW | 4.57 mW | tt | extracted core, other blocks schematic |
+| model frequency against the transistors, bands 0, 15, 16 and 31 at 0.3 and 1.5 V and the scan code | at most 0.5% | 0.200% | ff_hot | model against extracted |
+| detector error, 0.4 to 0.9 Vppd | at most 10% | 4.50% | ff_hot, 0.4 Vppd | schematic |
+| detector error with mismatch, 10 samples | at most 10% | 7.94% | tt, 0.4 Vppd, sample 8 | schematic |
+| detector amplifier phase margin into 5 pF | at least 60 deg | 72.1 deg | ff_hot | schematic |
+| DET settles within 1 mV into 5 pF (project row) | at most 100 ns | 65.7 ns | ss_cold, 0.9 Vppd | schematic |
+| DET within 1 mV after TEST_EN rises into a steady swing (project row) | at most 300 ns | 121.3 ns | ss_cold, 0.2 Vppd | schematic |
+| NBIAS's excursion after TEST_EN rises (project row) | at most 2 mV | 1.06 mV | ff_hot, 0.2 Vppd | schematic |
+| VS and VR under the supply after TEST_EN rises (project row) | at least 0 mV | 599 mV | ff_hot, 0.9 Vppd | schematic |
+| whole VCO through the procedure's entry: DET within 1 mV after TEST_EN (project row) | at most 300 ns | 120.6 ns | ss_cold | extracted core, other blocks schematic |
+| the procedure trims on that first reading (project row) | 1 | 1 at each corner | | model, first reading extracted |
 | buffer start-up after the supply ramp | at most 100 ns | 0.68 ns | ss_cold | schematic |
-| counter reading against f/16, 16-cycle window | at most 1 count | 0.47 count | tt | extracted core, other blocks schematic, counter RTL |
+| counter reading against f/16, 16-cycle window | at most 1 count | 0.50 count | tt | extracted core, other blocks schematic, counter RTL |
 | counter's self-checking bench around the model | no failure | 0 | | counter RTL and model |
 | counter outputs unknown after reset with CK_DIV stopped | none | 0 | | counter RTL in Icarus |
 | counter's setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.430 and 0.098 ns | | routed counter (ORFS) |
 | counter's detailed-route violations | none | 0 | | routed counter (ORFS) |
-| phase noise at 1 MHz (stretch, an estimate of the tank's own term) | at most -102 dBc/Hz | -117.2 dBc/Hz | tt | .noise and model |
+| phase noise at 1 MHz (stretch, an estimate of the tank's own term) | at most -102 dBc/Hz | -117.1 dBc/Hz | tt | .noise and model |
 | KVCO spread over the bands centred within 2.30 to 2.70 GHz (stretch) | at most 2 | 1.56 | tt | model |
 | control room either side of 0.9 V, in band steps (project row) | at least 1.2 | 1.82 | ff_hot | extracted |
-| the chosen band's neighbours bracket 2.5 GHz (project row) | at least 0 MHz | 4.05 MHz | ff_hot | extracted |
-| the chosen band reaches 2.5 GHz (project row) | at least 0 MHz | 37.6 MHz | ff_hot | extracted |
+| the chosen band's neighbours bracket 2.5 GHz (project row) | at least 0 MHz | 3.32 MHz | ff_hot | extracted |
+| the chosen band reaches 2.5 GHz (project row) | at least 0 MHz | 36.9 MHz | ff_hot | extracted |
 | AMP code that the trim chooses (project row) | at most 13 | 13 | ss_cold | model |
-| ss, 1.71 V, 85 C, R/C high, tested at 27 C: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.588 and 0.669 Vppd | | extracted |
+| ss, 1.71 V, 85 C, R/C high, tested at 27 C: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.588 and 0.668 Vppd | | extracted |
 | the same: AMP code, and control room in band steps | at most 13, at least 1.2 | 13 and 1.53 | | model, extracted |
-| ff, 1.71 V, 85 C, R/C low, tested at 27 C: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.553 and 0.617 Vppd | | extracted |
-| ss, 1.71 V, 0 C, R/C high, tested at 85 C: amplitude, reach, AMP code | 0.48 to 0.72 Vppd, at least 0 MHz, at most 13 | 0.571 and 0.643 Vppd, 57.7 MHz, 13 | | extracted, model |
-| ff, 1.89 V, 0 C, R/C low, tested at 85 C: amplitude and reach | 0.48 to 0.72 Vppd, at least 0 MHz | 0.593 and 0.655 Vppd, 38.8 MHz | | extracted |
-| DET settling at ss, 1.71 V, 85 C (project row) | at most 100 ns | 83.8 ns | 0.9 Vppd | schematic |
-| tank_core alone: start-up loop gain at bands 0 and 31 at the held codes | at least 2 | 2.42, 2.56, 2.13; 2.19 | tt, ss_cold, ff_hot; ss at 85 C | extracted |
-| tank_core alone: swing at 85 C over swing at 0 C at the held codes | 0.85 to 1.15 | 1.005, 1.019, 0.967 | tt, ss_cold, ff_hot | extracted |
+| ff, 1.71 V, 85 C, R/C low, tested at 27 C: least and greatest amplitude | 0.48 to 0.72 Vppd | 0.545 and 0.611 Vppd | | extracted |
+| ss, 1.71 V, 0 C, R/C high, tested at 85 C: amplitude, reach, AMP code | 0.48 to 0.72 Vppd, at least 0 MHz, at most 13 | 0.570 and 0.643 Vppd, 57.7 MHz, 13 | | extracted, model |
+| ff, 1.89 V, 0 C, R/C low, tested at 85 C: amplitude and reach | 0.48 to 0.72 Vppd, at least 0 MHz | 0.586 and 0.647 Vppd, 39.4 MHz | | extracted |
+| DET settling at ss, 1.71 V, 85 C (project row) | at most 100 ns | 77.3 ns | 0.9 Vppd | schematic |
+| tank_core alone: start-up loop gain at bands 0 and 31 at the held codes | at least 2 | 2.40, 2.56, 2.11; 2.19 | tt, ss_cold, ff_hot; ss at 85 C | extracted |
+| tank_core alone: swing at 85 C over swing at 0 C at the held codes | 0.85 to 1.15 | 1.003, 1.015, 0.965 | tt, ss_cold, ff_hot | extracted |
 | tank_core alone: largest step of the tail DAC | at most 7% | 6.64% | ff_hot | extracted |
-| the same with mismatch, least step, 10 samples | at least 0.5% | 1.27% | tt, sample 7 | extracted |
+| the same with mismatch, least step, 10 samples | at least 0.5% | 1.21% | ss_cold, band 0, sample 6 | extracted |
 
 The tester's procedure on the model at 27 C chose band 12 and AMP 7 at tt, band 10 and AMP 13 at ss_cold and band
 16 and AMP 1 at ff_hot (scan codes 7, 12 and 1); tested at 85 C it chose band 10 and AMP 13 for ss, 1.71 V, R/C
 high and band 16 and AMP 2 for ff, 1.89 V, R/C low. At ss_cold the trim thus uses the highest code that the row
-amp_code_in_hand allows, with two codes above it. Every amplitude row keeps 0.03 Vppd to spare at both ends of the
-window. DET, through its stated line, read the transistors' tank within 0.2 to 2.4% at every trimmed point of the
-run. The model's frequency lies within 0.192 to 0.197% of the transistors and its amplitude within 0.81 to 1.04% at
-the three corners. The band scan drives the core's devices to 2.093 V at ff_hot (scan_stress_v), under the 2.1 V
+amp_code_in_hand allows, with two codes above it. Every amplitude row keeps 0.05 Vppd to spare at both ends of the
+window. DET, through its stated line, read the transistors' tank within 0.28 to 2.25% (low) at every trimmed point of
+the run. The model's frequency lies within 0.193 to 0.200% of the transistors and its amplitude within 0.62 to 1.03%
+at the three corners. The detector's mismatch row reads 7.94% where the run on 3ba4fe7 read 4.86%: the detector's
+device list changed, so its 10 samples fall on other draws; over 100 samples at 0.4 Vppd its sigma is 2.19%, and
+the old circuit's 1.92% over 30 (`signoff sim signoff/vco.toml detector --corner tt --samples 100 --at
+amplitude_vppd=0.4`, and `--samples 30` on the old netlist). The band scan drives the core's devices to 2.093 V at ff_hot (scan_stress_v), under the 2.1 V
 that the specification holds at the trimmed codes.
 
 ### Crossings and bands
@@ -282,4 +292,7 @@ skips them.
 
 ## CPU time
 
-The whole `.ci/run` on a fresh clone of commit 3ba4fe7 with an empty HOME took 11.5 minutes of wall time on 8 cores and 74.5 CPU-minutes (user plus system for every process it started, from `/usr/bin/time -v`).
+The whole `.ci/run` on a fresh clone of commit d9f4aff with an empty HOME took 18.2 minutes of wall time on 8 cores and 123.7 CPU-minutes (user plus system for every process it started, from `/usr/bin/time -v`).
+The run on 3ba4fe7 before it took 74.5 CPU-minutes; the entry bench and the detector's entry bench came in with this
+one, and `python3 -m lovat.cpu_table` on its run folder puts 23.6 and 6.0 minutes of ngspice analysis time on them
+(wall-clock time of runs sharing the cores, so more than their CPU time).
