@@ -34,11 +34,8 @@ def entry_run(bench, band=tester.SCAN_BAND, amp=0):
     name = f"entry_b{band}_a{amp}"
     params = {"band": band, "amp": amp, "vctrl": tester.TRIM_CONTROL, "t_en": f"{T_ENABLE_NS:g}n"}
     test_en = f"Vtest test_en_src 0 pwl(0 0 {T_TEST_NS:g}n 0 {T_TEST_NS + 0.1:g}n {{vdd}})"
-    extra = [".model tank_noise filesource (file=\"noise.txt\" amploffset=[0] amplscale=[1] timeoffset=0 "
-             "timescale=1 timerelative=false amplstep=false)",
-             "Anoise %id([xvco.outp xvco.outn]) tank_noise",
-             # the PLL's loop filter on the control pin, behind the source's 1 kohm
-             "Cctrl vctrl 0 20p"]
+    # the PLL's loop filter on the control pin, behind the source's 1 kohm
+    extra = [*trimmed.NOISE_SOURCE, "Cctrl vctrl 0 20p"]
     saves = ["v(xvco.outp)", "v(xvco.outn)", "v(det)", "v(xvco.nbias)", "v(xvco.xdet.vs)", "v(xvco.xdet.vr)"]
     analysis = [f"save {' '.join(saves)}", f"tran {trimmed.STEP} {STOP_NS:g}n 0 {trimmed.STEP}",
                 "set wr_singlescale", "set wr_vecnames", f"wrdata wave.txt {' '.join(saves)}"]

@@ -43,6 +43,10 @@ DET_AVERAGE_NS = 10.0
 STEP = "4p"
 # TEST_EN high from time 0, as in every run whose DET the rows judge at the held codes
 TEST_EN_HIGH = "Vtest test_en_src 0 {vdd}"
+# the tank's thermal noise across the tank from noise.txt, which size_noise writes into each run's folder
+NOISE_SOURCE = [".model tank_noise filesource (file=\"noise.txt\" amploffset=[0] amplscale=[1] timeoffset=0 "
+                "timescale=1 timerelative=false amplstep=false)",
+                "Anoise %id([xvco.outp xvco.outn]) tank_noise"]
 
 # the bench's nodes for the ports of vco
 VCO_NODES = ["vdd", "0", "ibias", "en", "vctrl", "b0", "b1", "b2", "b3", "b4", "a0", "a1", "a2", "a3",
@@ -191,12 +195,9 @@ class Bench:
         params = {"band": band, "amp": amp, "vctrl": vctrl, "t_en": f"{T_ENABLE}n"}
         saves = ["v(xvco.outp)", "v(xvco.outn)", "v(det)", "i(vdd)", "v(ibias)", *(f"v({node})" for node in self.stress_nodes)]
         saves = list(dict.fromkeys(saves))
-        noise = [".model tank_noise filesource (file=\"noise.txt\" amploffset=[0] amplscale=[1] timeoffset=0 "
-                 "timescale=1 timerelative=false amplstep=false)",
-                 "Anoise %id([xvco.outp xvco.outn]) tank_noise"]
         analysis = [f"save {' '.join(saves)}", f"tran {STEP} {stop_ns}n 0 {STEP}",
                     "set wr_singlescale", "set wr_vecnames", f"wrdata wave.txt {' '.join(saves)}"]
-        path = self.simulate(name, self.deck(name, params, noise, analysis), "wave.txt")
+        path = self.simulate(name, self.deck(name, params, NOISE_SOURCE, analysis), "wave.txt")
         table = measure.read_table(path, saves)
         time = table["time"]
         diff = table["v(xvco.outp)"] - table["v(xvco.outn)"]

@@ -456,15 +456,15 @@ T {replica sink: fifth copy for 2.5x density} 4110 415 0 0 0.2 0.2 {}
 T {wire estimate: bias line} 490 525 0 0 0.2 0.2 {}
 T {enable inverter: 2x for equal drive} -150 100 0 0 0.2 0.2 {}
 T {enable inverter: minimum size, static} -150 375 0 0 0.2 0.2 {}
-T {tail: 0.75x M17, about 30 uA for the pair gm (loop crossover 15 MHz)} 5090 -455 0 0 0.2 0.2 {}
-T {pmos diode: 40 uA, so that PB comes down from VDD within a few ns of NB; M19 and M25 mirror it} 4660 -430 0 0 0.2 0.2 {}
+T {tail: 0.75x M17, 27 uA at tt, for the pair gm (loop crossover 15 MHz)} 5090 -455 0 0 0.2 0.2 {}
+T {pmos diode: 36 uA at tt, so that PB comes down from VDD within a few ns of NB; M19 and M25 mirror it} 4660 -430 0 0 0.2 0.2 {}
 T {pmos sources off when disabled} 4130 -420 0 0 0.2 0.2 {}
-T {pmos reference: 40 uA from NB, as M38} 4570 345 0 0 0.2 0.2 {}
+T {pmos reference: 36 uA at tt from NB, as M38} 4570 345 0 0 0.2 0.2 {}
 T {pair: pmos for the 0.2 to 0.5 V input level; 160 um2 for offset; own well on TAIL} 4730 150 0 0 0.2 0.2 {}
 T {pair: matches M20} 4730 175 0 0 0.2 0.2 {}
 T {mirror load: M24's current density, so the pair's offset holds from 0 to 85 C; pole near 100 MHz} 4750 465 0 0 0.2 0.2 {}
 T {mirror load: matches M22} 4750 490 0 0 0.2 0.2 {}
-T {output source: 3x M17, about 120 uA, slews 5 pF at 24 V/us; gate on PB itself: fed through 50k it took some 100 ns to come down from VDD after TEST_EN} 5790 -455 0 0 0.2 0.2 {}
+T {output source: 3x M17, 109 uA at tt, slews 5 pF at about 22 V/us; gate on PB itself: fed through 50k it took some 100 ns to come down from VDD after TEST_EN} 5790 -455 0 0 0.2 0.2 {}
 T {output: gm about 2 mS, 5 pF pole near 60 MHz, for 60 degrees at ss, 0 C, R/C low; short L keeps Y light} 5790 295 0 0 0.2 0.2 {}
 T {nulling: 19k, zero in the left half plane: 63 degrees at ss, 0 C, R/C low; 15k left 61 degrees, 21k settled in 99 ns} 5210 140 0 0 0.2 0.2 {}
 T {Miller: 0.4 pF, loop crossover near 15 MHz} 5400 158 0 0 0.2 0.2 {}
@@ -522,7 +522,7 @@ N 4560 180 4600 180 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4540 180 0 0 {name=M34 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4520 180 0 0 {name=l106 lab=TEST_EN}
 C {lab_pin.sym} 4600 180 0 1 {name=l107 lab=VSS}
-T {reference switch: on in test mode, so M16 draws nothing when disabled; 20 mV at 40 uA} 4620 140 0 0 0.2 0.2 {}
+T {reference switch: on in test mode, so M16 draws nothing when disabled; 24 mV at tt} 4620 140 0 0 0.2 0.2 {}
 T {bias line NB: the detector's own, fed by M37 from its leg; the core's NBIAS drives only M35} 270 340 0 0 0.2 0.2 {}
 T {drains on VDDF: no supply when disabled} 560 -620 0 0 0.2 0.2 {}
 T {drains on VDDF, as the rectifiers} 3180 -620 0 0 0.2 0.2 {}
@@ -537,7 +537,7 @@ N -220 860 -240 860 {}
 C {lab_pin.sym} -240 860 0 0 {name=l203 lab=NBIAS}
 N -180 860 -150 860 {}
 C {lab_pin.sym} -150 860 0 1 {name=l204 lab=VSS}
-T {leg: 10 uA, half the core's W=4 diode; always on, so that TEST_EN switches nothing on NBIAS} -160 910 0 0 0.2 0.2 {}
+T {leg: 9.4 uA at tt, half the core's W=4 diode; always on, so that TEST_EN switches nothing on NBIAS} -160 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 860 0 0 {name=M36 L=1 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 120 890 120 910 {}
 C {lab_pin.sym} 120 910 1 0 {name=l205 lab=PL}
@@ -557,7 +557,7 @@ N 380 860 360 860 {}
 C {lab_pin.sym} 360 860 0 0 {name=l211 lab=PL}
 N 420 860 450 860 {}
 C {lab_pin.sym} 450 860 0 1 {name=l212 lab=VDD}
-T {NB feed: 40 uA in test mode, four fingers of M36's width so that the ratio holds at every corner} 440 910 0 0 0.2 0.2 {}
+T {NB feed: 35.5 uA at tt in test mode; four fingers of M36's width, since one W 16 finger gave 14% short of 4x at ss, 0 C, R/C low} 440 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 860 0 0 {name=M39 L=0.15 W=16 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 830 720 810 {}
 C {lab_pin.sym} 720 810 3 0 {name=l213 lab=NBS}
@@ -577,7 +577,7 @@ N 980 860 960 860 {}
 C {lab_pin.sym} 960 860 0 0 {name=l219 lab=NB}
 N 1020 860 1050 860 {}
 C {lab_pin.sym} 1050 860 0 1 {name=l220 lab=VSS}
-T {NB diode: four fingers of M35's width at four times its current, so that NB sits near NBIAS} 1040 910 0 0 0.2 0.2 {}
+T {NB diode: four fingers of M35's width at about four times its current; NB 14 mV under NBIAS at tt} 1040 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 860 0 0 {name=M40 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1320 830 1320 810 {}
 C {lab_pin.sym} 1320 810 3 0 {name=l221 lab=NB}
