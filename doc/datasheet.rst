@@ -1,7 +1,7 @@
 lovat-tank datasheet
 ====================
 
-Written by ``make datasheet`` (``lovat/datasheet.py``) from the whole CI run on commit d9f4aff (2026-12-26); do not edit by hand.
+Written by ``make datasheet`` (``lovat/datasheet.py``) from the whole CI run on commit 49bf403 (2026-12-26); do not edit by hand.
 
 lovat-tank is a 2.5 GHz LC VCO for the clock multiplier of a 2.5 Gb/s optical transceiver, on SKY130 at 1.71 to 1.89 V and 0 to 85 C. A 3 nH centre-tapped coil resonates with a 5-bit switched MIM bank and an inversion-mode PMOS varactor. An NMOS cross-coupled pair with a trimmed tail keeps it oscillating. A self-biased buffer and a TSPC divide-by-16 give CK_OUT and CK_DIV. In test mode a counter reads CK_DIV against the tester's reference and a peak detector drives the DET pin, so that the tester can choose the band and amplitude codes.
 
@@ -75,7 +75,7 @@ Each figure is the worst case that the named run measured at each corner (over t
      - from
    * - amplitude reaches 90% of its final value after enable, bands 0 and 31, control at 0.3 and 1.5 V
      - at most 100
-     - 7.65 (tt, 1.8 V, 27 C); 9.07 (ss, 1.71 V, 0 C, R/C high); 9.93 (ff, 1.89 V, 85 C, R/C low)
+     - 7.65 (tt, 1.8 V, 27 C); 9.08 (ss, 1.71 V, 0 C, R/C high); 9.93 (ff, 1.89 V, 85 C, R/C low)
      - ns
      - extracted
    * - highest frequency of bands 0 and 31 over the control range 0.3 to 1.5 V
@@ -203,7 +203,7 @@ Each figure is the worst case that the named run measured at each corner (over t
      - 98.34 (tt, 1.8 V, 27 C, worst of 4); 121.3 (ss, 1.71 V, 0 C, R/C high, worst of 4); 82.75 (ff, 1.89 V, 85 C, R/C low, worst of 4)
      - ns
      - schematic
-   * - largest excursion of NBIAS, the core's tail reference, after TEST_EN rises; 2 mV is about 3% of the tail current
+   * - largest excursion of NBIAS, the core's tail reference, after TEST_EN rises; 2 mV moves the core's reference current about 2% (3.1 mV for 3% at tt)
      - at most 2
      - 0.9177 (tt, 1.8 V, 27 C, worst of 2); 0.8907 (ss, 1.71 V, 0 C, R/C high, worst of 2); 1.057 (ff, 1.89 V, 85 C, R/C low, worst of 2)
      - mV

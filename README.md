@@ -106,8 +106,8 @@ took 8.9 CPU-minutes in all on a loaded one (`signoff sim signoff/vco.toml model
 
 ## Results
 
-The figures below come from the whole `signoff run` of `.ci/run` on a fresh clone of commit d9f4aff with an empty
-HOME, on 8 cores on 2026-12-26 (`build/signoff/vco/spec/table.md` and `build/signoff/tank_core/spec/table.md`),
+The figures below come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 49bf403 with an empty
+HOME, on 8 cores on 2026-12-26 (the run on d9f4aff, the same circuit, gave the same figures) (`build/signoff/vco/spec/table.md` and `build/signoff/tank_core/spec/table.md`),
 and are the worst case over tt, ss_cold and ff_hot unless a row names its crossing. Both configurations end SIGNOFF
 PASS. "Extracted" means that the run simulated tank_core as Magic extracted it from its layout, with the buffer,
 divider and detector as schematics with junction areas and estimated wire loads. "Schematic" means a bench of a
@@ -292,7 +292,10 @@ skips them.
 
 ## CPU time
 
-The whole `.ci/run` on a fresh clone of commit d9f4aff with an empty HOME took 18.2 minutes of wall time on 8 cores and 123.7 CPU-minutes (user plus system for every process it started, from `/usr/bin/time -v`).
-The run on 3ba4fe7 before it took 74.5 CPU-minutes; the entry bench and the detector's entry bench came in with this
-one, and `python3 -m lovat.cpu_table` on its run folder puts 23.6 and 6.0 minutes of ngspice analysis time on them
-(wall-clock time of runs sharing the cores, so more than their CPU time).
+The whole `.ci/run` on a fresh clone of commit 49bf403 with an empty HOME took 21.6 minutes of wall time on 8 cores and 145.8 CPU-minutes (user plus system for every process it started, from `/usr/bin/time -v`).
+That is over the aim of 130 CPU-minutes. The run on d9f4aff, with the same benches and figures, took 18.2 minutes
+and 123.7 CPU-minutes, and every bench's ngspice time (`python3 -m lovat.cpu_table` on the run folder) came out
+about 20% longer in the later run, which points to the machine's speed rather than the work. The run on 3ba4fe7 took
+74.5 CPU-minutes; the entry bench and the detector's entry bench came in since, and `lovat.cpu_table` puts 28.7 and
+6.7 minutes of ngspice analysis time on them in the later run (wall-clock time of runs sharing the cores, so more
+than their CPU time). On 2 cores the later run's CPU time would take about 73 minutes, inside CI's 120.
